@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile                       build and check targets of the Olovar IP
+# ==============================================================================
+
+ROOT     := $(abspath .)
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/sky130A
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+NGSPICE  ?= ngspice
+
+COSIM    := build/cosim
+
+.PHONY: all cosim cosim-example rtl-test check clean
+
+all: cosim
+
+# ------------------------------------------------------------------------------
+# Co-simulation image for ngspice's d_cosim
+# ------------------------------------------------------------------------------
+
+cosim: $(COSIM)/mash11_cosim.vvp
+
+$(COSIM)/mash11_cosim.vvp: rtl/mash11.sv benches/mash11_cosim.sv
+	mkdir -p $(COSIM)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# The example deck is run as signoff would run it: $ROOT replaced and the
+# corner's models, vdd and temperature placed after the title line.
+cosim-example: $(COSIM)/mash11_cosim.vvp
+	printf '%s\n' \
+	    '.lib $(KIT)/libs.tech/combined/sky130.lib.spice tt' \
+	    '.include $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' \
+	    '.temp 27' '.param vdd=1.8' > $(COSIM)/header.sp
+	cp $(KIT)/libs.tech/combined/spinit $(COSIM)/.spiceinit
+	sed -e 's|$$ROOT|$(ROOT)|g' -e '1r $(COSIM)/header.sp' \
+	    benches/cosim_example.sp > $(COSIM)/cosim_example.sp
+	cd $(COSIM) && $(NGSPICE) -b cosim_example.sp > cosim_example.log 2>&1 \
+	    || { tail -20 cosim_example.log; exit 1; }
+	grep '^wall_s' $(COSIM)/cosim_example.log
+	$(PYTHON) tb/cosim_check.py $(COSIM)/cosim_example.txt
+
+# ------------------------------------------------------------------------------
+# Modulator RTL
+# ------------------------------------------------------------------------------
+
+# The test compiles tb/mash11_tb.sv with iverilog itself, in a scratch folder
+rtl-test:
+	$(PYTHON) -m pytest -q tests/test_mash.py
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build/cosim

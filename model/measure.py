@@ -1,0 +1,341 @@
+# ==============================================================================
+# measure.py                     waveform measurements for the Olovar benches
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def _finite(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _waveform(t, v, minimum=2):
+    t = _finite("time", t)
+    v = _finite("signal", v)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} points but signal has {v.size}")
+    if t.size < minimum:
+        raise ValueError(f"waveform has {t.size} points, at least {minimum} needed")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not monotonic")
+    return t, v
+
+
+def _edges(name, edges, minimum):
+    edges = _finite(name, edges)
+    if edges.size < minimum:
+        raise ValueError(f"{name} has {edges.size} edges, at least {minimum} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return edges
+
+
+# ------------------------------------------------------------------------------
+# ngspice wrdata files
+# ------------------------------------------------------------------------------
+
+def load_wrdata(path, names):
+    """Read an ngspice wrdata ascii file into {'time': t, name: v, ...}.
+
+    Both layouts are accepted: a scale column before every vector (the
+    default) and one scale column followed by the vectors (wr_singlescale).
+    A header line from wr_vecnames is skipped. Names are the caller's, in
+    the order the vectors were written.
+    """
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names given")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"wrdata file {path} not found") from None
+
+    rows = []
+    width = None
+    header = None
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            if not rows and header is None:
+                header = fields
+                width = len(fields)
+                continue
+            raise ValueError(f"{path}:{number}: garbled line {line.strip()!r}") from None
+        if width is None:
+            width = len(row)
+        if len(row) != width:
+            raise ValueError(f"{path}:{number}: {len(row)} columns, expected {width}")
+        rows.append(row)
+
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds {len(rows)} data rows, at least 2 needed")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds NaN or infinite values")
+
+    # A scale repeated in the third column marks the paired layout
+    if header is not None:
+        paired = width >= 4 and header[2] == header[0]
+    else:
+        paired = width >= 4 and width % 2 == 0 and np.array_equal(data[:, 2], data[:, 0])
+    if width == 2:
+        paired = True
+    vectors = width // 2 if paired else width - 1
+
+    count = len(names)
+    if vectors != count:
+        raise ValueError(f"{path}: {width} columns do not fit {count} vectors "
+                         f"(the file holds {vectors})")
+    scale = data[:, 0]
+    if paired:
+        for column in range(2, width, 2):
+            if not np.allclose(data[:, column], scale, rtol=1e-9, atol=0.0):
+                raise ValueError(f"{path}: scale column {column + 1} differs from the first")
+        values = data[:, 1::2]
+    else:
+        values = data[:, 1:]
+
+    result = {"time": scale}
+    for index, name in enumerate(names):
+        result[name] = values[:, index]
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Crossings, periods and frequency
+# ------------------------------------------------------------------------------
+
+def crossings(t, v, level, edge="rise"):
+    """Linearly interpolated times at which v crosses level."""
+    t, v = _waveform(t, v)
+    above = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(t, v, level, start=0.0):
+    """Periods between successive rising crossings after start."""
+    edges = crossings(t, v, level, "rise")
+    edges = _edges("rising crossings after start", edges[edges >= start], 2)
+    return np.diff(edges)
+
+
+def frequency(t, v, level, start=0.0):
+    """Mean frequency in Hz from the rising crossings after start."""
+    edges = crossings(t, v, level, "rise")
+    edges = _edges("rising crossings after start", edges[edges >= start], 2)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def min_pulse_pct(t, v, level, start=0.0):
+    """Narrowest high or low pulse after start, in percent of the mean period."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[rises >= start]
+    falls = falls[falls >= start]
+    _edges("rising crossings after start", rises, 2)
+    _edges("falling crossings after start", falls, 2)
+
+    widths = []
+    for leading, trailing in ((rises, falls), (falls, rises)):
+        following = np.searchsorted(trailing, leading, side="right")
+        whole = following < trailing.size
+        widths.append(trailing[following[whole]] - leading[whole])
+    widths = np.concatenate(widths)
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    return 100.0 * widths.min() / period
+
+
+# ------------------------------------------------------------------------------
+# Divider cycle counts
+# ------------------------------------------------------------------------------
+
+def count_cycles(fin_edges, fout_edges):
+    """Input cycles in each output cycle, an output cycle running from one
+    output edge to the next.
+
+    An input edge at or before an output edge belongs to the cycle that the
+    output edge ends, so a divider's own delay after its input edge is
+    harmless as long as it is shorter than one input period.
+    """
+    fin_edges = _edges("input edges", fin_edges, 2)
+    fout_edges = _edges("output edges", fout_edges, 2)
+    if fin_edges[0] > fout_edges[0] or fin_edges[-1] < fout_edges[-1]:
+        raise ValueError("input edges do not span the output edges")
+    index = np.searchsorted(fin_edges, fout_edges, side="right")
+    return np.diff(index)
+
+
+def count_errors(fin_edges, fout_edges, moduli):
+    """Number of output cycles whose length in input cycles is not the
+    modulus asked; moduli[k] is asked of the cycle from fout_edges[k] to
+    fout_edges[k + 1]."""
+    moduli = np.asarray(moduli)
+    if moduli.ndim != 1 or moduli.size == 0:
+        raise ValueError("moduli must be a non-empty list")
+    lengths = count_cycles(fin_edges, fout_edges)
+    if lengths.size < moduli.size:
+        raise ValueError(f"{lengths.size} output cycles found, {moduli.size} moduli asked")
+    return int(np.count_nonzero(lengths[:moduli.size] != moduli))
+
+
+# ------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------
+
+def ref_spur_dbc(t, vctrl, f_ref, kvco_hz_per_v, start, points_per_period=256):
+    """Reference spur in dBc from the ripple on the control voltage.
+
+    vctrl is resampled over the whole reference periods after start, its
+    linear drift (from the per-period means, which hold no ripple) is
+    removed, and A1 is the amplitude of the f_ref bin. The spur is the
+    narrowband FM sideband, 20 log10(kvco A1 / (2 f_ref)).
+    """
+    t, vctrl = _waveform(t, vctrl)
+    if not f_ref > 0 or not kvco_hz_per_v > 0:
+        raise ValueError("f_ref and kvco_hz_per_v must be positive")
+    period = 1.0 / f_ref
+    whole = int(np.floor((t[-1] - start) / period * (1 + 1e-12)))
+    if start < t[0] or whole < 2:
+        raise ValueError("fewer than two reference periods after start")
+
+    samples = whole * points_per_period
+    grid = start + np.arange(samples) * (period / points_per_period)
+    ripple = np.interp(grid, t, vctrl)
+
+    means = ripple.reshape(whole, points_per_period).mean(axis=1)
+    centres = grid.reshape(whole, points_per_period).mean(axis=1)
+    slope, offset = np.polyfit(centres, means, 1)
+    ripple = ripple - (slope * grid + offset)
+
+    phasor = np.exp(-2j * np.pi * f_ref * (grid - start))
+    amplitude = 2.0 * abs(np.dot(ripple, phasor)) / samples
+    if amplitude == 0.0:
+        return float("-inf")
+    return 20.0 * np.log10(kvco_hz_per_v * amplitude / (2.0 * f_ref))
+
+
+# ------------------------------------------------------------------------------
+# Lock
+# ------------------------------------------------------------------------------
+
+@dataclass
+class LockVerdict:
+    locked: bool
+    cycles: int
+    phase_mean_s: float
+    phase_spread_s: float
+    frequency_error_ppm: float
+    slipped: bool
+
+
+def locked(ref_edges, div_edges, cycles, tolerance_s, ppm_limit, offset_limit_s=None):
+    """Lock verdict over the last cycles reference edges of a settling run.
+
+    Each reference edge is paired with the nearest divider edge. The run is
+    locked when no cycle slips (every pair within half a reference period,
+    no divider edge used twice), the phase error (divider minus reference)
+    stays within tolerance_s of its mean, the frequency error from the
+    phase's slope is within ppm_limit, and, when offset_limit_s is given,
+    the mean phase error is within it.
+    """
+    if cycles < 2:
+        raise ValueError("at least 2 cycles are needed")
+    ref_edges = _edges("reference edges", ref_edges, cycles)[-cycles:]
+    div_edges = _edges("divider edges", div_edges, 1)
+
+    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1)
+    if div_edges.size > 1:
+        earlier = div_edges[index - 1]
+        later = div_edges[index]
+        index = np.where(ref_edges - earlier <= later - ref_edges, index - 1, index)
+    else:
+        index = np.zeros(ref_edges.size, dtype=int)
+    phase = div_edges[index] - ref_edges
+
+    half_period = 0.5 * (ref_edges[-1] - ref_edges[0]) / (cycles - 1)
+    slipped = bool(np.any(np.abs(phase) >= half_period) or np.any(np.diff(index) != 1))
+
+    slope = np.polyfit(ref_edges - ref_edges[0], phase, 1)[0]
+    frequency_error_ppm = -slope * 1e6
+    mean = float(phase.mean())
+    spread = float(np.max(np.abs(phase - mean)))
+
+    verdict = (not slipped and spread <= tolerance_s
+               and abs(frequency_error_ppm) <= ppm_limit)
+    if offset_limit_s is not None:
+        verdict = verdict and abs(mean) <= offset_limit_s
+    return LockVerdict(bool(verdict), cycles, mean, spread, float(frequency_error_ppm), slipped)
+
+
+# ------------------------------------------------------------------------------
+# Worst of a set
+# ------------------------------------------------------------------------------
+
+def worst(values, pick):
+    """(index, value) of the smallest (pick='min') or largest ('max') value."""
+    values = _finite("values", values)
+    if values.size == 0:
+        raise ValueError("no values to pick from")
+    if pick == "min":
+        index = int(np.argmin(values))
+    elif pick == "max":
+        index = int(np.argmax(values))
+    else:
+        raise ValueError(f"pick must be 'min' or 'max', not {pick!r}")
+    return index, float(values[index])
+
+
+def band_overlap_pct(f_low, f_high):
+    """Overlap of each pair of adjacent band codes in percent of their step.
+
+    f_low[b] and f_high[b] are band b's frequencies at the ends of the
+    vctrl range. The step is the distance between the two bands' centres,
+    and the overlap is the lower band's top minus the upper band's bottom.
+    """
+    f_low = _finite("f_low", f_low)
+    f_high = _finite("f_high", f_high)
+    if f_low.size != f_high.size or f_low.size < 2:
+        raise ValueError("f_low and f_high must hold the same number of bands, at least 2")
+    if np.any(f_high <= f_low):
+        raise ValueError("every band's f_high must lie above its f_low")
+
+    centre = 0.5 * (f_low + f_high)
+    result = []
+    for band in range(f_low.size - 1):
+        pair = (band, band + 1)
+        upper, lower = sorted(pair, key=lambda b: centre[b], reverse=True)
+        step = centre[upper] - centre[lower]
+        if step <= 0:
+            raise ValueError(f"bands {band} and {band + 1} share a centre frequency")
+        result.append(100.0 * (f_high[lower] - f_low[upper]) / step)
+    return np.array(result)
+
+
+def overlap_min(f_low, f_high):
+    """(index, pct) of the adjacent pair (index, index + 1) that overlaps least."""
+    return worst(band_overlap_pct(f_low, f_high), "min")

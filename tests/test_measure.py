@@ -1,0 +1,353 @@
+# ==============================================================================
+# test_measure.py                known-answer tests of the waveform measurements
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ------------------------------------------------------------------------------
+# wrdata files
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["wrdata_pairs.txt", "wrdata_single.txt"])
+def test_load_wrdata_reads_both_layouts(name):
+    data = measure.load_wrdata(CASES / name, ["a", "b"])
+    assert set(data) == {"time", "a", "b"}
+    t = data["time"]
+    assert t[0] == 0.0 and t[-1] == pytest.approx(1e-9)
+    assert np.allclose(data["a"], 0.9 + 0.4 * np.sin(2 * np.pi * 1e9 * t), atol=1e-6)
+    assert data["b"][-1] < data["a"].max()
+
+
+def test_load_wrdata_without_header(tmp_path):
+    path = tmp_path / "plain.txt"
+    path.write_text(" 0.0 1.0 0.0 5.0\n 1.0 2.0 1.0 6.0\n 2.0 3.0 2.0 7.0\n")
+    data = measure.load_wrdata(path, ["x", "y"])
+    assert list(data["x"]) == [1.0, 2.0, 3.0]
+    assert list(data["y"]) == [5.0, 6.0, 7.0]
+
+
+def test_load_wrdata_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        measure.load_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+def test_load_wrdata_missing_column(tmp_path):
+    with pytest.raises(ValueError, match="columns do not fit"):
+        measure.load_wrdata(CASES / "wrdata_pairs.txt", ["a", "b", "c"])
+    with pytest.raises(ValueError, match="columns do not fit"):
+        measure.load_wrdata(CASES / "wrdata_single.txt", ["a", "b", "c"])
+    path = tmp_path / "plain.txt"
+    path.write_text(" 0.0 1.0 0.0 5.0\n 1.0 2.0 1.0 6.0\n")
+    with pytest.raises(ValueError, match="columns do not fit"):
+        measure.load_wrdata(path, ["x", "y", "z"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (" 0.0 1.0\n 1.0 2.0\n 2.0 x\n", "garbled"),
+    (" 0.0 1.0\n 1.0 2.0 3.0\n", "columns, expected"),
+    (" 0.0 1.0\n 1.0 nan\n", "NaN"),
+    (" 0.0 1.0\n", "at least 2"),
+    ("", "at least 2"),
+])
+def test_load_wrdata_rejects_bad_input(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        measure.load_wrdata(path, ["a"])
+
+
+def test_load_wrdata_rejects_mismatched_scales(tmp_path):
+    path = tmp_path / "scales.txt"
+    path.write_text(" time x time y\n 0.0 1.0 0.0 5.0\n 1.0 2.0 1.5 6.0\n")
+    with pytest.raises(ValueError, match="scale column"):
+        measure.load_wrdata(path, ["x", "y"])
+
+
+# ------------------------------------------------------------------------------
+# Crossings and frequency
+# ------------------------------------------------------------------------------
+
+F_OSC = 3.05e9
+
+
+def sine(frequency, cycles=40, steps=50, phase=0.0):
+    t = np.arange(cycles * steps + 1) / (frequency * steps)
+    return t, 0.9 + 0.5 * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def test_crossings_rise_and_fall():
+    t, v = sine(F_OSC, phase=0.3)
+    rises = measure.crossings(t, v, 0.9, "rise")
+    falls = measure.crossings(t, v, 0.9, "fall")
+    period = 1 / F_OSC
+    expected_rise = (np.arange(1, 41) - 0.3 / (2 * np.pi)) * period
+    expected_fall = (np.arange(0, 41) + 0.5 - 0.3 / (2 * np.pi)) * period
+    assert np.allclose(rises, expected_rise[:rises.size], atol=1e-3 * period)
+    assert np.allclose(falls, expected_fall[:falls.size], atol=1e-3 * period)
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert list(measure.crossings(t, v, 0.25, "rise")) == [0.25]
+    assert list(measure.crossings(t, v, 0.25, "fall")) == [2.75]
+
+
+def test_crossings_rejects_bad_input():
+    with pytest.raises(ValueError, match="edge"):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+    with pytest.raises(ValueError, match="NaN"):
+        measure.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(ValueError, match="points"):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(ValueError, match="monotonic"):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+
+
+def test_frequency_of_a_sine():
+    t, v = sine(F_OSC)
+    assert measure.frequency(t, v, 0.9) == pytest.approx(F_OSC, rel=1e-4)
+    assert measure.frequency(t, v, 0.9, start=10 / F_OSC) == pytest.approx(F_OSC, rel=1e-4)
+
+
+def test_periods_after_start():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.where((t % 2e-9) < 1e-9, 0.0, 1.8)
+    v[t >= 6e-9] = np.where((t[t >= 6e-9] % 1e-9) < 0.5e-9, 0.0, 1.8)
+    late = measure.periods(t, v, 0.9, start=6.2e-9)
+    assert np.allclose(late, 1e-9, rtol=1e-3)
+    early = measure.periods(t, v, 0.9)
+    assert early[0] == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_frequency_needs_two_edges():
+    t, v = sine(F_OSC, cycles=3)
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.frequency(t, v, 0.9, start=2.5 / F_OSC)
+
+
+# ------------------------------------------------------------------------------
+# Pulse width
+# ------------------------------------------------------------------------------
+
+def square(duty, period=1e-9, cycles=20, steps=1000):
+    index = np.arange(cycles * steps + 1)
+    return index * (period / steps), np.where(index % steps < duty * steps, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_min_pulse_pct_finds_either_narrow_half(duty):
+    t, v = square(duty)
+    assert measure.min_pulse_pct(t, v, 0.9) == pytest.approx(40.0, abs=0.2)
+
+
+def test_min_pulse_pct_finds_one_short_pulse():
+    t, v = square(0.5)
+    runt = (t >= 10.0e-9) & (t < 10.2e-9)
+    v[(t >= 10.2e-9) & (t < 10.5e-9)] = 0.0
+    v[runt] = 1.8
+    assert measure.min_pulse_pct(t, v, 0.9) == pytest.approx(20.0, abs=0.3)
+
+
+# ------------------------------------------------------------------------------
+# Divider cycle counts
+# ------------------------------------------------------------------------------
+
+def divider_edges(lengths, f_in=3.2e9, delay=80e-12):
+    period = 1 / f_in
+    fin = np.arange(sum(lengths) + 5) * period
+    boundaries = np.concatenate([[0], np.cumsum(lengths)]) + 2
+    fout = fin[boundaries] + delay
+    return fin, fout
+
+
+def test_count_cycles_reads_each_length():
+    lengths = [32, 31, 29, 28, 30, 63, 16]
+    fin, fout = divider_edges(lengths)
+    assert list(measure.count_cycles(fin, fout)) == lengths
+
+
+def test_count_errors_catches_a_short_cycle():
+    asked = [32, 32, 32, 30]
+    fin, fout = divider_edges([32, 31, 32, 30])
+    assert measure.count_errors(fin, fout, asked) == 1
+    fin, fout = divider_edges(asked)
+    assert measure.count_errors(fin, fout, asked) == 0
+
+
+def test_count_errors_catches_a_shifted_sequence():
+    fin, fout = divider_edges([31, 32, 30, 29])
+    assert measure.count_errors(fin, fout, [32, 30, 29, 31]) == 4
+
+
+def test_count_errors_rejects_bad_input():
+    fin, fout = divider_edges([32, 32])
+    with pytest.raises(ValueError, match="moduli asked"):
+        measure.count_errors(fin, fout, [32, 32, 32])
+    with pytest.raises(ValueError, match="span"):
+        measure.count_errors(fin[10:], fout, [32, 32])
+    with pytest.raises(ValueError, match="non-empty"):
+        measure.count_errors(fin, fout, [])
+    with pytest.raises(ValueError, match="increasing"):
+        measure.count_errors(fin[::-1], fout, [32, 32])
+
+
+# ------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------
+
+F_REF = 100e6
+KVCO = 80e6
+
+
+def control_voltage(amplitude, seed=1, periods=20):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(5e-12, 40e-12, size=int(periods * 1e-8 / 20e-12) + 100)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    t = t[t <= periods * 1e-8 + 3e-9]
+    drift = 2e3 * t
+    harmonic = 0.7 * amplitude * np.sin(2 * np.pi * 2 * F_REF * t + 1.0)
+    v = 0.85 + drift + amplitude * np.sin(2 * np.pi * F_REF * t + 0.4) + harmonic
+    return t, v
+
+
+def test_ref_spur_known_amplitude():
+    amplitude = 1e-4
+    expected = 20 * np.log10(KVCO * amplitude / (2 * F_REF))
+    t, v = control_voltage(amplitude)
+    spur = measure.ref_spur_dbc(t, v, F_REF, KVCO, start=15e-9)
+    assert spur == pytest.approx(expected, abs=0.1)
+
+
+def test_ref_spur_scales_with_amplitude():
+    t, small = control_voltage(1e-5)
+    _, large = control_voltage(2e-5)
+    difference = (measure.ref_spur_dbc(t, large, F_REF, KVCO, 15e-9)
+                  - measure.ref_spur_dbc(t, small, F_REF, KVCO, 15e-9))
+    assert difference == pytest.approx(20 * np.log10(2), abs=0.1)
+
+
+def test_ref_spur_rejects_short_or_bad_input():
+    t, v = control_voltage(1e-4, periods=3)
+    with pytest.raises(ValueError, match="two reference periods"):
+        measure.ref_spur_dbc(t, v, F_REF, KVCO, start=25e-9)
+    with pytest.raises(ValueError, match="positive"):
+        measure.ref_spur_dbc(t, v, F_REF, -KVCO, start=0.0)
+    v[5] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.ref_spur_dbc(t, v, F_REF, KVCO, start=0.0)
+
+
+# ------------------------------------------------------------------------------
+# Lock
+# ------------------------------------------------------------------------------
+
+def lock_edges(offset=1e-9, ppm=0.0, wobble=0.3e-9, cycles=300):
+    generator = np.random.default_rng(3)
+    reference = 1e-8 * np.arange(cycles)
+    phase = offset + wobble * generator.uniform(-1, 1, cycles) - ppm * 1e-6 * reference
+    return reference, reference + phase
+
+
+def test_locked_run_passes():
+    reference, divider = lock_edges(cycles=1200)
+    verdict = measure.locked(reference, divider, cycles=1000, tolerance_s=0.4e-9, ppm_limit=10)
+    assert verdict.locked and not verdict.slipped
+    assert verdict.phase_mean_s == pytest.approx(1e-9, abs=0.05e-9)
+    assert abs(verdict.frequency_error_ppm) < 10
+
+
+@pytest.mark.parametrize("ppm", [40.0, -40.0])
+def test_locked_reports_the_sign_of_a_frequency_error(ppm):
+    reference, divider = lock_edges(ppm=ppm, wobble=0.0)
+    verdict = measure.locked(reference, divider, cycles=200, tolerance_s=1e-9, ppm_limit=10)
+    assert not verdict.locked
+    assert verdict.frequency_error_ppm == pytest.approx(ppm, rel=1e-3)
+
+
+def test_locked_fails_on_wander_or_offset():
+    reference, divider = lock_edges(wobble=0.6e-9)
+    assert not measure.locked(reference, divider, 200, 0.4e-9, 10).locked
+    reference, divider = lock_edges(offset=3e-9, wobble=0.0)
+    assert measure.locked(reference, divider, 200, 0.4e-9, 10).locked
+    assert not measure.locked(reference, divider, 200, 0.4e-9, 10, offset_limit_s=2e-9).locked
+
+
+def test_locked_catches_a_missing_divider_edge():
+    reference, divider = lock_edges(wobble=0.0)
+    divider = np.delete(divider, 250)
+    verdict = measure.locked(reference, divider, 200, 0.4e-9, 10)
+    assert verdict.slipped and not verdict.locked
+
+
+def test_locked_needs_enough_edges():
+    reference, divider = lock_edges(cycles=50)
+    with pytest.raises(ValueError, match="at least 200"):
+        measure.locked(reference, divider, 200, 0.4e-9, 10)
+
+
+# ------------------------------------------------------------------------------
+# Worst of a set
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, pick, expected", [
+    ([3.0, 1.0, 2.0], "min", (1, 1.0)),
+    ([1.0, 3.0, 2.0], "min", (0, 1.0)),
+    ([2.0, 3.0, 1.0], "max", (1, 3.0)),
+    ([3.0, 1.0, 2.0], "max", (0, 3.0)),
+])
+def test_worst_in_both_orders(values, pick, expected):
+    assert measure.worst(values, pick) == expected
+    reversed_index = len(values) - 1 - expected[0]
+    assert measure.worst(values[::-1], pick) == (reversed_index, expected[1])
+
+
+def test_worst_rejects_bad_input():
+    with pytest.raises(ValueError, match="no values"):
+        measure.worst([], "min")
+    with pytest.raises(ValueError, match="NaN"):
+        measure.worst([1.0, np.nan], "max")
+    with pytest.raises(ValueError, match="pick"):
+        measure.worst([1.0], "mean")
+
+
+def bands(overlaps, step=30e6, top=3.25e9):
+    centres = top - step * np.arange(len(overlaps) + 1)
+    ranges = np.full(centres.size, step * 1.5)
+    for pair, pct in enumerate(overlaps):
+        ranges[pair + 1] = 2 * step * (1 + pct / 100) - ranges[pair]
+    return centres - ranges / 2, centres + ranges / 2
+
+
+def test_band_overlap_known_values():
+    f_low, f_high = bands([50.0, 20.0, 40.0])
+    assert np.allclose(measure.band_overlap_pct(f_low, f_high), [50.0, 20.0, 40.0])
+
+
+@pytest.mark.parametrize("overlaps, index", [([50.0, 20.0, 40.0], 1), ([40.0, 20.0, 50.0], 1),
+                                             ([15.0, 30.0, 45.0], 0), ([45.0, 30.0, 15.0], 2)])
+def test_overlap_min_in_both_orders(overlaps, index):
+    f_low, f_high = bands(overlaps)
+    assert measure.overlap_min(f_low, f_high) == pytest.approx((index, overlaps[index]))
+    flipped = measure.overlap_min(f_low[::-1], f_high[::-1])
+    assert flipped == pytest.approx((len(overlaps) - 1 - index, overlaps[index]))
+
+
+def test_band_overlap_reports_a_gap_as_negative():
+    f_low, f_high = bands([30.0, -10.0])
+    assert measure.overlap_min(f_low, f_high) == pytest.approx((1, -10.0))
+
+
+def test_band_overlap_rejects_bad_input():
+    with pytest.raises(ValueError, match="same number"):
+        measure.band_overlap_pct([1e9, 2e9], [1.5e9])
+    with pytest.raises(ValueError, match="above"):
+        measure.band_overlap_pct([1e9, 2e9], [0.9e9, 2.5e9])
