@@ -12,7 +12,7 @@ NGSPICE  ?= ngspice
 
 COSIM    := build/cosim
 
-.PHONY: all cosim cosim-example rtl-test check clean
+.PHONY: all cosim cosim-example rtl-test lock check test signoff clean
 
 all: cosim
 
@@ -53,8 +53,26 @@ rtl-test:
 # Checks
 # ------------------------------------------------------------------------------
 
-check:
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Main job: the closed loop at the typical corner
+lock: cosim
+	signoff sim signoff/olovar.toml loop --corner tt
+
+test: cosim
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole, and the open list is printed whatever the
+# verdict, so a failing run still shows what stands pending.
+signoff: cosim
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
 clean:
-	rm -rf build/cosim
+	rm -rf build

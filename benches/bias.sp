@@ -30,46 +30,54 @@ xdtl  tail_d tail_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.
 xdcml cml_d  cml_d  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; buffer tail input
 
 * ------------------------------------------------------------------------------
-* R1 replica, two units as in the loop filter
+* R1 replica
 * ------------------------------------------------------------------------------
+* Two units in series, 15.9 kohm at tt, as the loop filter's R1
 vr1  r1a 0 1
 xr1a r1a r1b 0 sky130_fd_pr__res_high_po_0p35 l=7
 xr1b r1b 0   0 sky130_fd_pr__res_high_po_0p35 l=7
 
 * ------------------------------------------------------------------------------
-* varactor gate loads on the taps
+* Tap loads
 * ------------------------------------------------------------------------------
-cl3 vb_var3 0 0.2p
-cl2 vb_var2 0 0.2p
-cl1 vb_var1 0 0.2p
-cl0 vb_var0 0 0.2p
+cl3 vb_var3 0 0.2p ; est. varactor bias chains
+cl2 vb_var2 0 0.2p ; est. varactor bias chains
+cl1 vb_var1 0 0.2p ; est. varactor bias chains
+cl0 vb_var0 0 0.2p ; est. varactor bias chains
 
 .control
 set num_threads=1
 shell python3 -c "import time; open('wall.txt', 'w').write(repr(time.time()))"
-* 6 us: 0.5 us standby, then start-up and settling
+
+* 0.5 us in standby, then start-up and settling
 tran 2n 6u
-let ok = 1
-meas tran i_stby avg i(vdd) from=0.2u to=0.45u
-meas tran i_cp   avg i(vicp)  from=5u to=6u
-meas tran i_tl   avg i(vitl)  from=5u to=6u
-meas tran i_cml  avg i(vicml) from=5u to=6u
-meas tran i_on   avg i(vdd)   from=5u to=6u
-meas tran v3 avg v(vb_var3) from=5u to=6u
-meas tran v2 avg v(vb_var2) from=5u to=6u
-meas tran v1 avg v(vb_var1) from=5u to=6u
-meas tran v0 avg v(vb_var0) from=5u to=6u
-meas tran ir1 avg i(vr1) from=5u to=6u
+
+* A failed measure leaves its vector undefined, so the lets below stop the run
+* with an error rather than print a stale number.
+meas tran i_stby avg i(vdd)    from=0.2u to=0.45u
+meas tran i_on   avg i(vdd)    from=5u   to=6u
+meas tran v_sup  avg v(vdd)    from=5u   to=6u
+meas tran i_cp   avg i(vicp)   from=5u   to=6u
+meas tran i_tl   avg i(vitl)   from=5u   to=6u
+meas tran i_cml  avg i(vicml)  from=5u   to=6u
+meas tran v3     avg v(vb_var3) from=5u  to=6u
+meas tran v2     avg v(vb_var2) from=5u  to=6u
+meas tran v1     avg v(vb_var1) from=5u  to=6u
+meas tran v0     avg v(vb_var0) from=5u  to=6u
+meas tran ir1    avg i(vr1)    from=5u   to=6u
 let level = 0.9*i_tl
 meas tran t_settle when i(vitl)=$&level rise=1
-let r1 = -1/ir1
-let icp_r1 = 5*i_cp*r1
-let ib_cp_ua = i_cp*1e6
+
+let ib_cp_ua   = i_cp*1e6
 let ib_tail_ua = i_tl*1e6
-let ib_cml_ua = i_cml*1e6
-let standby_uw = -i_stby*{vdd}*1e6
-let on_mw = -i_on*{vdd}*1e3
-let start_us = t_settle*1e6 - 0.5
+let ib_cml_ua  = i_cml*1e6
+let r1         = -1/ir1
+let r1_kohm    = r1/1e3
+let icp_r1     = 5*i_cp*r1
+let standby_uw = -i_stby*v_sup*1e6
+let on_mw      = -i_on*v_sup*1e3
+let start_us   = t_settle*1e6 - 0.5
+
 echo "ib_cp_ua = $&ib_cp_ua"
 echo "ib_tail_ua = $&ib_tail_ua"
 echo "ib_cml_ua = $&ib_cml_ua"
@@ -77,7 +85,6 @@ echo "vb_var3_v = $&v3"
 echo "vb_var2_v = $&v2"
 echo "vb_var1_v = $&v1"
 echo "vb_var0_v = $&v0"
-let r1_kohm = r1/1e3
 echo "r1_kohm = $&r1_kohm"
 echo "icp_r1_v = $&icp_r1"
 echo "standby_uw = $&standby_uw"

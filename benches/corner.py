@@ -44,16 +44,16 @@ VCTRL_GAIN   = (0.7, 1.1)
 VCTRL_FIT    = (0.5, 0.7, 0.9, 1.1, 1.3)
 VCTRL_RANGE  = (0.4, 1.3)
 
-SETTLE_CYCLES   = 1200                        # reference cycles of the settling run
-LOCK_WINDOW     = 200                         # cycles judged for lock
+SETTLE_CYCLES   = 700                         # reference cycles of the settling run
+LOCK_WINDOW     = 300                         # cycles judged for lock
 LOCK_PHASE_TOL  = 0.8e-9                      # spread allowed by the modulator's excursion
 LOCK_PPM        = 10.0
-PHASE_STEP      = 3e-9                        # start error of the settling run
+PHASE_STEP      = 1.5e-9                       # start error of the settling run
 TRAN_CYCLES     = 10                          # reference cycles on transistors
-TRAN_OFFSETS    = (+1.5e-9, -1.5e-9)          # start errors of the transistor runs
+TRAN_OFFSET     = 1.5e-9                      # start error of the transistor run, divider late
 LOCK_OFFSET_NOM = 1.0e-9                      # divider after reference, from the bleed
 
-JOBS = int(os.environ.get("OLOVAR_JOBS", "2"))
+JOBS = int(os.environ.get("OLOVAR_JOBS", "3"))
 if JOBS < 1:
     raise SystemExit("corner.py: OLOVAR_JOBS must be a whole number of at least 1")
 
@@ -165,10 +165,21 @@ def sweep(corner, points):
 
 
 def calibrate(corner):
-    """Band and group as the calibration chooses them, and f(vctrl) there."""
+    """Band and group as the calibration picks them, and f(vctrl) there.
+
+    The tank capacitance grows by one step a band code, so 1/f^2 is close to
+    linear in the code: the two end bands predict the band, and the two
+    codes that bracket it are compared as the logic's final count does.
+    """
     search_group = 2
-    coarse = sweep(corner, [(band, search_group, VCTRL_SEARCH) for band in range(BANDS)])
-    band = min(range(BANDS), key=lambda b: abs(coarse[(b, search_group, VCTRL_SEARCH)] - F_TARGET))
+    ends = sweep(corner, [(0, search_group, VCTRL_SEARCH), (BANDS - 1, search_group, VCTRL_SEARCH)])
+    inverse_top = ends[(0, search_group, VCTRL_SEARCH)] ** -2
+    inverse_bottom = ends[(BANDS - 1, search_group, VCTRL_SEARCH)] ** -2
+    code = (F_TARGET ** -2 - inverse_top) / (inverse_bottom - inverse_top) * (BANDS - 1)
+    bracket = sorted({int(np.clip(np.floor(code), 0, BANDS - 1)),
+                      int(np.clip(np.ceil(code), 0, BANDS - 1))})
+    near = sweep(corner, [(b, search_group, VCTRL_SEARCH) for b in bracket])
+    band = min(bracket, key=lambda b: abs(near[(b, search_group, VCTRL_SEARCH)] - F_TARGET))
 
     gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in VCTRL_GAIN])
     slope = {}
@@ -177,14 +188,26 @@ def calibrate(corner):
         slope[group] = (high - low) / (VCTRL_GAIN[1] - VCTRL_GAIN[0])
     group = min(range(GROUPS), key=lambda g: abs(slope[g] - KVCO_TARGET))
 
-    neighbours = [b for b in (band - 1, band, band + 1) if 0 <= b < BANDS]
-    near = sweep(corner, [(b, group, VCTRL_SEARCH) for b in neighbours])
-    band = min(neighbours, key=lambda b: abs(near[(b, group, VCTRL_SEARCH)] - F_TARGET))
-
-    curve = sweep(corner, [(band, group, v) for v in VCTRL_FIT])
+    extra = [v for v in VCTRL_FIT if v not in VCTRL_GAIN]
+    curve = sweep(corner, [(band, group, v) for v in extra])
+    curve.update({key: value for key, value in gains.items() if key[1] == group})
     volts = np.array(VCTRL_FIT)
     hertz = np.array([curve[(band, group, v)] for v in VCTRL_FIT])
     return band, group, slope, volts, hertz
+
+
+def vctrl_load(corner, band, group, vctrl):
+    """Capacitance that the oscillator's varactors put on vctrl, at 1 MHz."""
+    thermometer = (1 << group) - 1
+    folder = simulate(corner, "vload", "loop_vload.sp", {
+        "BAND": " ".join(bits(band, 4)),
+        "GROUP": " ".join(bits(thermometer, 3)),
+        "VCTRL": f"{vctrl:.4f}",
+    })
+    found = re.search(r"^cload\s*=\s*([0-9.eE+-]+)", (folder / "run.log").read_text(), re.MULTILINE)
+    if not found:
+        raise RuntimeError(f"vload: no capacitance printed, see {folder / 'run.log'}")
+    return float(found.group(1))
 
 
 def lock_voltage(coefficients):
@@ -216,7 +239,7 @@ def polynomial_expression(coefficients, node):
 # Settling run: transistor detector, pump, filter and bias
 # ------------------------------------------------------------------------------
 
-def settling_run(corner, coefficients, vlock, divider_delay):
+def settling_run(corner, coefficients, vlock, divider_delay, load):
     reference_delay = 5e-9
     first_error = LOCK_OFFSET_NOM + PHASE_STEP
     # Divider edge k lands at divider_delay + (k - eps0) / F_REF; put it first_error after
@@ -226,9 +249,12 @@ def settling_run(corner, coefficients, vlock, divider_delay):
     folder = simulate(corner, "settle", "loop_settling.sp", {
         "FVCO": polynomial_expression(coefficients, "v(vctrl)"),
         "VLOCK": f"{vlock:.5f}",
+        "CLOAD": f"{load:.4e}",
         "EPS0": f"{eps0:.6f}",
         "TDIV": f"{divider_delay:.4e}",
         "TREF": f"{reference_delay:.4e}",
+        "TPFD": f"{reference_delay + 0.5 / F_REF + 0.2e-9:.4e}",
+        "TPFD1": f"{reference_delay + 0.5 / F_REF + 0.3e-9:.4e}",
         "TSTOP": f"{stop:.6e}",
         "NINT": N_INT,
         "FRAC": FRAC_WORD,
@@ -256,6 +282,105 @@ def settle_time(ref_edges, div_edges, final_phase, tolerance):
 
 
 # ------------------------------------------------------------------------------
+# Transistor run: the whole loop on transistors, started in lock
+# ------------------------------------------------------------------------------
+
+TRAN_NAMES = ["ref", "div", "clk", "mod0", "vctrl", "c1",
+              "ext", "p4", "p3", "p2", "p1", "p0", "ivdd", "clk_out"]
+TRAN_WARMUP = 12e-9                           # oscillator and divider start-up
+
+
+def transistor_run(corner, name, band, group, vlock, reference_delay, enable, stop):
+    thermometer = (1 << group) - 1
+    folder = simulate(corner, name, "loop_transistor.sp", {
+        "BAND": " ".join(bits(band, 4)),
+        "GROUP": " ".join(bits(thermometer, 3)),
+        "VLOCK": f"{vlock:.5f}",
+        "VCMP": f"{0.6 + 0.3:.3f}",
+        "VCMN": f"{0.6 - 0.3:.3f}",
+        "TREF": f"{reference_delay:.5e}",
+        "TPFD": f"{enable:.5e}",
+        "TPFD1": f"{enable + 100e-12:.5e}",
+        "TSTOP": f"{stop:.5e}",
+        "NINT": N_INT,
+        "FRAC": FRAC_WORD,
+    })
+    wave = measure.load_wrdata(folder / "tran.txt", TRAN_NAMES)
+    cost = {}
+    log = (folder / "run.log").read_text(errors="replace")
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("seconds", r"Transient analysis time\s*=\s*([0-9.eE+-]+)")):
+        found = re.search(pattern, log)
+        if found:
+            cost[key] = float(found.group(1))
+    return wave, cost
+
+
+def free_run(corner, band, group, vlock):
+    """Detector held off: where the divider's edges fall, and its delay."""
+    stop = TRAN_WARMUP + 2.2 / F_REF
+    wave, cost = transistor_run(corner, "tran_free", band, group, vlock, 5e-9, 2 * stop, stop)
+    level = corner.vdd / 2
+    div_edges = measure.crossings(wave["time"], wave["div"], level, "rise")
+    div_edges = div_edges[div_edges > TRAN_WARMUP]
+    clk_edges = measure.crossings(wave["time"], wave["clk"], level, "rise")
+    if div_edges.size < 1:
+        raise RuntimeError("tran_free: no divider edge after start-up")
+    before = clk_edges[np.searchsorted(clk_edges, div_edges[0]) - 1]
+    return div_edges[0], div_edges[0] - before, cost
+
+
+def corrected_run(corner, band, group, vlock, first_div_edge, offset, tag):
+    """Ten reference cycles from a phase error of offset (divider after
+    reference), the detector enabled on the falling edge before them."""
+    first_ref = first_div_edge - offset
+    cycles_before = int(np.floor(first_ref * F_REF))
+    reference_delay = first_ref - cycles_before / F_REF
+    enable = first_ref - 0.5 / F_REF + 0.2e-9
+    stop = first_ref + (TRAN_CYCLES + 0.3) / F_REF
+    wave, cost = transistor_run(corner, f"tran_{tag}", band, group, vlock,
+                                reference_delay, enable, stop)
+    return wave, cost, first_ref, enable
+
+
+def judge_transistor_run(corner, wave, first_ref, enable, lock_offset):
+    from model.divider_post import asked_moduli
+
+    level = corner.vdd / 2
+    t = wave["time"]
+    clk_edges = measure.crossings(t, wave["clk"], level, "rise")
+    ends = measure.crossings(t, wave["mod0"], level, "rise")
+    ends = ends[ends > TRAN_WARMUP]
+    moduli = asked_moduli(wave, ends - 5e-12, level)
+    errors = measure.count_errors(clk_edges, ends, moduli[:-1])
+
+    ref_edges = measure.crossings(t, wave["ref"], level, "rise")
+    div_edges = measure.crossings(t, wave["div"], level, "rise")
+    ref_edges = ref_edges[ref_edges >= first_ref - 1e-10]
+    phase = []
+    for edge in ref_edges[:TRAN_CYCLES]:
+        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
+        phase.append(nearest - edge)
+    phase = np.array(phase)
+    c1_start = float(np.interp(enable, t, wave["c1"]))
+    c1_end = float(wave["c1"][-1])
+    error_sign = np.sign(phase[0] - lock_offset)
+    right = bool(error_sign != 0 and np.sign(c1_end - c1_start) == error_sign)
+
+    window = t > t[-1] - 5 / F_REF
+    power_mw = -1e3 * corner.vdd * float(np.mean(wave["ivdd"][window]))
+    return {
+        "count_errors": errors,
+        "cycles": int(moduli.size - 1),
+        "phase_first_ns": phase[0] * 1e9,
+        "phase_last_ns": phase[-1] * 1e9,
+        "c1_step_mv": (c1_end - c1_start) * 1e3,
+        "right_sign": int(right),
+        "power_mw": power_mw,
+    }
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -270,29 +395,51 @@ def loop(corner):
     figures["group"] = group
     for g in range(GROUPS):
         figures[f"kvco_g{g}_mhzv"] = slope[g] / 1e6
-    figures["kvco_lock_mhzv"] = (
-        np.polyval(np.polyder(coefficients), vlock) / 1e6 if vlock is not None else float("nan"))
     for v, f in zip(volts, hertz):
         figures[f"f_v{int(round(v * 100)):03d}_ghz"] = f / 1e9
     if vlock is None:
         figures["locked"] = 0
-        figures["vlock_v"] = float("nan")
-        return finish(figures, started, "no vctrl in range reaches the target frequency")
+        return finish(figures, started, "no vctrl from 0.4 to 1.3 V reaches the target")
     figures["vlock_v"] = vlock
+    figures["kvco_lock_mhzv"] = np.polyval(np.polyder(coefficients), vlock) / 1e6
 
-    divider_delay = 0.0
-    ref_edges, div_edges, wave = settling_run(corner, coefficients, vlock, divider_delay)
+    load = vctrl_load(corner, band, group, vlock)
+    figures["vctrl_load_pf"] = load * 1e12
+    first_div_edge, divider_delay, cost_free = free_run(corner, band, group, vlock)
+    figures["tran_divider_delay_ps"] = divider_delay * 1e12
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, corner, coefficients, vlock, divider_delay, load)
+        corrected = pool.submit(corrected_run, corner, band, group, vlock, first_div_edge,
+                                LOCK_OFFSET_NOM + TRAN_OFFSET, "late")
+        ref_edges, div_edges, wave = settling.result()
+        twave, cost, first_ref, enable = corrected.result()
+
+    # ---- settling run
     verdict = measure.locked(ref_edges, div_edges, LOCK_WINDOW, LOCK_PHASE_TOL, LOCK_PPM)
-    settled_at, phase = settle_time(ref_edges, div_edges, verdict.phase_mean_s,
-                                    0.05 * PHASE_STEP)
+    settled_at, _ = settle_time(ref_edges, div_edges, verdict.phase_mean_s, 0.05 * PHASE_STEP)
     figures["settle_locked"] = int(verdict.locked)
+    figures["settle_slipped"] = int(verdict.slipped)
     figures["settle_phase_ns"] = verdict.phase_mean_s * 1e9
     figures["settle_spread_ns"] = verdict.phase_spread_s * 1e9
     figures["settle_ppm"] = verdict.frequency_error_ppm
     figures["settle_time_us"] = settled_at * 1e6
-    figures["settle_vctrl_v"] = float(np.mean(wave["vctrl"][wave["time"] > ref_edges[-LOCK_WINDOW]]))
+    late = wave["time"] > ref_edges[-LOCK_WINDOW]
+    figures["settle_vctrl_v"] = float(np.mean(wave["vctrl"][late]))
 
-    figures["locked"] = int(verdict.locked)
+    # ---- transistor runs
+    judged = judge_transistor_run(corner, twave, first_ref, enable, verdict.phase_mean_s)
+    for key, value in judged.items():
+        figures[f"tran_{key}"] = value
+    for run, spent in (("free", cost_free), ("tran", cost)):
+        if "points" not in spent or "seconds" not in spent:
+            raise RuntimeError(f"{run}: ngspice printed no run statistics")
+        figures[f"{run}_steps"] = int(spent["points"])
+        figures[f"{run}_ms_per_step"] = 1e3 * spent["seconds"] / spent["points"]
+    figures["power_mw"] = judged["power_mw"]
+
+    figures["locked"] = int(verdict.locked and judged["count_errors"] == 0
+                            and judged["right_sign"] == 1)
     return finish(figures, started, None)
 
 

@@ -27,7 +27,7 @@ rctrl vctrl_set vctrl 40k
 
 .control
 set num_threads=1
-tran 4p 20n 0 4p
+tran 4p 16n 0 4p
 wrdata osc.txt v(outp) v(outn)
 .endc
 .end

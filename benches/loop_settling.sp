@@ -17,6 +17,10 @@ vdrv vdrv 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} {tref} 100p 100p 4.9n 10n)
 xrefbuf refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2
 
+* ---- detector enable, on the first falling reference edge
+ven  ensrc 0 pwl(0 0 @TPFD@ 0 @TPFD1@ {vdd})
+xenbuf ensrc 0 0 vdrv vdrv en_pfd sky130_fd_sc_hd__buf_2
+
 * ---- phase-domain oscillator and divider
 * The modulus of each divider cycle comes from the co-simulated modulator.
 * Its clock leads the divider edge by 3% of a cycle, so that the registered
@@ -39,13 +43,13 @@ amash [dclk drst_n dsel] [d5 d4 d3 d2 d1 d0] mash
 adac  [d5 d4 d3 d2 d1 d0] [m5 m4 m3 m2 m1 m0] to_analog
 
 * ---- loop
-xcore vdd 0 ref div vdd vdd vdd 0 0 0 0 0 0 0 0 0 cmp_q
+xcore vdd 0 ref div vdd en_pfd vdd 0 0 0 0 0 0 0 0 0 cmp_q
 + ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 vctrl pll_core
 xtail ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; oscillator's bias diode
 xcmlb ib_cml  ib_cml  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; buffer's bias diode
-cvar  vctrl 0 2p                ; varactor load on vctrl, from the oscillator
+cvar  vctrl 0 @CLOAD@           ; varactor load on vctrl, measured on the oscillator
 .ic v(eps)=@EPS0@ v(vctrl)=@VLOCK@ v(xcore.c1)=@VLOCK@ v(xcore.pump_out)=@VLOCK@
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1

@@ -7,8 +7,8 @@ olovar pump bench: detector, pump and filter in lock
 * ------------------------------------------------------------------------------
 * Run settings
 * ------------------------------------------------------------------------------
-* tdiv     divider edge after the reference edge, set by the search below
-* code     vctrl DAC code (0.4 to 1.3 V), 31 is about 0.85 V
+* tdiv     divider edge after the reference edge, set from the static currents
+* code     vctrl DAC code, vdd*(28 + code)/126, so 31 is 0.84 V at 1.8 V
 * run_pre  time at which preset is released, run_en at which the loop is enabled
 * osc_on   1 runs the oscillator, 0 leaves its varactors as the vctrl load
 .param tdiv    = 1.0n
@@ -19,11 +19,11 @@ olovar pump bench: detector, pump and filter in lock
 .param k5 = {floor(code/32)}       k4 = {floor(code/16) - 2*floor(code/32)}
 .param k3 = {floor(code/8) - 2*floor(code/16)}  k2 = {floor(code/4) - 2*floor(code/8)}
 .param k1 = {floor(code/2) - 2*floor(code/4)}   k0 = {code - 2*floor(code/2)}
-.param vnom = {0.4 + code*0.9/63}
+.param vnom = {vdd*(28 + code)/126}
 
-* Band and group that hold 3.05 GHz near vctrl 0.85 V at tt
+* Band and group that hold 3.05 GHz near vctrl 0.85 V at tt, gain about 90 MHz/V
 .param band = 6
-.param grp  = 2
+.param grp  = 1
 .param bb3 = {floor(band/8)}  bb2 = {floor(band/4) - 2*floor(band/8)}
 .param bb1 = {floor(band/2) - 2*floor(band/4)}  bb0 = {band - 2*floor(band/2)}
 .param gg2 = {floor(grp/4)}  gg1 = {floor(grp/2) - 2*floor(grp/4)}  gg0 = {grp - 2*floor(grp/2)}
@@ -31,14 +31,14 @@ olovar pump bench: detector, pump and filter in lock
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Clocks and controls, each through a kit buffer
+* Clocks and controls
 * ------------------------------------------------------------------------------
 vref_s  ref_s  0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 vdiv_s  div_s  0 pulse(0 {vdd} {tdiv} 100p 100p 4.9n 10n)
 vpre_s  pre_s  0 pwl(0 {vdd} {run_pre} {vdd} {run_pre+100p} 0)
 ven_s   en_s   0 pwl(0 0 {run_en} 0 {run_en+100p} {vdd})
 vosc_s  osc_s  0 {osc_on*vdd}
-vcmp_s  cmp_s  0 pulse(0 {vdd} 295n 100p 100p 2n 10n)
+vcmp_s  cmp_s  0 pulse(0 {vdd} 175n 100p 100p 4n 10n)
 vc5_s   c5_s   0 {k5*vdd}
 vc4_s   c4_s   0 {k4*vdd}
 vc3_s   c3_s   0 {k3*vdd}
@@ -57,21 +57,23 @@ xbref   ref_s  0 0 vdd vdd ref     sky130_fd_sc_hd__buf_2
 xbdiv   div_s  0 0 vdd vdd div     sky130_fd_sc_hd__buf_2
 xbpre   pre_s  0 0 vdd vdd preset  sky130_fd_sc_hd__buf_2
 xben    en_s   0 0 vdd vdd en      sky130_fd_sc_hd__buf_2
-xbosc   osc_s  0 0 vdd vdd osc_en  sky130_fd_sc_hd__buf_2
 xbcmp   cmp_s  0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
-xbc5    c5_s   0 0 vdd vdd code5   sky130_fd_sc_hd__buf_2
-xbc4    c4_s   0 0 vdd vdd code4   sky130_fd_sc_hd__buf_2
-xbc3    c3_s   0 0 vdd vdd code3   sky130_fd_sc_hd__buf_2
-xbc2    c2_s   0 0 vdd vdd code2   sky130_fd_sc_hd__buf_2
-xbc1    c1_s   0 0 vdd vdd code1   sky130_fd_sc_hd__buf_2
-xbc0    c0_s   0 0 vdd vdd code0   sky130_fd_sc_hd__buf_2
-xbb3    b3_s   0 0 vdd vdd band3   sky130_fd_sc_hd__buf_2
-xbb2    b2_s   0 0 vdd vdd band2   sky130_fd_sc_hd__buf_2
-xbb1    b1_s   0 0 vdd vdd band1   sky130_fd_sc_hd__buf_2
-xbb0    b0_s   0 0 vdd vdd band0   sky130_fd_sc_hd__buf_2
-xbg2    g2_s   0 0 vdd vdd grp2    sky130_fd_sc_hd__buf_2
-xbg1    g1_s   0 0 vdd vdd grp1    sky130_fd_sc_hd__buf_2
-xbg0    g0_s   0 0 vdd vdd grp0    sky130_fd_sc_hd__buf_2
+
+* Static levels go through 1 kOhm, the output resistance of a small kit driver.
+rs_osc_en   osc_s  osc_en   1k
+rs_code5    c5_s   code5    1k
+rs_code4    c4_s   code4    1k
+rs_code3    c3_s   code3    1k
+rs_code2    c2_s   code2    1k
+rs_code1    c1_s   code1    1k
+rs_code0    c0_s   code0    1k
+rs_band3    b3_s   band3    1k
+rs_band2    b2_s   band2    1k
+rs_band1    b1_s   band1    1k
+rs_band0    b0_s   band0    1k
+rs_grp2     g2_s   grp2     1k
+rs_grp1     g1_s   grp1     1k
+rs_grp0     g0_s   grp0     1k
 
 * ------------------------------------------------------------------------------
 * Loop under test
@@ -98,32 +100,33 @@ cw_ib_cp    ib_cp    0 10f ; est. wire
 * ------------------------------------------------------------------------------
 * Pump copy for the static currents
 * ------------------------------------------------------------------------------
-* Its output is held by vmeas. Preset stays open with vset at 0 V, the
-* worst case for the preset gates' leakage.
+* vmeas holds its output. Preset stays open with vset at 0 V, the worst case
+* for the preset gates' leakage.
 .param mup = 0
 .param mdn = 0
 .param men = 1
 vmup_s  mup_s  0 {mup*vdd}
 vmdn_s  mdn_s  0 {mdn*vdd}
+vmupb_s mupb_s 0 {vdd - mup*vdd}
+vmdnb_s mdnb_s 0 {vdd - mdn*vdd}
 vmen_s  men_s  0 {men*vdd}
-xbmup   mup_s  0 0 vdd vdd mup   sky130_fd_sc_hd__buf_2
-xbmupb  mup    0 0 vdd vdd mupb  sky130_fd_sc_hd__inv_2
-xbmdn   mdn_s  0 0 vdd vdd mdn   sky130_fd_sc_hd__buf_2
-xbmdnb  mdn    0 0 vdd vdd mdnb  sky130_fd_sc_hd__inv_2
-xbmen   men_s  0 0 vdd vdd men   sky130_fd_sc_hd__buf_2
-xbmpre  0      0 0 vdd vdd mpre  sky130_fd_sc_hd__buf_2
+rs_mup      mup_s  mup      1k
+rs_mupb     mupb_s mupb     1k
+rs_mdn      mdn_s  mdn      1k
+rs_mdnb     mdnb_s mdnb     1k
+rs_men      men_s  men      1k
 
 xbiasm  vdd 0 vdd mib_cp mib_tail mib_cml mvb3 mvb2 mvb1 mvb0 bias
-xcpm    vdd 0 mup mupb mdn mdnb mib_cp men mpre 0 mout mc1 cp
+xcpm    vdd 0 mup mupb mdn mdnb mib_cp men 0 0 mout mc1 cp
 vmeas   mout 0 0.85
 
-* bias loads that stand in for the oscillator tail and the buffer
-xmtail  mib_tail mib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; tail mirror input
+* Next-stage inputs on the copy's bias outputs
+xmtail  mib_tail mib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; oscillator tail mirror input
 xmcml   mib_cml  mib_cml  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; buffer mirror input
-cmc1    mc1 0 1p ; stands in for C1 on the unused preset gate
+cmc1    mc1 0 1p ; holds the copy's unused c1 port
 
 .ic v(pump_out)={vnom} v(c1)={vnom} v(vctrl)={vnom} v(outp)=0.9 v(outn)=0.5
-.option method=trap reltol=1e-4
+.option method=trap klu
 
 * ------------------------------------------------------------------------------
 * Control
@@ -131,41 +134,63 @@ cmc1    mc1 0 1p ; stands in for C1 on the unused preset gate
 .control
 set num_threads=1
 set width=200
-shell date +%s.%N > wall_start.txt
-let wall0 = 0
+shell 'date +%s.%N > wall_start.txt'
 
-* ---- static currents, vctrl 0.4 to 1.3 V
+* ---- static currents at vctrl 0.4 to 1.3 V in 0.225 V steps
+* i(vmeas) is the current that the copy pushes into vmeas.
 alterparam mup = 1
-alterparam mdn = 0
 reset
-dc vmeas 0.4 1.3 0.1
-let iup_out = -i(vmeas)
+dc vmeas 0.4 1.31 0.225
+let i_up = i(vmeas)
 alterparam mup = 0
 reset
-dc vmeas 0.4 1.3 0.1
-let ibleed = i(vmeas)
+dc vmeas 0.4 1.31 0.225
+let i_idle = i(vmeas)
 alterparam mdn = 1
 reset
-dc vmeas 0.4 1.3 0.1
-let idn_out = i(vmeas)
-let iup = dc1.iup_out + dc2.ibleed
-let idn = dc3.idn_out - dc2.ibleed
+dc vmeas 0.4 1.31 0.225
+let i_dn = i(vmeas)
+
+* the first two sweeps are read back from their plots, dc1 and dc2
+let i_up = dc1.i_up
+let i_idle = dc2.i_idle
+let points = length(i_dn)
+if points ne 5
+  echo "error: the static sweep gave $&points points, not 5"
+  quit 1
+end
+let iup = i_up - i_idle
+let idn = i_idle - i_dn
 let mis = 100*(iup - idn)/(0.5*(iup + idn))
-let amis = abs(mis)
-let mis_max = vecmax(amis)
-let iup_1v3 = iup[9]*1e6
-let icp = 0.5*(iup[4] + iup[5])
-let ibl = 0.5*(dc2.ibleed[4] + dc2.ibleed[5])
-echo "mismatch_0v4_pct = $&mis[0]"
-echo "mismatch_0v7_pct = $&mis[3]"
-echo "mismatch_1v0_pct = $&mis[6]"
-echo "mismatch_1v3_pct = $&mis[9]"
-echo "mismatch_max_pct = $&mis_max"
-echo "iup_1v3_ua = $&iup_1v3"
+let mis_max = vecmax(abs(mis))
+let m04 = mis[0]
+let m06 = mis[1]
+let m085 = mis[2]
+let m11 = mis[3]
+let m13 = mis[4]
+let iup13 = iup[4]*1e6
+let icp = iup[2]
+let ibl = -i_idle[2]
 let icp_ua = icp*1e6
-let ibleed_ua = ibl*1e6
+let ibl_ua = ibl*1e6
+echo "mismatch_0v4_pct = $&m04"
+echo "mismatch_0v625_pct = $&m06"
+echo "mismatch_0v85_pct = $&m085"
+echo "mismatch_1v075_pct = $&m11"
+echo "mismatch_1v3_pct = $&m13"
+echo "mismatch_max_pct = $&mis_max"
+echo "iup_1v3_ua = $&iup13"
 echo "icp_ua = $&icp_ua"
-echo "ibleed_ua = $&ibleed_ua"
+echo "ibleed_ua = $&ibl_ua"
+
+* ---- lock offset from the bleed
+* The net charge per period, Icp*(up - down) - Ibleed*T, is zero when the
+* divider edge trails the reference by Ibleed*T/Icp.
+let tdiv = ibl*10n/icp
+let tdiv_ns = tdiv*1e9
+set tdiv = "$&tdiv"
+set icp = "$&icp"
+echo "lock_offset_ns = $&tdiv_ns"
 
 * ---- disabled leakage at 0.85 V
 alterparam mdn = 0
@@ -175,95 +200,89 @@ op
 let leak = abs(i(vmeas))*1e9
 echo "leak_off_na = $&leak"
 
-* ---- lock search: one correction of tdiv from the drift of C1
-* Each reference period the net charge Icp*(up - down) - Ibleed*T must be zero.
+* ---- lock run
 alterparam men = 1
-alterparam tdiv = 1.0n
+alterparam tdiv = $tdiv
 reset
-tran 5p 205n 0 20p
+tran 5p 185n 0 50p
 let va = -1
 let vb = -1
-meas tran va avg v(c1) from=105n to=145n
-meas tran vb avg v(c1) from=165n to=205n
-if va < 0 | vb < 0
-  echo "error: drift measure failed"
-  quit 1
-end
-let slope = (vb - va)/60n
-let ctot = 124p
-let tdiv2 = 1.0n - slope*ctot*10n/icp
-let tdiv2_ns = tdiv2*1e9
-alterparam tdiv = $&tdiv2
-reset
-
-* ---- lock run
-tran 5p 305n 0 20p
-let vc = -1
-let vd = -1
 let wdn = -1
 let wup = -1
 let qc = -1
-meas tran vc avg v(c1) from=145n to=225n
-meas tran vd avg v(c1) from=225n to=285n
-meas tran wdn trig v(dn) val=0.9 rise=20 targ v(dn) val=0.9 fall=20
-meas tran wup trig v(up) val=0.9 rise=20 targ v(up) val=0.9 fall=20
-meas tran qc find v(cmp_q) at=300n
-if vc < 0 | vd < 0 | wdn < 0 | wup < 0 | qc < 0
-  echo "error: lock run measure failed"
+meas tran va avg v(c1) from=105n to=145n
+meas tran vb avg v(c1) from=145n to=185n
+let half = v(vdd)[0]/2
+meas tran wdn trig v(dn) val=$&half rise=12 targ v(dn) val=$&half fall=12
+meas tran wup trig v(up) val=$&half rise=12 targ v(up) val=$&half fall=12
+meas tran qc find v(cmp_q) at=184n
+if va lt 0 | vb lt 0 | wdn lt 0 | wup lt 0 | qc lt 0
+  echo "error: a lock run measure failed"
   quit 1
 end
-let drift = (vd - vc)/70n*1e-3
+
+* residual drift, as the divider delay that would cancel it (C about 124 pF)
+let slope = (vb - va)/40n
+let resid_ps = -slope*124p*10n/$icp*1e12
+let drift = slope*1e-3
 let wdn_ps = wdn*1e12
 let wup_ps = wup*1e12
-let cmpq = qc > 0.9
-echo "lock_offset_ns = $&tdiv2_ns"
+let cmpq = qc gt half
 echo "drift_mv_per_us = $&drift"
+echo "lock_residual_ps = $&resid_ps"
 echo "pfd_reset_ps = $&wdn_ps"
 echo "up_pulse_ps = $&wup_ps"
-echo "vctrl_lock_v = $&vd"
+echo "vctrl_lock_v = $&vb"
 echo "cmp_q = $&cmpq"
-wrdata lock.txt v(vctrl)
+wrdata pump_lock.txt v(vctrl)
 
-* ---- oscillator gain from two DAC codes through the preset gates
+* ---- oscillator gain, vctrl set by the DAC through the preset gates
 alterparam run_pre = 1
 alterparam run_en = 1
 alterparam osc_on = 1
 alterparam code = 24
 reset
-tran 4p 16n 0 5p
+tran 5p 12n 0 6p
 let t1a = -1
 let t1b = -1
-meas tran t1a when v(outp,outn)=0 rise=10
-meas tran t1b when v(outp,outn)=0 rise=40
-meas tran v1 avg v(vctrl) from=5n to=16n
-if t1a < 0 | t1b < 0
+let v1 = -1
+meas tran t1a when v(outp)=v(outn) rise=10
+meas tran t1b when v(outp)=v(outn) rise=30
+meas tran v1 avg v(vctrl) from=3n to=12n
+if t1a lt 0 | t1b lt 0 | v1 lt 0
   echo "error: oscillator did not run at code 24"
   quit 1
 end
-let f1 = 30/(t1b - t1a)
+let f1 = 20/(t1b - t1a)
+set f1 = "$&f1"
+set v1 = "$&v1"
 alterparam code = 39
 reset
-tran 4p 16n 0 5p
+tran 5p 12n 0 6p
 let t2a = -1
 let t2b = -1
-meas tran t2a when v(outp,outn)=0 rise=10
-meas tran t2b when v(outp,outn)=0 rise=40
-meas tran v2 avg v(vctrl) from=5n to=16n
-if t2a < 0 | t2b < 0
+let v2 = -1
+meas tran t2a when v(outp)=v(outn) rise=10
+meas tran t2b when v(outp)=v(outn) rise=30
+meas tran v2 avg v(vctrl) from=3n to=12n
+if t2a lt 0 | t2b lt 0 | v2 lt 0
   echo "error: oscillator did not run at code 39"
   quit 1
 end
-let f2 = 30/(t2b - t2a)
-let kvco = (f2 - f1)/(v2 - v1)
+let f2 = 20/(t2b - t2a)
+let kvco = (f2 - $f1)/(v2 - $v1)
 let kvco_mhz = kvco*1e-6
-let f1_ghz = f1*1e-9
+let f1_ghz = $f1*1e-9
 let f2_ghz = f2*1e-9
-echo "f_low_code_ghz = $&f1_ghz"
-echo "f_high_code_ghz = $&f2_ghz"
+let vl = $v1
+echo "osc_low_ghz = $&f1_ghz"
+echo "osc_high_ghz = $&f2_ghz"
+echo "osc_low_vctrl_v = $&vl"
+echo "osc_high_vctrl_v = $&v2"
 echo "kvco_mhz_per_v = $&kvco_mhz"
-let tstart = 145n
+let tstart = 125n
 print kvco tstart > pump_kvco.txt
 
-shell date +%s.%N > wall_end.txt
+shell 'date +%s.%N > wall_end.txt'
 .endc
 .end

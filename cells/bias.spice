@@ -13,29 +13,29 @@ xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * ------------------------------------------------------------------------------
 * Divider string, 40 units of the loop filter's resistor
 * ------------------------------------------------------------------------------
-* Taps count units from vss: vref 21, vb_var0 20, vb_var1 25, vb_var2 22, vb_var3 32.
+* Taps count units from vss: vref 21, vb_var0 24, vb_var1 33, vb_var2 29, vb_var3 39.
 xmstr str_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; about 100 ohm against 317 kohm
-xrs40 str_top  str39    vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs39 str39    str38    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs40 str_top  vb_var3  vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs39 vb_var3  str38    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs38 str38    str37    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs37 str37    str36    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs36 str36    str35    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs35 str35    str34    vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs34 str34    str33    vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs33 str33    vb_var3  vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs32 vb_var3  str31    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs34 str34    vb_var1  vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs33 vb_var1  str32    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs32 str32    str31    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs31 str31    str30    vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs30 str30    str29    vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs29 str29    str28    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs30 str30    vb_var2  vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs29 vb_var2  str28    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs28 str28    str27    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs27 str27    str26    vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs26 str26    vb_var1  vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs25 vb_var1  str24    vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs24 str24    str23    vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs23 str23    vb_var2  vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs22 vb_var2  vref     vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs21 vref     vb_var0  vss sky130_fd_pr__res_high_po_0p35 l=7
-xrs20 vb_var0  str19    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs26 str26    str25    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs25 str25    vb_var0  vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs24 vb_var0  str23    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs23 str23    str22    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs22 str22    vref     vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs21 vref     str20    vss sky130_fd_pr__res_high_po_0p35 l=7
+xrs20 str20    str19    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs19 str19    str18    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs18 str18    str17    vss sky130_fd_pr__res_high_po_0p35 l=7
 xrs17 str17    str16    vss sky130_fd_pr__res_high_po_0p35 l=7

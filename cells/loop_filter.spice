@@ -5,7 +5,7 @@
 .subckt loop_filter in c1 out vss
 
 * shunt capacitor
-xc2     in   vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2.0 pF, pole near three times the crossover
+xc2     in   vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1.0 pF, xc3 and the varactors add about 4 pF below 1 MHz
 
 * zero resistor
 * Two 7 um units of the bias reference resistor, so Icp * R1 follows vdd alone.
@@ -55,13 +55,13 @@ xc1b18 c1   vss  sky130_fd_pr__cap_mim_m3_2 w=38.6 l=38.6 ; 3.0 pF unit of 120 p
 xc1a19 c1   vss  sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 ; 3.0 pF unit of 120 pF
 xc1b19 c1   vss  sky130_fd_pr__cap_mim_m3_2 w=38.6 l=38.6 ; 3.0 pF unit of 120 pF
 
-* third-pole resistor
-* C3 is the oscillator's varactor load on out (about 2 pF).
-xr3a    in   r3a  vss sky130_fd_pr__res_high_po_0p35 l=7 ; 7.9 kOhm unit, 40 kOhm in all
-xr3b    r3a  r3b  vss sky130_fd_pr__res_high_po_0p35 l=7 ; 7.9 kOhm unit, 40 kOhm in all
-xr3c    r3b  r3c  vss sky130_fd_pr__res_high_po_0p35 l=7 ; 7.9 kOhm unit, 40 kOhm in all
-xr3d    r3c  r3d  vss sky130_fd_pr__res_high_po_0p35 l=7 ; 7.9 kOhm unit, 40 kOhm in all
-xr3e    r3d  out  vss sky130_fd_pr__res_high_po_0p35 l=7 ; 7.9 kOhm unit, 40 kOhm in all
+* third pole
+* The varactor wells hang on vctrl behind their own isolation resistors, which
+* already add about 6 degrees of lag at crossover and hide the varactor
+* capacitance at 100 MHz. R3 is therefore one unit, and xc3 sets a pole near
+* 10 MHz that takes the reference ripple down about 20 dB at small phase cost.
+xr3     in   out  vss sky130_fd_pr__res_high_po_0p35 l=7 ; 7.9 kOhm, one unit
+xc3     out  vss  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2.0 pF
 
 * wiring
 cw_in   in   vss  10f ; est. wire

@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Coupling
 * ------------------------------------------------------------------------------
-xccp outp gap sky130_fd_pr__cap_mim_m3_1 w=51 l=51 ; 5.4 pF, five times a unit
-xccn outn gan sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccp outp gap sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3 ; 4.8 pF, 5.0 times a unit at full accumulation
+xccn outn gan sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 
 * ------------------------------------------------------------------------------
 * Varactor units
@@ -27,8 +27,6 @@ xva_p_8 wellp gap wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=
 xva_p_9 wellp gap wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xva_p_10 wellp gap wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xva_p_11 wellp gap wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xva_p_12 wellp gap wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xva_p_13 wellp gap wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_p_0 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_p_1 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_p_2 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -41,8 +39,6 @@ xvb_p_8 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5
 xvb_p_9 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_p_10 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_p_11 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xvb_p_12 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xvb_p_13 wellp gb wellp wellp sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_n_0 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_n_1 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_n_2 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -55,8 +51,6 @@ xvb_n_8 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5
 xvb_n_9 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_n_10 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvb_n_11 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xvb_n_12 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xvb_n_13 welln gb welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xva_n_0 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xva_n_1 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xva_n_2 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -69,8 +63,6 @@ xva_n_8 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=
 xva_n_9 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xva_n_10 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xva_n_11 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xva_n_12 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xva_n_13 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -83,7 +75,7 @@ xrgap04 rgap4 rgap3 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgap03 rgap3 rgap2 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgap02 rgap2 rgap1 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgap01 rgap1 vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=7
-xrgan08 gan rgan7 vss sky130_fd_pr__res_high_po_0p35 l=7
+xrgan08 gan rgan7 vss sky130_fd_pr__res_high_po_0p35 l=7 ; as above
 xrgan07 rgan7 rgan6 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgan06 rgan6 rgan5 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgan05 rgan5 rgan4 vss sky130_fd_pr__res_high_po_0p35 l=7
@@ -91,7 +83,7 @@ xrgan04 rgan4 rgan3 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgan03 rgan3 rgan2 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgan02 rgan2 rgan1 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgan01 rgan1 vb_var0 vss sky130_fd_pr__res_high_po_0p35 l=7
-xrgb08 gb rgb7 vss sky130_fd_pr__res_high_po_0p35 l=7
+xrgb08 gb rgb7 vss sky130_fd_pr__res_high_po_0p35 l=7 ; virtual ground, bias only
 xrgb07 rgb7 rgb6 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgb06 rgb6 rgb5 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrgb05 rgb5 rgb4 vss sky130_fd_pr__res_high_po_0p35 l=7
@@ -103,7 +95,7 @@ xrwp04 wellp rwp3 vss sky130_fd_pr__res_high_po_0p35 l=7 ; 4 units, isolates the
 xrwp03 rwp3 rwp2 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrwp02 rwp2 rwp1 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrwp01 rwp1 vctrl vss sky130_fd_pr__res_high_po_0p35 l=7
-xrwn04 welln rwn3 vss sky130_fd_pr__res_high_po_0p35 l=7
+xrwn04 welln rwn3 vss sky130_fd_pr__res_high_po_0p35 l=7 ; as above
 xrwn03 rwn3 rwn2 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrwn02 rwn2 rwn1 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrwn01 rwn1 vctrl vss sky130_fd_pr__res_high_po_0p35 l=7

@@ -1,0 +1,5 @@
+# PFD reset pulse too long with a separate delay stage
+
+The first detector reset its flip-flops through a nand2, two inverters and an and2 that gated en. The reset pulse (the down pulse in lock) was 399 ps at tt, above the 150 to 300 ps window. Removing the two inverters still left 338 ps, because the nand2 and the and2 add two gate delays to the flip-flops' own reset-to-output delay.
+
+The reset is now one a21boi cell, which combines both outputs and en in a single stage. The pulse is 283 to 289 ps at tt. The runs were 250 to 300 ns transients of the detector and pump in lock, measured at half supply on dn.
