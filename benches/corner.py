@@ -139,6 +139,8 @@ def kit_cells(corner):
 
 
 def bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"code {value} does not fit in {width} bits")
     return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
 
 
@@ -164,29 +166,42 @@ def sweep(corner, points):
     return dict(zip(points, values))
 
 
-def calibrate(corner):
-    """Band and group as the calibration picks them, and f(vctrl) there.
+def bracket(f_top, f_bottom, target, bands=BANDS):
+    """The two band codes that bracket target.
 
-    The tank capacitance grows by one step a band code, so 1/f^2 is close to
-    linear in the code: the two end bands predict the band, and the two
-    codes that bracket it are compared as the logic's final count does.
+    The tank capacitance grows by one step a code, so 1/f^2 is close to
+    linear in the code between the top band (code 0) and the bottom one.
     """
+    if not f_top > f_bottom > 0:
+        raise ValueError("band 0 must run faster than the last band")
+    code = (target ** -2 - f_top ** -2) / (f_bottom ** -2 - f_top ** -2) * (bands - 1)
+    low = int(np.clip(np.floor(code), 0, bands - 1))
+    high = int(np.clip(np.ceil(code), 0, bands - 1))
+    return sorted({low, high})
+
+
+def nearest(candidates, value_of, target):
+    """The candidate whose value lies nearest target; the first on a tie."""
+    return min(candidates, key=lambda c: abs(value_of(c) - target))
+
+
+def calibrate(corner):
+    """Band and group as the calibration picks them, and f(vctrl) there:
+    the end bands predict the band, the two codes that bracket it are
+    compared, and the group whose gain lies nearest the target is taken."""
     search_group = 2
     ends = sweep(corner, [(0, search_group, VCTRL_SEARCH), (BANDS - 1, search_group, VCTRL_SEARCH)])
-    inverse_top = ends[(0, search_group, VCTRL_SEARCH)] ** -2
-    inverse_bottom = ends[(BANDS - 1, search_group, VCTRL_SEARCH)] ** -2
-    code = (F_TARGET ** -2 - inverse_top) / (inverse_bottom - inverse_top) * (BANDS - 1)
-    bracket = sorted({int(np.clip(np.floor(code), 0, BANDS - 1)),
-                      int(np.clip(np.ceil(code), 0, BANDS - 1))})
-    near = sweep(corner, [(b, search_group, VCTRL_SEARCH) for b in bracket])
-    band = min(bracket, key=lambda b: abs(near[(b, search_group, VCTRL_SEARCH)] - F_TARGET))
+    codes = bracket(ends[(0, search_group, VCTRL_SEARCH)],
+                    ends[(BANDS - 1, search_group, VCTRL_SEARCH)], F_TARGET)
+    near = sweep(corner, [(b, search_group, VCTRL_SEARCH) for b in codes])
+    band = nearest(codes, lambda b: near[(b, search_group, VCTRL_SEARCH)], F_TARGET)
 
     gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in VCTRL_GAIN])
     slope = {}
     for group in range(GROUPS):
         low, high = (gains[(band, group, v)] for v in VCTRL_GAIN)
         slope[group] = (high - low) / (VCTRL_GAIN[1] - VCTRL_GAIN[0])
-    group = min(range(GROUPS), key=lambda g: abs(slope[g] - KVCO_TARGET))
+    group = nearest(range(GROUPS), slope.get, KVCO_TARGET)
 
     extra = [v for v in VCTRL_FIT if v not in VCTRL_GAIN]
     curve = sweep(corner, [(band, group, v) for v in extra])
@@ -269,6 +284,10 @@ def settling_run(corner, coefficients, vlock, divider_delay, load):
 def settle_time(ref_edges, div_edges, final_phase, tolerance):
     """First time after which the 16-cycle mean phase error stays within
     tolerance of its final value."""
+    for name, edges in (("reference", ref_edges), ("divider", div_edges)):
+        edges = np.asarray(edges, dtype=float)
+        if edges.size < 16 or not np.all(np.isfinite(edges)):
+            raise ValueError(f"{name} edges: at least 16 finite edges needed")
     index = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1)
     earlier, later = div_edges[index - 1], div_edges[index]
     index = np.where(ref_edges - earlier <= later - ref_edges, index - 1, index)
@@ -318,7 +337,7 @@ def transistor_run(corner, name, band, group, vlock, reference_delay, enable, st
 
 def free_run(corner, band, group, vlock):
     """Detector held off: where the divider's edges fall, and its delay."""
-    stop = TRAN_WARMUP + 2.2 / F_REF
+    stop = TRAN_WARMUP + 1.3 / F_REF
     wave, cost = transistor_run(corner, "tran_free", band, group, vlock, 5e-9, 2 * stop, stop)
     level = corner.vdd / 2
     div_edges = measure.crossings(wave["time"], wave["div"], level, "rise")

@@ -7,7 +7,7 @@ olovar loop bench: settling run
 .include @HEADER@
 .include @NETLIST@
 .include @KITCELLS@
-.include @ROOT@/cells/top/pll_core.spice
+.include @ROOT@/cells/top/loop_core.spice
 
 .param fref=100e6 tdiv=@TDIV@ tref=@TREF@
 vdd  vdd  0 {vdd}
@@ -43,13 +43,14 @@ amash [dclk drst_n dsel] [d5 d4 d3 d2 d1 d0] mash
 adac  [d5 d4 d3 d2 d1 d0] [m5 m4 m3 m2 m1 m0] to_analog
 
 * ---- loop
-xcore vdd 0 ref div vdd en_pfd vdd 0 0 0 0 0 0 0 0 0 cmp_q
-+ ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 vctrl pll_core
+* The vctrl DAC is disabled in lock, which pulls vset to ground.
+xcore vdd 0 ref div vdd en_pfd vdd 0 0
++ ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 c1 vctrl loop_core
 xtail ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; oscillator's bias diode
 xcmlb ib_cml  ib_cml  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; buffer's bias diode
 cvar  vctrl 0 @CLOAD@           ; varactor load on vctrl, measured on the oscillator
-.ic v(eps)=@EPS0@ v(vctrl)=@VLOCK@ v(xcore.c1)=@VLOCK@ v(xcore.pump_out)=@VLOCK@
-.options method=trap reltol=1e-3
+.ic v(eps)=@EPS0@ v(vctrl)=@VLOCK@ v(c1)=@VLOCK@ v(xcore.pump_out)=@VLOCK@
+.options method=trap reltol=1e-3 klu
 
 .control
 set num_threads=1

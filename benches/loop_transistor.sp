@@ -5,6 +5,7 @@ olovar loop bench: transistor run
 .include @HEADER@
 .include @NETLIST@
 .include @KITCELLS@
+.include @ROOT@/cells/top/loop_core.spice
 .include @ROOT@/cells/top/pll_core.spice
 .include @ROOT@/cells/top/oscillator.spice
 .include @ROOT@/cells/top/divider.spice
@@ -45,9 +46,9 @@ xdut vdd 0 ref vdd vdd vdd en_pfd vdd 0
 + p4 p3 p2 p1 p0 ext vdd clk_out mod0 div vctrl olovar_analog
 cload clk_out 0 200f            ; clock-tree root and wire
 
-.ic v(vctrl)=@VLOCK@ v(xdut.xcore.c1)=@VLOCK@ v(xdut.xcore.pump_out)=@VLOCK@
+.ic v(vctrl)=@VLOCK@ v(xdut.xcore.c1)=@VLOCK@ v(xdut.xcore.xloop.pump_out)=@VLOCK@
 + v(xdut.outp)=@VCMP@ v(xdut.outn)=@VCMN@
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 klu
 
 .control
 set num_threads=1

@@ -16,7 +16,8 @@ xnc1     ckn     clk     vss     vss  sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 
 * Synchroniser
 * ------------------------------------------------------------------------------
 
-* true single-phase flops, both capture on the rising edge of clk
+* true single-phase flops, all capture on the rising edge of clk
+* A third flop gives a slow second stage a whole period to settle, so en_s always meets the latch.
 * Keepers hold every state node while clk is stopped low, which the source must guarantee.
 xps11    as1     en_req  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; stacked pfets at 3.5x
 xps12    xs1     clk     as1     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; stacked pfets at 3.5x
@@ -24,12 +25,11 @@ xns11    xs1     en_req  vss     vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1
 xps13    ys1     clk     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; precharge within half of 300 ps at ss_hot
 xns12    ys1     xs1     bs1     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, evaluates in about 40 ps
 xns13    bs1     clk     vss     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, evaluates in about 40 ps
-xps14    qbs1    ys1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overrides the keeper, clock-to-output under 100 ps at ss_hot
+xps14    qbs1    ys1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; overrides the keeper, sets the slow clock-to-output at ss_hot
 xns14    qbs1    clk     cs1     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, overrides the keeper
 xns15    cs1     ys1     vss     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, overrides the keeper
 xps15    m1      qbs1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; output inverter
 xns16    m1      qbs1    vss     vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; output inverter
-xps1k1   ys1     qbs1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for y while clk is high
 xps1k2   qbs1    m1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for qb while clk is low
 xns1k2   qbs1    m1      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for qb while clk is low
 
@@ -39,14 +39,27 @@ xns21    xs2     m1      vss     vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1
 xps23    ys2     clk     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; precharge within half of 300 ps at ss_hot
 xns22    ys2     xs2     bs2     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, evaluates in about 40 ps
 xns23    bs2     clk     vss     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, evaluates in about 40 ps
-xps24    qbs2    ys2     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overrides the keeper, clock-to-output under 100 ps at ss_hot
+xps24    qbs2    ys2     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; overrides the keeper, sets the slow clock-to-output at ss_hot
 xns24    qbs2    clk     cs2     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, overrides the keeper
 xns25    cs2     ys2     vss     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, overrides the keeper
-xps25    en_s    qbs2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; output inverter
-xns26    en_s    qbs2    vss     vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; output inverter
-xps2k1   ys2     qbs2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for y while clk is high
-xps2k2   qbs2    en_s    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for qb while clk is low
-xns2k2   qbs2    en_s    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for qb while clk is low
+xps25    m2      qbs2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; output inverter
+xns26    m2      qbs2    vss     vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; output inverter
+xps2k2   qbs2    m2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for qb while clk is low
+xns2k2   qbs2    m2      vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for qb while clk is low
+
+xps31    as3     m2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; stacked pfets at 3.5x
+xps32    xs3     clk     as3     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; stacked pfets at 3.5x
+xns31    xs3     m2      vss     vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; 1.5x minimum
+xps33    ys3     clk     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; precharge within half of 300 ps at ss_hot
+xns32    ys3     xs3     bs3     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, evaluates in about 40 ps
+xns33    bs3     clk     vss     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, evaluates in about 40 ps
+xps34    qbs3    ys3     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; overrides the keeper, sets the slow clock-to-output at ss_hot
+xns34    qbs3    clk     cs3     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, overrides the keeper
+xns35    cs3     ys3     vss     vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; stacked, overrides the keeper
+xps35    en_s    qbs3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; output inverter
+xns36    en_s    qbs3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; output inverter
+xps3k2   qbs3    en_s    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for qb while clk is low
+xns3k2   qbs3    en_s    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper for qb while clk is low
 
 * ------------------------------------------------------------------------------
 * Enable latch

@@ -73,6 +73,8 @@ def startup_gain(folder):
     passive = np.loadtxt(os.path.join(folder, "ac_off.txt"))
     active = np.loadtxt(os.path.join(folder, "ac_on.txt"))
     frequency_hz, impedance, g_passive = passive[:, 0], passive[:, 1], passive[:, 3]
+    if active.shape[0] != frequency_hz.size or not np.allclose(active[:, 0], frequency_hz, rtol=1e-9):
+        raise ValueError("ac_on.txt and ac_off.txt hold different frequencies")
     g_active = active[:, 1]
     peak = int(np.argmax(impedance))
     if peak in (0, impedance.size - 1):
@@ -81,9 +83,8 @@ def startup_gain(folder):
 
 
 def vctrl_load(folder, name):
-    row = np.loadtxt(os.path.join(folder, name))
-    omega = 2 * math.pi * row[0]
-    return (row[3] / omega) if row.ndim == 1 else (row[0, 3] / omega)
+    row = np.atleast_2d(np.loadtxt(os.path.join(folder, name)))[0]
+    return row[3] / (2 * math.pi * row[0])
 
 
 def main():

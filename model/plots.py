@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plots.py                       datasheet plots from bench run folders
+# ==============================================================================
+"""Draw the datasheet's plots from the run folders that signoff leaves.
+
+    python3 model/plots.py tuning VCO_RUN_FOLDER OUT.png
+    python3 model/plots.py lock LOOP_RUN_FOLDER OUT.png
+
+Every plot names the run folder that it was drawn from.
+"""
+
+import argparse
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.measure import crossings, frequency, load_wrdata  # noqa: E402
+
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+# ------------------------------------------------------------------------------
+# Tuning curves
+# ------------------------------------------------------------------------------
+
+def tuning_points(folder):
+    """{(band, group): [(vctrl, f_hz), ...]} from the vco bench's point files."""
+    points = {}
+    pattern = re.compile(r"pt_b(\d+)_g(\d+)_v([0-9.]+)\.txt$")
+    for path in sorted(glob.glob(os.path.join(folder, "pt_b*_g*_v*.txt"))):
+        found = pattern.search(path)
+        if not found:
+            continue
+        band, group, vctrl = int(found.group(1)), int(found.group(2)), float(found.group(3))
+        data = load_wrdata(path, ["outp", "outn", "idd"])
+        t = data["time"]
+        f = frequency(t, data["outp"] - data["outn"], 0.0, start=0.5 * (t[0] + t[-1]))
+        points.setdefault((band, group), []).append((vctrl, f))
+    if not points:
+        raise ValueError(f"no oscillator points in {folder}")
+    return {key: sorted(value) for key, value in points.items()}
+
+
+def plot_tuning(folder, output, title):
+    plt = _pyplot()
+    points = tuning_points(folder)
+    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    for (band, group), curve in sorted(points.items()):
+        volts, hertz = zip(*curve)
+        style = "-" if group == 0 else ":"
+        axis.plot(volts, np.array(hertz) / 1e9, style, marker=".", linewidth=1,
+                  color=plt.cm.viridis(band / 15), label=f"band {band}" if group == 0 else None)
+    axis.axhspan(2.92, 3.06, color="0.9", zorder=0)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=6, ncol=4, loc="upper left")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+# ------------------------------------------------------------------------------
+# Lock transient
+# ------------------------------------------------------------------------------
+
+def plot_lock(folder, output, title):
+    plt = _pyplot()
+    wave = load_wrdata(os.path.join(folder, "settle", "settle.txt"),
+                       ["ref", "div", "vctrl", "eps", "modulus"])
+    level = 0.5 * (wave["ref"].max() + wave["ref"].min())
+    ref_edges = crossings(wave["time"], wave["ref"], level, "rise")
+    div_edges = crossings(wave["time"], wave["div"], level, "rise")
+    phase = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in ref_edges])
+    mean = np.convolve(phase, np.ones(16) / 16, mode="same")
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=90, sharex=True)
+    upper.plot(ref_edges * 1e6, phase * 1e9, ".", markersize=1.5, color="0.6", label="each cycle")
+    upper.plot(ref_edges * 1e6, mean * 1e9, "-", linewidth=1, color="C0", label="16-cycle mean")
+    upper.set_ylabel("divider - reference (ns)")
+    upper.legend(fontsize=7)
+    upper.grid(alpha=0.3)
+    lower.plot(wave["time"] * 1e6, wave["vctrl"], linewidth=0.6, color="C1")
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (us)")
+    lower.grid(alpha=0.3)
+    upper.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("folder")
+    parser.add_argument("output")
+    parser.add_argument("--title", default=None)
+    arguments = parser.parse_args()
+    if not os.path.isdir(arguments.folder):
+        raise SystemExit(f"plots.py: {arguments.folder} is not a folder")
+    title = arguments.title or arguments.folder
+    if arguments.kind == "tuning":
+        plot_tuning(arguments.folder, arguments.output, title)
+    else:
+        plot_lock(arguments.folder, arguments.output, title)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,460 @@
+# ==============================================================================
+# test_bench_posts.py            known-answer tests of the bench post scripts
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from model import divider_post, pump_post, vco_post
+
+
+def write_pairs(path, t, *columns):
+    np.savetxt(path, np.column_stack([c for column in columns for c in (t, column)]),
+               fmt="%.12e")
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Oscillator: one transient point
+# ------------------------------------------------------------------------------
+
+def oscillator(frequency, amplitude=0.3, vcm=0.95, idd=6.2e-3, chirp=0.0,
+               cycles=40, steps=20):
+    """Differential sine whose frequency moves by chirp over the window."""
+    t = np.arange(cycles * steps + 1) / (frequency * steps)
+    window = t[-1]
+    centre = 0.5 * window
+    phase = 2 * np.pi * frequency * (t + chirp * (t - centre) ** 2 / (2 * window))
+    outp = vcm + amplitude * np.sin(phase + 0.4)
+    outn = vcm - amplitude * np.sin(phase + 0.4)
+    current = idd + 1e-4 * np.sin(2 * phase)
+    return t, outp, outn, current
+
+
+def write_point(folder, band, group, vctrl, **shape):
+    write_pairs(folder / f"pt_b{band}_g{group}_v{vctrl}.txt", *oscillator(**shape))
+
+
+def test_point_known_values(tmp_path):
+    write_point(tmp_path, 5, 2, 0.9, frequency=3.05e9)
+    result = vco_post.point(tmp_path, 5, 2, 0.9)
+    assert result["f"] == pytest.approx(3.05e9, rel=1e-5)
+    assert result["swing"] == pytest.approx(0.6, rel=0.02)
+    assert result["vcm"] == pytest.approx(0.95, abs=1e-3)
+    assert result["idd"] == pytest.approx(6.2e-3, rel=1e-3)
+
+
+# The halves of the window may differ by 0.2 %; the chirp moves them by chirp / 2.
+@pytest.mark.parametrize("chirp, settled", [(0.0028, True), (-0.0028, True),
+                                            (0.006, False), (-0.006, False)])
+def test_point_settling_limit(tmp_path, chirp, settled):
+    write_point(tmp_path, 0, 0, 0.4, frequency=3.05e9, chirp=chirp)
+    if settled:
+        assert vco_post.point(tmp_path, 0, 0, 0.4)["f"] == pytest.approx(3.05e9, rel=1e-3)
+    else:
+        with pytest.raises(ValueError, match="inside the window"):
+            vco_post.point(tmp_path, 0, 0, 0.4)
+
+
+def test_point_rejects_a_dead_oscillator(tmp_path):
+    write_point(tmp_path, 0, 0, 0.4, frequency=3.05e9, amplitude=0.08)
+    with pytest.raises(ValueError, match="not oscillating"):
+        vco_post.point(tmp_path, 0, 0, 0.4)
+    write_point(tmp_path, 0, 0, 1.3, frequency=3.05e9, amplitude=0.12)
+    assert vco_post.point(tmp_path, 0, 0, 1.3)["swing"] == pytest.approx(0.24, rel=0.02)
+
+
+def test_point_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        vco_post.point(tmp_path, 3, 1, 0.5)
+    path = tmp_path / "pt_b3_g1_v0.5.txt"
+    path.write_text(" 0.0 0.9 0.0 0.9\n 1.0 0.9 1.0 0.9\n")
+    with pytest.raises(ValueError, match="columns do not fit"):
+        vco_post.point(tmp_path, 3, 1, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator: continuous range
+# ------------------------------------------------------------------------------
+
+def bands(centres, half_width=27e6):
+    centres = np.asarray(centres, dtype=float)
+    return centres - half_width, centres + half_width
+
+
+def test_covered_range_without_gaps():
+    f_low, f_high = bands(3.4e9 - 30e6 * np.arange(16))
+    bottom, top = vco_post.covered_range(f_low, f_high, 2.99e9)
+    assert (bottom, top) == (pytest.approx(2.923e9), pytest.approx(3.427e9))
+    order = np.random.default_rng(5).permutation(16)
+    assert vco_post.covered_range(f_low[order], f_high[order], 2.99e9) == (bottom, top)
+
+
+# Bands 54 MHz wide, 30 MHz apart, with a 70 MHz step between bands 7 and 8
+# that leaves a gap from 3.147 to 3.163 GHz.
+GAPPED = np.concatenate([3.4e9 - 30e6 * np.arange(8), 3.12e9 - 30e6 * np.arange(8)])
+
+
+@pytest.mark.parametrize("target, expected", [
+    (3.30e9, (3.163e9, 3.427e9)),
+    (3.00e9, (2.883e9, 3.147e9)),
+    (3.163e9, (3.163e9, 3.427e9)),
+    (3.147e9, (2.883e9, 3.147e9)),
+])
+def test_covered_range_picks_the_run_holding_target(target, expected):
+    f_low, f_high = bands(GAPPED)
+    assert vco_post.covered_range(f_low, f_high, target) == pytest.approx(expected)
+    assert vco_post.covered_range(f_low[::-1], f_high[::-1], target) == pytest.approx(expected)
+
+
+# The wider run lies above the gap in the first case and below it in the second.
+@pytest.mark.parametrize("centres, gap, expected", [
+    (np.concatenate([3.4e9 - 30e6 * np.arange(10), 3.06e9 - 30e6 * np.arange(6)]),
+     3.095e9, (3.103e9, 3.427e9)),
+    (np.concatenate([3.4e9 - 30e6 * np.arange(6), 3.18e9 - 30e6 * np.arange(10)]),
+     3.215e9, (2.883e9, 3.207e9)),
+])
+def test_covered_range_outside_every_run_takes_the_widest(centres, gap, expected):
+    f_low, f_high = bands(centres)
+    for target in (gap, 2.5e9, 3.6e9):
+        assert vco_post.covered_range(f_low, f_high, target) == pytest.approx(expected)
+        assert vco_post.covered_range(f_low[::-1], f_high[::-1], target) == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator: start-up gain and load on vctrl
+# ------------------------------------------------------------------------------
+
+AC_GRID = np.linspace(2.4e9, 3.6e9, 401)
+
+
+def write_ac(folder, resonance, grid=AC_GRID, active_grid=None):
+    """Tank conductance that rises with frequency and a core that cancels
+    more of it higher up, so a wrong row gives another gain."""
+    ratio = grid / resonance
+    impedance = 300.0 / np.sqrt(1 + 100 * (ratio - 1 / ratio) ** 2)
+    g_passive = 8e-3 * (grid / 3e9) ** 2
+    write_pairs(folder / "ac_off.txt", grid, impedance, g_passive)
+    active_grid = grid if active_grid is None else active_grid
+    g_active = -2.4e-2 * (active_grid / 3e9) ** 3
+    np.savetxt(folder / "ac_on.txt", np.column_stack([active_grid, g_active]), fmt="%.12e")
+
+
+@pytest.mark.parametrize("resonance", [2.7e9, 3.3e9])
+def test_startup_gain_at_the_tank_peak(tmp_path, resonance):
+    write_ac(tmp_path, resonance)
+    gain, found = vco_post.startup_gain(tmp_path)
+    scale = resonance / 3e9
+    expected = (8e-3 * scale ** 2 + 2.4e-2 * scale ** 3) / (8e-3 * scale ** 2)
+    assert found == pytest.approx(resonance)
+    assert gain == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("resonance", [2.2e9, 3.9e9])
+def test_startup_gain_rejects_a_resonance_off_the_sweep(tmp_path, resonance):
+    write_ac(tmp_path, resonance)
+    with pytest.raises(ValueError, match="outside the ac sweep"):
+        vco_post.startup_gain(tmp_path)
+
+
+def test_startup_gain_missing_file(tmp_path):
+    write_ac(tmp_path, 3e9)
+    (tmp_path / "ac_on.txt").unlink()
+    with pytest.raises(OSError, match="ac_on.txt"):
+        vco_post.startup_gain(tmp_path)
+
+
+def test_startup_gain_rejects_sweeps_on_different_grids(tmp_path):
+    write_ac(tmp_path, 2.7e9, active_grid=np.linspace(2.4e9, 3.6e9, 201))
+    with pytest.raises(ValueError, match="frequenc"):
+        vco_post.startup_gain(tmp_path)
+
+
+def write_admittance(path, capacitance, rows=1):
+    omega = 2 * math.pi * 1e6
+    row = [1e6, 1.0e-3, 1e6, omega * capacitance]
+    np.savetxt(path, np.array([row] * rows), fmt="%.12e")
+
+
+def test_vctrl_load_known_capacitance(tmp_path):
+    write_admittance(tmp_path / "vctrl_g0.txt", 2.6e-12)
+    assert vco_post.vctrl_load(tmp_path, "vctrl_g0.txt") == pytest.approx(2.6e-12, rel=1e-9)
+
+
+def test_vctrl_load_reads_the_first_of_several_rows(tmp_path):
+    write_admittance(tmp_path / "vctrl_g0.txt", 2.6e-12, rows=2)
+    load = vco_post.vctrl_load(tmp_path, "vctrl_g0.txt")
+    assert np.ndim(load) == 0 and load == pytest.approx(2.6e-12, rel=1e-9)
+
+
+def test_vctrl_load_missing_file(tmp_path):
+    with pytest.raises(OSError, match="vctrl_g3.txt"):
+        vco_post.vctrl_load(tmp_path, "vctrl_g3.txt")
+
+
+# ------------------------------------------------------------------------------
+# Oscillator: whole figure set
+# ------------------------------------------------------------------------------
+
+SLOPES = (60e6, 80e6, 100e6, 120e6)
+CENTRES = np.concatenate([3.4e9 - 30e6 * np.arange(10), 3.09e9 - 30e6 * np.arange(6)])
+
+
+def synthetic_frequency(band, group, vctrl):
+    return CENTRES[band] + SLOPES[group] * (vctrl - 0.85)
+
+
+@pytest.fixture(scope="module")
+def vco_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vco")
+    wanted = {(band, 0, v) for band in vco_post.RANGE_BANDS for v in (0.4, 1.3)}
+    wanted |= {(band, group, v) for band in vco_post.GAIN_BANDS
+               for group in vco_post.GROUPS for v in vco_post.GAIN_POINTS}
+    for band, group, vctrl in wanted:
+        amplitude = 0.25 + 0.01 * group + 0.001 * band
+        write_point(folder, band, group, vctrl, frequency=synthetic_frequency(band, group, vctrl),
+                    amplitude=amplitude, vcm=0.9 + 0.01 * group, idd=5e-3 + 1e-4 * group)
+    write_ac(folder, 3.0e9)
+    write_admittance(folder / "vctrl_g0.txt", 2.6e-12)
+    write_admittance(folder / "vctrl_g3.txt", 3.1e-12)
+    return folder
+
+
+def test_vco_main_figures(vco_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(vco_folder))
+    vco_post.main()
+    result = figures(capsys.readouterr().out)
+
+    assert len(result) == 3 + 32 + 24 + 4 + 1 + 2
+    assert result["f_low_ghz"] == pytest.approx(2.913, abs=1e-4)
+    assert result["f_high_ghz"] == pytest.approx(3.427, abs=1e-4)
+    assert result["overlap_min_pct"] == pytest.approx(35.0, abs=0.1)
+    assert result["f_b00_v04_ghz"] == pytest.approx(3.373, abs=1e-4)
+    assert result["f_b15_v13_ghz"] == pytest.approx(2.967, abs=1e-4)
+    for band in vco_post.GAIN_BANDS:
+        for group in vco_post.GROUPS:
+            for span in ("0509", "0913"):
+                name = f"kvco_b{band:02d}_g{group}_v{span}_mhzv"
+                assert result[name] == pytest.approx(SLOPES[group] / 1e6, rel=1e-4)
+    assert result["swing_min_v"] == pytest.approx(2 * 0.253, rel=0.02)
+    assert result["swing_max_v"] == pytest.approx(2 * 0.289, rel=0.02)
+    assert result["vcm_v"] == pytest.approx(0.915, abs=1e-3)
+    assert result["core_ma"] == pytest.approx(5.15, abs=1e-3)
+    assert result["startup_gain"] == pytest.approx(4.0, rel=1e-4)
+    assert result["vctrl_load_g0_pf"] == pytest.approx(2.6, rel=1e-5)
+    assert result["vctrl_load_g3_pf"] == pytest.approx(3.1, rel=1e-5)
+
+
+def test_vco_main_stops_on_a_missing_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="pt_b0_g0_v0.4.txt not found"):
+        vco_post.main()
+
+
+# ------------------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------------------
+
+def test_read_values(tmp_path):
+    path = tmp_path / "pump_kvco.txt"
+    path.write_text("kvco = 1.05e8\ntstart = 1.25e-07\n\nnot a figure\n")
+    assert pump_post.read_values(path) == {"kvco": 1.05e8, "tstart": 1.25e-7}
+
+
+def test_read_values_rejects_a_garbled_number(tmp_path):
+    path = tmp_path / "pump_kvco.txt"
+    path.write_text("kvco = 1.05e8\ntstart = 1.25e-07s\n")
+    with pytest.raises(ValueError, match="1.25e-07s"):
+        pump_post.read_values(path)
+
+
+def test_read_time(tmp_path):
+    path = tmp_path / "wall_start.txt"
+    path.write_text("1712345678.250000000\n")
+    assert pump_post.read_time(path) == pytest.approx(1712345678.25, abs=1e-6)
+    path.write_text("\n")
+    with pytest.raises(ValueError, match="could not convert"):
+        pump_post.read_time(path)
+    with pytest.raises(OSError):
+        pump_post.read_time(tmp_path / "wall_end.txt")
+
+
+def write_pump(folder, kvco=1.05e8, amplitude=1e-4, start=1000.25, end=1012.75):
+    (folder / "pump_kvco.txt").write_text(f"kvco = {kvco!r}\ntstart = 1.25e-07\n")
+    t = np.linspace(0, 600e-9, 8001)
+    # large ripple before tstart, so a spur taken from time zero shows up
+    early = np.where(t < 1.25e-7, 5e-3 * np.sin(2 * np.pi * 1e8 * t), 0.0)
+    vctrl = 0.85 + 1e3 * t + amplitude * np.sin(2 * np.pi * 1e8 * t + 0.3) + early
+    np.savetxt(folder / "pump_lock.txt", np.column_stack([t, vctrl]), fmt="%.12e")
+    (folder / "wall_start.txt").write_text(f"{start}\n")
+    (folder / "wall_end.txt").write_text(f"{end}\n")
+
+
+def test_pump_main_figures(tmp_path, monkeypatch, capsys):
+    write_pump(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    pump_post.main()
+    result = figures(capsys.readouterr().out)
+    assert result["ref_spur_dbc"] == pytest.approx(20 * np.log10(1.05e8 * 1e-4 / 2e8), abs=0.02)
+    assert result["wall_s"] == pytest.approx(12.5)
+
+
+def test_pump_main_rejects_a_negative_gain(tmp_path, monkeypatch):
+    write_pump(tmp_path, kvco=-1.05e8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="not positive"):
+        pump_post.main()
+
+
+def test_pump_main_missing_inputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_pump(tmp_path)
+    (tmp_path / "pump_kvco.txt").write_text("kvco = 1.05e8\n")
+    with pytest.raises(KeyError, match="tstart"):
+        pump_post.main()
+    write_pump(tmp_path)
+    (tmp_path / "pump_lock.txt").unlink()
+    with pytest.raises(ValueError, match="not found"):
+        pump_post.main()
+    write_pump(tmp_path)
+    (tmp_path / "wall_end.txt").unlink()
+    with pytest.raises(OSError, match="wall_end.txt"):
+        pump_post.main()
+
+
+# ------------------------------------------------------------------------------
+# Divider: modulus asked of each cycle
+# ------------------------------------------------------------------------------
+
+WORD = ("ext", "p4", "p3", "p2", "p1", "p0")
+
+
+def word(modulus):
+    if modulus < 32:
+        return {"ext": 0, "p4": 0, "p3": (modulus - 16) >> 3 & 1, "p2": (modulus - 16) >> 2 & 1,
+                "p1": (modulus - 16) >> 1 & 1, "p0": (modulus - 16) & 1}
+    rest = modulus - 32
+    return {"ext": 1, "p4": rest >> 4 & 1, "p3": rest >> 3 & 1, "p2": rest >> 2 & 1,
+            "p1": rest >> 1 & 1, "p0": rest & 1}
+
+
+@pytest.mark.parametrize("high, expected", [
+    ((), 16), (("p0",), 17), (("p1",), 18), (("p2",), 20), (("p3",), 24),
+    (("p4",), 16), (("ext",), 32), (("ext", "p4"), 48), (("ext", "p0"), 33),
+    (("ext", "p4", "p3", "p2", "p1", "p0"), 63), (("p3", "p2", "p1", "p0"), 31),
+])
+def test_asked_moduli_bit_weights(high, expected):
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = {"time": t}
+    for name in WORD:
+        wave[name] = np.array([0.0, 1.8, 1.8, 0.0]) if name in high else np.zeros(4)
+    moduli = divider_post.asked_moduli(wave, np.array([0.1, 1.5, 2.9]), 0.9)
+    assert list(moduli) == [16, expected, 16]
+
+
+def test_runs_of_consecutive_cycles():
+    assert divider_post.runs(np.array([], dtype=int)) == []
+    assert divider_post.runs(np.array([4])) == [(4, 4)]
+    assert divider_post.runs(np.array([0, 1, 2, 5, 6, 9])) == [(0, 2), (5, 6), (9, 9)]
+    assert divider_post.runs(np.array([0, 1, 3, 4])) == [(0, 1), (3, 4)]
+
+
+# ------------------------------------------------------------------------------
+# Divider: whole bench on a synthetic record
+# ------------------------------------------------------------------------------
+
+PERIOD = 1 / 3.2e9
+STEP = PERIOD / 4
+START_UP = [(16, 16, 0, 0)] * 5
+FIXED = [(m, m, 0, 0) for m in range(16, 64)]
+N306 = [(m, m, 1, 0) for m in (30, 31, 30, 31, 32, 30, 31, 30)]
+N305 = [(m, m, 1, 1) for m in (31, 30, 30, 31, 30, 30, 31, 30)]
+
+
+def divider_record(path, cycles):
+    """Clock sampled four times a period: rises at 0.5 steps, mod0 one step
+    after the clock edge that ends a cycle, fout two steps before it, and
+    the word moves a step after mod0. Each cycle is (asked, run, sel, wrd)."""
+    ends = 2 + np.concatenate([[0], np.cumsum([run for _, run, _, _ in cycles])])
+    samples = 4 * (ends[-1] + 3)
+    index = np.arange(samples)
+    wave = {"clk": np.where(np.isin(index % 4, (1, 2)), 1.8, 0.0)}
+    wave["mod0"] = np.where(np.isin(index, np.concatenate([4 * ends + k for k in (2, 3, 4)])),
+                            1.8, 0.0)
+    wave["fout"] = np.where(np.isin(index, np.concatenate([4 * ends + k for k in (0, 1)])),
+                            1.8, 0.0)
+    owner = np.minimum(np.searchsorted(4 * ends[:-1] + 2, index), len(cycles) - 1)
+    words = [word(asked) for asked, _, _, _ in cycles]
+    for name in WORD:
+        wave[name] = 1.8 * np.array([words[k][name] for k in owner])
+    wave["sel"] = 1.8 * np.array([cycles[k][2] for k in owner])
+    wave["wrd"] = 1.8 * np.array([cycles[k][3] for k in owner])
+
+    header = "time " + " ".join(f"v({name})" for name in divider_post.NAMES)
+    columns = [index * STEP] + [wave[name] for name in divider_post.NAMES]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e", header=header, comments="")
+
+
+def run_divider(folder, cycles, monkeypatch, capsys):
+    divider_record(folder / "divider.txt", cycles)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(divider_post, "MIN_CYCLES", 6)
+    divider_post.main()
+    return figures(capsys.readouterr().out)
+
+
+def test_divider_main_clean_record(tmp_path, monkeypatch, capsys):
+    result = run_divider(tmp_path, START_UP + FIXED + N306 + N305, monkeypatch, capsys)
+    assert result == pytest.approx({
+        "errors_fixed": 0, "cycles_fixed": 48,
+        "errors_n306": 0, "cycles_n306": 8, "crossings_n306": 2,
+        "errors_n305": 0, "cycles_n305": 8, "crossings_n305": 0,
+        "cycles_checked": 64, "count_errors": 0,
+        "mod0_delay_ps": STEP * 1e12, "fout_lead_ps": 2 * STEP * 1e12,
+    }, abs=0.06)
+
+
+@pytest.mark.parametrize("part, position", [("fixed", 30), ("n306", 3), ("n305", 6)])
+def test_divider_main_books_a_wrong_cycle_to_its_part(tmp_path, monkeypatch, capsys,
+                                                     part, position):
+    parts = {"fixed": list(FIXED), "n306": list(N306), "n305": list(N305)}
+    asked, run, sel, wrd = parts[part][position]
+    parts[part][position] = (asked, run - 1, sel, wrd)
+    result = run_divider(tmp_path, START_UP + parts["fixed"] + parts["n306"] + parts["n305"],
+                         monkeypatch, capsys)
+    for name in parts:
+        assert result[f"errors_{name}"] == (1 if name == part else 0)
+    assert result["count_errors"] == 1
+
+
+def test_divider_main_needs_every_fixed_modulus(tmp_path, monkeypatch, capsys):
+    fixed = [cycle for cycle in FIXED if cycle[0] != 47]
+    with pytest.raises(SystemExit) as stop:
+        run_divider(tmp_path, START_UP + fixed + N306 + N305, monkeypatch, capsys)
+    assert stop.value.code == 1
+    assert "moduli never asked in the sweep: [47]" in capsys.readouterr().err
+
+
+def test_divider_main_needs_enough_cycles(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit) as stop:
+        run_divider(tmp_path, START_UP + FIXED + N306 + N305[:5], monkeypatch, capsys)
+    assert stop.value.code == 1
+    assert "n305: 5 cycles, at least 6 needed" in capsys.readouterr().err
+
+
+def test_divider_main_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        divider_post.main()
+    assert stop.value.code == 1
+    assert "divider.txt not found" in capsys.readouterr().err
