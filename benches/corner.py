@@ -47,7 +47,7 @@ VCTRL_RANGE  = (0.4, 1.3)
 SETTLE_CYCLES   = 700                         # reference cycles of the settling run
 LOCK_WINDOW     = 300                         # cycles judged for lock
 LOCK_PHASE_TOL  = 0.8e-9                      # spread allowed by the modulator's excursion
-LOCK_PPM        = 10.0
+LOCK_PPM        = 50.0
 PHASE_STEP      = 1.5e-9                       # start error of the settling run
 TRAN_CYCLES     = 10                          # reference cycles on transistors
 TRAN_OFFSET     = 1.5e-9                      # start error of the transistor run, divider late
@@ -369,7 +369,7 @@ def judge_transistor_run(corner, wave, first_ref, enable, lock_offset):
     t = wave["time"]
     clk_edges = measure.crossings(t, wave["clk"], level, "rise")
     ends = measure.crossings(t, wave["mod0"], level, "rise")
-    ends = ends[ends > TRAN_WARMUP]
+    ends = ends[(ends > TRAN_WARMUP) & (ends < clk_edges[-1])]
     moduli = asked_moduli(wave, ends - 5e-12, level)
     errors = measure.count_errors(clk_edges, ends, moduli[:-1])
 

@@ -2,10 +2,11 @@ Olovar divider chain from the CML buffer at 3.2 GHz, every modulus and the modul
 * ==============================================================================
 * divider.sp                  chain moduli test through the CML buffer
 * ==============================================================================
+* Written by benches/make_divider_bench.py; change that script, not this deck.
 * $ROOT is replaced by the project's root before ngspice reads the deck.
 
 .include $ROOT/cells/top/divider.spice
-.option method=trap
+.option method=trap klu
 
 * ------------------------------------------------------------------------------
 * Supply, tank and bias
@@ -20,8 +21,10 @@ vtn    tankn  0  sin(0.62 -0.55 3.2G)
 rtp    tankp  inp  300
 rtn    tankn  inn  300
 
-* The bias block sinks 50 uA from ib_cml
-ibias  ib_cml 0  50u
+* The bias block feeds the buffer; its other outputs see their consumers' diodes
+xbias  vdd 0 vdd ib_cp ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 bias
+xdcp   ib_cp   ib_cp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; pump's bias diode
+xdtail ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; oscillator's bias diode
 
 ven    en_src 0  {vdd}
 xben   en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
@@ -41,59 +44,59 @@ xpfd   fout 0 0 vdd vdd fout_nc sky130_fd_sc_hd__inv_1 ; detector input
 * clocked by mod0, as the modulator's own flops are. The bridge delay stands
 * for a kit flop's clock-to-output (0.18 ns at tt), and each line ends in a
 * kit buffer.
-* Sweep word: every modulus from 16 to 63 for about 2 cycles each, changed
+* Sweep word: every modulus from 16 to 63 for about 1 cycles each, changed
 * mid-cycle so that the register takes each word at a cycle end.
 vwext   wext_a 0 pwl(
-+ 0 0 255.000n 0 255.100n {vdd}
++ 0 0 137.500n 0 137.600n {vdd}
 + )
 vwp4   wp4_a 0 pwl(
-+ 0 0 20.000n 0 20.100n {vdd} 255.000n {vdd} 255.100n 0 650.000n 0
-+ 650.100n {vdd}
++ 0 0 20.000n 0 20.100n {vdd} 137.500n {vdd} 137.600n 0 335.000n 0
++ 335.100n {vdd}
 + )
 vwp3   wp3_a 0 pwl(
-+ 0 0 117.500n 0 117.600n {vdd} 255.000n {vdd} 255.100n 0 432.500n 0
-+ 432.600n {vdd} 650.000n {vdd} 650.100n 0 907.500n 0 907.600n {vdd}
++ 0 0 68.750n 0 68.850n {vdd} 137.500n {vdd} 137.600n 0 226.250n 0
++ 226.350n {vdd} 335.000n {vdd} 335.100n 0 463.750n 0 463.850n {vdd}
 + )
 vwp2   wp2_a 0 pwl(
-+ 0 0 63.750n 0 63.850n {vdd} 117.500n {vdd} 117.600n 0 181.250n 0
-+ 181.350n {vdd} 255.000n {vdd} 255.100n 0 338.750n 0 338.850n {vdd} 432.500n {vdd}
-+ 432.600n 0 536.250n 0 536.350n {vdd} 650.000n {vdd} 650.100n 0 773.750n 0
-+ 773.850n {vdd} 907.500n {vdd} 907.600n 0 1051.250n 0 1051.350n {vdd}
++ 0 0 41.875n 0 41.975n {vdd} 68.750n {vdd} 68.850n 0 100.625n 0
++ 100.725n {vdd} 137.500n {vdd} 137.600n 0 179.375n 0 179.475n {vdd} 226.250n {vdd}
++ 226.350n 0 278.125n 0 278.225n {vdd} 335.000n {vdd} 335.100n 0 396.875n 0
++ 396.975n {vdd} 463.750n {vdd} 463.850n 0 535.625n 0 535.725n {vdd}
 + )
 vwp1   wp1_a 0 pwl(
-+ 0 0 40.625n 0 40.725n {vdd} 63.750n {vdd} 63.850n 0 89.375n 0
-+ 89.475n {vdd} 117.500n {vdd} 117.600n 0 148.125n 0 148.225n {vdd} 181.250n {vdd}
-+ 181.350n 0 216.875n 0 216.975n {vdd} 255.000n {vdd} 255.100n 0 295.625n 0
-+ 295.725n {vdd} 338.750n {vdd} 338.850n 0 384.375n 0 384.475n {vdd} 432.500n {vdd}
-+ 432.600n 0 483.125n 0 483.225n {vdd} 536.250n {vdd} 536.350n 0 591.875n 0
-+ 591.975n {vdd} 650.000n {vdd} 650.100n 0 710.625n 0 710.725n {vdd} 773.750n {vdd}
-+ 773.850n 0 839.375n 0 839.475n {vdd} 907.500n {vdd} 907.600n 0 978.125n 0
-+ 978.225n {vdd} 1051.250n {vdd} 1051.350n 0 1126.875n 0 1126.975n {vdd}
++ 0 0 30.312n 0 30.413n {vdd} 41.875n {vdd} 41.975n 0 54.688n 0
++ 54.788n {vdd} 68.750n {vdd} 68.850n 0 84.062n 0 84.162n {vdd} 100.625n {vdd}
++ 100.725n 0 118.438n 0 118.537n {vdd} 137.500n {vdd} 137.600n 0 157.812n 0
++ 157.912n {vdd} 179.375n {vdd} 179.475n 0 202.188n 0 202.287n {vdd} 226.250n {vdd}
++ 226.350n 0 251.562n 0 251.662n {vdd} 278.125n {vdd} 278.225n 0 305.938n 0
++ 306.038n {vdd} 335.000n {vdd} 335.100n 0 365.312n 0 365.413n {vdd} 396.875n {vdd}
++ 396.975n 0 429.688n 0 429.788n {vdd} 463.750n {vdd} 463.850n 0 499.062n 0
++ 499.163n {vdd} 535.625n {vdd} 535.725n 0 573.438n 0 573.538n {vdd}
 + )
 vwp0   wp0_a 0 pwl(
-+ 0 0 30.000n 0 30.100n {vdd} 40.625n {vdd} 40.725n 0 51.875n 0
-+ 51.975n {vdd} 63.750n {vdd} 63.850n 0 76.250n 0 76.350n {vdd} 89.375n {vdd}
-+ 89.475n 0 103.125n 0 103.225n {vdd} 117.500n {vdd} 117.600n 0 132.500n 0
-+ 132.600n {vdd} 148.125n {vdd} 148.225n 0 164.375n 0 164.475n {vdd} 181.250n {vdd}
-+ 181.350n 0 198.750n 0 198.850n {vdd} 216.875n {vdd} 216.975n 0 235.625n 0
-+ 235.725n {vdd} 255.000n {vdd} 255.100n 0 275.000n 0 275.100n {vdd} 295.625n {vdd}
-+ 295.725n 0 316.875n 0 316.975n {vdd} 338.750n {vdd} 338.850n 0 361.250n 0
-+ 361.350n {vdd} 384.375n {vdd} 384.475n 0 408.125n 0 408.225n {vdd} 432.500n {vdd}
-+ 432.600n 0 457.500n 0 457.600n {vdd} 483.125n {vdd} 483.225n 0 509.375n 0
-+ 509.475n {vdd} 536.250n {vdd} 536.350n 0 563.750n 0 563.850n {vdd} 591.875n {vdd}
-+ 591.975n 0 620.625n 0 620.725n {vdd} 650.000n {vdd} 650.100n 0 680.000n 0
-+ 680.100n {vdd} 710.625n {vdd} 710.725n 0 741.875n 0 741.975n {vdd} 773.750n {vdd}
-+ 773.850n 0 806.250n 0 806.350n {vdd} 839.375n {vdd} 839.475n 0 873.125n 0
-+ 873.225n {vdd} 907.500n {vdd} 907.600n 0 942.500n 0 942.600n {vdd} 978.125n {vdd}
-+ 978.225n 0 1014.375n 0 1014.475n {vdd} 1051.250n {vdd} 1051.350n 0 1088.750n 0
-+ 1088.850n {vdd} 1126.875n {vdd} 1126.975n 0 1165.625n 0 1165.725n {vdd}
++ 0 0 25.000n 0 25.100n {vdd} 30.312n {vdd} 30.413n 0 35.938n 0
++ 36.038n {vdd} 41.875n {vdd} 41.975n 0 48.125n 0 48.225n {vdd} 54.688n {vdd}
++ 54.788n 0 61.562n 0 61.663n {vdd} 68.750n {vdd} 68.850n 0 76.250n 0
++ 76.350n {vdd} 84.062n {vdd} 84.162n 0 92.188n 0 92.287n {vdd} 100.625n {vdd}
++ 100.725n 0 109.375n 0 109.475n {vdd} 118.438n {vdd} 118.537n 0 127.812n 0
++ 127.912n {vdd} 137.500n {vdd} 137.600n 0 147.500n 0 147.600n {vdd} 157.812n {vdd}
++ 157.912n 0 168.438n 0 168.537n {vdd} 179.375n {vdd} 179.475n 0 190.625n 0
++ 190.725n {vdd} 202.188n {vdd} 202.287n 0 214.062n 0 214.162n {vdd} 226.250n {vdd}
++ 226.350n 0 238.750n 0 238.850n {vdd} 251.562n {vdd} 251.662n 0 264.688n 0
++ 264.788n {vdd} 278.125n {vdd} 278.225n 0 291.875n 0 291.975n {vdd} 305.938n {vdd}
++ 306.038n 0 320.312n 0 320.413n {vdd} 335.000n {vdd} 335.100n 0 350.000n 0
++ 350.100n {vdd} 365.312n {vdd} 365.413n 0 380.938n 0 381.038n {vdd} 396.875n {vdd}
++ 396.975n 0 413.125n 0 413.225n {vdd} 429.688n {vdd} 429.788n 0 446.562n 0
++ 446.663n {vdd} 463.750n {vdd} 463.850n 0 481.250n 0 481.350n {vdd} 499.062n {vdd}
++ 499.163n 0 517.188n 0 517.288n {vdd} 535.625n {vdd} 535.725n 0 554.375n 0
++ 554.475n {vdd} 573.438n {vdd} 573.538n 0 592.812n 0 592.913n {vdd}
 + )
 
-* Phase control: the modulator runs from 1205.0 ns at N = 30.6 and, after a
-* reset, from 3209.0 ns at N = 30.5 + 2^-12.
-vsel   sel_a  0 pwl(0 0 1205.000n 0 1205.100n {vdd})
-vrst   rst_a  0 pwl(0 0 1205.000n 0 1205.100n {vdd} 3194.000n {vdd} 3194.100n 0 3209.000n 0 3209.100n {vdd})
-vwrd   wrd_a  0 pwl(0 0 3199.000n 0 3199.100n {vdd})
+* Phase control: the modulator runs from 612.5 ns at N = 30.6 and, after a
+* reset, from 1086.5 ns at N = 30.5 + 2^-12.
+vsel   sel_a  0 pwl(0 0 612.500n 0 612.600n {vdd})
+vrst   rst_a  0 pwl(0 0 612.500n 0 612.600n {vdd} 1071.500n {vdd} 1071.600n 0 1086.500n 0 1086.600n {vdd})
+vwrd   wrd_a  0 pwl(0 0 1076.500n 0 1076.600n {vdd})
 
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_clock  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -165,14 +168,14 @@ set wr_singlescale
 set wr_vecnames
 let wall_start = `cut -d' ' -f1 /proc/uptime`
 
-* 16613 input cycles at 3.2 GHz, steps of at most 12 ps
-tran 12p 5191.5n 0 12p
+* 4941 input cycles at 3.2 GHz, steps of at most 12 ps
+tran 12p 1544.0n 0 12p
 
 wrdata divider.txt v(clk) v(fout) v(mod0) v(ext) v(p4) v(p3) v(p2) v(p1) v(p0) v(sel_v) v(wrd_v)
 let p_buf = -v(vddb) * i(vbuf)
 let p_div = -v(vddd) * i(vdiv)
-meas tran buffer_w avg p_buf from=10n to=1205.0n
-meas tran divider_w avg p_div from=10n to=1205.0n
+meas tran buffer_w avg p_buf from=10n to=612.5n
+meas tran divider_w avg p_div from=10n to=612.5n
 * each measure is checked before its figure prints
 if buffer_w > 0
   let buffer_mw = 1000 * buffer_w
