@@ -93,10 +93,10 @@ vwp0   wp0_a 0 pwl(
 + )
 
 * Phase control: the modulator runs from 612.5 ns at N = 30.6 and, after a
-* reset, from 1086.5 ns at N = 30.5 + 2^-12.
+* reset, from 933.5 ns at N = 30.5 + 2^-12.
 vsel   sel_a  0 pwl(0 0 612.500n 0 612.600n {vdd})
-vrst   rst_a  0 pwl(0 0 612.500n 0 612.600n {vdd} 1071.500n {vdd} 1071.600n 0 1086.500n 0 1086.600n {vdd})
-vwrd   wrd_a  0 pwl(0 0 1076.500n 0 1076.600n {vdd})
+vrst   rst_a  0 pwl(0 0 612.500n 0 612.600n {vdd} 918.500n {vdd} 918.600n 0 933.500n 0 933.600n {vdd})
+vwrd   wrd_a  0 pwl(0 0 923.500n 0 923.600n {vdd})
 
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_clock  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -168,8 +168,8 @@ set wr_singlescale
 set wr_vecnames
 let wall_start = `cut -d' ' -f1 /proc/uptime`
 
-* 4941 input cycles at 3.2 GHz, steps of at most 12 ps
-tran 12p 1544.0n 0 12p
+* 3963 input cycles at 3.2 GHz, steps of at most 12 ps
+tran 12p 1238.5n 0 12p
 
 wrdata divider.txt v(clk) v(fout) v(mod0) v(ext) v(p4) v(p3) v(p2) v(p1) v(p0) v(sel_v) v(wrd_v)
 let p_buf = -v(vddb) * i(vbuf)

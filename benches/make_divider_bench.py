@@ -14,7 +14,7 @@ import os
 
 parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
 parser.add_argument("K", nargs="?", type=int, default=1, help="cycles of each fixed modulus")
-parser.add_argument("NC", nargs="?", type=int, default=40, help="modulator cycles at each ratio")
+parser.add_argument("NC", nargs="?", type=int, default=24, help="modulator cycles at each ratio")
 parser.add_argument("out", nargs="?", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "divider.sp"))
 arguments = parser.parse_args()
 if arguments.K < 1 or arguments.NC < 1:

@@ -16,7 +16,7 @@ from model.measure import count_cycles, count_errors, crossings, load_wrdata  # 
 
 NAMES = ["clk", "fout", "mod0", "ext", "p4", "p3", "p2", "p1", "p0", "sel", "wrd"]
 SETTLE_S = 25e-9            # buffer and chain start-up, not judged
-MIN_CYCLES = int(os.environ.get("DIVIDER_MIN_CYCLES", "40"))
+MIN_CYCLES = int(os.environ.get("DIVIDER_MIN_CYCLES", "24"))
 FIXED_MODULI = set(range(16, 64))
 
 

@@ -82,11 +82,12 @@ def plot_lock(folder, output, title):
     ref_edges = crossings(wave["time"], wave["ref"], level, "rise")
     div_edges = crossings(wave["time"], wave["div"], level, "rise")
     phase = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in ref_edges])
-    mean = np.convolve(phase, np.ones(16) / 16, mode="same")
+    mean = np.convolve(phase, np.ones(16) / 16, mode="valid")
+    centres = ref_edges[8:8 + mean.size]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=90, sharex=True)
     upper.plot(ref_edges * 1e6, phase * 1e9, ".", markersize=1.5, color="0.6", label="each cycle")
-    upper.plot(ref_edges * 1e6, mean * 1e9, "-", linewidth=1, color="C0", label="16-cycle mean")
+    upper.plot(centres * 1e6, mean * 1e9, "-", linewidth=1, color="C0", label="16-cycle mean")
     upper.set_ylabel("divider - reference (ns)")
     upper.legend(fontsize=7)
     upper.grid(alpha=0.3)
