@@ -12,7 +12,7 @@ NGSPICE  ?= ngspice
 
 COSIM    := build/cosim
 
-.PHONY: all cosim cosim-example rtl-test lock check test signoff clean
+.PHONY: all cosim cosim-example rtl-test lock check test signoff plots clean
 
 all: cosim
 
@@ -58,6 +58,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Main job: the closed loop at the typical corner
 lock: cosim
 	signoff sim signoff/olovar.toml loop --corner tt
+
+# Datasheet plots, drawn from the run folders that signoff sim leaves at tt
+plots: cosim
+	signoff sim signoff/olovar.toml vco --corner tt
+	signoff sim signoff/olovar.toml loop --corner tt
+	$(PYTHON) model/plots.py tuning build/signoff/olovar.sim.vco/spec/vco/tt doc/plots/tuning_tt.png \
+	    --title "$$(printf 'Oscillator tuning at tt (schematic), run: signoff sim signoff/olovar.toml vco --corner tt\nsolid: group 0 over 0.4 to 1.3 V; dotted: groups 1 to 3 in bands 3, 6, 9')"
+	$(PYTHON) model/plots.py lock build/signoff/olovar.sim.loop/spec/loop/tt doc/plots/lock_tt.png \
+	    --title "$$(printf 'Settling run at tt, 1.5 ns start error (schematic)\nrun: signoff sim signoff/olovar.toml loop --corner tt')"
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

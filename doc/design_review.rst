@@ -54,31 +54,36 @@ signoff/pending.
        at ff_cold, which breaks the bandwidth and peaking rows.
      - The bias forces a fraction of vdd across a unit of R1's own poly
        resistor, so Icp * R1 follows vdd alone.
-     - The bias bench prints Icp * R1 at every corner. The bandwidth and
-       peaking rows wait for the model.
+     - The bias bench prints Icp * R1 at every corner (0.858, 0.863 and 0.856
+       of vdd at tt, ss_hot and ff_cold). The bandwidth and peaking rows wait
+       for the model and stand open.
    * - DR-05
      - major
      - Varactor groups keyed to the band code move the gain at lock from 51
        to 70 MHz/V when the tank shifts 5.5%.
      - The group is chosen at calibration from the measured gain.
-     - The vco bench prints the gain of every group in every band at every
-       corner. The loop bench chooses the group from the measured gain.
+     - The vco bench prints the gain of every group in bands 3, 6 and 9 (the
+       bands that hold 3.05 GHz at the three corners), and the loop bench
+       measures every group's gain in its own band and picks the group from
+       it. Gains of every band that can lock wait for the model's sweep.
    * - DR-06
      - major
      - A design overlap of 1.5 steps falls to 20.6% at ss_hot, and the pump
        holds no current at vctrl 1.4 V at 1.71 V.
      - The core varactor alone tunes every band over at least two steps, and
        1.3 V is the top of the control range.
-     - vco bench overlap_min_pct at every corner. The pump bench prints the
-       up current at vctrl 1.3 V at each corner's supply.
+     - vco bench overlap_min_pct (86.8% or more at every corner). The pump
+       bench prints the up current at vctrl 1.3 V at each corner's supply
+       (80.1 uA at ss_hot, 1.71 V).
    * - DR-07
      - major
      - The varactors load vctrl with about 2 pF, which moves the third pole
        and gives 3.9 to 4.6 dB of peaking.
      - The varactor load is part of C3, and a dummy holds it equal in every
        group.
-     - Open for peaking (model pending). The vco bench reports the load on
-       vctrl, and the loop bench's settling run carries it.
+     - Open for peaking (model pending). The vco bench and the loop bench
+       measure the load on vctrl (2.7 pF at tt from the loop bench), the
+       settling run carries it, and the filter's values were chosen with it.
    * - DR-08
      - major
      - The tank common mode is the nfet pair's gate-source voltage, so
@@ -86,17 +91,19 @@ signoff/pending.
        DC-coupled CML stage has no headroom at ss_hot.
      - Varactor units and the CML input are MIM-coupled to the tank and
        biased from one resistor string.
-     - The vco bench prints the tank common mode and the gain per group. The
-       divider and loop benches drive cml2cmos from the tank at every corner.
+     - The vco bench prints the tank common mode (0.565 to 0.654 V) and the
+       gain per group. The loop bench's transistor run drives cml2cmos from
+       the oscillator at every corner.
    * - DR-09
      - major
      - At the 31/32 crossing the modulus can change while a cell samples p,
        giving cycles of 16 or 47.
      - The modulus and extension are registered on the cycle's last event,
        and the fifth cell restarts at a known phase.
-     - divider bench count_errors with the modulator co-simulated at
-       N = 30.6 and 30.5 + 2^-12, and the planted wrong-cell extension fault.
-       The flow's max-delay constraint is open (flow pending).
+     - divider bench count_errors (0 at every corner) with the modulator
+       co-simulated at N = 30.6 and 30.5 + 2^-12, and the planted wrong-cell
+       extension fault. The flow's max-delay constraint is open (flow
+       pending).
    * - DR-10
      - major
      - A hop outside the window rails vctrl with the gate open, and a 24-bit
@@ -112,8 +119,11 @@ signoff/pending.
        behavioural oscillator takes about 25 minutes a corner.
      - The settling run uses a phase-domain oscillator and divider that emit
        the divided clock. The loop bench is budgeted 12 minutes.
-     - Every bench prints its wall time, and the transistor run's cost is
-       recorded in the datasheet's timing section.
+     - Every bench prints its wall time. The 120 ns transistor run costs
+       26.7 ms a step at tt, so a settling run on transistors would take about
+       10.5 hours a corner (loop bench note, section 4), and the loop bench
+       makes the two runs. It takes 15 to 22 minutes a corner, over its
+       12-minute budget.
    * - DR-12
      - minor
      - The first-cut filter gives 0.91 MHz and up to 1.62 dB, and the lock
