@@ -12,7 +12,7 @@ NGSPICE  ?= ngspice
 
 COSIM    := build/cosim
 
-.PHONY: all cosim cosim-example rtl-test lock check test signoff plots clean
+.PHONY: all cosim cosim-example rtl-test lock check test records signoff plots clean
 
 all: cosim
 
@@ -81,7 +81,16 @@ signoff: cosim
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+# Benches that no row judges: the bias block's Icp * R1 and the behavioural
+# loop reference, printed at every corner for the record.
+CORNERS := tt ss_hot ff_cold
+records: cosim
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/olovar.toml bias --corner $$corner || exit 1; \
+	    signoff sim signoff/olovar.toml reference --corner $$corner || exit 1; \
+	done
+
+check: test records signoff
 
 clean:
 	rm -rf build

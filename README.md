@@ -66,8 +66,10 @@ the same whole run.
 | loop bench wall time (s) | 1091 | 878 | 1331 |
 
 Figures that the benches print beside the rows are given in the following
-table, from the same run, except the bias figures, which come from `signoff
-sim signoff/olovar.toml bias` at each corner.
+table, from the same run, except the bias figures. No row judges the bias
+bench or the behavioural loop reference (benches/loop_reference.sp), so
+`make check` runs both with `signoff sim` at every corner for the record, and
+the bias figures come from those runs.
 
 | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|
@@ -104,7 +106,7 @@ names SciPy too; nothing here imports it yet.
 | Command | What it does |
 |---|---|
 | `make lock` | the closed loop at the typical corner (the loop bench through `signoff sim`) |
-| `make check` | pytest, then `signoff run` whole on every configuration in signoff/, then the open list |
+| `make check` | pytest, the bias and reference benches at every corner, then `signoff run` whole on every configuration in signoff/ and the open list |
 | `make plots` | the two datasheet plots, from fresh runs at tt |
 
 `signoff` is the project's sign-off, and only a run whose last line reads
