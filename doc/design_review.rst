@@ -122,8 +122,8 @@ signoff/pending.
      - Every bench prints its wall time. The 120 ns transistor run costs
        26.7 ms a step at tt, so a settling run on transistors would take about
        10.5 hours a corner (loop bench note, section 4), and the loop bench
-       makes the two runs. It takes 15 to 22 minutes a corner, over its
-       12-minute budget.
+       makes the two runs. It takes 7 to 9 minutes a corner in the whole
+       sign-off run, and up to 22 when other runs share the machine.
    * - DR-12
      - minor
      - The first-cut filter gives 0.91 MHz and up to 1.62 dB, and the lock

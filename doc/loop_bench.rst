@@ -125,5 +125,7 @@ and held lock. At 203 steps a nanosecond and 26.7 ms a step, that is about
 1.4 million steps and 10.5 hours a corner on transistors, far over 30
 minutes. The loop bench therefore makes the two runs described above.
 
-The bench's 944 s at tt exceeds the 12 minutes that the architecture budgets
-for it. The transistor run alone takes 535 s of it.
+The bench took 944 s at tt in the run above, with other benches sharing the
+machine, over the 12 minutes that the architecture budgets for it. In the
+whole sign-off run of ``make check`` it took 460, 403 and 545 s at tt, ss_hot
+and ff_cold. The transistor run is the longest part of it.

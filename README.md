@@ -24,11 +24,13 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 
 ## 2. Results
 
-The results below come from the whole sign-off run, `signoff run
-signoff/olovar.toml` (also the last step of `make check`), on 2026-12-21. Every
-figure is from the schematic: transistor netlists with junction areas and
-estimated wire loads, no layout extracted yet. Rows marked open stand in
-signoff/pending with their reasons.
+The results below come from `make check` on a clean clone of this revision
+on 2026-12-21, whose last step is the whole sign-off run, `signoff run
+signoff/olovar.toml`. It took 26 minutes on 8 cores and ended `SIGNOFF OPEN`:
+every row that fails stands in signoff/pending with its reason, and the
+planted divider fault was caught. Every figure is from the schematic:
+transistor netlists with junction areas and estimated wire loads, no layout
+extracted yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and run |
 |---|---|---|---|---|---|
@@ -40,7 +42,7 @@ signoff/pending with their reasons.
 | power | at most 50 mW at tt | 18.6 | | | loop, transistor run, 200 fF load |
 | lock_typical | 1 | 1 | | | loop, settling and transistor runs |
 | lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
-| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
+| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos, 111 to 112 cycles with 9 crossings of 31/32 |
 | bandwidth, peaking, jitter, frac_spur, relock | | open | open | open | model bench not built |
 | standby_pulse | at least 45% | open | open | open | gate bench not built |
 | model_agreement | at most 20% | open | open | open | model not built |
@@ -63,7 +65,7 @@ the same whole run.
 | settling: time to 5% (us) | 2.29 | 1.94 | 3.23 |
 | transistor run: count errors | 0 | 0 | 0 |
 | transistor run: C1 step, divider 1.5 ns late (mV) | +5.85 | +3.50 | +8.04 |
-| loop bench wall time (s) | 1091 | 878 | 1331 |
+| loop bench wall time (s) | 460 | 403 | 545 |
 
 Figures that the benches print beside the rows are given in the following
 table, from the same run, except the bias figures. No row judges the bias
