@@ -336,7 +336,8 @@ def transistor_run(corner, name, band, group, vlock, reference_delay, enable, st
 
 
 def free_run(corner, band, group, vlock):
-    """Detector held off: where the divider's edges fall, and its delay."""
+    """Detector held off: where the divider's first edge falls, and how long
+    after the last buffer clock edge before it."""
     stop = TRAN_WARMUP + 1.3 / F_REF
     wave, cost = transistor_run(corner, "tran_free", band, group, vlock, 5e-9, 2 * stop, stop)
     level = corner.vdd / 2
@@ -425,7 +426,7 @@ def loop(corner):
     load = vctrl_load(corner, band, group, vlock)
     figures["vctrl_load_pf"] = load * 1e12
     first_div_edge, divider_delay, cost_free = free_run(corner, band, group, vlock)
-    figures["tran_divider_delay_ps"] = divider_delay * 1e12
+    figures["tran_div_after_clk_ps"] = divider_delay * 1e12
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, corner, coefficients, vlock, divider_delay, load)

@@ -15,7 +15,7 @@ xosc  vdd 0 vctrl @BAND@ @GROUP@ vb_var3 vb_var2 vb_var1 vb_var0 ib_tail vdd out
 
 * ---- next stages
 xcml  vdd 0 outp outn ib_cml vdd clk cml2cmos
-cclk  clk 0 30f                 ; divider first cell and gate input, est.
+cclk  clk 0 50f                 ; TSPC cell and 33 fF of gate input, est.
 xcpin ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pump's bias diode
 
 * ---- control voltage through the filter's impedance

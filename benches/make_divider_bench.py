@@ -81,7 +81,7 @@ xben   en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 * Buffer and chain
 * ------------------------------------------------------------------------------
 xbuf   vddb 0 inp inn ib_cml en clk cml2cmos
-cgate  clk 0 20f ; clock gate input, est.
+cgate  clk 0 33f ; clock gate input, as measured on clk_gate
 xdiv   vddd 0 clk p4 p3 p2 p1 p0 ext fout mod0 divider
 xpfd   fout 0 0 vdd vdd fout_nc sky130_fd_sc_hd__inv_1 ; detector input
 

@@ -17,7 +17,6 @@ ven  en  0 {vdd}
 vosc en_osc 0 {on*vdd}
 xbias vdd vss en ib_cp ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 bias
 xdcp  ib_cp  ib_cp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; pump mirror input
-xdcml ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; buffer tail input
 
 * ------------------------------------------------------------------------------
 * Control inputs
@@ -39,8 +38,9 @@ vg0   grp0  0 {g0*vdd}
 vcore vdd vdd_osc 0
 xosc vdd_osc vss vctrl band3 band2 band1 band0 grp2 grp1 grp0
 + vb_var3 vb_var2 vb_var1 vb_var0 ib_tail en_osc outp outn oscillator
-cnp outp vss 30f ; est. next stage
-cnn outn vss 30f ; est. next stage
+* next stage: the CML buffer, its clock loaded by the divider's first cell and the gate
+xcml vdd vss outp outn ib_cml vdd clk cml2cmos
+cclk clk vss 50f ; TSPC cell and 33 fF of gate input, est.
 
 * Start-up kick: 12 mA for 0.25 ns across the tank, about half the final swing.
 * The circuit is symmetric and noiseless, so it would sit at its balance point
