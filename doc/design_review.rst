@@ -122,7 +122,7 @@ signoff/pending.
      - Every bench prints its wall time. The 120 ns transistor run costs
        26.7 ms a step at tt, so a settling run on transistors would take about
        10.5 hours a corner (loop bench note, section 4), and the loop bench
-       makes the two runs. It takes 7 to 9 minutes a corner in the whole
+       makes the two runs. It takes 7 to 11 minutes a corner in the whole
        sign-off run, and up to 22 when other runs share the machine.
    * - DR-12
      - minor

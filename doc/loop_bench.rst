@@ -127,5 +127,5 @@ minutes. The loop bench therefore makes the two runs described above.
 
 The bench took 944 s at tt in the run above, with other benches sharing the
 machine, over the 12 minutes that the architecture budgets for it. In the
-whole sign-off run of ``make check`` it took 460, 403 and 545 s at tt, ss_hot
+whole sign-off run of ``make check`` it took 494, 409 and 631 s at tt, ss_hot
 and ff_cold. The transistor run is the longest part of it.

@@ -34,15 +34,15 @@ extracted yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and run |
 |---|---|---|---|---|---|
-| range_low | at most 2.92 GHz | 2.800 | 2.699 | 2.883 | vco |
-| range_high | at least 3.06 GHz | 3.256 | 3.169 | 3.318 | vco |
-| band_overlap | at least 25% | 112.1 | 86.8 | 102.7 | vco |
+| range_low | at most 2.92 GHz | 2.805 | 2.704 | 2.889 | vco |
+| range_high | at least 3.06 GHz | 3.265 | 3.177 | 3.328 | vco |
+| band_overlap | at least 25% | 112.1 | 86.8 | 102.7 | vco, tank loaded by cml2cmos |
 | ref_spur | at most -45 dBc | -59.3 | -64.9 | -55.1 | pump, oscillator gain from the same run |
 | ref_spur_mismatch | at most -45 dBc | worst -59.1 of 5 samples | | | pump, fixed seeds at tt |
 | power | at most 50 mW at tt | 18.6 | | | loop, transistor run, 200 fF load |
 | lock_typical | 1 | 1 | | | loop, settling and transistor runs |
 | lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
-| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos, 111 to 112 cycles with 9 crossings of 31/32 |
+| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos, 111 cycles with 9 crossings of 31/32 |
 | bandwidth, peaking, jitter, frac_spur, relock | | open | open | open | model bench not built |
 | standby_pulse | at least 45% | open | open | open | gate bench not built |
 | model_agreement | at most 20% | open | open | open | model not built |
@@ -60,12 +60,12 @@ the same whole run.
 |---|---|---|---|
 | band, group chosen from the measured gain | 6, 0 | 3, 1 | 8, 1 |
 | lock voltage (V) | 0.823 | 0.813 | 0.674 |
-| settling: final phase, divider after reference (ns) | 1.056 | 0.998 | 1.168 |
-| settling: frequency error, last 300 cycles (ppm) | -9.9 | -7.0 | -1.1 |
-| settling: time to 5% (us) | 2.29 | 1.94 | 3.23 |
+| settling: final phase, divider after reference (ns) | 1.056 | 0.997 | 1.160 |
+| settling: frequency error, last 300 cycles (ppm) | -10.4 | -7.5 | -7.0 |
+| settling: time to 5% (us) | 2.29 | 1.95 | 2.91 |
 | transistor run: count errors | 0 | 0 | 0 |
 | transistor run: C1 step, divider 1.5 ns late (mV) | +5.85 | +3.50 | +8.04 |
-| loop bench wall time (s) | 460 | 403 | 545 |
+| loop bench wall time (s) | 494 | 409 | 631 |
 
 Figures that the benches print beside the rows are given in the following
 table, from the same run, except the bias figures. No row judges the bias
@@ -83,7 +83,7 @@ the bias figures come from those runs.
 | oscillator gain per group at lock band, g0 to g3 (MHz/V) | 76, 90, 104, 118 | 66, 78, 91, 103 | 71, 84, 98, 111 | 80 within 10% |
 | tank common mode (V) | 0.611 | 0.565 | 0.654 | |
 | oscillator core current (mA) | 5.51 | 4.61 | 6.49 | |
-| start-up loop gain | 4.30 | 3.11 | 6.50 | at least 3 at ss_hot |
+| start-up loop gain | 4.29 | 3.11 | 6.48 | at least 3 at ss_hot |
 | CML buffer, divider power (mW) | 3.14, 0.72 | 2.48, 0.66 | 3.90, 0.78 | |
 
 Two plots are committed, both drawn by `make plots` (model/plots.py) from the
