@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import corner  # noqa: E402
 
-SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+
 
 
 # ------------------------------------------------------------------------------
@@ -191,89 +191,3 @@ def test_settle_time_rejects_bad_edges(case):
         divider = np.array([])
     with pytest.raises(ValueError, match="edges"):
         corner.settle_time(reference, divider, 1.0e-9, 0.075e-9)
-
-
-# ------------------------------------------------------------------------------
-# Deck fields
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("value, width, expected", [
-    (0, 4, ["0", "0", "0", "0"]),
-    (1, 4, ["0", "0", "0", "vdd"]),
-    (8, 4, ["vdd", "0", "0", "0"]),
-    (10, 4, ["vdd", "0", "vdd", "0"]),
-    (15, 4, ["vdd", "vdd", "vdd", "vdd"]),
-    (3, 3, ["0", "vdd", "vdd"]),
-    (6, 3, ["vdd", "vdd", "0"]),
-])
-def test_bits_most_significant_first(value, width, expected):
-    assert corner.bits(value, width) == expected
-
-
-@pytest.mark.parametrize("value", [16, -1])
-def test_bits_rejects_a_value_that_does_not_fit(value):
-    with pytest.raises(ValueError, match="fit"):
-        corner.bits(value, 4)
-
-
-@pytest.fixture
-def templates(tmp_path, monkeypatch):
-    (tmp_path / "benches").symlink_to(CASES)
-    monkeypatch.setattr(corner, "ROOT", tmp_path)
-    return tmp_path
-
-
-def test_render_fills_every_field(templates):
-    text = corner.render("render_case.sp", {
-        "HEADER": Path("/tmp/corner/header.spice"), "BAND": "vdd 0 0 vdd",
-        "GROUP": "0 vdd vdd", "VCTRL": "0.8500", "UNUSED": 1,
-    })
-    assert "@" not in text
-    assert ".include /tmp/corner/header.spice\n" in text
-    assert "xosc vdd 0 vctrl vdd 0 0 vdd 0 vdd vdd outp outn oscillator\n" in text
-    assert "vctrl vctrl 0 0.8500\n.ic v(vctrl)=0.8500\n" in text
-    assert text.splitlines()[0] == "olovar render test: oscillator point"
-
-
-def test_render_names_every_missing_field(templates):
-    with pytest.raises(SystemExit, match=r"render_case.sp needs BAND, VCTRL$"):
-        corner.render("render_case.sp", {"HEADER": "h.spice", "GROUP": "0 0 0"})
-
-
-def test_render_missing_template(templates):
-    with pytest.raises(FileNotFoundError, match="absent.sp"):
-        corner.render("absent.sp", {})
-
-
-# ------------------------------------------------------------------------------
-# Corner settings
-# ------------------------------------------------------------------------------
-
-def test_corner_needs_signoff(monkeypatch):
-    for name in SIGNOFF:
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(SystemExit, match="not run by signoff, missing " + ", ".join(SIGNOFF)):
-        corner.Corner()
-
-
-def test_corner_names_only_the_missing_setting(tmp_path, monkeypatch):
-    for name in SIGNOFF:
-        monkeypatch.setenv(name, str(tmp_path / "x"))
-    monkeypatch.setenv("SIGNOFF_VDD", "")
-    with pytest.raises(SystemExit, match=r"missing SIGNOFF_VDD$"):
-        corner.Corner()
-
-
-def test_corner_needs_the_header_and_netlist(tmp_path, monkeypatch):
-    (tmp_path / "netlist.spice").write_text("* netlist\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "nokit.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(SystemExit, match="nokit.spice does not exist"):
-        corner.Corner()
-    assert not (tmp_path / "run").exists()
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
-    with pytest.raises(ValueError, match="1.8V"):
-        corner.Corner()

@@ -1,0 +1,102 @@
+# ==============================================================================
+# spice_run.py                   corner settings and ngspice runs for benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ------------------------------------------------------------------------------
+# Corner and simulation plumbing
+# ------------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self):
+        needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                  "SIGNOFF_CORNER", "SIGNOFF_VDD")
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            raise SystemExit("spice_run.py: not run by signoff, missing " + ", ".join(missing))
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"spice_run.py: {path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.kit = kit_cells(self)
+
+
+def render(template, fields):
+    text = (ROOT / "benches" / template).read_text()
+    wanted = set(re.findall(r"@([A-Z0-9_]+)@", text))
+    unknown = wanted - set(fields)
+    if unknown:
+        raise SystemExit(f"spice_run.py: {template} needs {', '.join(sorted(unknown))}")
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    return text
+
+
+def simulate(corner, name, template, fields):
+    """Run one deck in its own folder and return that folder."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    base = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT,
+            "KITCELLS": corner.kit}
+    (folder / "deck.sp").write_text(render(template, {**base, **fields}))
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    failed = re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
+                       text, re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit code {result.returncode}"
+        raise RuntimeError(f"{name}: ngspice failed ({reason}), see {folder / 'run.log'}")
+    return folder
+
+
+KIT_CELLS_PATH = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def kit_cell_library():
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("spice_run.py: PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / KIT_CELLS_PATH
+
+
+def kit_cells(corner):
+    """Kit standard cells used by the top levels and decks but not by a leaf,
+    which signoff's netlist therefore lacks, copied into one file."""
+    used = set()
+    for path in list((ROOT / "cells" / "top").glob("*.spice")) + list((ROOT / "benches").glob("loop_*.sp")):
+        used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", path.read_text()))
+    present = set(re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(),
+                             re.IGNORECASE | re.MULTILINE))
+    wanted = used - present
+    library = kit_cell_library()
+    if not library.is_file():
+        raise SystemExit(f"spice_run.py: kit cell library {library} not found")
+    text = library.read_text()
+    blocks = []
+    for name in sorted(wanted):
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+        if not found:
+            raise SystemExit(f"spice_run.py: {name} is not in the kit's cell library")
+        blocks.append(found.group(0))
+    path = corner.folder / "kit_cells.spice"
+    path.write_text("* kit cells of the top levels\n" + "\n\n".join(blocks) + "\n")
+    return path
+
+
+def bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"code {value} does not fit in {width} bits")
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
