@@ -3,7 +3,9 @@
 # ==============================================================================
 
 ROOT     := $(abspath .)
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
+endif
 KIT      := $(PDK_ROOT)/sky130A
 PYTHON   ?= python3
 IVERILOG ?= iverilog

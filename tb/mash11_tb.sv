@@ -34,10 +34,10 @@ module mash11_tb;
 
     // One line a clock, read at the falling edge after each rising edge
     initial begin
-        if (!$value$plusargs("n_int=%d", n_int_arg)) n_int_arg = 30;
-        if (!$value$plusargs("frac=%d", frac_arg))   frac_arg  = 24'h801000;
-        if (!$value$plusargs("cycles=%d", cycles))   cycles    = 4096;
-        if (!$value$plusargs("out=%s", path))        path      = "mash11_tb.txt";
+        if (!$value$plusargs("n_int=%d", n_int_arg)) $fatal(1, "plusarg +n_int missing");
+        if (!$value$plusargs("frac=%d", frac_arg))   $fatal(1, "plusarg +frac missing");
+        if (!$value$plusargs("cycles=%d", cycles))   $fatal(1, "plusarg +cycles missing");
+        if (!$value$plusargs("out=%s", path))        $fatal(1, "plusarg +out missing");
         n_int = n_int_arg[5:0];
         frac  = frac_arg[23:0];
 

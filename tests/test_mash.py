@@ -105,6 +105,48 @@ def test_fraction_word():
     assert mash.fraction_word(30 - 2**-26) == (30, 0)
 
 
+def shaping_slope(offset, segment=4096, top=0.03):
+    """Slope of the error's power spectrum against frequency, in decades
+    per decade, fitted from 2/segment to top of the clock rate (Welch
+    average of Hann-windowed halves)."""
+    offset = np.asarray(offset, dtype=float)
+    if offset.size < 2 * segment:
+        raise ValueError(f"{offset.size} samples, at least {2 * segment} needed")
+    window = np.hanning(segment)
+    spectra = []
+    for start in range(0, offset.size - segment + 1, segment // 2):
+        piece = offset[start:start + segment]
+        spectra.append(np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2)
+    power = np.mean(spectra, axis=0)
+    frequency = np.arange(power.size) / segment
+    band = (frequency >= 2 / segment) & (frequency <= top)
+    return np.polyfit(np.log10(frequency[band]), np.log10(power[band]), 1)[0]
+
+
+@pytest.mark.parametrize("order, expected", [(0, 0.0), (1, 2.0), (2, 4.0)])
+def test_shaping_slope_known_answers(order, expected):
+    noise = np.random.default_rng(7).standard_normal(LONG_CYCLES + order)
+    shaped = np.diff(noise, n=order) if order else noise[:LONG_CYCLES]
+    assert shaping_slope(shaped) == pytest.approx(expected, abs=0.3)
+
+
+def test_shaping_slope_needs_enough_samples():
+    with pytest.raises(ValueError, match="at least"):
+        shaping_slope(np.zeros(100))
+
+
+def test_reference_shapes_at_40_db_per_decade():
+    n_int, frac = mash.fraction_word(30.5 + 2**-12)
+    offset = mash.offsets(frac, LONG_CYCLES) - frac / mash.FULL_SCALE
+    assert shaping_slope(offset) == pytest.approx(4.0, abs=0.4)
+
+
+def test_rtl_shapes_at_40_db_per_decade(bench):
+    n_int, frac = mash.fraction_word(30.5 + 2**-12)
+    offset = run_bench(bench, n_int, frac, LONG_CYCLES) - n_int - frac / mash.FULL_SCALE
+    assert shaping_slope(offset) == pytest.approx(4.0, abs=0.4)
+
+
 def test_reference_shapes_its_error():
     n_int, frac = mash.fraction_word(30.5 + 2**-12)
     offset = mash.offsets(frac, LONG_CYCLES) - frac / mash.FULL_SCALE
@@ -140,3 +182,9 @@ def test_planted_fault_fails_the_comparison(tmp_path, patch):
 
     binary = compile_bench(copy / "rtl", tmp_path)
     assert mismatches(binary) != []
+
+
+def test_bench_stops_on_a_missing_plusarg(bench):
+    result = subprocess.run(["vvp", "-n", str(bench), "+n_int=30", "+frac=0", "+cycles=8"],
+                            capture_output=True, text=True)
+    assert "plusarg +out missing" in result.stdout + result.stderr

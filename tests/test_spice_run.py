@@ -48,11 +48,11 @@ def templates(tmp_path, monkeypatch):
 
 def test_render_fills_every_field(templates):
     text = spice_run.render("render_case.sp", {
-        "HEADER": Path("/tmp/corner/header.spice"), "BAND": "vdd 0 0 vdd",
+        "HEADER": Path("corner/header.spice"), "BAND": "vdd 0 0 vdd",
         "GROUP": "0 vdd vdd", "VCTRL": "0.8500", "UNUSED": 1,
     })
     assert "@" not in text
-    assert ".include /tmp/corner/header.spice\n" in text
+    assert ".include corner/header.spice\n" in text
     assert "xosc vdd 0 vctrl vdd 0 0 vdd 0 vdd vdd outp outn oscillator\n" in text
     assert "vctrl vctrl 0 0.8500\n.ic v(vctrl)=0.8500\n" in text
     assert text.splitlines()[0] == "olovar render test: oscillator point"
