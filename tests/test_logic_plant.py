@@ -1,0 +1,178 @@
+# ==============================================================================
+# test_logic_plant.py            known answers of the logic bench plant
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import mash
+from model.plant import (T_REF, BandTable, LoopParameters, Plant, dac_voltage, group_of,
+                         load_band_tables)
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "tests" / "cases" / "logic_band_tables.toml"
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return load_band_tables(TABLES)["tt"]
+
+
+# ------------------------------------------------------------------------------
+# DAC and group code
+# ------------------------------------------------------------------------------
+
+def test_dac_steps():
+    assert dac_voltage(31, 1.8) == pytest.approx(0.842857, abs=1e-6)
+    assert dac_voltage(7, 1.8) == pytest.approx(0.5)
+    assert dac_voltage(63, 1.8) == pytest.approx(1.3)
+    assert dac_voltage(31, 1.8) - dac_voltage(31, 1.8, half=True) == pytest.approx(1.8 / 252)
+    with pytest.raises(ValueError):
+        dac_voltage(64, 1.8)
+
+
+def test_group_thermometer():
+    assert [group_of(word) for word in (0b000, 0b001, 0b011, 0b111)] == [0, 1, 2, 3]
+    with pytest.raises(ValueError):
+        group_of(0b010)
+
+
+# ------------------------------------------------------------------------------
+# Band table
+# ------------------------------------------------------------------------------
+
+def test_table_holds_the_bench_figures(tt):
+    table, vdd = tt
+    assert vdd == 1.8
+    assert table.frequency(6, 0, 0.4) == pytest.approx(3.01956e9)
+    assert table.frequency(6, 0, 1.3) == pytest.approx(3.07978e9)
+    assert table.frequency(6, 0, 0.9) == pytest.approx(3.07978e9 - 0.4 * 67.712e6)
+    # groups tune about 0.9 V with their own slopes
+    assert table.frequency(6, 2, 0.9) == pytest.approx(table.frequency(6, 0, 0.9))
+    slope = (table.frequency(6, 1, 1.3) - table.frequency(6, 1, 0.9)) / 0.4
+    assert slope == pytest.approx(80.0e6, rel=1e-6)
+    # a band without gain figures keeps its own ends
+    assert table.frequency(12, 0, 0.4) == pytest.approx(2.87296e9)
+    assert table.frequency(12, 0, 1.3) == pytest.approx(2.92546e9)
+
+
+def test_lock_point_inverts_frequency(tt):
+    table, _ = tt
+    f = table.frequency(7, 1, 0.77)
+    assert table.lock_point(7, 1, f) == pytest.approx(0.77, abs=1e-9)
+    assert table.lock_point(7, 1, 3.2e9) is None
+    assert table.lock_point(0, 0, 2.92e9) is None
+
+
+def test_table_rejects_bad_figures(tmp_path):
+    with pytest.raises(OSError):
+        load_band_tables(tmp_path / "missing.toml")
+    text = TABLES.read_text()
+    broken = tmp_path / "broken.toml"
+    broken.write_text(text.replace("f_low_ghz  = [\n    3.19367,", "f_low_ghz  = [\n", 1))
+    with pytest.raises(ValueError):
+        load_band_tables(broken)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(text.replace("g2 = [ 102.354", "g2 = [ \"x\"", 1))
+    with pytest.raises(ValueError):
+        load_band_tables(garbled)
+    with pytest.raises(ValueError):
+        BandTable(np.ones((16, 4, 3)))
+
+
+# ------------------------------------------------------------------------------
+# Detector, filter, preset and comparator
+# ------------------------------------------------------------------------------
+
+def plant_at(tt, vctrl=0.85, **loop):
+    table, vdd = tt
+    plant = Plant(table, vdd, LoopParameters(**loop), vctrl=vctrl)
+    return plant
+
+
+def test_detector_sign(tt):
+    plant = plant_at(tt)
+    plant.set_controls(True, False, 31, False, False, 7, 0, True)
+    plant.reference_edge(10e-9)
+    plant.divider_edge(11e-9)
+    assert plant.net_up == pytest.approx(1e-9)
+    plant.net_up = 0.0
+    plant.divider_edge(20e-9)
+    plant.reference_edge(22e-9)
+    assert plant.net_up == pytest.approx(-2e-9)
+
+
+def closed_loop(plant, moduli, cycles):
+    """Reference edges every period, divider edges from the oscillator phase."""
+    edge_phase, index = 0.0, 0
+    t_div = plant.time_to_phase(moduli[0])
+    offsets = []
+    for k in range(1, cycles):
+        t_ref = k * T_REF
+        while t_div is not None and t_div <= t_ref:
+            plant.advance(t_div)
+            plant.divider_edge(t_div)
+            offsets.append(t_div - round(t_div / T_REF) * T_REF)
+            edge_phase += moduli[index]
+            index += 1
+            t_div = plant.time_to_phase(edge_phase + moduli[index])
+        plant.advance(t_ref)
+        plant.update_loop(t_ref)
+        plant.reference_edge(t_ref)
+        t_div = plant.time_to_phase(edge_phase + moduli[index])
+    return np.array(offsets)
+
+
+@pytest.mark.parametrize("bleed, side", [(0.1, 1), (-0.1, -1)])
+def test_loop_locks_on_the_bleed_side(tt, bleed, side):
+    table, _ = tt
+    plant = plant_at(tt, vctrl=0.80, bleed=bleed)
+    plant.set_controls(True, False, 31, False, False, 7, 0, True)
+    offsets = closed_loop(plant, [30] * 4000, 3000)
+    assert plant.v_c1 == pytest.approx(table.lock_point(7, 0, 3e9), abs=0.002)
+    # 10% bleed of the pump current in a 10 ns period: about 1 ns
+    assert side * np.mean(offsets[-500:]) == pytest.approx(1e-9, abs=0.2e-9)
+    error = np.abs(offsets - np.mean(offsets[-500:]))
+    settled = np.nonzero(error > 0.05 * error.max())[0][-1] * T_REF
+    assert 1e-6 < settled < 6e-6
+
+
+def test_loop_follows_the_modulator(tt):
+    table, _ = tt
+    plant = plant_at(tt, vctrl=0.90)
+    plant.set_controls(True, False, 31, False, False, 6, 1, True)
+    moduli = mash.moduli(30, 0x99999A, 5000)
+    closed_loop(plant, moduli, 3000)
+    assert plant.v_c1 == pytest.approx(table.lock_point(6, 1, 30.6e8), abs=0.005)
+
+
+def test_loop_rails_outside_its_range(tt):
+    plant = plant_at(tt, vctrl=0.85)
+    plant.set_controls(True, False, 31, False, False, 0, 0, True)
+    closed_loop(plant, [29] * 3000, 2000)
+    assert plant.v_c1 == pytest.approx(0.4)
+
+
+def test_preset_settles_with_slew(tt):
+    plant = plant_at(tt, vctrl=0.85)
+    plant.set_controls(True, True, 49, True, False, 7, 0, False)
+    for k in range(1, 11):
+        plant.update_loop(k * T_REF)
+    assert plant.v_c1 - 0.85 == pytest.approx(0.6e6 * 100e-9, rel=1e-6)
+    for k in range(11, 400):
+        plant.update_loop(k * T_REF)
+    assert plant.v_c1 == pytest.approx(1.1, abs=1e-3)
+
+
+def test_comparator_and_droop(tt):
+    plant = plant_at(tt, vctrl=0.80)
+    plant.set_controls(True, False, 26, True, False, 7, 0, False)
+    plant.advance(1e-6)
+    assert plant.compare() == 1                  # C1 0.80 V above 0.771 V
+    plant.set_controls(True, False, 29, True, False, 7, 0, False)
+    plant.advance(2e-6)
+    assert plant.compare() == 0                  # C1 0.80 V below 0.814 V
+    plant.update_loop(1e-3)
+    assert plant.v_c1 == pytest.approx(0.80 - 42.0 * 1e-3, abs=1e-6)
