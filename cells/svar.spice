@@ -40,6 +40,10 @@ xmt2n sw2 grp2 vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xmt2p sw2 sel2b vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf2n sw2 sel2b vb_var3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf2p sw2 grp2 vb_var3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Floating wells carry the kit's nwell junction (parasitic diode_pd2nw, its nwdiode
+* model, substrate as anode), which the pfet model lacks. Four units in a row
+* give a well of about 12 by 7 um.
+xdw2 vss well2 sky130_fd_pr__model__parasitic__diode_pd2nw area=82 perim=38
 * dummy, on vctrl while the unit is parked
 xcd2p dg2p vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; the coupling capacitor, to ground
 xcd2n dg2n vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -71,6 +75,7 @@ xmdt2n dsw2 sel2b vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xmdt2p dsw2 grp2 vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdf2n dsw2 grp2 vb_var3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdf2p dsw2 sel2b vb_var3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xddw2 vss dwell2 sky130_fd_pr__model__parasitic__diode_pd2nw area=82 perim=38 ; same well as the unit
 
 * ------------------------------------------------------------------------------
 * Unit 1
@@ -108,6 +113,7 @@ xmt1n sw1 grp1 vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xmt1p sw1 sel1b vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf1n sw1 sel1b vb_var3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf1p sw1 grp1 vb_var3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw1 vss well1 sky130_fd_pr__model__parasitic__diode_pd2nw area=82 perim=38
 * dummy, on vctrl while the unit is parked
 xcd1p dg1p vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; the coupling capacitor, to ground
 xcd1n dg1n vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -139,6 +145,7 @@ xmdt1n dsw1 sel1b vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xmdt1p dsw1 grp1 vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdf1n dsw1 grp1 vb_var3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdf1p dsw1 sel1b vb_var3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xddw1 vss dwell1 sky130_fd_pr__model__parasitic__diode_pd2nw area=82 perim=38 ; same well as the unit
 
 * ------------------------------------------------------------------------------
 * Unit 0
@@ -176,6 +183,7 @@ xmt0n sw0 grp0 vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xmt0p sw0 sel0b vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf0n sw0 sel0b vb_var3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf0p sw0 grp0 vb_var3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdw0 vss well0 sky130_fd_pr__model__parasitic__diode_pd2nw area=82 perim=38
 * dummy, on vctrl while the unit is parked
 xcd0p dg0p vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; the coupling capacitor, to ground
 xcd0n dg0n vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -207,5 +215,6 @@ xmdt0n dsw0 sel0b vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xmdt0p dsw0 grp0 vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdf0n dsw0 grp0 vb_var3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdf0p dsw0 sel0b vb_var3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xddw0 vss dwell0 sky130_fd_pr__model__parasitic__diode_pd2nw area=82 perim=38 ; same well as the unit
 
 .ends svar

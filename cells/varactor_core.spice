@@ -65,6 +65,16 @@ xva_n_10 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as
 xva_n_11 welln gan welln welln sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * ------------------------------------------------------------------------------
+* Well junctions
+* ------------------------------------------------------------------------------
+* The pfet model has no well-to-substrate junction, so each floating well carries
+* the kit's nwell junction (parasitic diode_pd2nw, its nwdiode model, substrate as
+* anode). diode_pw2nd_05v5 is n+ in pwell and diode_pd2nw_05v5 is p+ in nwell, so
+* neither is this junction. 24 units in two rows of 12 give about 35 by 22 um.
+xdwp vss wellp sky130_fd_pr__model__parasitic__diode_pd2nw area=770 perim=114
+xdwn vss welln sky130_fd_pr__model__parasitic__diode_pd2nw area=770 perim=114
+
+* ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
 xrgap08 gap rgap7 vss sky130_fd_pr__res_high_po_0p35 l=7 ; 8 units, far above the tank resistance

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# vco_bench.py                   oscillator bench over two workers
+# ==============================================================================
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import vco_post  # noqa: E402
+from spice_run import Corner, simulate  # noqa: E402
+
+WORKERS = 2
+TAIL = "@m.xosc.xcore.xmtail.msky130_fd_pr__pfet_01v8"
+
+# Each point runs 6 ns (about 18 cycles) at 6.5 ps, 50 steps a cycle at the
+# 3.05 GHz lock point, and keeps the last 3 ns; the first 3 ns cover the kick
+# and the amplitude settling.
+TRAN = "tran 6.5p 6n 3n"
+
+
+# ------------------------------------------------------------------------------
+# Control steps
+# ------------------------------------------------------------------------------
+
+def codes(band, group, vctrl):
+    bits = {f"b{k}": (band >> k) & 1 for k in range(4)}
+    bits.update({f"g{k}": int(group > k) for k in range(3)})
+    bits["vc"] = vctrl
+    return [f"alterparam {name} = {value}" for name, value in bits.items()]
+
+
+def transient(band, group, vctrl, supply=None, nominal=None):
+    name = vco_post.point_name(band, group, vctrl, supply)
+    lines = codes(band, group, vctrl)
+    if supply is not None:
+        lines.append(f"alterparam vsup = {supply}")
+    lines += ["reset", TRAN,
+              f"wrdata pt_{name}.txt v(outp) v(outn) i(vcore)",
+              f"wrdata tl_{name}.txt v(vdd) v(xosc.xcore.ptail) {TAIL}[vdsat]",
+              "destroy all"]
+    if supply is not None:
+        lines.append(f"alterparam vsup = {nominal}")
+    return lines
+
+
+def small_signal():
+    """Start-up gain in bands 8 and 15, the tail at the zero-swing point, and
+    the load on vctrl."""
+    lines = []
+    for prefix, band, vctrl in (("ac", 8, 0.85), ("ac15", 15, 0.4)):
+        lines += codes(band, 0, vctrl)
+        lines += ["alterparam on = 0", "reset", "ac lin 401 2.2g 3.8g",
+                  "let zoff = v(outp) - v(outn)", "let gpass = real(1/zoff)",
+                  f"wrdata {prefix}_off.txt mag(zoff) gpass", "destroy all",
+                  "alterparam on = 1", "reset", "op",
+                  f"let zs_b{band} = v(vdd) - v(xosc.xcore.ptail) - abs({TAIL}[vdsat])",
+                  f"print zs_b{band}", "destroy all",
+                  "reset", "ac lin 401 2.2g 3.8g",
+                  "let zon = v(outp) - v(outn)", "let gact = real(1/zon)",
+                  f"wrdata {prefix}_on.txt gact", "destroy all"]
+    lines += codes(8, 0, 0.85)
+    lines += ["alterparam acd = 0", "alterparam acv = 1"]
+    for group in (0, 3):
+        lines += [f"alterparam g{k} = {int(group > k)}" for k in range(3)]
+        lines += ["reset", "ac lin 1 1meg 1meg", "let yv = 1/v(vctrl)",
+                  f"wrdata vctrl_g{group}.txt real(yv) imag(yv)", "destroy all"]
+    lines += ["alterparam acd = 1", "alterparam acv = 0"]
+    return lines
+
+
+def run_workers(corner, stage, jobs):
+    """Run the jobs (lists of steps) split evenly over the workers."""
+    chunks = [jobs[k::WORKERS] for k in range(WORKERS)]
+    names = [f"{stage}{k}" for k in range(WORKERS)]
+
+    def one(k):
+        steps = [line for job in chunks[k] for line in job]
+        return simulate(corner, names[k], "vco_points.sp", {
+            "VDD": corner.vdd, "TAIL": TAIL, "STEPS": "\n".join(steps)})
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(one, range(WORKERS)))
+
+
+def gather(folders, target):
+    """Copy every worker's output files into one folder for the figures."""
+    for folder in folders:
+        for path in folder.glob("*.txt"):
+            (target / path.name).write_bytes(path.read_bytes())
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    start = time.time()
+    corner = Corner()
+    folder = corner.folder / "points"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # range curves, the gain bands and the supply points
+    jobs = [small_signal()]
+    jobs += [transient(b, 0, v) for b in vco_post.RANGE_BANDS for v in vco_post.CURVE_POINTS]
+    jobs += [transient(b, g, v) for b in vco_post.GAIN_BANDS for g in vco_post.GROUPS
+             for v in vco_post.GAIN_POINTS if not (g == 0 and v in vco_post.CURVE_POINTS)]
+    band, group, vctrl = vco_post.PUSH_POINT
+    for sign in (-1, 1):
+        supply = round(corner.vdd * (1 + sign * vco_post.PUSH_STEP), 4)
+        jobs.append(transient(band, group, vctrl, supply, corner.vdd))
+    first = run_workers(corner, "sweep", jobs)
+    gather(first, folder)
+
+    # every group at 0.7 and 1.1 V in the bands that reach the lock range
+    f_low = [vco_post.point(folder, b, 0, vco_post.VCTRL_LOW)["f"] for b in vco_post.RANGE_BANDS]
+    f_high = [vco_post.point(folder, b, 0, vco_post.VCTRL_HIGH)["f"] for b in vco_post.RANGE_BANDS]
+    bands = vco_post.lock_bands(f_low, f_high)
+    jobs = [transient(b, g, v) for b in bands for g in vco_post.GROUPS if g > 0
+            for v in vco_post.LOCK_POINTS]
+    second = run_workers(corner, "lock", jobs) if jobs else []
+    gather(second, folder)
+
+    log = "\n".join((f / "run.log").read_text(errors="replace") for f in first)
+    figures = vco_post.figures(folder, corner.vdd, vco_post.zero_swing_margins(log))
+    figures["wall_s"] = time.time() - start
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, OSError, RuntimeError) as error:
+        print(f"vco_bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,291 @@
+==================
+Olovar oscillator
+==================
+
+1. Design
+=========
+
+The oscillator is a complementary cross-coupled LC oscillator with a pfet
+tail, tuned by a band code on a binary MIM bank, a core varactor on vctrl and
+a switched varactor array whose group code sets the gain. The wrapper
+``cells/top/oscillator.spice`` holds the coil model (1.0 nH, Q of 10 at
+3 GHz) and the four leaf blocks.
+
+The core (``vco_core``) has an nfet_01v8_lvt pair of 384 um a side at
+l = 0.15 um and a pfet_01v8_lvt pair of 768 um a side at l = 0.35 um, the
+shortest the kit allows for that device. Low-threshold pairs are needed
+because at ss, -40 C and 1.71 V the ordinary devices leave the tail in
+triode. The tail is a pfet_01v8 of 896 by 0.35 um, 56 times its diode, fed
+from the bias block's 100 uA through a 95 kOhm and 5.2 pF filter. The enable
+acts on the tail's gate: when en is low a transmission gate parts the gate
+from the filter and a pfet pulls the gate to vdd. The diode keeps the filter
+charged in standby. At exit the gate's own charge is shared with the filter,
+so a transmission gate shorts the filter resistor while en is low and for
+about 110 ns after it rises (a 130 kOhm, 1.3 pF delay and two inverters),
+and the diode recharges the node within about 20 ns.
+
+The tank common mode is the nfet pair's gate-source voltage and biases
+nothing. The core varactor (``varactor_core``) is two series pfet_01v8 units
+a side with gate biases vb_var0 and vb_var1, after the enhanced-Q varactor
+of the reference document on a GNSS receiver (section 2.2). Each of the
+three units of ``svar`` sits on vctrl or at vb_var3, and a dummy takes its
+place on vctrl when it is parked (section 2.3 of the same document). Every
+unit is coupled to the tank through a MIM capacitor of about five times its
+own capacitance. Each floating varactor well, dummies included, carries the
+kit's nwell-to-substrate junction (sky130_fd_pr__model__parasitic__diode_pd2nw)
+sized from the well's area and perimeter, because the pfet model has none.
+
+The bank (``mim_bank``) has a fixed 0.39 pF and four binary bits of about
+63 fF differential a step, each switched by an nfet whose width scales with
+its bit (560 um for bit 3). Band code 0 is the highest frequency.
+
+2. Ports
+========
+
+The ports of the core are given in the following table. The wrapper's ports
+are those of the architecture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V +-5%
+   * - outp, outn
+     - inout
+     - tank
+   * - ib_tail
+     - in
+     - bias current sunk by the bias block, 100 uA at tt
+   * - en
+     - in
+     - high runs the oscillator
+
+3. Testbench
+============
+
+The vco bench is the command ``python3 benches/vco_bench.py``. It splits the
+points over two ngspice runs of ``benches/vco_points.sp`` and then runs the
+groups of the bands that reach the lock range in two more. The bias block
+feeds the oscillator, the CML buffer loads the tank, and the charge pump,
+disabled, loads ib_cp. vctrl is driven through 1 kOhm.
+
+Each transient point runs 6 ns from a 12 mA kick and keeps the last 3 ns.
+A point fails unless the frequencies of the two halves of that window agree
+within 0.2% and the swing exceeds 0.2 V. The points are every band at vctrl
+0.4, 0.7, 0.85, 1.1 and 1.3 V in group 0, every group at 0.5, 0.9 and 1.3 V
+in bands 3, 6 and 9, every group at 0.7 and 1.1 V in each band whose span
+meets 2.92 to 3.06 GHz, and band 8 at 0.85 V with the supply 5% either side
+of the corner's own.
+
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - f_low_ghz, f_high_ghz, overlap_min_pct
+     - ends of the gap-free range holding 2.99 GHz, least overlap of
+       adjacent bands over vctrl 0.4 to 1.3 V
+   * - f_bBB_vVVV_ghz
+     - frequency of band BB at vctrl VVV (in 10 mV), group 0
+   * - kvco_bBB_gG_mhzv
+     - gain of group G over vctrl 0.7 to 1.1 V, in every band that reaches
+       the lock range
+   * - startup_gain, startup_gain_b15
+     - tank loss conductance with the core off against the net conductance
+       with it on, at resonance, in band 8 at 0.85 V and band 15 at 0.4 V
+   * - tail_margin_zero_v, tail_margin_swing_v, tail_margin_v
+     - tail drain-source voltage above its saturation voltage at the
+       zero-swing point (bands 8 and 15), the least over every transient
+       window, and the worse of the two
+   * - pushing_mhzv
+     - frequency change with the supply, band 8 at 0.85 V
+   * - swing_min_v, swing_max_v, vcm_v, core_ma
+     - differential amplitude, tank common mode and core current over the
+       points
+
+4. Results
+==========
+
+The results below come from ``signoff sim signoff/olovar.toml vco`` with
+``--corner tt``, ``--corner ss_hot``, ``--corner ff_cold``, the slow-cold
+crossing (``--corner ss_hot --at temp=-40``) and fast-hot at low supply
+(``--corner ff_cold --at temp=125 --at vdd=1.71``), on the schematic. The
+tt and slow-cold runs were repeated after the filter bypass was added and
+gave the same figures, as the bypass is off while en is held high. The
+figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -40 C
+     - ff, 125 C, 1.71 V
+     - Target
+   * - f_low_ghz
+     - 2.809
+     - 2.747
+     - 2.818
+     - 2.885
+     - 2.753
+     - at most 2.92
+   * - f_high_ghz
+     - 3.190
+     - 3.162
+     - 3.148
+     - 3.343
+     - 3.075
+     - at least 3.06
+   * - overlap_min_pct
+     - 136.1
+     - 108.1
+     - 118.7
+     - 100.5
+     - 166.7
+     - at least 25
+   * - startup_gain_b15
+     - 5.69
+     - 3.45
+     - 8.40
+     - 5.58
+     - 3.26
+     - at least 3
+   * - startup_gain (band 8)
+     - 6.70
+     - 4.13
+     - 9.51
+     - 6.55
+     - 3.65
+     -
+   * - tail_margin_zero_v
+     - 0.406
+     - 0.376
+     - 0.492
+     - 0.120
+     - 0.583
+     - above 0
+   * - tail_margin_swing_v
+     - 0.420
+     - 0.415
+     - 0.399
+     - 0.294
+     - 0.491
+     - above 0
+   * - pushing_mhzv
+     - -290
+     - -219
+     - -312
+     - -330
+     - -213
+     -
+   * - swing_min_v, swing_max_v
+     - 0.99, 1.12
+     - 0.83, 0.98
+     - 1.12, 1.24
+     - 1.03, 1.17
+     - 0.81, 0.92
+     - about 1.1
+   * - vcm_v
+     - 0.500
+     - 0.479
+     - 0.525
+     - 0.520
+     - 0.445
+     -
+   * - core_ma
+     - 5.38
+     - 4.54
+     - 6.42
+     - 4.58
+     - 5.42
+     - 4 to 6
+   * - bands reaching the lock range
+     - 3 to 11
+     - 2 to 9
+     - 2 to 11
+     - 8 to 15
+     - 0 to 7
+     -
+   * - vctrl_load_g0_pf
+     - 2.43
+     - 1.95
+     - 2.78
+     - 2.57
+     - 2.00
+     -
+   * - wall_s
+     - 290
+     - 286
+     - 537
+     - 290
+     - 261
+     -
+
+The oscillator draws 9.7 mW at tt against its budget of 10 mW. After a
+standby exit at tt (band 8, vctrl 0.85 V) it reaches full swing within 80 ns,
+and its current runs about 13% high for the first microsecond while the bias
+node recovers. The gain of
+each group over the bands that reach the lock range is given in the
+following table (MHz/V, 0.7 to 1.1 V). In every such band and corner the
+group nearest 80 MHz/V lies within 8.5% of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -40 C
+     - ff, 125 C, 1.71 V
+   * - 0
+     - 72.5 to 82.2
+     - 57.9 to 66.5
+     - 64.0 to 72.9
+     - 78.1 to 86.8
+     - 56.7 to 64.0
+   * - 1
+     - 85.9 to 97.4
+     - 70.8 to 81.1
+     - 74.5 to 85.2
+     - 91.4 to 101.9
+     - 69.1 to 77.8
+   * - 2
+     - 99.3 to 112.4
+     - 83.7 to 95.6
+     - 84.8 to 97.3
+     - 105.1 to 117.2
+     - 81.5 to 91.3
+   * - 3
+     - 112.9 to 127.4
+     - 96.7 to 110.0
+     - 95.1 to 109.6
+     - 118.2 to 132.2
+     - 93.9 to 105.1
+
+5. Limitations
+==============
+
+The core current follows the bias block's reference, which moves with vdd
+and the resistor corner, so it is 6.42 mA at ff_cold, above the 4 to 6 mA of
+the architecture. The same dependence sets the supply pushing of 210 to
+330 MHz/V, because the amplitude follows the tail current and the
+low-threshold pfet pair's capacitance follows the amplitude. The range has
+15 MHz of margin at its top at ff, 125 C and 1.71 V and 35 MHz at its bottom
+at the slow-cold crossing. The bench takes 4 to 9 minutes a corner on two
+workers.
+
+The varactor gate nodes (64 kOhm behind 4.8 pF) and wells (32 kOhm) move
+when the swing builds up and settle over hundreds of nanoseconds, longer than
+any point. The gains above are those of the first 6 ns after the operating
+point. The loop bench, which starts its points from another initial state
+and measures from 24 to 36 ns, finds 71 and 86 MHz/V for groups 0 and 1 in
+band 4 at tt, against 81 and 96 MHz/V here.
