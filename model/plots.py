@@ -6,6 +6,7 @@
 
     python3 model/plots.py tuning VCO_RUN_FOLDER OUT.png
     python3 model/plots.py lock LOOP_RUN_FOLDER OUT.png
+    python3 model/plots.py noise MODEL_RUN_FOLDER OUT.png
 
 Every plot names the run folder that it was drawn from.
 """
@@ -100,9 +101,48 @@ def plot_lock(folder, output, title):
     figure.savefig(output)
 
 
+# ------------------------------------------------------------------------------
+# Phase noise by source
+# ------------------------------------------------------------------------------
+
+NOISE_LABELS = {"osc": "oscillator", "filter": "filter and well resistors", "pump": "pump",
+                "reference": "reference, -150 dBc/Hz", "mash": "modulator"}
+
+
+def noise(folder, output, title):
+    """Single-sideband phase noise of each source at the output, from the
+    spectra that the model bench writes."""
+    plt = _pyplot()
+    path = os.path.join(folder, "noise_spectra.txt")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path} not found")
+    with open(path) as handle:
+        header = handle.readline().lstrip("#").split()
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != len(header) or header[0] != "f":
+        raise ValueError(f"{path} is garbled")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds NaN or infinite values")
+    columns = dict(zip(header, data.T))
+    f = columns.pop("f")
+    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    for name, values in columns.items():
+        style = dict(color="black", linewidth=1.6) if name == "total" else dict(linewidth=1)
+        label = "total" if name == "total" else NOISE_LABELS.get(name, name)
+        axis.semilogx(f, 10 * np.log10(np.maximum(values / 2, 1e-30)), label=label, **style)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) at the output (dBc/Hz)")
+    axis.set_ylim(-180, -80)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "noise"])
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--title", default=None)
@@ -112,6 +152,8 @@ def main():
     title = arguments.title or arguments.folder
     if arguments.kind == "tuning":
         plot_tuning(arguments.folder, arguments.output, title)
+    elif arguments.kind == "noise":
+        noise(arguments.folder, arguments.output, title)
     else:
         plot_lock(arguments.folder, arguments.output, title)
 

@@ -1,0 +1,305 @@
+=====================
+Olovar loop model
+=====================
+
+1. Design
+=========
+
+The loop model is the Python package in ``model/``. It is a phase-domain
+description of the charge-pump loop whose every parameter is measured at the
+corner being judged, in the same run, by the model bench
+(``python3 benches/corner.py model``, bench ``model`` of the sign-off
+configuration). Nothing is typed in from an earlier run. All quantities are
+SI, and Kvco is in Hz/V.
+
+The files of the package are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``loop.py``
+     - filter transimpedance Z(s), open and closed loop, bandwidth, peaking,
+       fit of the varactor load
+   * - ``calibration.py``
+     - band search, bracketing bands and group select by counted frequency,
+       lock voltage of a ratio
+   * - ``stepping.py``
+     - the loop stepped one reference cycle at a time, with the filter
+       advanced exactly over each interval of constant pump current
+   * - ``spurs.py``
+     - fractional spurs from the stepped loop
+   * - ``relock.py``
+     - settling from a given state, and relock from standby codes
+   * - ``noise.py``
+     - output phase noise by source and integrated jitter
+
+2. Equations
+============
+
+2.1 Filter and loop gain
+------------------------
+
+The filter is C2 at the pump output (node in), R1 and C1 in series from in
+to ground, and R3 from in to vctrl, with C3 at vctrl. The varactor wells load
+vctrl through their isolation resistors. Their admittance, measured by an AC
+run of the oscillator seen from vctrl at the lock band, group and voltage, is
+fitted from 10 kHz to 30 MHz by a direct capacitance and three series R-C
+branches. The wells' resistors are distributed along poly chains, so the fit
+is judged on the transimpedance that it gives, which must stay within 3% of
+the transimpedance with the measured admittance itself. Z(s) is solved from
+the nodal equations (G + sC) v = e_in.
+
+The loop gains are
+
+.. code-block:: text
+
+   L(s) = Icp Z(s) Kvco / (N s)
+   H(s) = N L(s) / (1 + L(s))        reference phase to output phase
+
+Icp is the mean of the up and down currents at the lock voltage. The
+bandwidth is the -3 dB frequency of H/N, and the peaking is the largest gain
+of H/N in dB.
+
+2.2 Calibration
+---------------
+
+The calibration follows the logic. A binary search from band 8 at vctrl
+0.85 V counts divider edges for 256 reference cycles a step and ends on the
+slowest band that still runs fast. The two bracketing bands are counted for
+2048 cycles and the one with the smaller error is kept, the lower code on a
+tie. The gain of each group is taken from two 4096-cycle counts at 0.7 and
+1.1 V, and the group nearest 80 MHz/V is chosen. The bracketing bands are
+counted again in that group. The lock voltage of a ratio is the root of the
+chosen curve inside 0.4 to 1.3 V. The curve is a cubic through six points
+(0.5, 0.7, 0.85, 0.9, 1.1 and 1.3 V), because the tuning curves bend too much
+for a quadratic. At tt a quadratic read the least gain at lock as 63 MHz/V,
+against 71 MHz/V from the cubic, whose worst residual is 0.8 MHz. The
+bandwidth and peaking rows take every ratio from 29.2 to 30.6 in steps of
+0.01, each at its own band, group, lock voltage and gain.
+
+2.3 Stepped loop
+----------------
+
+The filter is written in modal form, so that a constant current over any
+interval advances it exactly and the integral of vctrl over the interval is
+known in closed form. The oscillator phase integrates f(vctrl), linear about
+the lock voltage with the remainder of the polynomial integrated by
+four-point Gauss-Legendre quadrature. Each reference cycle has up to four
+intervals: the bleed alone, one source with the bleed, both sources for the
+detector's reset overlap after the later edge, and the bleed again. The
+divider edge is found by Newton's method on the oscillator phase reaching the
+cycle's modulus, which comes from the modulator's own sequence
+(``model/mash.py``).
+
+2.4 Noise
+---------
+
+Every spectrum is the one-sided phase noise at the output, and L(f) is half
+of it. The sources and their paths to the output are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Input
+     - Path to the output phase
+   * - oscillator
+     - L(f) = [mean(G^2 i_w^2) + mean(G i_f)^2 / f] / (2 q_max^2 (2 pi f)^2),
+       with G the ISF from charge kicks and i_w^2, i_f^2 the white and
+       flicker tank noise from .noise at the same phases of the cycle
+     - 2 L(f) |1 / (1 + L)|^2
+   * - filter and well resistors
+     - noise voltage at vctrl from .noise, pump output open
+     - (Kvco / f)^2 |1 / (1 + L)|^2
+   * - pump
+     - output current noise from .noise with the bleed alone (idle) and with
+       a source steered to the output (on); each source's own noise is
+       gated by its on-time at the lock offset and folded over the
+       reference harmonics, sum |W_k|^2 S(f - k fref)
+     - (2 pi / Icp)^2 |H|^2
+   * - reference
+     - -150 dBc/Hz
+     - 2 x 10^-15 |H|^2
+   * - modulator
+     - 2 (2 pi)^2 / (12 fref) (2 sin(pi f / fref))^2, second-order MASH
+     - |H / N|^2
+
+The DC value of the ISF sets the flicker term, so its 1/f^3 corner falls
+where the two terms are equal. The divider and the detector are not modelled
+as noise sources, and the bench says so. Jitter is the square root of the
+integral from 10 kHz to 50 MHz over 2 pi times the output frequency, at
+N = 30.5 + 2^-12. Every noise figure is an estimate from impulse sensitivity
+and .noise, because ngspice has no periodic noise analysis.
+
+2.5 Fractional spurs
+--------------------
+
+The stepped loop runs every fraction from 0.01 to 0.10 in steps of 0.0025 and
+from 0.10 to 0.99 in steps of 0.01 as one batch, 512 cycles to settle and
+8192 recorded. The integer part is 30, or 29 where 30 would leave the range.
+Each fraction uses its own calibrated band, lock voltage and gain, and the
+pump's measured up, down and bleed currents at that voltage. The output
+phase at every reference edge, against an ideal clock at the average ratio,
+is windowed (four-term Blackman-Harris). A small sinusoidal phase modulation
+of peak A reads 20 log10(A / 2) dBc. A bin is a tone when it stands 12 dB over
+the median of its neighbours and both halves of the record show it within
+3 dB. Where no tone stands out, the largest bin is reported, which bounds any
+tone.
+
+2.6 Relock
+----------
+
+Standby exit is stepped from the preset. The preset switches restore C1 and
+the pump output node to the lock voltage plus the restore error, and vctrl
+and the wells start where the disabled pump's leakage left them after the
+standby. The divider restarts at the lock offset plus the restart phase. The
+cases are a restore error of +15 and -15 mV, a restart phase of +0.3 and
+-0.3 ns, and standby of 10 us, 1 ms and 100 ms. A run from lock with the same
+modulus sequence is subtracted, and relock_us is the time after which the
+output stays within 10 ppm in frequency and 20 ps in phase of its final
+values, worst over the cases.
+
+``relock.settle`` steps the same loop from a given vctrl and phase error with
+a given f(vctrl) polynomial, pump currents, bleed, overlap, filter and modulus
+sequence, and returns the divider-minus-reference phase and the C1 and vctrl
+voltages at each reference edge. The loop bench compares it with its own
+transistor settling run.
+
+3. Parameters
+=============
+
+The model bench measures the blocks at the corner before it runs the model.
+Its runs are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Measured
+   * - oscillator points
+     - ``benches/model_osc.sp``
+     - frequency over the last 3 ns of 6 ns runs, both halves of which must
+       agree within 0.1%, at the points that calibration visits and five
+       points of each chosen group
+   * - pump
+     - ``benches/model_pump.sp``
+     - up, down and bleed currents from 0.4 to 1.3 V, disabled leakage, and
+       the detector's reset overlap with the divider 1 ns after the reference
+   * - filter and load
+     - ``benches/model_filter.sp``
+     - R1, C1, C2, R3 and C3 from the filter's admittance matrix at 100 kHz,
+       and the oscillator's admittance at vctrl from 10 kHz to 300 MHz
+   * - noise
+     - ``benches/noise_bench.py``
+     - ISF from charge kicks, tank noise at the cycle's bias points, pump
+       and filter noise from .noise
+
+The bench keeps two ngspice runs going at a time. The noise point
+(N = 30.5 + 2^-12) is calibrated first, so that its noise runs overlap the
+oscillator points of the other ratios. At tt the bench reached the oscillator
+noise step 4.9 minutes after it started. Under a mismatch sample it skips
+the noise, relock, bandwidth and peaking work and prints the fractional spur.
+
+4. Results
+==========
+
+The figures below come from ``signoff sim signoff/olovar.toml model --corner
+CORNER --samples 0`` at each corner (schematic, no extraction), and are given
+in the following table. Each run stopped with an error in the oscillator's
+device-noise step (a .noise spectrum without a white floor at its top two
+frequencies), after every other figure had been computed, so signoff judged
+no row of these runs. The figures were printed by the bench before that step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - bands that lock a ratio from 29.2 to 30.6
+     - 4 to 10
+     - 3 to 8
+     - 2 to 9
+     -
+   * - gain at lock over those ratios (MHz/V)
+     - 71 to 91
+     - 59 to 110
+     - 51 to 93
+     -
+   * - pump current at N = 30.5 + 2^-12 (uA)
+     - 98.7
+     - 81.3
+     - 119.9
+     -
+   * - up/down mismatch there (%)
+     - -0.78
+     - -0.86
+     - -0.65
+     -
+   * - detector reset overlap (ps)
+     - 280
+     - 396
+     - 200
+     -
+   * - R1, C1 (kOhm, pF)
+     - 15.86, 120.1
+     - 18.44, 134.6
+     - 13.64, 106.4
+     -
+   * - C2, R3, C3 (pF, kOhm, pF)
+     - 1.01, 7.93, 2.01
+     - 1.13, 9.22, 2.26
+     - 0.89, 6.82, 1.78
+     -
+   * - bandwidth, least (MHz)
+     - 0.789
+     - 0.636
+     - 0.608
+     - at least 0.7
+   * - bandwidth, greatest (MHz)
+     - 0.984
+     - 1.080
+     - 1.005
+     - at most 1.4
+   * - peaking (dB)
+     - 1.25
+     - 1.23
+     - 1.76
+     - at most 2.0
+   * - worst fractional spur (dBc)
+     - -41.1
+     - -39.4
+     - -39.1
+     - at most -38
+   * - relock (us)
+     - 4.07
+     - 4.72
+     - 3.91
+     - at most 5.0
+   * - jitter, phase noise at 1 MHz
+     - not measured
+     - not measured
+     - not measured
+     - 2.0 ps, -114 dBc/Hz
+
+The least bandwidth misses 0.7 MHz at ss_hot and ff_cold, because the gain
+at the lock voltage spreads far more than the 80 MHz/V within 10% that the
+group select aims at. The recentring that the model suggests is given in the
+failure note on the low bandwidth.
+
+The fractional spur is set by the modulator itself. The output phase of a
+MASH 1-1 with a one-LSB dither, filtered by the loop, carries slowly wandering
+lines 40 to 45 dB above its median floor over an 82 us record, and both halves
+of the record show them. The worst reading falls at a fraction of 0.10 at tt,
+0.65 at ss_hot and 0.70 at ff_cold. The pump never crosses the dead zone,
+because the bleed holds the divider about 1 ns after the reference.
+
+With the pump's output mirror at half width (the planted fault, on a copy of
+the tree at tt), the pump gives 49.5 uA and the least bandwidth falls to
+0.428 MHz.

@@ -1,0 +1,18 @@
+# Bandwidth under 0.7 MHz at ss_hot and ff_cold
+
+The model bench reads a least bandwidth of 0.64 MHz at ss_hot and 0.61 MHz at ff_cold, against 0.79 MHz at tt (schematic, pump at 81, 99 and 120 uA). Peaking stays at 1.8 dB or less. The loop gain Icp * R1 follows vdd as designed (1.50, 1.56 and 1.64 V at ss_hot, tt and ff_cold), so the spread comes from the oscillator's gain at the lock voltage. Calibration takes each group's gain between 0.7 and 1.1 V, but the lock voltage of a ratio falls anywhere from about 0.69 to 1.03 V, because the kept band may be off by half a step. The tuning curves bend strongly at the corners: at ss_hot the slope of band 7, group 1 falls from 105 MHz/V between 0.5 and 0.7 V to 61 MHz/V between 0.9 and 1.1 V, and at ff_cold the curve flattens at the low end instead. The gain at lock therefore spans 59 to 110 MHz/V at ss_hot and 51 to 93 MHz/V at ff_cold, not 80 MHz/V within 10%.
+
+The first cut was also centred low. With the measured varactor load (4.4 pF below 100 kHz, behind the well resistors), Icp of 99 uA and R1 of 15.9 kOhm give 0.83 MHz at 80 MHz/V and N = 30.5, not 1.0 MHz.
+
+Scaling the pump current in the model with every other measured parameter of the same runs gives the following least and greatest bandwidths (MHz) and peaking (dB).
+
+| Pump current | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| as drawn (x5 mirror) | 0.79 to 0.98, 1.26 | 0.64 to 1.08, 1.23 | 0.61 to 1.01, 1.76 |
+| x1.2 (x6 mirror) | 0.92 to 1.15, 1.25 | 0.75 to 1.26, 1.40 | 0.73 to 1.17, 1.57 |
+| x1.25 (x6.25 mirror) | 0.96 to 1.19, 1.27 | 0.78 to 1.30, 1.45 | 0.75 to 1.22, 1.53 |
+| x1.3 | | 0.80 to 1.34, 1.49 | 0.78 to 1.26, 1.50 |
+
+A pump current of 125 uA at tt (up and down mirrors x6.25 of the 20 uA reference, the bleed scaled with them to 12.5 uA) with the filter unchanged centres every corner inside 0.7 to 1.4 MHz with about 7% margin at each end. Three units of R1 instead of two reach the same bandwidth but raise peaking to 1.7 dB at the largest gain. The pump's headroom at vctrl 1.3 V and 1.71 V must be checked again with the larger current. A flatter gain over the lock window (or a gain measured around the expected lock voltage) would shrink the spread itself, which the pump current cannot. No cell was changed here.
+
+The runs were the model bench at each corner (`signoff sim signoff/olovar.toml model --corner CORNER --samples 0`), and the scaling was the same model replayed on those runs' outputs.
