@@ -45,16 +45,22 @@ VCTRL_GAIN   = (0.7, 1.1)
 VCTRL_FIT    = (0.5, 0.7, 0.9, 1.1, 1.3)
 VCTRL_RANGE  = (0.4, 1.3)
 
-SETTLE_CYCLES   = 700                         # reference cycles of the settling run
-LOCK_WINDOW     = 300                         # cycles judged for lock
-LOCK_PHASE_TOL  = 0.8e-9                      # spread allowed by the modulator's excursion
-LOCK_PPM        = 50.0
-PHASE_STEP      = 1.5e-9                       # start error of the settling run
-TRAN_CYCLES     = 10                          # reference cycles on transistors
-TRAN_OFFSET     = 1.5e-9                      # start error of the transistor run, divider late
-LOCK_OFFSET_NOM = 1.0e-9                      # divider after reference, from the bleed
+SETTLE_CYCLES    = 900                        # reference cycles of the settling run
+SETTLE_START_PCT = 0.5                        # start frequency above the lock, in percent
+PHASE_STEP       = 1.5e-9                     # start error of both runs
+LOCK_WINDOW      = 300                        # cycles judged for lock
+LOCK_PHASE_TOL   = 0.8e-9                     # spread allowed by the modulator's excursion
+LOCK_PPM         = 50.0
+LOCK_OFFSET_TOL  = 0.5e-9                     # settled mean phase from the measured offset
+TRAN_CYCLES      = 10                         # reference cycles on transistors
+TRAN_MIN_COUNTED = 9                          # divider cycles counted in them
+CHARGE_FLOOR     = 0.5e-9                     # smallest cycle error whose charge is judged
+CHARGE_FACTOR    = 2.0
+MODEL_PPM        = 1000.0                     # phase-domain oscillator against the free run
+SETTLED_PPM      = 250.0                      # halves of a settled oscillator window
+OSC_WINDOW_START = 24e-9                      # calibration and free-run windows start here
 
-JOBS = int(os.environ.get("OLOVAR_JOBS", "3"))
+JOBS = int(os.environ.get("OLOVAR_JOBS", "2"))
 if JOBS < 1:
     raise SystemExit("corner.py: OLOVAR_JOBS must be a whole number of at least 1")
 
@@ -72,13 +78,20 @@ def oscillator_frequency(corner, band, group, vctrl):
         "VCTRL": f"{vctrl:.4f}",
     })
     wave = measure.load_wrdata(folder / "osc.txt", ["outp", "outn"])
-    return measure.frequency(wave["time"], wave["outp"] - wave["outn"], 0.0, start=8e-9)
+    edges = measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
+    return window_frequency(edges[edges > OSC_WINDOW_START])
 
 
 def sweep(corner, points):
+    """Frequency of each point, and the difference of its window's halves
+    in ppm."""
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         values = list(pool.map(lambda p: oscillator_frequency(corner, *p), points))
     return dict(zip(points, values))
+
+
+def frequencies(swept):
+    return {point: value[0] for point, value in swept.items()}
 
 
 def bracket(f_top, f_bottom, target, bands=BANDS):
@@ -105,50 +118,102 @@ def calibrate(corner):
     the end bands predict the band, the two codes that bracket it are
     compared, and the group whose gain lies nearest the target is taken."""
     search_group = 2
-    ends = sweep(corner, [(0, search_group, VCTRL_SEARCH), (BANDS - 1, search_group, VCTRL_SEARCH)])
+    ends = frequencies(sweep(corner, [(0, search_group, VCTRL_SEARCH),
+                                      (BANDS - 1, search_group, VCTRL_SEARCH)]))
     codes = bracket(ends[(0, search_group, VCTRL_SEARCH)],
                     ends[(BANDS - 1, search_group, VCTRL_SEARCH)], F_TARGET)
-    near = sweep(corner, [(b, search_group, VCTRL_SEARCH) for b in codes])
+    near = frequencies(sweep(corner, [(b, search_group, VCTRL_SEARCH) for b in codes]))
     band = nearest(codes, lambda b: near[(b, search_group, VCTRL_SEARCH)], F_TARGET)
 
     gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in VCTRL_GAIN])
     slope = {}
     for group in range(GROUPS):
-        low, high = (gains[(band, group, v)] for v in VCTRL_GAIN)
+        low, high = (gains[(band, group, v)][0] for v in VCTRL_GAIN)
         slope[group] = (high - low) / (VCTRL_GAIN[1] - VCTRL_GAIN[0])
     group = nearest(range(GROUPS), slope.get, KVCO_TARGET)
 
+    # The band search needs no settled window, as a band step is about 1%,
+    # but every point of the fit becomes the settling run's oscillator.
     extra = [v for v in VCTRL_FIT if v not in VCTRL_GAIN]
     curve = sweep(corner, [(band, group, v) for v in extra])
     curve.update({key: value for key, value in gains.items() if key[1] == group})
+    for v in VCTRL_FIT:
+        halves_ppm = curve[(band, group, v)][1]
+        if abs(halves_ppm) > SETTLED_PPM:
+            raise RuntimeError(f"band {band} group {group} at {v} V: the oscillator has not "
+                               f"settled, the halves of its window differ by {halves_ppm:.0f} ppm")
     volts = np.array(VCTRL_FIT)
-    hertz = np.array([curve[(band, group, v)] for v in VCTRL_FIT])
+    hertz = np.array([curve[(band, group, v)][0] for v in VCTRL_FIT])
     return band, group, slope, volts, hertz
 
 
-def vctrl_load(corner, band, group, vctrl):
-    """Capacitance that the oscillator's varactors put on vctrl, at 1 MHz."""
+def static_run(corner, band, group, vctrl):
+    """Varactor capacitance on vctrl at 1 MHz, and the pump's up, down and
+    bleed currents with its output held at vctrl."""
     thermometer = (1 << group) - 1
-    folder = simulate(corner, "vload", "loop_vload.sp", {
+    folder = simulate(corner, "static", "loop_vload.sp", {
         "BAND": " ".join(bits(band, 4)),
         "GROUP": " ".join(bits(thermometer, 3)),
         "VCTRL": f"{vctrl:.4f}",
+        "VDD": f"{corner.vdd:.4f}",
     })
-    found = re.search(r"^cload\s*=\s*([0-9.eE+-]+)", (folder / "run.log").read_text(), re.MULTILINE)
-    if not found:
-        raise RuntimeError(f"vload: no capacitance printed, see {folder / 'run.log'}")
-    return float(found.group(1))
+    return read_static((folder / "run.log").read_text(errors="replace"))
 
 
-def lock_voltage(coefficients):
-    """vctrl at which the fitted oscillator runs at N_LOCK times the reference."""
+def read_static(log):
+    """Load and pump currents from the static run's log. The output current
+    into the filter is positive, so the idle current is minus the bleed."""
+    values = {}
+    for name in ("cload", "i_idle", "i_up", "i_down"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if len(found) != 1:
+            raise RuntimeError(f"static: {name} printed {len(found)} times")
+        values[name] = finite(f"static {name}", found[0])
+    bleed = -values["i_idle"]
+    result = {
+        "cload": values["cload"],
+        "bleed": bleed,
+        "up": values["i_up"] + bleed,
+        "down": -(values["i_down"] + bleed),
+    }
+    for name, value in result.items():
+        if value <= 0:
+            raise RuntimeError(f"static: {name} is {value:.4g}, not positive")
+    return result
+
+
+def finite(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RuntimeError(f"{name}: {text!r} is not a number") from None
+    if not np.isfinite(value):
+        raise RuntimeError(f"{name} is not a finite number")
+    return value
+
+
+def lock_voltage(coefficients, target=F_TARGET, near=0.85):
+    """vctrl at which the fitted oscillator runs at target, the root inside
+    the vctrl range nearest near."""
     shifted = np.array(coefficients, dtype=float)
-    shifted[-1] -= F_TARGET
+    shifted[-1] -= target
     roots = [r.real for r in np.roots(shifted) if abs(r.imag) < 1e-9]
     inside = [r for r in roots if VCTRL_RANGE[0] <= r <= VCTRL_RANGE[1]]
     if not inside:
         return None
-    return min(inside, key=lambda r: abs(r - 0.85))
+    return min(inside, key=lambda r: abs(r - near))
+
+
+def start_voltage(coefficients, vlock):
+    """vctrl at which the fitted oscillator runs SETTLE_START_PCT above the
+    lock frequency, on the side of vlock where the gain carries it there."""
+    gain = np.polyval(np.polyder(coefficients), vlock)
+    if not gain > 0:
+        raise ValueError("the fitted oscillator does not rise with vctrl at the lock voltage")
+    start = lock_voltage(coefficients, F_TARGET * (1 + SETTLE_START_PCT / 100), vlock)
+    if start is None or start <= vlock:
+        return None
+    return start
 
 
 def polynomial_expression(coefficients, node):
@@ -169,22 +234,22 @@ def polynomial_expression(coefficients, node):
 # Settling run: transistor detector, pump, filter and bias
 # ------------------------------------------------------------------------------
 
-def settling_run(corner, coefficients, vlock, divider_delay, load):
+def settling_run(corner, coefficients, vstart, first_error, divider_delay, load):
     reference_delay = 5e-9
-    first_error = LOCK_OFFSET_NOM + PHASE_STEP
     # Divider edge k lands at divider_delay + (k - eps0) / F_REF; put it first_error after
     # reference edge k.
     eps0 = (divider_delay - reference_delay - first_error) * F_REF
     stop = SETTLE_CYCLES / F_REF + reference_delay
+    enable = reference_delay + 0.5 / F_REF + 0.2e-9
     folder = simulate(corner, "settle", "loop_settling.sp", {
         "FVCO": polynomial_expression(coefficients, "v(vctrl)"),
-        "VLOCK": f"{vlock:.5f}",
+        "VSTART": f"{vstart:.5f}",
         "CLOAD": f"{load:.4e}",
         "EPS0": f"{eps0:.6f}",
         "TDIV": f"{divider_delay:.4e}",
         "TREF": f"{reference_delay:.4e}",
-        "TPFD": f"{reference_delay + 0.5 / F_REF + 0.2e-9:.4e}",
-        "TPFD1": f"{reference_delay + 0.5 / F_REF + 0.3e-9:.4e}",
+        "TPFD": f"{enable:.4e}",
+        "TPFD1": f"{enable + 0.1e-9:.4e}",
         "TSTOP": f"{stop:.6e}",
         "NINT": N_INT,
         "FRAC": FRAC_WORD,
@@ -193,43 +258,135 @@ def settling_run(corner, coefficients, vlock, divider_delay, load):
     level = corner.vdd / 2
     ref_edges = measure.crossings(wave["time"], wave["ref"], level, "rise")
     div_edges = measure.crossings(wave["time"], wave["div"], level, "rise")
-    return ref_edges, div_edges, wave
+    return ref_edges[ref_edges > enable], div_edges, wave
 
 
-def settle_time(ref_edges, div_edges, final_phase, tolerance):
-    """First time after which the 16-cycle mean phase error stays within
-    tolerance of its final value."""
-    for name, edges in (("reference", ref_edges), ("divider", div_edges)):
-        edges = np.asarray(edges, dtype=float)
-        if edges.size < 16 or not np.all(np.isfinite(edges)):
-            raise ValueError(f"{name} edges: at least 16 finite edges needed")
-    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1)
-    earlier, later = div_edges[index - 1], div_edges[index]
-    index = np.where(ref_edges - earlier <= later - ref_edges, index - 1, index)
-    phase = div_edges[index] - ref_edges
-    mean = np.convolve(phase, np.ones(16) / 16, mode="valid")
+def settled_index(phase, final_phase, tolerance, width=16):
+    """Index of the first cycle after which the width-cycle mean of phase
+    stays within tolerance of final_phase; len(phase) when it never does."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size < width:
+        raise ValueError(f"at least {width} cycles needed")
+    mean = np.convolve(phase, np.ones(width) / width, mode="valid")
     outside = np.flatnonzero(np.abs(mean - final_phase) > tolerance)
     if outside.size == 0:
-        return ref_edges[0], phase
-    last = outside[-1] + 16
-    return (ref_edges[last] if last < ref_edges.size else float("inf")), phase
+        return 0
+    return int(min(outside[-1] + width, phase.size))
+
+
+def peak_error(phase, final_phase):
+    """(index, error) of the largest excursion of phase from its final value."""
+    error = np.asarray(phase, dtype=float) - final_phase
+    index = int(np.argmax(np.abs(error)))
+    return index, float(error[index])
+
+
+def step_response(phase, final_phase, period=1 / F_REF):
+    """Peak error, its time and the 5% settling time of a phase record, one
+    value a reference cycle. The peak is taken on the 16-cycle mean, so that
+    the modulator's cycle-to-cycle excursion does not set it."""
+    error = np.asarray(phase, dtype=float) - final_phase
+    smooth = np.convolve(error, np.ones(16) / 16, mode="valid")
+    index, value = peak_error(smooth, 0.0)
+    settled = settled_index(error, 0.0, 0.05 * abs(value))
+    return value, (index + 7.5) * period, settled * period
 
 
 # ------------------------------------------------------------------------------
-# Transistor run: the whole loop on transistors, started in lock
+# Model comparison
+# ------------------------------------------------------------------------------
+
+def compare_with_model(model_phase, run_phase, model_c1, run_c1, period=1 / F_REF):
+    """Worst relative error, in percent, of the model against the runs.
+
+    model_phase and run_phase are the phase errors of the settling run's
+    reference cycles from the lock offset (model stepped from the same
+    vctrl and phase error), and model_c1 and run_c1 the C1 voltages at the
+    transistor run's reference edges. The figures compared are the peak
+    phase error, its time, the 5% settling time and the C1 step from the
+    first edge, the last relative to the largest step of the run. Returns
+    (worst, its name, every error).
+    """
+    model_phase = np.asarray(model_phase, dtype=float)
+    run_phase = np.asarray(run_phase, dtype=float)
+    model_c1 = np.asarray(model_c1, dtype=float)
+    run_c1 = np.asarray(run_c1, dtype=float)
+    for name, values in (("model_phase", model_phase), ("run_phase", run_phase),
+                         ("model_c1", model_c1), ("run_c1", run_c1)):
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} must hold at least 2 finite values")
+    if model_phase.size < run_phase.size or model_c1.size < run_c1.size:
+        raise ValueError("the model must cover every cycle of the runs")
+    model_phase = model_phase[:run_phase.size]
+    model_c1 = model_c1[:run_c1.size]
+
+    errors = {}
+    figures = {name: step_response(phase, 0.0, period)
+               for name, phase in (("model", model_phase), ("run", run_phase))}
+    for key, position in (("peak", 0), ("peak_time", 1), ("settle_time", 2)):
+        reference = figures["run"][position]
+        if reference == 0:
+            raise ValueError(f"the run's {key} is zero, so no relative error exists")
+        errors[key] = 100 * abs(figures["model"][position] - reference) / abs(reference)
+
+    run_step = run_c1 - run_c1[0]
+    scale = np.max(np.abs(run_step))
+    if scale == 0:
+        raise ValueError("C1 does not move in the run")
+    errors["c1"] = 100 * np.max(np.abs((model_c1 - model_c1[0]) - run_step)) / scale
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst, errors
+
+
+def model_parameters(corner, band, group, vlock):
+    """Detector overlap and the filter with its varactor load, measured as
+    the model bench measures them."""
+    import model_bench
+
+    _, _, overlap = model_bench.pump_block(corner)
+    filt, _ = model_bench.filter_block(corner, band, group, vlock)
+    return filt, overlap
+
+
+def model_error(coefficients, start, static, overlap, filt, run_phase, run_c1):
+    """Model against the runs, each stepped from the run's own start.
+
+    start holds the settling run's start vctrl and the transistor run's
+    (lock) vctrl, run_phase the settling run's phase at each compared
+    reference edge and run_c1 the transistor run's C1 and first phase.
+    """
+    from model import mash, relock
+
+    settle_start, tran_start = start
+    c1, tran_phase = run_c1
+    pump = (static["up"], static["down"], static["bleed"], overlap)
+    moduli = mash.moduli(N_INT, FRAC_WORD, run_phase.size)
+    settling = relock.settle(coefficients, settle_start, run_phase[0], *pump, filt, moduli)
+    transistor = relock.settle(coefficients, tran_start, tran_phase, *pump, filt,
+                               moduli[:c1.size])
+    model_phase = settling["phase"] - np.mean(settling["phase"][-LOCK_WINDOW:])
+    phase = run_phase - np.mean(run_phase[-LOCK_WINDOW:])
+    return compare_with_model(model_phase, phase, transistor["c1"], c1)
+
+
+# ------------------------------------------------------------------------------
+# Transistor runs: the whole loop on transistors
 # ------------------------------------------------------------------------------
 
 TRAN_NAMES = ["ref", "div", "clk", "mod0", "vctrl", "c1",
-              "ext", "p4", "p3", "p2", "p1", "p0", "ivdd", "clk_out"]
+              "ext", "p4", "p3", "p2", "p1", "p0", "ivdd", "clk_out", "ipump"]
 TRAN_WARMUP = 12e-9                           # oscillator and divider start-up
+WORD = ["ext", "p4", "p3", "p2", "p1", "p0"]
 
 
-def transistor_run(corner, name, band, group, vlock, reference_delay, enable, stop):
+def transistor_run(corner, name, band, group, vctrl, reference_delay, enable, stop,
+                   pump_enabled=True):
     thermometer = (1 << group) - 1
     folder = simulate(corner, name, "loop_transistor.sp", {
+        "ENCP": "vdd" if pump_enabled else "0",
         "BAND": " ".join(bits(band, 4)),
         "GROUP": " ".join(bits(thermometer, 3)),
-        "VLOCK": f"{vlock:.5f}",
+        "VLOCK": f"{vctrl:.5f}",
         "VCMP": f"{0.6 + 0.3:.3f}",
         "VCMN": f"{0.6 - 0.3:.3f}",
         "TREF": f"{reference_delay:.5e}",
@@ -250,19 +407,40 @@ def transistor_run(corner, name, band, group, vlock, reference_delay, enable, st
     return wave, cost
 
 
+def window_frequency(edges):
+    """Frequency over a run of rising edges and the difference of its two
+    halves in ppm of it."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 9 or not np.all(np.isfinite(edges)):
+        raise ValueError("at least 9 finite edges needed")
+    whole = (edges.size - 1) / (edges[-1] - edges[0])
+    middle = edges.size // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
+    return whole, 1e6 * (second - first) / whole
+
+
 def free_run(corner, band, group, vlock):
-    """Detector held off: where the divider's first edge falls, and how long
-    after the last buffer clock edge before it."""
-    stop = TRAN_WARMUP + 1.3 / F_REF
-    wave, cost = transistor_run(corner, "tran_free", band, group, vlock, 5e-9, 2 * stop, stop)
+    """Detector and pump held off: the oscillator's settled frequency and vctrl,
+    where the divider's first edge falls, and how long after the last
+    buffer clock edge before it."""
+    stop = OSC_WINDOW_START + 1.3 / F_REF
+    wave, cost = transistor_run(corner, "tran_free", band, group, vlock, 5e-9, 2 * stop, stop,
+                                pump_enabled=False)
     level = corner.vdd / 2
-    div_edges = measure.crossings(wave["time"], wave["div"], level, "rise")
+    t = wave["time"]
+    div_edges = measure.crossings(t, wave["div"], level, "rise")
     div_edges = div_edges[div_edges > TRAN_WARMUP]
-    clk_edges = measure.crossings(wave["time"], wave["clk"], level, "rise")
+    clk_edges = measure.crossings(t, wave["clk"], level, "rise")
     if div_edges.size < 1:
         raise RuntimeError("tran_free: no divider edge after start-up")
     before = clk_edges[np.searchsorted(clk_edges, div_edges[0]) - 1]
-    return div_edges[0], div_edges[0] - before, cost
+    window = clk_edges[clk_edges > OSC_WINDOW_START]
+    frequency, halves_ppm = window_frequency(window)
+    inside = (t >= window[0]) & (t <= window[-1])
+    vctrl = float(np.mean(wave["vctrl"][inside]))
+    return {"first_div": div_edges[0], "div_after_clk": div_edges[0] - before,
+            "frequency": frequency, "halves_ppm": halves_ppm, "vctrl": vctrl, "cost": cost}
 
 
 def corrected_run(corner, band, group, vlock, first_div_edge, offset, tag):
@@ -278,41 +456,55 @@ def corrected_run(corner, band, group, vlock, first_div_edge, offset, tag):
     return wave, cost, first_ref, enable
 
 
-def judge_transistor_run(corner, wave, first_ref, enable, lock_offset):
-    from model.divider_post import asked_moduli
+def asked_moduli(wave, times, level):
+    """Modulus held by the register just before each of times: ext low
+    leaves four cells, so the chain runs at 16 + p[3:0]."""
+    word = np.zeros(np.size(times), dtype=int)
+    for name in WORD:
+        word = 2 * word + (np.interp(times, wave["time"], wave[name]) > level)
+    return np.where(word >> 5 & 1, 32 + (word & 31), 16 + (word & 15))
 
+
+def judge_transistor_run(corner, wave, first_ref, enable, static, offset):
     level = corner.vdd / 2
     t = wave["time"]
     clk_edges = measure.crossings(t, wave["clk"], level, "rise")
     ends = measure.crossings(t, wave["mod0"], level, "rise")
     ends = ends[(ends > TRAN_WARMUP) & (ends < clk_edges[-1])]
+    if ends.size < 2:
+        raise RuntimeError(f"tran: {ends.size} divider cycle ends after start-up")
     moduli = asked_moduli(wave, ends - 5e-12, level)
-    errors = measure.count_errors(clk_edges, ends, moduli[:-1])
+    lengths = measure.count_cycles(clk_edges, ends)
 
     ref_edges = measure.crossings(t, wave["ref"], level, "rise")
+    ref_edges = ref_edges[ref_edges >= first_ref - 1e-10][:TRAN_CYCLES]
+    if ref_edges.size != TRAN_CYCLES:
+        raise RuntimeError(f"tran: {ref_edges.size} reference edges, {TRAN_CYCLES} expected")
     div_edges = measure.crossings(t, wave["div"], level, "rise")
-    ref_edges = ref_edges[ref_edges >= first_ref - 1e-10]
-    phase = []
-    for edge in ref_edges[:TRAN_CYCLES]:
-        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
-        phase.append(nearest - edge)
-    phase = np.array(phase)
-    c1_start = float(np.interp(enable, t, wave["c1"]))
-    c1_end = float(wave["c1"][-1])
-    error_sign = np.sign(phase[0] - lock_offset)
-    right = bool(error_sign != 0 and np.sign(c1_end - c1_start) == error_sign)
+    verdict = measure.correction(ref_edges, div_edges, 1 / F_REF, t, wave["ipump"],
+                                 lengths, moduli[:-1], offset, static["up"], static["down"],
+                                 min_cycles=TRAN_MIN_COUNTED, error_floor_s=CHARGE_FLOOR,
+                                 factor=CHARGE_FACTOR)
 
+    c1 = np.interp(ref_edges, t, wave["c1"])
     window = t > t[-1] - 5 / F_REF
-    power_mw = -1e3 * corner.vdd * float(np.mean(wave["ivdd"][window]))
-    return {
-        "count_errors": errors,
-        "cycles": int(moduli.size - 1),
-        "phase_first_ns": phase[0] * 1e9,
-        "phase_last_ns": phase[-1] * 1e9,
-        "c1_step_mv": (c1_end - c1_start) * 1e3,
-        "right_sign": int(right),
-        "power_mw": power_mw,
+    figures = {
+        "paired": int(verdict.paired),
+        "cycles": verdict.cycles_counted,
+        "count_errors": verdict.count_errors,
+        "cycles_judged": verdict.cycles_judged,
+        "wrong_charges": verdict.wrong_charges,
+        "c1_step_mv": (c1[-1] - c1[0]) * 1e3,
+        "power_mw": -1e3 * corner.vdd * float(np.mean(wave["ivdd"][window])),
     }
+    if verdict.paired:
+        figures["phase_first_ns"] = verdict.phase_s[0] * 1e9
+        figures["phase_last_ns"] = verdict.phase_s[-1] * 1e9
+        figures["charge_first_fc"] = verdict.charge_c[0] * 1e15
+    if verdict.cycles_judged:
+        figures["charge_ratio_min"] = verdict.ratio_min
+        figures["charge_ratio_max"] = verdict.ratio_max
+    return verdict, figures, c1
 
 
 # ------------------------------------------------------------------------------
@@ -337,54 +529,116 @@ def loop(corner):
         return finish(figures, started, "no vctrl from 0.4 to 1.3 V reaches the target")
     figures["vlock_v"] = vlock
     figures["kvco_lock_mhzv"] = np.polyval(np.polyder(coefficients), vlock) / 1e6
+    vstart = start_voltage(coefficients, vlock)
+    if vstart is None:
+        figures["locked"] = 0
+        return finish(figures, started, "no vctrl up to 1.3 V runs "
+                      f"{SETTLE_START_PCT}% above the target")
+    figures["settle_start_vctrl_v"] = vstart
+    figures["settle_start_ppm"] = 1e6 * (np.polyval(coefficients, vstart) / F_TARGET - 1)
 
-    load = vctrl_load(corner, band, group, vlock)
-    figures["vctrl_load_pf"] = load * 1e12
-    first_div_edge, divider_delay, cost_free = free_run(corner, band, group, vlock)
-    figures["tran_div_after_clk_ps"] = divider_delay * 1e12
+    # ---- static pump and varactor load, then the free run
+    static = static_run(corner, band, group, vlock)
+    offset = measure.lock_offset(static["bleed"], static["up"], 1 / F_REF)
+    figures["static_cload_pf"] = static["cload"] * 1e12
+    figures["static_up_ua"] = static["up"] * 1e6
+    figures["static_down_ua"] = static["down"] * 1e6
+    figures["static_bleed_ua"] = static["bleed"] * 1e6
+    figures["static_offset_ns"] = offset * 1e9
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, corner, coefficients, vlock, divider_delay, load)
-        corrected = pool.submit(corrected_run, corner, band, group, vlock, first_div_edge,
-                                LOCK_OFFSET_NOM + TRAN_OFFSET, "late")
+    with ThreadPoolExecutor(max_workers=min(JOBS, 2)) as pool:
+        free_job = pool.submit(free_run, corner, band, group, vlock)
+        model_job = pool.submit(model_parameters, corner, band, group, vlock)
+        free = free_job.result()
+        filt, overlap = model_job.result()
+    model_hz = np.polyval(coefficients, free["vctrl"])
+    model_ppm = 1e6 * (model_hz / free["frequency"] - 1)
+    figures["tran_div_after_clk_ps"] = free["div_after_clk"] * 1e12
+    figures["tran_free_ghz"] = free["frequency"] / 1e9
+    figures["tran_free_vctrl_v"] = free["vctrl"]
+    figures["tran_free_halves_ppm"] = free["halves_ppm"]
+    figures["tran_free_model_ppm"] = model_ppm
+    if abs(free["halves_ppm"]) > SETTLED_PPM:
+        figures["locked"] = 0
+        return finish(figures, started, "the transistor free run has not settled: its halves "
+                      f"differ by {free['halves_ppm']:.0f} ppm")
+    if abs(model_ppm) > MODEL_PPM:
+        figures["locked"] = 0
+        return finish(figures, started, "the phase-domain oscillator differs from the transistor "
+                      f"free run by {model_ppm:.0f} ppm")
+
+    # ---- settling and transistor runs side by side
+    with ThreadPoolExecutor(max_workers=min(JOBS, 2)) as pool:
+        settling = pool.submit(settling_run, corner, coefficients, vstart, offset - PHASE_STEP,
+                               free["div_after_clk"], static["cload"])
+        corrected = pool.submit(corrected_run, corner, band, group, vlock, free["first_div"],
+                                offset + PHASE_STEP, "late")
         ref_edges, div_edges, wave = settling.result()
         twave, cost, first_ref, enable = corrected.result()
 
     # ---- settling run
-    verdict = measure.locked(ref_edges, div_edges, LOCK_WINDOW, LOCK_PHASE_TOL, LOCK_PPM)
-    settled_at, _ = settle_time(ref_edges, div_edges, verdict.phase_mean_s, 0.05 * PHASE_STEP)
+    verdict = measure.locked(ref_edges, div_edges, LOCK_WINDOW, LOCK_PHASE_TOL, LOCK_PPM,
+                             offset, LOCK_OFFSET_TOL)
+    phase = div_edges[measure.nearest_pairs(ref_edges, div_edges)] - ref_edges
+    peak, peak_time, settled_time = step_response(phase, verdict.phase_mean_s)
     figures["settle_locked"] = int(verdict.locked)
     figures["settle_slipped"] = int(verdict.slipped)
     figures["settle_phase_ns"] = verdict.phase_mean_s * 1e9
+    figures["settle_offset_error_ns"] = verdict.offset_error_s * 1e9
     figures["settle_spread_ns"] = verdict.phase_spread_s * 1e9
     figures["settle_ppm"] = verdict.frequency_error_ppm
-    figures["settle_time_us"] = settled_at * 1e6
+    figures["settle_peak_ns"] = peak * 1e9
+    figures["settle_peak_us"] = peak_time * 1e6
+    if settled_time < phase.size / F_REF:
+        figures["settle_time_us"] = settled_time * 1e6
+    else:
+        figures["settle_time_us"] = float("inf")
     late = wave["time"] > ref_edges[-LOCK_WINDOW]
     figures["settle_vctrl_v"] = float(np.mean(wave["vctrl"][late]))
+    figures["settle_vctrl_min_v"] = float(np.min(wave["vctrl"]))
+    figures["settle_vctrl_max_v"] = float(np.max(wave["vctrl"]))
 
-    # ---- transistor runs
-    judged = judge_transistor_run(corner, twave, first_ref, enable, verdict.phase_mean_s)
-    for key, value in judged.items():
+    # ---- transistor run
+    judged, tran_figures, c1 = judge_transistor_run(corner, twave, first_ref, enable, static, offset)
+    for key, value in tran_figures.items():
         figures[f"tran_{key}"] = value
-    for run, spent in (("free", cost_free), ("tran", cost)):
+
+    # ---- model against both runs
+    figures["model_overlap_ps"] = overlap * 1e12
+    if judged.paired:
+        worst, _, errors = model_error(coefficients, (vstart, vlock), static, overlap, filt,
+                                       phase, (c1, judged.phase_s[0]))
+        for key, value in errors.items():
+            figures[f"model_{key}_pct"] = value
+        figures["model_error_pct"] = worst
+    for run, spent in (("tran_free", free["cost"]), ("tran", cost)):
         if "points" not in spent or "seconds" not in spent:
             raise RuntimeError(f"{run}: ngspice printed no run statistics")
         figures[f"{run}_steps"] = int(spent["points"])
         figures[f"{run}_ms_per_step"] = 1e3 * spent["seconds"] / spent["points"]
-    figures["power_mw"] = judged["power_mw"]
+    figures["power_mw"] = tran_figures["power_mw"]
 
-    figures["locked"] = int(verdict.locked and judged["count_errors"] == 0
-                            and judged["right_sign"] == 1)
+    figures["locked"] = int(verdict.locked and judged.passed)
     return finish(figures, started, None)
 
 
 def finish(figures, started, problem):
+    """Print every figure that is a finite number; any other, or a problem,
+    fails the bench."""
     figures["wall_s"] = time.time() - started
+    bad = []
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        if isinstance(value, (bool, int, np.integer)):
+            print(f"{name} = {int(value)}")
+        elif np.isfinite(value):
+            print(f"{name} = {float(value):.6g}")
+        else:
+            bad.append(name)
+    if bad:
+        print(f"corner.py: not a finite number: {', '.join(bad)}", file=sys.stderr)
     if problem:
         print(f"corner.py: {problem}", file=sys.stderr)
-    return 0
+    return 1 if bad or problem else 0
 
 
 def main():

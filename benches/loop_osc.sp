@@ -6,6 +6,7 @@ olovar loop bench: oscillator at one band, group and vctrl
 .include @NETLIST@
 .include @KITCELLS@
 .include @ROOT@/cells/top/oscillator.spice
+.include @ROOT@/cells/top/divider.spice
 
 vdd vdd 0 {vdd}
 
@@ -13,21 +14,31 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vdd ib_cp ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 bias
 xosc  vdd 0 vctrl @BAND@ @GROUP@ vb_var3 vb_var2 vb_var1 vb_var0 ib_tail vdd outp outn oscillator
 
-* ---- next stages
+* ---- next stages, as in the whole loop
+* The buffer drives the divider, running at 30, and the open output gate, so
+* the tank sees the same buffer load as in the transistor free run.
 xcml  vdd 0 outp outn ib_cml vdd clk cml2cmos
-cclk  clk 0 50f                 ; TSPC cell and 33 fF of gate input, est.
-xcpin ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pump's bias diode
+xdiv  vdd 0 clk 0 vdd vdd vdd 0 0 div mod0 divider
+xgate vdd 0 clk vdd clk_out clk_gate
+cw_clk clk 0 10f                ; est. wire, buffer to divider and gate
+cload clk_out 0 200f            ; clock-tree root and wire
+xcp   vdd 0 0 vdd 0 vdd ib_cp vdd 0 0 pump_out c1 cp
 
-* ---- control voltage through the filter's impedance
-vctrl vctrl_set 0 @VCTRL@
-rctrl vctrl_set vctrl 40k
+* ---- control voltage through the loop filter
+* The filter's own C3 and R3 sit on vctrl, so the tank's ripple on vctrl is
+* what it is in the loop. The pump's output is held at vctrl.
+vout  pump_out 0 @VCTRL@
+xlf   pump_out c1 vctrl 0 loop_filter
 
-.ic v(outp)=0.9 v(outn)=0.5 v(vctrl)=@VCTRL@
+.ic v(outp)=0.9 v(outn)=0.5 v(vctrl)=@VCTRL@ v(c1)=@VCTRL@
 .options method=trap reltol=1e-4
 
+* The step must match the transistor run's. Trap slows an LC tank by about
+* (w h)^2 / 12, 1100 ppm at 6 ps and 3 GHz, so a finer step here would put the
+* fitted oscillator off the transistor loop by several hundred ppm.
 .control
 set num_threads=1
-tran 4p 16n 0 4p
+tran 6p 36n 0 6p
 wrdata osc.txt v(outp) v(outn)
 .endc
 .end

@@ -4,8 +4,9 @@ olovar behavioural loop reference
 * ==============================================================================
 * The reference that each transistor block is checked against: phase-domain
 * oscillator and divider, behavioural detector and pump, the real loop filter
-* and the co-simulated modulator, locking at N = 30.5 + 2^-12 from a 1.5 ns
-* phase error. The oscillator is 80 MHz/V through 3.05 GHz at 0.85 V.
+* and the co-simulated modulator, locking at N = 30.5 + 2^-12. It starts 0.5%
+* fast (vctrl 1.042 V) with the divider 1.5 ns ahead of its lock offset of 1 ns.
+* The oscillator is 80 MHz/V through 3.05 GHz at 0.85 V.
 .param fref=100e6 f0=3.05e9 kv=80e6 v0=0.85 icp=100u ibleed=10u
 .option method=trap reltol=1e-3
 
@@ -25,7 +26,8 @@ bclk mclk 0 v = {vdd/2}*(1+tanh(20*sin(2*pi*(fref*time + v(eps) + 0.03))))
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 .model mash d_cosim simulation="ivlng" delay=180p
-+ sim_args=["$ROOT/build/cosim/mash11_cosim.vvp" "+n_int0=30" "+frac0=8392704"]
++ sim_args=["$ROOT/build/cosim/mash11_cosim.vvp" "+n_int0=30" "+frac0=8392704"
++           "+n_int1=30" "+frac1=8392704"]
 vrst  rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 actl  [mclk rst_src 0] [dclk drst_n dsel] to_logic
 amash [dclk drst_n dsel] [d5 d4 d3 d2 d1 d0] mash
@@ -55,7 +57,9 @@ ibl   pump_out 0 {ibleed}
 xlf   pump_out c1 vctrl 0 loop_filter
 cvar  vctrl 0 2.7p              ; varactor load, as the oscillator measures it at 1 MHz
 
-.ic v(eps)=-0.25 v(vctrl)=0.85 v(c1)=0.85 v(pump_out)=0.85
+* eps of -0.47 puts the first compared divider edge 0.5 ns before the reference
+* once the fast start and the modulator have moved it.
+.ic v(eps)=-0.47 v(vctrl)=1.042 v(c1)=1.042 v(pump_out)=1.042
 
 .control
 set num_threads=1

@@ -36,7 +36,8 @@ xdivbuf divsrc 0 0 vdrv vdrv div sky130_fd_sc_hd__buf_2
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 .model mash d_cosim simulation="ivlng" delay=180p
-+ sim_args=["@ROOT@/build/cosim/mash11_cosim.vvp" "+n_int0=@NINT@" "+frac0=@FRAC@"]
++ sim_args=["@ROOT@/build/cosim/mash11_cosim.vvp" "+n_int0=@NINT@" "+frac0=@FRAC@"
++           "+n_int1=@NINT@" "+frac1=@FRAC@"]
 vrst  rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 actl  [mclk rst_src 0] [dclk drst_n dsel] to_logic
 amash [dclk drst_n dsel] [d5 d4 d3 d2 d1 d0] mash
@@ -46,10 +47,15 @@ adac  [d5 d4 d3 d2 d1 d0] [m5 m4 m3 m2 m1 m0] to_analog
 * The vctrl DAC is disabled in lock, which pulls vset to ground.
 xcore vdd 0 ref div vdd en_pfd vdd 0 0
 + ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 c1 vctrl loop_core
-xtail ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; oscillator's bias diode
-xcmlb ib_cml  ib_cml  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; buffer's bias diode
 cvar  vctrl 0 @CLOAD@           ; varactor load on vctrl, measured on the oscillator
-.ic v(eps)=@EPS0@ v(vctrl)=@VLOCK@ v(c1)=@VLOCK@ v(xcore.pump_out)=@VLOCK@
+
+* ---- bias consumers
+* The oscillator core and the buffer load ib_tail and ib_cml as in the loop. The
+* core's outputs are tied, as the coil ties them at DC, and feed the buffer.
+xvco  vdd 0 tank tank ib_tail vdd vco_core
+xcml  vdd 0 tank tank ib_cml vdd clk cml2cmos
+
+.ic v(eps)=@EPS0@ v(vctrl)=@VSTART@ v(c1)=@VSTART@ v(xcore.pump_out)=@VSTART@
 .options method=trap reltol=1e-3 klu
 
 .control

@@ -27,7 +27,8 @@ xenbuf ensrc 0 0 vdrv vdrv en_pfd sky130_fd_sc_hd__buf_2
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .model mash d_cosim simulation="ivlng" delay=180p
-+ sim_args=["@ROOT@/build/cosim/mash11_cosim.vvp" "+n_int0=@NINT@" "+frac0=@FRAC@"]
++ sim_args=["@ROOT@/build/cosim/mash11_cosim.vvp" "+n_int0=@NINT@" "+frac0=@FRAC@"
++           "+n_int1=@NINT@" "+frac1=@FRAC@"]
 vrst  rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 actl  [mod0 rst_src 0] [dclk drst_n dsel] to_logic
 amash [dclk drst_n dsel] [d5 d4 d3 d2 d1 d0] mash
@@ -40,21 +41,35 @@ xbp1  p1_d  0 0 vdrv vdrv p1  sky130_fd_sc_hd__buf_2
 xbp0  p0_d  0 0 vdrv vdrv p0  sky130_fd_sc_hd__buf_2
 
 * ---- the loop
-xdut vdd 0 ref vdd vdd vdd en_pfd vdd 0
-+ 0 0 0 0 0 0 0 0 cmp_q
+xdut vdd 0 ref vdd vdd vdd en_pfd @ENCP@ 0
++ 0 0 0 0 0 0 0 0 0 cmp_q
 + @BAND@ @GROUP@
 + p4 p3 p2 p1 p0 ext vdd clk_out mod0 div vctrl olovar_analog
 cload clk_out 0 200f            ; clock-tree root and wire
+* The free run holds the pump disabled (en_cp low), so that the bleed leaves
+* vctrl and the varactor wells at the lock voltage while the frequency is read.
 
 .ic v(vctrl)=@VLOCK@ v(xdut.xcore.c1)=@VLOCK@ v(xdut.xcore.xloop.pump_out)=@VLOCK@
 + v(xdut.outp)=@VCMP@ v(xdut.outn)=@VCMN@
 .options method=trap reltol=1e-3 klu
 
+* The pump's output current is the sum of the currents of the kit devices on
+* the filter's input (C2, the heads of R1 and R3, their parasitic capacitors
+* and the wires), read from the devices themselves, so nothing is added to
+* the netlist.
 .control
 set num_threads=1
+save all @c.xdut.xcore.xloop.xlf.xc2.c1[i] @c.xdut.xcore.xloop.xlf.cw_in[i]
++ @r.xdut.xcore.xloop.xlf.xr1a.x0.rhead[i] @c.xdut.xcore.xloop.xlf.xr1a.x0.xc0.c0[i]
++ @r.xdut.xcore.xloop.xlf.xr3.x0.rhead[i] @c.xdut.xcore.xloop.xlf.xr3.x0.xc0.c0[i]
++ @c.xdut.xcore.xloop.cw_pump_out[i]
 tran 6p @TSTOP@ 0 6p
 rusage all
+let ipump = @c.xdut.xcore.xloop.xlf.xc2.c1[i] + @c.xdut.xcore.xloop.xlf.cw_in[i]
++ + @r.xdut.xcore.xloop.xlf.xr1a.x0.rhead[i] + @c.xdut.xcore.xloop.xlf.xr1a.x0.xc0.c0[i]
++ + @r.xdut.xcore.xloop.xlf.xr3.x0.rhead[i] + @c.xdut.xcore.xloop.xlf.xr3.x0.xc0.c0[i]
++ + @c.xdut.xcore.xloop.cw_pump_out[i]
 wrdata tran.txt v(ref) v(div) v(xdut.clk) v(mod0) v(vctrl) v(xdut.xcore.c1)
-+ v(ext) v(p4) v(p3) v(p2) v(p1) v(p0) i(vdd) v(clk_out)
++ v(ext) v(p4) v(p3) v(p2) v(p1) v(p0) i(vdd) v(clk_out) ipump
 .endc
 .end

@@ -33,9 +33,9 @@ KICK_RISE       = 1e-12
 KICK_FLAT       = 2e-12
 LINEAR_PHASES   = tuple(0.5 / KICKS + sixth / 6 for sixth in range(3))
 LINEAR_TOL      = 0.10
-NOISE_DECADES   = (4, 9)     # held tank, 10 kHz to 1 GHz
+NOISE_DECADES   = (4, 10)    # held tank, 10 kHz to 10 GHz, past the carrier
 NOISE_POINTS    = 2          # a decade
-FLOOR_TOL       = 0.1        # white floor, top two points
+FLOOR_RISE      = 3.0        # density half a decade under the carrier, at most
 SPECTRUM_RANGE  = (3, 9)     # pump and filter, 1 kHz to 1 GHz
 SPECTRUM_POINTS = 5          # a decade
 HOLD_INDUCTANCE = 1e6        # DC feed, open above 1 Hz
@@ -418,16 +418,16 @@ def isf_from_run(t, reference, kicked, centres, charges):
 # Device noise at the cycle's bias points
 # ------------------------------------------------------------------------------
 
-def fit_white_flicker(f, s):
+def fit_white_flicker(f, s, carrier):
     """flicker and white of S(f) = flicker / f + white, and the worst misfit
     as a factor over the frequencies where flicker shows.
 
-    white is the floor at the two highest frequencies, which must agree
-    within FLOOR_TOL, and flicker the geometric mean of (S - white) f where
-    S is at least twice white. A spectrum exactly of this form comes back
-    with white high by about flicker over the highest frequency. The tail
-    filter bends the low-frequency noise, so the true density is not exactly
-    of this form.
+    white is the density at the carrier, interpolated on log scales, because
+    white noise acts on the phase from around the carrier and its harmonics.
+    Half a decade below the carrier the density must be within FLOOR_RISE of
+    it, or the spectrum has no floor there. flicker is the geometric mean of
+    (S - white) f where S is at least twice white. The tail filter bends the
+    low-frequency noise, so the true density is not exactly of this form.
     """
     f = finite("frequency", f)
     s = density("density", s)
@@ -435,9 +435,12 @@ def fit_white_flicker(f, s):
         raise ValueError("need at least three frequencies with a density each")
     if np.any(np.diff(f) <= 0):
         raise ValueError("frequencies are not increasing")
-    if abs(s[-1] / s[-2] - 1) > FLOOR_TOL:
-        raise ValueError("the density has no white floor at the highest frequencies")
-    white = float(np.mean(s[-2:]))
+    if not f[0] < carrier / np.sqrt(10) or not carrier <= f[-1]:
+        raise ValueError("the sweep does not span half a decade under the carrier to the carrier")
+    at = lambda frequency: float(np.exp(np.interp(np.log(frequency), np.log(f), np.log(s))))
+    white = at(carrier)
+    if at(carrier / np.sqrt(10)) > FLOOR_RISE * white:
+        raise ValueError("the density has no white floor near the carrier")
     excess = s - white
     shows = excess >= white
     if not np.any(shows):
@@ -498,7 +501,7 @@ def oscillator_noise(corner, band, group, vctrl, phase):
     white, flicker, misfit = [], [], []
     for index in range(len(points)):
         f, s = load_spectrum(folder / f"tank_{index:02d}.txt")
-        k, w, worst = fit_white_flicker(f, s)
+        k, w, worst = fit_white_flicker(f, s, 1 / period)
         flicker.append(k)
         white.append(w + coil_white)
         misfit.append(worst)

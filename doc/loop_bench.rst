@@ -7,34 +7,106 @@ Olovar loop bench
 
 The loop bench is the command ``python3 benches/corner.py loop``, run by
 signoff at every corner with the corner's models and every leaf block's
-netlist. It locks the loop at N = 30.5 + 2^-12 (3.050 GHz) in five steps.
+netlist. It locks the loop at N = 30.5 + 2^-12 (3.050 GHz) and runs at most
+two simulations at a time. Its runs are given in the following table, in the
+order in which they are made.
 
-1. Calibration. The oscillator (bias, oscillator wrapper with its coil, and
-   cml2cmos as its load) is simulated on transistors at vctrl 0.85 V in bands
-   0 and 15. Because the tank capacitance grows by one step a code, 1/f^2 is
-   close to linear in the band code, and the two codes that bracket the
-   target are simulated and the nearer one kept. The gain of each group is
-   measured from 0.7 and 1.1 V, and the group nearest 80 MHz/V is taken.
-   Five points from 0.5 to 1.3 V give a quadratic f(vctrl) and the lock
-   voltage.
-2. Load. An AC run of the oscillator at the lock voltage gives the
-   capacitance that the varactors put on vctrl at 1 MHz.
-3. Free run. The whole transistor deck runs with the detector held off, to
-   find where the divider's first edge falls after start-up.
-4. Settling run. The bias, detector, pump and filter are transistors and the
-   modulator is the co-simulated RTL. The oscillator and divider are a
-   phase-domain model fitted in step 1, loaded on vctrl by the capacitance of
-   step 2, which emits the divided clock through a kit buffer. The run starts
-   at the lock voltage with the divider 1.5 ns later than the lock phase and
-   lasts 700 reference cycles.
-5. Transistor run. Every block is transistors and the modulator is
-   co-simulated, from the lock voltage, with the reference placed so that the
-   divider lags the lock phase by 1.5 ns, for ten reference cycles after the
-   detector is enabled on a falling reference edge.
+.. list-table::
+   :header-rows: 1
 
-The detector is enabled on a falling reference edge in both runs, as the
-sequencer does, because a detector enabled at time zero can start with a
-flip-flop set and lock one cycle off.
+   * - Run
+     - Deck
+     - Content
+   * - calibration
+     - ``loop_osc.sp``
+     - bias, oscillator wrapper with its coil, cml2cmos, the idle pump and
+       the loop filter, at one band, group and vctrl a run, with the pump's
+       output held at vctrl
+   * - static
+     - ``loop_vload.sp``
+     - the same blocks at the lock voltage: varactor load on vctrl at 1 MHz,
+       and the pump's up, down and bleed currents into its output held at
+       the lock voltage
+   * - free run
+     - ``loop_transistor.sp``
+     - the whole transistor deck with the detector and pump held off,
+       37 ns
+   * - model parameters
+     - ``model_pump.sp``, ``model_filter.sp``
+     - the detector's reset overlap and the filter with its varactor load,
+       measured as the model bench measures them, beside the free run
+   * - settling
+     - ``loop_settling.sp``
+     - bias, detector, pump and filter on transistors, phase-domain
+       oscillator and divider, co-simulated modulator, 900 reference cycles
+   * - transistor
+     - ``loop_transistor.sp``
+     - every block on transistors, co-simulated modulator, ten reference
+       cycles after the detector is enabled
+
+Calibration simulates bands 0 and 15 at vctrl 0.85 V. Because the tank
+capacitance grows by one step a code, 1/f^2 is close to linear in the band
+code, and the two codes that bracket the target are simulated and the nearer
+one kept. The gain of each group is measured from 0.7 and 1.1 V, and the
+group nearest 80 MHz/V is taken. Five points from 0.5 to 1.3 V give a
+quadratic f(vctrl), the phase-domain oscillator of the settling run, and the
+lock voltage. Each calibration run lasts 36 ns and is measured from 24 ns,
+because the varactor bias nodes still move the frequency by 50 to 80 ppm/ns
+at 12 ns. A point of the fit stops the bench when the two halves of its
+window differ by more than 250 ppm. The runs use the transistor run's time step of 6 ps, because
+the trapezoidal rule slows the tank by about 1100 ppm at that step and a
+finer step would put the fitted oscillator off the transistor loop.
+
+The static run gives the lock offset, the delay of the divider after the
+reference at which one up pulse a period carries the bleed's charge. It is
+the bleed current times the reference period over the up current, measured
+at the lock voltage in the same run.
+
+The free run checks the phase-domain oscillator. The frequency of the buffer
+clock from 24 ns to the end of the run (about 40 periods) is compared with
+f(vctrl) at the mean vctrl of the same window. The pump is disabled in this
+run, because its bleed would pull vctrl down by about 2 mV/ns while the
+varactor wells follow it through their isolation resistors, and the
+frequency would then belong to a vctrl other than the one read. The bench
+prints ``locked = 0`` and fails when the two differ by more than 0.1% or
+when the two halves of the window differ by more than 250 ppm, which marks
+an oscillator that has not settled. The free run also gives the time of the
+divider's first edge, which places the reference of the transistor run.
+
+The settling run starts at the vctrl at which f(vctrl) is 0.5% above the
+lock frequency, with the divider 1.5 ns ahead of the lock offset, so a dead
+loop drifts by 50 ps a cycle and cannot look settled. The start lies above
+the lock voltage because that side stays inside the fitted range of 0.5 to
+1.3 V for every lock voltage that calibration can give, and below 1.3 V,
+where the up current still holds its value at 1.71 V. A fast oscillator
+moves the divider further ahead, so the phase error grows before the loop
+turns it, and its peak and the time of the peak are well defined.
+
+The transistor run starts at the lock voltage with the reference placed 1.5 ns
+plus the lock offset before the divider's first edge in the free run. The
+bleed runs in the transistor run before the detector is enabled, so the
+divider arrives somewhat later and the first error is larger than 1.5 ns
+(``tran_phase_first_ns`` less ``static_offset_ns``). The detector is enabled on
+a falling reference edge in both runs, as the sequencer does, because a
+detector enabled at time zero can start with a flip-flop set and lock one
+cycle off.
+
+The pump's output current in the transistor run is the sum of the currents
+of the kit devices on the filter's input node: C2, the head resistors of R1
+and R3, their parasitic capacitors and the estimated wire capacitors. ngspice
+reads each current from the device itself, so no source is placed in the
+netlist and the current includes the corner's own element values. The net
+charge of a cycle is this current, bleed included, integrated over the
+reference period centred on the cycle's reference edge. It is judged there
+rather than on C1, which it reaches through R1 about three reference cycles
+later.
+
+The bias block's outputs are loaded by their consumers in every deck: the
+pump on ib_cp, the oscillator core with its tail diode on ib_tail, and
+cml2cmos on ib_cml. In the settling run the oscillator core and cml2cmos sit
+at their operating point with the core's outputs tied, as the coil ties them
+at DC. Every deck passes all four ratio words (n_int0, frac0, n_int1 and
+frac1) to the co-simulated modulator.
 
 2. Lock criteria
 ================
@@ -47,85 +119,209 @@ criteria are given in the following table.
 
    * - Run
      - Criterion
+   * - free run
+     - the phase-domain oscillator within 0.1% of the transistor
+       oscillator's settled free run at the same vctrl
    * - settling
      - over the last 300 reference cycles no cycle slips, the divider's
        phase stays within 0.8 ns of its mean (the modulator alone moves it by
-       about 0.3 ns), and the frequency error from the phase's slope is within
+       about 0.3 ns), the frequency error from the phase's slope is within
        50 ppm, which is finer than the lock detector's one count in 256
-       cycles (130 ppm)
+       cycles (130 ppm), and the mean phase lies within 0.5 ns of the lock
+       offset from the static run
    * - transistor
-     - every divider cycle counts exactly the modulus that the co-simulated
-       modulator asked, and the charge on C1 moves in the direction that
-       removes the phase error
+     - each of the ten reference edges pairs with exactly one divider edge
+       within half a period of it, at least nine divider cycles are counted
+       and every count equals the modulus that the co-simulated modulator
+       asked, and in every cycle whose error from the lock offset exceeds
+       0.5 ns the net charge at the pump output has the error's sign and
+       lies within a factor of two of the pump current times the error (at
+       least one cycle must be judged)
 
-The settling figure ``settle_time_us`` is the time after which the 16-cycle
-mean of the phase stays within 5% of the start error of its final value.
+The up current is used for a divider that lags and the down current for one
+that leads. The settling figure ``settle_time_us`` is the time after the
+first compared reference edge from which the 16-cycle mean of the phase
+stays within 5% of the peak error of its final mean, and ``settle_peak_ns``
+is that peak error, read on the 16-cycle mean.
 
-3. Results at tt
-================
+3. Figures
+==========
 
-The figures below come from ``signoff sim signoff/olovar.toml loop --corner
-tt`` (schematic, no extraction) and are given in the following table.
+Figures of the settling run start with ``settle_``, those of the free and
+transistor runs with ``tran_`` and those of the static run with
+``static_``. A figure that is not a finite number is not printed and fails
+the bench. The figures that decide the verdict are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - band, group
-     - 6, 0
-   * - lock voltage
-     - 0.823 V
-   * - gain at lock (fit)
-     - 70.6 MHz/V
-   * - varactor load on vctrl at 1 MHz
-     - 2.71 pF
-   * - settling: final phase, divider after reference
-     - 1.056 ns
-   * - settling: phase spread, last 300 cycles
-     - 0.316 ns
-   * - settling: frequency error, last 300 cycles
-     - -9.9 ppm
-   * - settling: time to 5%
-     - 2.29 us
-   * - transistor run: count errors over 9 counted cycles
-     - 0
-   * - transistor run: C1 step over ten cycles, divider 1.5 ns late
-     - +5.85 mV
-   * - transistor run: supply power, output into 200 fF
-     - 18.6 mW
-   * - bench wall time
-     - 944 s
+     - Meaning
+   * - tran_free_model_ppm
+     - phase-domain oscillator against the free run, at the free run's vctrl
+   * - tran_free_halves_ppm
+     - second half of the free-run window against the first
+   * - static_offset_ns
+     - lock offset, bleed charge over the up current
+   * - settle_offset_error_ns
+     - settled mean phase less the lock offset
+   * - settle_spread_ns, settle_ppm
+     - phase spread and frequency error over the last 300 cycles
+   * - tran_paired, tran_cycles, tran_count_errors
+     - edge pairing, divider cycles counted, counts that differ from the
+       modulus asked
+   * - tran_cycles_judged, tran_wrong_charges
+     - cycles whose charge is judged, and those outside the bound
+   * - tran_charge_ratio_min, tran_charge_ratio_max
+     - charge over the pump current times the error, over the judged cycles
+   * - model_error_pct
+     - worst of model_peak_pct, model_peak_time_pct, model_settle_time_pct
+       and model_c1_pct
 
-4. Cost of the transistor deck
-==============================
+The model is stepped cycle by cycle from each run's own start, with the
+fitted oscillator, the static run's pump currents, the measured overlap and
+filter, and the modulator's sequence. Against the settling run it gives the
+peak phase error, its time and the 5% settling time, each taken from the
+final mean phase, and the peak and its time are read on the 16-cycle mean.
+Against the transistor run it gives C1 at each of the ten reference edges,
+and the error is the largest difference of the C1 step from the first edge
+over the largest step of the run.
 
-The whole transistor deck holds about 850 transistors. Its cost at tt,
-measured by ngspice's own statistics in the same run, is given in the
-following table.
+4. Results
+==========
+
+The figures below come from ``signoff sim signoff/olovar.toml loop --corner
+CORNER`` at tt, ss_hot and ff_cold, one corner at a time with two
+simulations at once (schematic, no extraction), and are given in the
+following table. The oscillator's schematic changed between the earlier
+record and these runs, which moved the band and gain at tt. The tt and
+ss_hot runs were made while the calibration runs still held vctrl through
+40 kOhm from a source. The ff_cold run already had the loop filter on vctrl,
+which raised the fitted points by 180 to 440 ppm at ff_cold.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Simulated time
-     - Time steps
-     - Cost per step
-   * - free run
-     - 25 ns
-     - 5,341
-     - 29.0 ms
-   * - transistor run
-     - 120 ns
-     - 24,442
-     - 26.7 ms
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, group
+     - 4, 1
+     - 3, 2
+     - 2, 1
+   * - lock voltage (V)
+     - 0.767
+     - 0.810
+     - 0.564
+   * - gain at lock, fit (MHz/V)
+     - 82.2
+     - 88.7
+     - 55.1
+   * - varactor load on vctrl at 1 MHz (pF)
+     - 3.09
+     - 1.63
+     - 3.51
+   * - up, down and bleed current (uA)
+     - 98.3, 99.0, 10.38
+     - 80.9, 81.6, 8.45
+     - 119.6, 120.3, 12.55
+   * - lock offset (ns)
+     - 1.056
+     - 1.044
+     - 1.049
+   * - fit against free run (ppm)
+     - -199
+     - 524
+     - -1093
+   * - free-run window halves (ppm)
+     - 215
+     - 16
+     - 216
+   * - settling: start vctrl (V)
+     - 0.960
+     - 1.018
+     - 0.815
+   * - settling: mean phase less lock offset (ns)
+     - -0.004
+     - -0.087
+     - n/a
+   * - settling: phase spread, last 300 cycles (ns)
+     - 0.325
+     - 0.363
+     - n/a
+   * - settling: frequency error, last 300 cycles (ppm)
+     - -8.5
+     - -25.9
+     - n/a
+   * - settling: peak error (ns) at (us)
+     - -2.04 at 0.155
+     - -2.01 at 0.175
+     - n/a at n/a
+   * - settling: time to 5% (us)
+     - 4.09
+     - 5.46
+     - n/a
+   * - transistor run: first phase (ns)
+     - 3.09
+     - -3.84
+     - n/a
+   * - transistor run: cycles counted, count errors
+     - 9, 0
+     - 10, 0
+     - n/a, n/a
+   * - transistor run: cycles judged, charges outside
+     - 10, 0
+     - 10, 0
+     - n/a, n/a
+   * - transistor run: charge ratio
+     - 0.85 to 0.89
+     - 0.85 to 0.90
+     - n/a to n/a
+   * - transistor run: C1 step over ten cycles (mV)
+     - +6.63
+     - -11.62
+     - n/a
+   * - transistor run: supply power (mW)
+     - 18.3
+     - 14.9
+     - n/a
+   * - model_error_pct
+     - 13.4
+     - 11.4
+     - n/a
+   * - locked
+     - 1
+     - 1
+     - 0
+   * - bench wall time (s)
+     - 941
+     - 663
+     - 436
 
-The settling run needs about 7 us (700 reference cycles) to show a settled
-and held lock. At 203 steps a nanosecond and 26.7 ms a step, that is about
-1.4 million steps and 10.5 hours a corner on transistors, far over 30
-minutes. The loop bench therefore makes the two runs described above.
+Every judged cycle of the transistor runs at tt and ss_hot carries 0.85 to
+0.90 of the static pump current times its error, well inside both bounds.
+The transistor run's first error differs from the planned 1.5 ns because the
+free run that places the reference holds the pump off, which changes where
+the divider's first edge falls. At ss_hot the divider arrived early instead
+of late, so that run checks the down current.
 
-The bench took 944 s at tt in the run above, with other benches sharing the
-machine, over the 12 minutes that the architecture budgets for it. In the
-whole sign-off run of ``make check`` it took 494, 409 and 631 s at tt, ss_hot
-and ff_cold. The transistor run is the longest part of it.
+At ff_cold the bench stops after the free run: the fit lies 1093 ppm below
+the free run at vctrl 0.552 V, outside the 0.1% bound, so ``locked = 0`` and
+no settling or transistor run is made. The lock voltage there is 0.564 V,
+near the bottom of the fitted range, where the gain falls to 55 MHz/V. The
+same check gave -1258 ppm before the filter was put on vctrl in the
+calibration runs. At tt and ss_hot the fit lies within the bound (-199 and
+524 ppm).
+
+5. Cost
+=======
+
+The bench's wall time is given in the table above. The transistor run of
+about 115 ns (21,600 to 25,700 time steps at 13 to 17 ms a step) and the
+900-cycle settling run are made side by side and take about 9 to 11
+minutes. The calibration with the longer 36 ns oscillator runs and the 37 ns
+free run add about 5 minutes before them, so a corner takes 11 to 16
+minutes with two simulations at once on a shared machine, against the 12
+minutes that the architecture budgets for the loop bench.

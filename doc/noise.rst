@@ -95,10 +95,15 @@ current source from outn to outp, gives the differential noise current
 across the tank as its input-referred density. Where no kick run of the
 same point was made in the same process, a free run of its own at 50 steps
 a cycle gives the tank voltages. ``.noise`` runs on the default
-solver from 10 kHz to 1 GHz with two points a decade, and every density must
+solver from 10 kHz to 10 GHz with two points a decade, and every density must
 be finite and positive.
 
-White is the floor at 0.3 and 1 GHz, which must agree within 10%, plus the
+White is the density at the carrier, interpolated on log scales, because
+white noise reaches the phase from around the carrier and its harmonics. It
+must not rise by more than three times half a decade below the carrier. With
+the low-threshold core the density still falls from 0.1 to 1 GHz and levels
+off only from 1 to 10 GHz (about 7e-22 A^2/Hz at the carrier at tt), so the
+earlier floor taken at 0.3 and 1 GHz no longer held. To it is added the
 coil's loss as a parallel current, 4kT R / (R^2 + (2 pi f0 L)^2). Flicker is
 the geometric mean of (S - white) f over the frequencies where S is at least
 twice white. The low-frequency density is not flicker alone: the bias

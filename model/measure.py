@@ -251,45 +251,177 @@ class LockVerdict:
     phase_spread_s: float
     frequency_error_ppm: float
     slipped: bool
+    offset_error_s: float
 
 
-def locked(ref_edges, div_edges, cycles, tolerance_s, ppm_limit, offset_limit_s=None):
+def nearest_pairs(ref_edges, div_edges):
+    """Index of the divider edge nearest each reference edge; the earlier
+    one on a tie."""
+    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, max(div_edges.size - 1, 1))
+    if div_edges.size == 1:
+        return np.zeros(ref_edges.size, dtype=int)
+    earlier = div_edges[index - 1]
+    later = div_edges[index]
+    return np.where(ref_edges - earlier <= later - ref_edges, index - 1, index)
+
+
+def locked(ref_edges, div_edges, cycles, tolerance_s, ppm_limit, lock_offset_s,
+           offset_tolerance_s):
     """Lock verdict over the last cycles reference edges of a settling run.
 
     Each reference edge is paired with the nearest divider edge. The run is
     locked when no cycle slips (every pair within half a reference period,
-    no divider edge used twice), the phase error (divider minus reference)
-    stays within tolerance_s of its mean, the frequency error from the
-    phase's slope is within ppm_limit, and, when offset_limit_s is given,
-    the mean phase error is within it.
+    no divider edge used twice or skipped), the phase error (divider minus
+    reference) stays within tolerance_s of its mean, the frequency error
+    from the phase's slope is within ppm_limit, and the mean lies within
+    offset_tolerance_s of the lock offset that the bleed sets.
     """
     if cycles < 2:
         raise ValueError("at least 2 cycles are needed")
+    for name, value in (("tolerance_s", tolerance_s), ("ppm_limit", ppm_limit),
+                        ("offset_tolerance_s", offset_tolerance_s)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number")
+    if not np.isfinite(lock_offset_s):
+        raise ValueError("lock_offset_s must be a finite number")
     ref_edges = _edges("reference edges", ref_edges, cycles)[-cycles:]
     div_edges = _edges("divider edges", div_edges, 1)
 
-    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1)
-    if div_edges.size > 1:
-        earlier = div_edges[index - 1]
-        later = div_edges[index]
-        index = np.where(ref_edges - earlier <= later - ref_edges, index - 1, index)
-    else:
-        index = np.zeros(ref_edges.size, dtype=int)
+    index = nearest_pairs(ref_edges, div_edges)
     phase = div_edges[index] - ref_edges
-
     half_period = 0.5 * (ref_edges[-1] - ref_edges[0]) / (cycles - 1)
     slipped = bool(np.any(np.abs(phase) >= half_period) or np.any(np.diff(index) != 1))
 
     slope = np.polyfit(ref_edges - ref_edges[0], phase, 1)[0]
-    frequency_error_ppm = -slope * 1e6
+    frequency_error_ppm = float(-slope * 1e6)
     mean = float(phase.mean())
     spread = float(np.max(np.abs(phase - mean)))
+    offset_error = mean - lock_offset_s
 
     verdict = (not slipped and spread <= tolerance_s
-               and abs(frequency_error_ppm) <= ppm_limit)
-    if offset_limit_s is not None:
-        verdict = verdict and abs(mean) <= offset_limit_s
-    return LockVerdict(bool(verdict), cycles, mean, spread, float(frequency_error_ppm), slipped)
+               and abs(frequency_error_ppm) <= ppm_limit
+               and abs(offset_error) <= offset_tolerance_s)
+    return LockVerdict(bool(verdict), cycles, mean, spread, frequency_error_ppm, slipped,
+                       float(offset_error))
+
+
+def lock_offset(bleed_a, pump_a, period_s):
+    """Divider delay after the reference at which one pump pulse a period
+    carries the bleed's charge."""
+    for name, value in (("bleed_a", bleed_a), ("pump_a", pump_a), ("period_s", period_s)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number, not {value!r}")
+    return bleed_a * period_s / pump_a
+
+
+# ------------------------------------------------------------------------------
+# Correction on transistors
+# ------------------------------------------------------------------------------
+
+def paired_phases(ref_edges, div_edges, period_s):
+    """Phase of each reference edge's own divider edge, or None.
+
+    Every reference edge must find exactly one divider edge within half a
+    period of it, and no divider edge may fall between the reference
+    edges' windows. An extra or a missing divider edge returns None.
+    """
+    ref_edges = _edges("reference edges", ref_edges, 1)
+    div_edges = _edges("divider edges", div_edges, 0)
+    if not np.isfinite(period_s) or period_s <= 0:
+        raise ValueError("period_s must be a positive number")
+    if np.any(np.diff(ref_edges) < 0.9 * period_s):
+        raise ValueError("reference edges are closer than the reference period")
+    low = ref_edges - period_s / 2
+    high = ref_edges + period_s / 2
+    inside = div_edges[(div_edges > low[0]) & (div_edges <= high[-1])]
+    first = np.searchsorted(inside, low, side="right")
+    last = np.searchsorted(inside, high, side="right")
+    if np.any(last - first != 1) or inside.size != ref_edges.size:
+        return None
+    return inside - ref_edges
+
+
+def cycle_charges(t, current, ref_edges, period_s):
+    """Charge of current over the reference period centred on each edge."""
+    t, current = _waveform(t, current)
+    ref_edges = _edges("reference edges", ref_edges, 1)
+    low = ref_edges - period_s / 2
+    high = ref_edges + period_s / 2
+    if low[0] < t[0] or high[-1] > t[-1]:
+        raise ValueError("the current does not cover every reference period")
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1])
+                                                   * np.diff(t))])
+    return np.interp(high, t, cumulative) - np.interp(low, t, cumulative)
+
+
+@dataclass
+class CorrectionVerdict:
+    passed: bool
+    paired: bool
+    cycles_counted: int
+    count_errors: int
+    cycles_judged: int
+    wrong_charges: int
+    ratio_min: float
+    ratio_max: float
+    phase_s: np.ndarray
+    charge_c: np.ndarray
+
+
+def correction(ref_edges, div_edges, period_s, t, pump_current, lengths, moduli,
+               lock_offset_s, pump_up_a, pump_down_a, min_cycles=9,
+               error_floor_s=0.5e-9, factor=2.0):
+    """Correction verdict of a short transistor run from a phase error.
+
+    pump_current is the pump's output current into the filter, bleed
+    included, so its charge over one reference period is the pump current
+    times the cycle's error from the lock offset. Every reference edge must
+    pair with its own divider edge, at least min_cycles divider cycles must
+    be counted (lengths in input cycles, against the moduli asked), and in
+    every cycle whose error exceeds error_floor_s the charge must have the
+    error's sign and lie within factor of the pump current times the error.
+    A run with no such cycle shows no correction and fails.
+    """
+    lengths = np.asarray(lengths)
+    moduli = np.asarray(moduli)
+    if lengths.ndim != 1 or moduli.ndim != 1:
+        raise ValueError("lengths and moduli must be one-dimensional")
+    if lengths.size > moduli.size:
+        raise ValueError(f"{lengths.size} cycles counted but only {moduli.size} moduli asked")
+    for name, value in (("pump_up_a", pump_up_a), ("pump_down_a", pump_down_a),
+                        ("factor", factor - 1.0), ("error_floor_s", error_floor_s)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} is not a positive number")
+
+    ref_edges = _edges("reference edges", ref_edges, 1)
+    phase = paired_phases(ref_edges, div_edges, period_s)
+    charge = cycle_charges(t, pump_current, ref_edges, period_s)
+    count_errors = int(np.count_nonzero(lengths != moduli[:lengths.size]))
+
+    ratio = np.array([])
+    if phase is not None:
+        error = phase - lock_offset_s
+        judged = np.abs(error) > error_floor_s
+        current = np.where(error > 0, pump_up_a, pump_down_a)
+        ratio = charge[judged] / (current[judged] * error[judged])
+    # A ratio within rounding of the bound is on it
+    slack = 1e-9
+    wrong = int(np.count_nonzero((ratio < (1 - slack) / factor) | (ratio > (1 + slack) * factor)))
+
+    passed = (phase is not None and lengths.size >= min_cycles
+              and count_errors == 0 and ratio.size > 0 and wrong == 0)
+    return CorrectionVerdict(
+        passed=bool(passed),
+        paired=phase is not None,
+        cycles_counted=int(lengths.size),
+        count_errors=count_errors,
+        cycles_judged=int(ratio.size),
+        wrong_charges=wrong,
+        ratio_min=float(ratio.min()) if ratio.size else float("nan"),
+        ratio_max=float(ratio.max()) if ratio.size else float("nan"),
+        phase_s=phase if phase is not None else np.array([]),
+        charge_c=charge,
+    )
 
 
 # ------------------------------------------------------------------------------

@@ -15,8 +15,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import corner  # noqa: E402
 
 
-
-
 # ------------------------------------------------------------------------------
 # Band search
 # ------------------------------------------------------------------------------
@@ -138,56 +136,187 @@ def test_polynomial_expression_text():
 # Settling time
 # ------------------------------------------------------------------------------
 
-REFERENCE = 5e-9 + 1e-8 * np.arange(200)
-
-
-def settling_edges(phase):
-    return REFERENCE, REFERENCE + np.asarray(phase)
-
-
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_settle_time_after_a_step(sign):
+def test_settled_index_after_a_step(sign):
     phase = sign * np.where(np.arange(200) < 50, 2.5e-9, 1.0e-9)
-    reference, divider = settling_edges(phase)
-    settled, measured = corner.settle_time(reference, divider, sign * 1.0e-9, 0.075e-9)
-    assert settled == REFERENCE[65]
-    assert np.allclose(measured, phase, rtol=0, atol=1e-15)
+    assert corner.settled_index(phase, sign * 1.0e-9, 0.075e-9) == 65
 
 
 # One cycle off by 1.5 ns moves a 16-cycle mean by 0.094 ns, past the
 # tolerance; off by 1.0 ns it moves it by 0.0625 ns, inside.
 @pytest.mark.parametrize("outlier, expected", [(1.5e-9, 116), (-1.5e-9, 116), (1.0e-9, 0)])
-def test_settle_time_sixteen_cycle_mean(outlier, expected):
+def test_settled_index_sixteen_cycle_mean(outlier, expected):
     phase = np.full(200, 1.0e-9)
     phase[100] += outlier
-    settled, _ = corner.settle_time(*settling_edges(phase), 1.0e-9, 0.075e-9)
-    assert settled == REFERENCE[expected]
+    assert corner.settled_index(phase, 1.0e-9, 0.075e-9) == expected
 
 
-def test_settle_time_never_settled():
+def test_settled_index_never_settled():
     phase = np.where(np.arange(200) < 190, 2.5e-9, 1.0e-9)
-    settled, _ = corner.settle_time(*settling_edges(phase), 1.0e-9, 0.075e-9)
-    assert settled == float("inf")
-    settled, _ = corner.settle_time(*settling_edges(np.full(200, 1.0e-9)), -1.0e-9, 0.075e-9)
-    assert settled == float("inf")
+    assert corner.settled_index(phase, 1.0e-9, 0.075e-9) == 200
+    assert corner.settled_index(np.full(200, 1.0e-9), -1.0e-9, 0.075e-9) == 200
+    with pytest.raises(ValueError, match="16 cycles"):
+        corner.settled_index(np.full(10, 1.0e-9), 1.0e-9, 0.075e-9)
 
 
-def test_settle_time_pairs_the_nearest_divider_edge():
-    phase = np.where(np.arange(200) % 2 == 0, 4.0e-9, -4.0e-9)
-    reference, divider = settling_edges(phase)
-    _, measured = corner.settle_time(reference, np.concatenate([[-1e-7], divider]),
-                                     0.0, 0.075e-9)
-    assert np.allclose(measured, phase, rtol=0, atol=1e-15)
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_response_of_a_symmetric_bump(sign):
+    k = np.arange(400, dtype=float)
+    phase = 1.0e-9 + sign * 2.0e-9 * np.exp(-((k - 40.5) / 12.0) ** 2)
+    peak, peak_time, settled = corner.step_response(phase, 1.0e-9)
+    assert peak == pytest.approx(sign * 2.0e-9 * np.mean(np.exp(-((np.arange(16) - 7.5) / 12.0) ** 2)),
+                                 rel=1e-9)
+    assert peak_time == pytest.approx(40.5e-8, rel=1e-12)
+    # the mean of cycles k to k + 15 falls within 5% of the peak at k = 55
+    smooth = np.convolve(phase - 1.0e-9, np.ones(16) / 16, mode="valid")
+    last = np.flatnonzero(np.abs(smooth) > 0.05 * abs(peak))[-1]
+    assert settled == pytest.approx((last + 16) * 1e-8, rel=1e-12)
 
 
-@pytest.mark.parametrize("case", ["nan", "short", "empty"])
-def test_settle_time_rejects_bad_edges(case):
-    reference, divider = settling_edges(np.full(200, 1.0e-9))
-    if case == "nan":
-        divider[40] = np.nan
-    elif case == "short":
-        reference, divider = reference[:10], divider[:10]
+# ------------------------------------------------------------------------------
+# Settling start
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("curvature", [0.0, -2e8, 3e7])
+def test_start_voltage_is_half_a_percent_fast(curvature):
+    # The other root lies where the parabola rises through 0.8 V
+    if curvature:
+        coefficients = through(0.80, 3.0 if curvature < 0 else -1.0, curvature)
     else:
-        divider = np.array([])
-    with pytest.raises(ValueError, match="edges"):
-        corner.settle_time(reference, divider, 1.0e-9, 0.075e-9)
+        coefficients = [80e6, corner.F_TARGET - 80e6 * 0.8]
+    vlock = corner.lock_voltage(coefficients)
+    start = corner.start_voltage(coefficients, vlock)
+    assert start > vlock
+    assert np.polyval(coefficients, start) == pytest.approx(corner.F_TARGET * 1.005, rel=1e-9)
+
+
+def test_start_voltage_none_past_the_range():
+    coefficients = [80e6, corner.F_TARGET - 80e6 * 1.2]
+    assert corner.start_voltage(coefficients, 1.2) is None
+
+
+def test_start_voltage_needs_a_rising_oscillator():
+    with pytest.raises(ValueError, match="rise"):
+        corner.start_voltage([-80e6, corner.F_TARGET + 80e6 * 0.8], 0.8)
+
+
+# ------------------------------------------------------------------------------
+# Static run and free run
+# ------------------------------------------------------------------------------
+
+def test_read_static_known_log():
+    static = corner.read_static((CASES / "loop_static.log").read_text())
+    assert static["cload"] == pytest.approx(2.71e-12)
+    assert static["bleed"] == pytest.approx(10e-6)
+    assert static["up"] == pytest.approx(100e-6)
+    assert static["down"] == pytest.approx(98e-6)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("i_up = 9.000000e-05\n", ""), "i_up printed 0 times"),
+    (lambda text: text + "i_up = 9.1e-05\n", "i_up printed 2 times"),
+    (lambda text: text.replace("-1.080000e-04", "-1.08e-0x"), "not a number"),
+    (lambda text: text.replace("-1.000000e-05", "nan"), "finite"),
+    (lambda text: text.replace("-1.000000e-05", "1.000000e-05"), "bleed"),
+])
+def test_read_static_rejects_bad_logs(edit, message):
+    text = edit((CASES / "loop_static.log").read_text())
+    with pytest.raises(RuntimeError, match=message):
+        corner.read_static(text)
+
+
+def test_window_frequency_and_halves():
+    edges = np.arange(41) / 3.05e9
+    frequency, halves = corner.window_frequency(edges)
+    assert frequency == pytest.approx(3.05e9, rel=1e-12)
+    assert halves == pytest.approx(0.0, abs=1e-6)
+    periods = np.where(np.arange(40) < 20, 1 / 3.05e9, 1 / (3.05e9 * 1.0003))
+    frequency, halves = corner.window_frequency(np.concatenate([[0.0], np.cumsum(periods)]))
+    assert halves == pytest.approx(300.0, rel=0.01)
+    periods = periods[::-1]
+    _, halves = corner.window_frequency(np.concatenate([[0.0], np.cumsum(periods)]))
+    assert halves == pytest.approx(-300.0, rel=0.01)
+    with pytest.raises(ValueError, match="9 finite"):
+        corner.window_frequency(edges[:5])
+
+
+def test_asked_moduli_reads_the_word():
+    wave = {"time": np.array([0.0, 1.0])}
+    for name, level in zip(corner.WORD, [1, 0, 0, 0, 0, 0]):
+        wave[name] = np.full(2, 1.8 * level)
+    assert list(corner.asked_moduli(wave, [0.5], 0.9)) == [32]
+    for name, level in zip(corner.WORD, [0, 1, 1, 1, 1, 0]):
+        wave[name] = np.full(2, 1.8 * level)
+    assert list(corner.asked_moduli(wave, [0.5], 0.9)) == [30]
+    for name, level in zip(corner.WORD, [1, 1, 1, 1, 1, 1]):
+        wave[name] = np.full(2, 1.8 * level)
+    assert list(corner.asked_moduli(wave, [0.5], 0.9)) == [63]
+
+
+def test_finish_prints_only_finite_figures(capsys):
+    status = corner.finish({"locked": 1, "power_mw": 18.6}, 0.0, None)
+    out = capsys.readouterr().out
+    assert status == 0 and "locked = 1" in out and "power_mw = 18.6" in out
+    status = corner.finish({"locked": 0, "settle_time_us": float("inf"),
+                            "tran_charge_ratio_min": float("nan")}, 0.0, None)
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "settle_time_us" not in captured.out and "charge_ratio" not in captured.out
+    assert "settle_time_us" in captured.err
+    assert corner.finish({"locked": 0}, 0.0, "free run not settled") == 1
+
+
+# ------------------------------------------------------------------------------
+# Model comparison
+# ------------------------------------------------------------------------------
+
+def bump(peak, centre, cycles=400, width=12.0):
+    """A phase error that rises to peak and decays, symmetric about centre,
+    so that its 16-cycle mean peaks there too."""
+    k = np.arange(cycles, dtype=float)
+    return peak * np.exp(-((k - centre) / width) ** 2)
+
+
+def test_compare_with_model_identical_runs():
+    phase = bump(-1.2e-9, 20.5)
+    c1 = 0.8 + 1e-3 * np.arange(10)
+    worst, name, errors = corner.compare_with_model(phase, phase, c1, c1)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    assert set(errors) == {"peak", "peak_time", "settle_time", "c1"}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_compare_with_model_peak_and_time(swap):
+    run = bump(-1.2e-9, 20.5)
+    model = bump(-1.5e-9, 20.5)
+    worst, name, errors = corner.compare_with_model(model, run, [0.8, 0.81], [0.8, 0.81])
+    assert errors["peak"] == pytest.approx(25.0, rel=1e-6)
+    assert errors["peak_time"] == pytest.approx(0.0)
+    assert name == "peak" and worst == pytest.approx(25.0, rel=1e-6)
+    late = bump(-1.2e-9, 25.5)
+    model, run = (run, late) if swap else (late, run)
+    _, _, errors = corner.compare_with_model(model, run, [0.8, 0.81], [0.8, 0.81])
+    expected = 100 * 5 / 20.5 if not swap else 100 * 5 / 25.5
+    assert errors["peak_time"] == pytest.approx(expected, rel=1e-6)
+    assert errors["settle_time"] > 0
+
+
+def test_compare_with_model_c1_over_the_transistor_cycles():
+    phase = bump(-1.2e-9, 20.5)
+    run = 0.80 + 2e-3 * np.arange(10)
+    model = 0.79 + 3e-3 * np.arange(10)
+    _, _, errors = corner.compare_with_model(phase, phase, model, run)
+    assert errors["c1"] == pytest.approx(100 * 9e-3 / 18e-3, rel=1e-6)
+    _, _, errors = corner.compare_with_model(phase, phase, run, model)
+    assert errors["c1"] == pytest.approx(100 * 9e-3 / 27e-3, rel=1e-6)
+
+
+def test_compare_with_model_rejects_bad_input():
+    phase = bump(-1.2e-9, 20.5)
+    c1 = 0.8 + 1e-3 * np.arange(10)
+    with pytest.raises(ValueError, match="cover"):
+        corner.compare_with_model(phase[:100], phase, c1, c1)
+    with pytest.raises(ValueError, match="finite"):
+        corner.compare_with_model(np.full(400, np.nan), phase, c1, c1)
+    with pytest.raises(ValueError, match="C1 does not move"):
+        corner.compare_with_model(phase, phase, c1, np.full(10, 0.8))

@@ -175,6 +175,20 @@ def test_count_cycles_reads_each_length():
     assert list(measure.count_cycles(fin, fout)) == lengths
 
 
+def test_count_cycles_input_edge_exactly_on_an_output_edge():
+    # An input edge at the same instant as an output edge belongs to the
+    # cycle that the output edge ends, never to the one it starts.
+    fin = np.arange(40) * 1e-9
+    fout = fin[[2, 12, 22, 33]]
+    assert list(measure.count_cycles(fin, fout)) == [10, 10, 11]
+    assert list(measure.count_cycles(fin, fout + 0.5e-9)) == [10, 10, 11]
+    moved = fout.copy()
+    moved[1] = np.nextafter(moved[1], 0.0)
+    assert list(measure.count_cycles(fin, moved)) == [9, 11, 11]
+    moved[1] = np.nextafter(fout[1], 1.0)
+    assert list(measure.count_cycles(fin, moved)) == [10, 10, 11]
+
+
 def test_count_errors_catches_a_short_cycle():
     asked = [32, 32, 32, 30]
     fin, fout = divider_edges([32, 31, 32, 30])
@@ -247,51 +261,271 @@ def test_ref_spur_rejects_short_or_bad_input():
 
 
 # ------------------------------------------------------------------------------
-# Lock
+# Lock over the settling run
 # ------------------------------------------------------------------------------
 
-def lock_edges(offset=1e-9, ppm=0.0, wobble=0.3e-9, cycles=300):
+OFFSET = 1e-9
+PERIOD = 1e-8
+
+
+def lock_edges(offset=OFFSET, ppm=0.0, wobble=0.3e-9, cycles=300):
     generator = np.random.default_rng(3)
-    reference = 1e-8 * np.arange(cycles)
+    reference = PERIOD * np.arange(cycles)
     phase = offset + wobble * generator.uniform(-1, 1, cycles) - ppm * 1e-6 * reference
     return reference, reference + phase
 
 
+def pattern_edges(mean, spread, ppm=0.0, cycles=300):
+    """Phase of +s, -s, -s, +s repeated about mean: exactly that mean and
+    spread and no slope of its own."""
+    reference = PERIOD * np.arange(cycles)
+    sign = np.resize([1.0, -1.0, -1.0, 1.0], cycles)
+    drift = -ppm * 1e-6 * (reference - reference.mean())
+    return reference, reference + mean + spread * sign + drift
+
+
+def judge(reference, divider, cycles=300, tolerance=0.8e-9, ppm=50.0):
+    return measure.locked(reference, divider, cycles, tolerance, ppm, OFFSET, 0.5e-9)
+
+
 def test_locked_run_passes():
     reference, divider = lock_edges(cycles=1200)
-    verdict = measure.locked(reference, divider, cycles=1000, tolerance_s=0.4e-9, ppm_limit=10)
+    verdict = judge(reference, divider, cycles=1000, tolerance=0.4e-9, ppm=10)
     assert verdict.locked and not verdict.slipped
-    assert verdict.phase_mean_s == pytest.approx(1e-9, abs=0.05e-9)
+    assert verdict.phase_mean_s == pytest.approx(OFFSET, abs=0.05e-9)
     assert abs(verdict.frequency_error_ppm) < 10
 
 
 @pytest.mark.parametrize("ppm", [40.0, -40.0])
 def test_locked_reports_the_sign_of_a_frequency_error(ppm):
     reference, divider = lock_edges(ppm=ppm, wobble=0.0)
-    verdict = measure.locked(reference, divider, cycles=200, tolerance_s=1e-9, ppm_limit=10)
+    verdict = judge(reference, divider, cycles=200, tolerance=1e-9, ppm=10)
     assert not verdict.locked
     assert verdict.frequency_error_ppm == pytest.approx(ppm, rel=1e-3)
 
 
-def test_locked_fails_on_wander_or_offset():
-    reference, divider = lock_edges(wobble=0.6e-9)
-    assert not measure.locked(reference, divider, 200, 0.4e-9, 10).locked
-    reference, divider = lock_edges(offset=3e-9, wobble=0.0)
-    assert measure.locked(reference, divider, 200, 0.4e-9, 10).locked
-    assert not measure.locked(reference, divider, 200, 0.4e-9, 10, offset_limit_s=2e-9).locked
+@pytest.mark.parametrize("spread, expected", [(0.75e-9, True), (0.80e-9, False)])
+@pytest.mark.parametrize("ppm", [20.0, -20.0])
+def test_locked_spread_on_both_sides_of_its_bound(spread, expected, ppm):
+    reference, divider = pattern_edges(OFFSET, spread, ppm=ppm)
+    verdict = judge(reference, divider)
+    assert abs(verdict.frequency_error_ppm) == pytest.approx(20.0, rel=1e-6)
+    assert abs(verdict.phase_spread_s - 0.8e-9) < 0.05e-9
+    assert (verdict.phase_spread_s <= 0.8e-9) == expected
+    assert verdict.locked == expected
+
+
+@pytest.mark.parametrize("distance, expected", [(0.49e-9, True), (0.51e-9, False),
+                                                (-0.49e-9, True), (-0.51e-9, False)])
+def test_locked_mean_phase_against_the_lock_offset(distance, expected):
+    reference, divider = pattern_edges(OFFSET + distance, 0.3e-9)
+    verdict = judge(reference, divider)
+    assert verdict.offset_error_s == pytest.approx(distance, abs=1e-15)
+    assert verdict.locked == expected
+
+
+def test_locked_fails_a_dead_loop_that_drifts():
+    # A loop that never corrects keeps the 0.5% start error: 50 ps a cycle.
+    reference, divider = lock_edges(ppm=5000.0, wobble=0.0, cycles=300)
+    verdict = judge(reference, divider)
+    assert not verdict.locked
 
 
 def test_locked_catches_a_missing_divider_edge():
     reference, divider = lock_edges(wobble=0.0)
     divider = np.delete(divider, 250)
-    verdict = measure.locked(reference, divider, 200, 0.4e-9, 10)
+    verdict = judge(reference, divider, cycles=200, tolerance=0.4e-9, ppm=10)
     assert verdict.slipped and not verdict.locked
 
 
-def test_locked_needs_enough_edges():
+def test_locked_rejects_bad_input():
     reference, divider = lock_edges(cycles=50)
     with pytest.raises(ValueError, match="at least 200"):
-        measure.locked(reference, divider, 200, 0.4e-9, 10)
+        judge(reference, divider, cycles=200)
+    reference, divider = lock_edges()
+    with pytest.raises(ValueError, match="lock_offset_s"):
+        measure.locked(reference, divider, 300, 0.8e-9, 50, np.nan, 0.5e-9)
+    with pytest.raises(ValueError, match="offset_tolerance_s"):
+        measure.locked(reference, divider, 300, 0.8e-9, 50, OFFSET, 0.0)
+
+
+def test_lock_offset_is_the_bleed_charge_over_the_pump():
+    assert measure.lock_offset(10e-6, 100e-6, 1e-8) == pytest.approx(1e-9, rel=1e-12)
+    assert measure.lock_offset(12e-6, 96e-6, 1e-8) == pytest.approx(1.25e-9, rel=1e-12)
+    for bad in [(0.0, 100e-6, 1e-8), (10e-6, -100e-6, 1e-8), (10e-6, 100e-6, np.nan)]:
+        with pytest.raises(ValueError, match="positive"):
+            measure.lock_offset(*bad)
+
+
+# ------------------------------------------------------------------------------
+# Correction on transistors
+# ------------------------------------------------------------------------------
+
+ICP = 100e-6
+BLEED = 10e-6
+STEP = 2e-12
+FIRST = 20e-9
+
+
+def correction_record(errors, scale=1.0):
+    """Reference and divider edges and the pump's output current for one
+    cycle error (from the 1 ns lock offset) per reference edge. A pump
+    pulse of scale times Icp runs between the two edges and the bleed runs
+    always, so a cycle's charge is scale * Icp * error when scale is 1.
+    Every edge falls on the time grid, so the charges are exact."""
+    reference = FIRST + PERIOD * np.arange(len(errors))
+    divider = reference + OFFSET + np.asarray(errors)
+    t = STEP * np.arange(int(round((reference[-1] + PERIOD) / STEP)) + 1)
+    current = np.full(t.size, -BLEED)
+    for ref, div in zip(reference, divider):
+        first, last = sorted((int(round(ref / STEP)), int(round(div / STEP))))
+        current[first:last] += scale * ICP * np.sign(div - ref)
+    return reference, divider, t, current
+
+
+def falling_errors(cycles=10, start=1.5e-9, end=0.9e-9):
+    return STEP * np.round(np.linspace(start, end, cycles) / STEP)
+
+
+def counts(cycles=10, modulus=31):
+    return np.full(cycles, modulus), np.full(cycles + 1, modulus)
+
+
+def verdict_of(reference, divider, t, current, lengths=None, moduli=None, **options):
+    if lengths is None:
+        lengths, moduli = counts()
+    return measure.correction(reference, divider, PERIOD, t, current, lengths, moduli,
+                              OFFSET, ICP, ICP, **options)
+
+
+def test_correction_of_a_working_loop_passes():
+    errors = falling_errors()
+    verdict = verdict_of(*correction_record(errors))
+    assert verdict.passed and verdict.paired
+    assert verdict.cycles_judged == 10 and verdict.wrong_charges == 0
+    assert verdict.ratio_min == pytest.approx(1.0, abs=0.01)
+    assert verdict.ratio_max == pytest.approx(1.0, abs=0.01)
+    assert np.allclose(verdict.phase_s, OFFSET + errors, rtol=0, atol=1e-15)
+    assert np.allclose(verdict.charge_c, ICP * errors, rtol=0.01, atol=0)
+
+
+def test_correction_early_divider_draws_charge_out():
+    errors = -falling_errors()
+    verdict = verdict_of(*correction_record(errors))
+    assert verdict.passed
+    assert np.all(verdict.charge_c < 0)
+
+
+def test_correction_fails_a_dead_pump():
+    reference, divider, t, _ = correction_record(falling_errors())
+    verdict = verdict_of(reference, divider, t, np.zeros(t.size))
+    assert not verdict.passed
+    assert verdict.wrong_charges == 10
+
+
+def test_correction_fails_a_charge_of_the_wrong_sign():
+    errors = falling_errors()
+    reference, divider, t, current = correction_record(errors, scale=-1.0)
+    verdict = verdict_of(reference, divider, t, current)
+    assert not verdict.passed
+    assert verdict.ratio_max < 0
+
+
+@pytest.mark.parametrize("scale, expected", [(0.5, True), (2.0, True), (0.45, False),
+                                             (2.2, False), (1.0, True)])
+def test_correction_charge_within_a_factor_of_two(scale, expected):
+    # The bleed is a fixed 100 fC a period, so the pulse is rescaled so that
+    # the net charge is exactly scale times Icp times the error.
+    errors = falling_errors()
+    net = scale * ICP * errors
+    pulse = (net + BLEED * PERIOD) / (ICP * (OFFSET + errors))
+    reference, divider, t, current = correction_record(errors)
+    current = np.full(t.size, -BLEED)
+    for ref, div, gain in zip(reference, divider, pulse):
+        current[int(round(ref / STEP)):int(round(div / STEP))] += gain * ICP
+    verdict = verdict_of(reference, divider, t, current)
+    assert verdict.ratio_min == pytest.approx(scale, rel=0.01)
+    assert verdict.passed == expected
+
+
+def test_correction_judges_only_cycles_past_half_a_nanosecond():
+    errors = np.array([1.5, 1.2, 0.9, 0.6, 0.4, 0.3, -0.2, 0.1, 0.2, 0.3]) * 1e-9
+    reference, divider, t, current = correction_record(errors)
+    small = np.abs(errors) <= 0.5e-9
+    for ref, wrong in zip(reference, small):
+        if wrong:
+            window = (t >= ref - PERIOD / 2) & (t < ref + PERIOD / 2)
+            current[window] = -current[window]
+    verdict = verdict_of(reference, divider, t, current)
+    assert verdict.cycles_judged == 4
+    assert verdict.passed
+
+
+def test_correction_needs_a_judged_cycle():
+    errors = np.full(10, 0.3e-9)
+    verdict = verdict_of(*correction_record(errors))
+    assert verdict.cycles_judged == 0
+    assert not verdict.passed
+
+
+def test_correction_fails_a_divider_that_stops_after_two_cycles():
+    errors = falling_errors()
+    reference, divider, t, current = correction_record(errors)
+    lengths, moduli = counts(cycles=2)
+    verdict = verdict_of(reference, divider[:3], t, current, lengths, moduli)
+    assert not verdict.paired
+    assert verdict.cycles_counted == 2
+    assert not verdict.passed
+    verdict = verdict_of(reference, divider, t, current, lengths, moduli)
+    assert verdict.paired and not verdict.passed
+
+
+def test_correction_fails_an_extra_divider_edge():
+    reference, divider, t, current = correction_record(falling_errors())
+    extra = np.sort(np.append(divider, reference[4] + 4e-9))
+    verdict = verdict_of(reference, extra, t, current)
+    assert not verdict.paired and not verdict.passed
+    early = np.sort(np.append(divider, reference[0] - 4e-9))
+    assert not verdict_of(reference, early, t, current).paired
+
+
+def test_correction_fails_a_missing_divider_edge():
+    reference, divider, t, current = correction_record(falling_errors())
+    verdict = verdict_of(reference, np.delete(divider, 6), t, current)
+    assert not verdict.paired and not verdict.passed
+
+
+def test_correction_fails_a_wrong_count():
+    reference, divider, t, current = correction_record(falling_errors())
+    lengths, moduli = counts()
+    lengths[7] = 30
+    verdict = verdict_of(reference, divider, t, current, lengths, moduli)
+    assert verdict.count_errors == 1 and not verdict.passed
+    lengths, moduli = counts(cycles=8)
+    verdict = verdict_of(reference, divider, t, current, lengths, moduli)
+    assert verdict.count_errors == 0 and not verdict.passed
+
+
+def test_correction_rejects_bad_input():
+    reference, divider, t, current = correction_record(falling_errors())
+    lengths, moduli = counts()
+    with pytest.raises(ValueError, match="moduli asked"):
+        verdict_of(reference, divider, t, current, lengths, moduli[:5])
+    with pytest.raises(ValueError, match="cover"):
+        verdict_of(reference, divider, t[t < 100e-9], current[t < 100e-9])
+    current[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        verdict_of(reference, divider, t, current)
+    with pytest.raises(ValueError, match="pump_up_a"):
+        measure.correction(reference, divider, PERIOD, t, current, lengths, moduli,
+                           OFFSET, 0.0, ICP)
+
+
+def test_cycle_charges_of_a_known_current():
+    t = np.linspace(0, 50e-9, 5001)
+    current = np.where((t >= 20e-9) & (t < 21.5e-9), 1e-4, 0.0) - 1e-5
+    charges = measure.cycle_charges(t, current, [20e-9, 30e-9], PERIOD)
+    assert charges == pytest.approx([1.5e-13 - 1e-13, -1e-13], rel=1e-3)
 
 
 # ------------------------------------------------------------------------------

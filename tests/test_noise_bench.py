@@ -130,33 +130,50 @@ def test_kick_pwl_carries_the_charge():
 # Spectra
 # ------------------------------------------------------------------------------
 
+CARRIER = 3.05e9
+
+
 def test_fit_white_flicker_known_coefficients():
-    f = np.logspace(4, 9, 11)
-    flicker, white, misfit = noise_bench.fit_white_flicker(f, 3e-15 / f + 2e-22)
+    f = np.logspace(4, 10, 13)
+    flicker, white, misfit = noise_bench.fit_white_flicker(f, 3e-15 / f + 2e-22, CARRIER)
     assert flicker == pytest.approx(3e-15, rel=0.02)
     assert white == pytest.approx(2e-22, rel=0.02)
     assert misfit == pytest.approx(1.0, abs=0.02)
 
 
 def test_fit_white_flicker_tells_the_terms_apart():
-    f = np.logspace(4, 9, 11)
-    flicker, white, _ = noise_bench.fit_white_flicker(f, 1e-13 / f + 5e-21)
+    f = np.logspace(4, 10, 13)
+    flicker, white, _ = noise_bench.fit_white_flicker(f, 1e-13 / f + 5e-21, CARRIER)
     assert flicker == pytest.approx(1e-13, rel=0.02)
     assert white == pytest.approx(5e-21, rel=0.02)
-    flicker, white, _ = noise_bench.fit_white_flicker(f, np.full_like(f, 4e-22))
+    flicker, white, _ = noise_bench.fit_white_flicker(f, np.full_like(f, 4e-22), CARRIER)
     assert flicker == 0.0
     assert white == pytest.approx(4e-22)
 
 
+def test_fit_white_flicker_takes_the_floor_at_the_carrier():
+    f = np.logspace(4, 10, 13)
+    falling = 1e-21 * np.minimum(1.0, (1e8 / f) ** 0.5) + 4e-22
+    _, white, _ = noise_bench.fit_white_flicker(f, falling, CARRIER)
+    expected = 1e-21 * (1e8 / CARRIER) ** 0.5 + 4e-22
+    assert white == pytest.approx(expected, rel=0.05)
+
+
+def test_fit_white_flicker_needs_the_carrier_inside_the_sweep():
+    f = np.logspace(4, 9, 11)
+    with pytest.raises(ValueError, match="half a decade under the carrier"):
+        noise_bench.fit_white_flicker(f, np.full_like(f, 4e-22), CARRIER)
+
+
 @pytest.mark.parametrize("density, message", [
-    (lambda f: 1e-10 / f, "no white floor"),
+    (lambda f: 1e-10 / f ** 2, "no white floor"),
     (lambda f: np.where(f > 1e6, -1e-22, 1e-20), "negative"),
     (lambda f: np.where(f > 1e6, np.nan, 1e-20), "not finite"),
 ])
 def test_fit_white_flicker_rejects_bad_spectra(density, message):
-    f = np.logspace(4, 9, 11)
+    f = np.logspace(4, 10, 13)
     with pytest.raises(ValueError, match=message):
-        noise_bench.fit_white_flicker(f, density(f))
+        noise_bench.fit_white_flicker(f, density(f), CARRIER)
 
 
 def test_load_spectrum_squares_amplitude_densities():
@@ -312,10 +329,10 @@ def test_trial_run_stops_without_signoff_settings():
 
 @pytest.mark.parametrize("factor", [3.0, 1 / 3.0])
 def test_fit_misfit_counts_both_directions(factor):
-    f = np.logspace(4, 9, 11)
+    f = np.logspace(4, 10, 13)
     s = 3e-15 / f + 2e-22
     s[2] *= factor
-    _, _, misfit = noise_bench.fit_white_flicker(f, s)
+    _, _, misfit = noise_bench.fit_white_flicker(f, s, CARRIER)
     assert misfit > 2.0
 
 
