@@ -20,14 +20,24 @@ xbuf en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xdut vdd vss en cp_m tail_m cml_m vb_var3 vb_var2 vb_var1 vb_var0 bias
 
 * ------------------------------------------------------------------------------
-* Consumer diodes, each behind an ammeter
+* Consumers, each behind an ammeter
 * ------------------------------------------------------------------------------
+* The consumers run from their own supply so that the bias's power is its own.
+* The pump is enabled and idle with its output held at 0.85 V. The oscillator
+* core and the buffer are held off, which leaves their mirror diodes on the
+* bias outputs and keeps a 3 GHz oscillation out of a 6 us run.
+vload load 0 {vdd}
 vicp  cp_d   cp_m   0
 vitl  tail_d tail_m 0
 vicml cml_d  cml_m  0
-xdcp  cp_d   cp_d   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; pump mirror input
-xdtl  tail_d tail_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; oscillator tail input
-xdcml cml_d  cml_d  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; buffer tail input
+xcp   load 0 0 load 0 load cp_d load 0 0 cp_out cp_c1 cp
+vout  cp_out 0 0.85
+ccpc1 cp_c1  0 1p ; holds the pump's unused c1 port
+xcore load 0 outp outn tail_d 0 vco_core
+lcoil outp coilm 1.0n
+rcoil coilm outn 1.885
+xcml  load 0 0 0 cml_d 0 cml_clk cml2cmos
+cclk  cml_clk 0 30f ; est. wire
 
 * ------------------------------------------------------------------------------
 * R1 replica

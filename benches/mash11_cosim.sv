@@ -6,7 +6,7 @@
 
 // Two ratio words come from vvp plusargs placed after the .vvp path in the
 // d_cosim model's sim_args, all decimal: +n_int0= +frac0= (select low) and
-// +n_int1= +frac1= (select high, defaulting to word 0). The word follows
+// +n_int1= +frac1= (select high). Each of the four must be given. The word follows
 // select only while rst_n is low, so a deck can run both sequences from
 // reset in one transient. libvvp runs once per ngspice process, so a deck
 // holds one instance of this wrapper.
@@ -46,8 +46,8 @@ module mash11_cosim (
     initial begin
         if (!$value$plusargs("n_int0=%d", n_int0)) $fatal(1, "plusarg +n_int0 missing");
         if (!$value$plusargs("frac0=%d", frac0))   $fatal(1, "plusarg +frac0 missing");
-        if (!$value$plusargs("n_int1=%d", n_int1)) n_int1 = n_int0;
-        if (!$value$plusargs("frac1=%d", frac1))   frac1  = frac0;
+        if (!$value$plusargs("n_int1=%d", n_int1)) $fatal(1, "plusarg +n_int1 missing");
+        if (!$value$plusargs("frac1=%d", frac1))   $fatal(1, "plusarg +frac1 missing");
         check_word(0, n_int0, frac0);
         check_word(1, n_int1, frac1);
         $display("mash11_cosim: word 0 = %0d + %0d/2^24, word 1 = %0d + %0d/2^24",

@@ -33,11 +33,11 @@ xpbd     pbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad
 
 * complementary pairs sum into resistor loads, so one pair is on from 0.4 to 1.3 V
 xntl     tn      nbias   vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA tail
-xnin1    xm      inp     tn      vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion for gm at 2.5 uA
-xnin2    xp      inn     tn      vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xnin1
+xnin1    xm      inp     tn      vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 ; 16 um2 for about 1 mV of offset, weak inversion at 2.5 uA
+xnin2    xp      inn     tn      vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74 ; matches xnin1
 xptl     tp      pbias   vdd     vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA tail
-xpin1    xm      inp     tp      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; short so it conducts up to 0.9 V at 1.71 V
-xpin2    xp      inn     tp      vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xpin1
+xpin1    xm      inp     tp      vdd  sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 ; 8 um2 for offset, short enough to conduct up to 0.9 V at 1.71 V
+xpin2    xp      inn     tp      vdd  sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 ; matches xpin1
 * each output has 10 units to vdd and 10 to vss, about 40 kOhm at vdd/2
 xrxmu0   vdd     xmu1    vss  sky130_fd_pr__res_high_po_0p35 l=7 ; load unit
 xrxmu1   xmu1    xmu2    vss  sky130_fd_pr__res_high_po_0p35 l=7 ; load unit
@@ -79,8 +79,8 @@ xrxpd6   xpd6    xpd7    vss  sky130_fd_pr__res_high_po_0p35 l=7 ; load unit
 xrxpd7   xpd7    xpd8    vss  sky130_fd_pr__res_high_po_0p35 l=7 ; load unit
 xrxpd8   xpd8    xpd9    vss  sky130_fd_pr__res_high_po_0p35 l=7 ; load unit
 xrxpd9   xpd9    vss     vss  sky130_fd_pr__res_high_po_0p35 l=7 ; load unit
-xcxp     xp      vss     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF absorbs the latch kickback
-xcxm     xm      vss     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xcxp
+xcxp     xp      vss     sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 ; 63 fF absorbs the larger latch pair's kickback
+xcxm     xm      vss     sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 ; matches xcxp
 
 * ------------------------------------------------------------------------------
 * Latch
@@ -88,12 +88,12 @@ xcxm     xm      vss     sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches xcxp
 
 * evaluates while clk is high, both outputs precharged high while clk is low
 xnlt     sl      clk     vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tail, decides in under 1 ns at 2 mV
-xnli1    d1      xp      sl      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small to limit kickback onto xp
-xnli2    d2      xm      sl      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xnli1
-xnlc1    o1      o2      d1      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
-xnlc2    o2      o1      d2      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xnlc1
-xplc1    o1      o2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration
-xplc2    o2      o1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xplc1
+xnli1    d1      xp      sl      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 um2, its offset over the preamplifier's gain stays near 2 mV
+xnli2    d2      xm      sl      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xnli1
+xnlc1    o1      o2      d1      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration, longer for matching
+xnlc2    o2      o1      d2      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xnlc1
+xplc1    o1      o2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration, longer for matching
+xplc2    o2      o1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xplc1
 xpro1    o1      clk     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; precharge, 5 ns available
 xpro2    o2      clk     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; precharge
 xprd1    d1      clk     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; precharge, clears the last decision

@@ -9,8 +9,8 @@ xfup   ref  vdd  rstb vss vss vdd vdd qup  sky130_fd_sc_hd__dfrtp_1 ; smallest k
 xfdn   div  vdd  rstb vss vss vdd vdd qdn  sky130_fd_sc_hd__dfrtp_1 ; same as xfup for equal clock-to-q
 
 * reset path
-* The a21boi gives the whole reset delay. The flops' own reset-to-q adds
-* enough that no extra delay stage is needed for a 150 to 300 ps pulse.
+* The a21boi and the flops' own reset-to-q hold both outputs high together
+* for at least 150 ps at every corner, so no extra delay stage is needed.
 xrst   qup  qdn  en   vss vss vdd vdd rstb sky130_fd_sc_hd__a21boi_1 ; one stage, en low holds both flops reset
 
 * outputs

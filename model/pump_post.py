@@ -1,51 +1,93 @@
 # ==============================================================================
-# pump_post.py                   reference spur and wall time of the pump bench
+# pump_post.py                   figures of the pump and restore bench
 # ==============================================================================
 
+import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model.measure import load_wrdata, ref_spur_dbc  # noqa: E402
 
-F_REF = 100e6
+F_REF        = 100e6
+RIPPLE_START = 125e-9     # lock run settled, six reference periods follow
+FLAT_DBC     = -150.0     # below this the ripple holds no energy at the reference
+
+# Every figure the deck must print
+DECK_FIGURES = (
+    "mismatch_max_pct", "iup_1v3_ua", "icp_ua", "ibleed_ua", "lock_offset_ns",
+    "leak_off_na", "pfd_reset_ps", "up_pulse_ps", "vctrl_lock_v",
+)
+
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 
-def read_values(path):
-    """Read 'name = value' lines written by the deck's print."""
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            if "=" in line:
-                name, value = line.split("=", 1)
-                values[name.strip()] = float(value)
-    return values
+# ------------------------------------------------------------------------------
+# Deck output
+# ------------------------------------------------------------------------------
+
+def read_figures(path, required=DECK_FIGURES):
+    """Figures echoed by the deck as 'name = value' lines of its log."""
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"{path} not found") from None
+
+    figures = {}
+    for number, line in enumerate(lines, start=1):
+        found = FIGURE_LINE.match(line.strip())
+        if not found:
+            continue
+        name, text = found.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {name} is not a number ({text!r})") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {name} is not finite")
+        if name in figures:
+            raise ValueError(f"{path}:{number}: {name} printed twice")
+        figures[name] = value
+
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise ValueError(f"{path}: no figure for {', '.join(missing)}")
+    return figures
 
 
-def read_time(path):
-    with open(path) as handle:
-        return float(handle.read().strip())
+def load_lock(path):
+    return load_wrdata(path, ["vctrl"])
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
-    # A missing or garbled file raises, so no stale figure is printed
-    settings = read_values(os.path.join(folder, "pump_kvco.txt"))
-    kvco = settings["kvco"]
-    start = settings["tstart"]
+def spur_figure(wave, kvco, start):
+    """Reference spur in dBc, refused when the ripple is flat or not finite."""
     if not kvco > 0:
-        raise SystemExit(f"pump_post: oscillator gain {kvco} is not positive")
-
-    wave = load_wrdata(os.path.join(folder, "pump_lock.txt"), ["vctrl"])
+        raise ValueError(f"oscillator gain {kvco} is not positive")
     spur = ref_spur_dbc(wave["time"], wave["vctrl"], F_REF, kvco, start)
-    print(f"ref_spur_dbc = {spur:.2f}")
-
-    wall = read_time(os.path.join(folder, "wall_end.txt")) - read_time(
-        os.path.join(folder, "wall_start.txt"))
-    print(f"wall_s = {wall:.1f}")
+    if not math.isfinite(spur) or spur < FLAT_DBC:
+        raise ValueError(f"ripple holds no energy at the reference ({spur} dBc)")
+    return spur
 
 
-if __name__ == "__main__":
-    main()
+def worst_error(errors):
+    """Largest magnitude of the signed restore errors."""
+    values = [float(value) for value in errors]
+    if not values:
+        raise ValueError("no restore error given")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a restore error is not finite")
+    return max(abs(value) for value in values)
+
+
+def figure_line(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return f"{name} = {value:.6g}"

@@ -3,13 +3,13 @@
 * ==============================================================================
 
 .subckt olovar_analog vdd vss ref en_bias en_osc en_cml en_pfd en_cp preset
-+ code5 code4 code3 code2 code1 code0 en_dac cmp_clk cmp_q
++ code5 code4 code3 code2 code1 code0 en_dac dac_half cmp_clk cmp_q
 + band3 band2 band1 band0 grp2 grp1 grp0
 + p4 p3 p2 p1 p0 ext gate_en clk_out mod0 div vctrl
 
 * ---- detector, pump, filter, bias and restore path
 xcore vdd vss ref div en_bias en_pfd en_cp preset
-+ code5 code4 code3 code2 code1 code0 en_dac cmp_clk cmp_q
++ code5 code4 code3 code2 code1 code0 en_dac dac_half cmp_clk cmp_q
 + ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 vctrl pll_core
 
 * ---- oscillator and buffer
