@@ -43,7 +43,7 @@ reference is lost.
      - detector and pump enables, set on a falling reference edge
    * - ``preset``, ``code[5:0]``, ``en_dac``, ``dac_half``
      - out
-     - vctrl preset from the DAC (vset = vdd (28 + code) / 126), and the
+     - vctrl preset from the DAC (vset = vdd (24.5 + code) / 114.5), and the
        half-code shift held during a record
    * - ``cmp_clk``, ``cmp_q``
      - out, in
@@ -142,7 +142,7 @@ and fewer than four lock windows are out of range.
 ------------------------------
 
 Setting CTRL.enable turns on the bias, oscillator, buffer and DAC, holds the
-pump off and presets vctrl to code 31 (0.84 V at 1.8 V). The divider runs
+pump off and presets vctrl to code 29 (0.84 V at 1.8 V). The divider runs
 from the first cycle, and the ratio reaches the modulator by its handshake
 before any count. Each count takes the difference of the divider's Gray
 count between its first and last falling reference edge. The steps and
@@ -167,7 +167,7 @@ their lengths are given in the following table, with the default waits.
        error kept
    * - gain
      - 2 x (384 + 4096)
-     - counts at codes 21 and 49 (0.7 and 1.1 V at 1.8 V) in group 0
+     - counts at codes 20 and 46 (0.70 and 1.11 V at 1.8 V) in group 0
    * - group
      - 5
      - group g's gain taken as group 0's times (16 + 3 g) / 16, the one
@@ -223,8 +223,8 @@ A ratio write with the hop bit set is a fraction update only when all of
 the following hold: the codes are valid, no calibration or record runs, the
 integer part equals that of the calibration's ratio, the fraction is within
 0.07 (1,174,406 LSB, 0.07 rounded up by one LSB) of the calibration's
-fraction, and the predicted vctrl stays within codes 7 to 63 (0.5 to 1.3 V
-at 1.8 V). The prediction is the record plus 28 codes times the ratio step
+fraction, and the predicted vctrl stays within codes 8 to 58 (0.51 to 1.30 V
+at 1.8 V). The prediction is the record plus 25.4 codes (0.4 V) times the ratio step
 over the measured gain of the chosen group, both in counts of 4096 cycles.
 Any other ratio write is a new ratio: the gate closes, the codes-valid flag
 is cleared and calibration starts again.
@@ -382,8 +382,8 @@ that expect cal_fail passed.
 The analog top has no divider reset, so ``div_run`` has no pin to drive
 there yet. The divider release and the standby hold rely on it.
 
-The group is chosen from the secant over codes 21 and 49, whose voltages
-follow the supply (0.735 and 1.155 V at ff_cold's 1.89 V), and the tuning
+The group is chosen from the secant over codes 20 and 46, whose voltages
+follow the supply (0.735 and 1.164 V at ff_cold's 1.89 V), and the tuning
 curve bends with temperature. With the plant's tuning curves the gain at the
 lock point of the group kept ranges from 54 to 111 MHz/V over the cold-start
 cases (for example 54 MHz/V at ss_hot and 30.60, where group 3 would give

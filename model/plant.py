@@ -157,7 +157,7 @@ class LoopParameters:
 def dac_voltage(code, vdd, half=False):
     if not 0 <= code < 64:
         raise ValueError(f"DAC code {code} out of range")
-    return vdd * (28 + code - (0.5 if half else 0.0)) / 126
+    return vdd * (24.5 + code - (0.5 if half else 0.0)) / 114.5
 
 
 def group_of(thermometer):
@@ -191,7 +191,7 @@ class Plant:
         # controls, as last read from the logic
         self.powered = False
         self.preset = False
-        self.code = 31
+        self.code = 29
         self.dac_on = False
         self.dac_half = False
         self.band = 8

@@ -67,11 +67,11 @@ module sequencer (
     // -------------------------------------------------------------------------
 
     localparam logic [3:0]  START_BAND     = 4'd8;
-    localparam logic [5:0]  CODE_START     = 6'd31;   // 0.84 V at 1.8 V
-    localparam logic [5:0]  CODE_GAIN_LOW  = 6'd21;   // 0.70 V
-    localparam logic [5:0]  CODE_GAIN_HIGH = 6'd49;   // 1.10 V
-    localparam logic [5:0]  CODE_LOW       = 6'd7;    // 0.50 V
-    localparam logic [5:0]  CODE_HIGH      = 6'd63;   // 1.30 V
+    localparam logic [5:0]  CODE_START     = 6'd29;   // 0.84 V at 1.8 V
+    localparam logic [5:0]  CODE_GAIN_LOW  = 6'd20;   // 0.70 V
+    localparam logic [5:0]  CODE_GAIN_HIGH = 6'd46;   // 1.11 V
+    localparam logic [5:0]  CODE_LOW       = 6'd8;    // 0.51 V
+    localparam logic [5:0]  CODE_HIGH      = 6'd58;   // 1.30 V
     localparam logic [15:0] SEARCH_CYCLES  = 16'd256;
     localparam logic [15:0] BRACKET_CYCLES = 16'd2048;
     localparam logic [15:0] GAIN_CYCLES    = 16'd4096;
@@ -476,7 +476,8 @@ module sequencer (
                 HOP_CHECK: begin
                     hop_low   <= $signed({1'b0, 6'd0 + CODE_LOW}  - {1'b0, record}) * $signed({1'b0, cal_gain, 2'b00});
                     hop_high  <= $signed({1'b0, 6'd0 + CODE_HIGH} - {1'b0, record}) * $signed({1'b0, cal_gain, 2'b00});
-                    hop_shift <= ratio_delta * 7;
+                    // 0.4 V is 25.4 codes, so the shift in codes is ratio_delta * 25.4 / 4
+                    hop_shift <= (ratio_delta * 51) >>> 3;
                     state     <= HOP_DECIDE;
                 end
 

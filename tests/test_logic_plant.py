@@ -25,10 +25,11 @@ def tt():
 # ------------------------------------------------------------------------------
 
 def test_dac_steps():
-    assert dac_voltage(31, 1.8) == pytest.approx(0.842857, abs=1e-6)
-    assert dac_voltage(7, 1.8) == pytest.approx(0.5)
-    assert dac_voltage(63, 1.8) == pytest.approx(1.3)
-    assert dac_voltage(31, 1.8) - dac_voltage(31, 1.8, half=True) == pytest.approx(1.8 / 252)
+    assert dac_voltage(29, 1.8) == pytest.approx(0.841048, abs=1e-6)
+    assert dac_voltage(8, 1.8) == pytest.approx(0.510917, abs=1e-6)
+    assert dac_voltage(58, 1.8) == pytest.approx(1.296943, abs=1e-6)
+    assert dac_voltage(63, 1.71) == pytest.approx(1.71 * 87.5 / 114.5)
+    assert dac_voltage(29, 1.8) - dac_voltage(29, 1.8, half=True) == pytest.approx(1.8 / 229)
     with pytest.raises(ValueError):
         dac_voltage(64, 1.8)
 
@@ -157,13 +158,13 @@ def test_loop_rails_outside_its_range(tt):
 
 def test_preset_settles_with_slew(tt):
     plant = plant_at(tt, vctrl=0.85)
-    plant.set_controls(True, True, 49, True, False, 7, 0, False)
+    plant.set_controls(True, True, 46, True, False, 7, 0, False)
     for k in range(1, 11):
         plant.update_loop(k * T_REF)
     assert plant.v_c1 - 0.85 == pytest.approx(0.6e6 * 100e-9, rel=1e-6)
     for k in range(11, 400):
         plant.update_loop(k * T_REF)
-    assert plant.v_c1 == pytest.approx(1.1, abs=1e-3)
+    assert plant.v_c1 == pytest.approx(1.8 * 70.5 / 114.5, abs=1e-3)
 
 
 def test_comparator_and_droop(tt):

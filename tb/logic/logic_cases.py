@@ -34,8 +34,8 @@ SETTLE_CYCLES    = 600
 VCTRL_TOLERANCE  = 0.030
 RESTORE_ERROR    = 0.015
 LOCK_RANGE       = (0.5, 1.3)
-PRESET_CODE      = 31
-GAIN_CODES       = (21, 49)
+PRESET_CODE      = 29
+GAIN_CODES       = (20, 46)
 GATE_WAIT        = 400
 GAIN_TARGET      = 80e6
 LONG_CYCLES      = 100000
@@ -144,7 +144,7 @@ def judge_lock(case, word, since):
                f"{errors[best] / 1e6:.1f} MHz")
 
     # group nearest 80 MHz/V as the logic measures it: counts at DAC codes
-    # 21 and 49, which are 0.7 and 1.1 V only at 1.8 V, taken as 0.4 V apart
+    # 20 and 46, which are 0.70 and 1.11 V at 1.8 V, taken as 0.4 V apart
     low, high = (dac_voltage(code, case.vdd) for code in GAIN_CODES)
     gains = [(case.table.frequency(band, g, high) - case.table.frequency(band, g, low)) / 0.4
              for g in range(4)]
@@ -181,7 +181,7 @@ def settle_and_record(case, point):
     v_end = eng.plant.v_c1
     codes = yield from eng.apb_read(CODES)
     record = (codes >> 8) & 0x3F
-    lsb = case.vdd / 126
+    lsb = case.vdd / 114.5
     error = abs(dac_voltage(record, case.vdd) - 0.5 * (v_start + v_end))
     case.check(error <= 0.5 * lsb + 0.002 + abs(v_end - v_start),
                f"record {record} is {1e3 * error:.1f} mV from C1, not the nearest code")
