@@ -16,7 +16,7 @@ from model.measure import count_cycles, count_errors, crossings, load_wrdata  # 
 
 NAMES = ["clk", "fout", "mod0", "ext", "p4", "p3", "p2", "p1", "p0", "sel", "wrd"]
 SETTLE_S = 25e-9            # buffer and chain start-up, not judged
-MIN_CYCLES = int(os.environ.get("DIVIDER_MIN_CYCLES", "24"))
+MIN_CYCLES = 24
 FIXED_MODULI = set(range(16, 64))
 
 
@@ -47,8 +47,11 @@ def asked_moduli(wave, times, level):
 # ------------------------------------------------------------------------------
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        fail("not run by signoff, missing " + ", ".join(missing))
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     level = vdd / 2
     try:
         wave = load_wrdata(os.path.join(folder, "divider.txt"), NAMES)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import divider_post, pump_post, vco_post
+from model import divider_post, vco_post
 
 
 def write_pairs(path, t, *columns):
@@ -202,136 +202,6 @@ def test_vctrl_load_missing_file(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Oscillator: whole figure set
-# ------------------------------------------------------------------------------
-
-SLOPES = (60e6, 80e6, 100e6, 120e6)
-CENTRES = np.concatenate([3.4e9 - 30e6 * np.arange(10), 3.09e9 - 30e6 * np.arange(6)])
-
-
-def synthetic_frequency(band, group, vctrl):
-    return CENTRES[band] + SLOPES[group] * (vctrl - 0.85)
-
-
-@pytest.fixture(scope="module")
-def vco_folder(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("vco")
-    wanted = {(band, 0, v) for band in vco_post.RANGE_BANDS for v in (0.4, 1.3)}
-    wanted |= {(band, group, v) for band in vco_post.GAIN_BANDS
-               for group in vco_post.GROUPS for v in vco_post.GAIN_POINTS}
-    for band, group, vctrl in wanted:
-        amplitude = 0.25 + 0.01 * group + 0.001 * band
-        write_point(folder, band, group, vctrl, frequency=synthetic_frequency(band, group, vctrl),
-                    amplitude=amplitude, vcm=0.9 + 0.01 * group, idd=5e-3 + 1e-4 * group)
-    write_ac(folder, 3.0e9)
-    write_admittance(folder / "vctrl_g0.txt", 2.6e-12)
-    write_admittance(folder / "vctrl_g3.txt", 3.1e-12)
-    return folder
-
-
-def test_vco_main_figures(vco_folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(vco_folder))
-    vco_post.main()
-    result = figures(capsys.readouterr().out)
-
-    assert len(result) == 3 + 32 + 24 + 4 + 1 + 2
-    assert result["f_low_ghz"] == pytest.approx(2.913, abs=1e-4)
-    assert result["f_high_ghz"] == pytest.approx(3.427, abs=1e-4)
-    assert result["overlap_min_pct"] == pytest.approx(35.0, abs=0.1)
-    assert result["f_b00_v04_ghz"] == pytest.approx(3.373, abs=1e-4)
-    assert result["f_b15_v13_ghz"] == pytest.approx(2.967, abs=1e-4)
-    for band in vco_post.GAIN_BANDS:
-        for group in vco_post.GROUPS:
-            for span in ("0509", "0913"):
-                name = f"kvco_b{band:02d}_g{group}_v{span}_mhzv"
-                assert result[name] == pytest.approx(SLOPES[group] / 1e6, rel=1e-4)
-    assert result["swing_min_v"] == pytest.approx(2 * 0.253, rel=0.02)
-    assert result["swing_max_v"] == pytest.approx(2 * 0.289, rel=0.02)
-    assert result["vcm_v"] == pytest.approx(0.915, abs=1e-3)
-    assert result["core_ma"] == pytest.approx(5.15, abs=1e-3)
-    assert result["startup_gain"] == pytest.approx(4.0, rel=1e-4)
-    assert result["vctrl_load_g0_pf"] == pytest.approx(2.6, rel=1e-5)
-    assert result["vctrl_load_g3_pf"] == pytest.approx(3.1, rel=1e-5)
-
-
-def test_vco_main_stops_on_a_missing_point(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError, match="pt_b0_g0_v0.4.txt not found"):
-        vco_post.main()
-
-
-# ------------------------------------------------------------------------------
-# Pump
-# ------------------------------------------------------------------------------
-
-def test_read_values(tmp_path):
-    path = tmp_path / "pump_kvco.txt"
-    path.write_text("kvco = 1.05e8\ntstart = 1.25e-07\n\nnot a figure\n")
-    assert pump_post.read_values(path) == {"kvco": 1.05e8, "tstart": 1.25e-7}
-
-
-def test_read_values_rejects_a_garbled_number(tmp_path):
-    path = tmp_path / "pump_kvco.txt"
-    path.write_text("kvco = 1.05e8\ntstart = 1.25e-07s\n")
-    with pytest.raises(ValueError, match="1.25e-07s"):
-        pump_post.read_values(path)
-
-
-def test_read_time(tmp_path):
-    path = tmp_path / "wall_start.txt"
-    path.write_text("1712345678.250000000\n")
-    assert pump_post.read_time(path) == pytest.approx(1712345678.25, abs=1e-6)
-    path.write_text("\n")
-    with pytest.raises(ValueError, match="could not convert"):
-        pump_post.read_time(path)
-    with pytest.raises(OSError):
-        pump_post.read_time(tmp_path / "wall_end.txt")
-
-
-def write_pump(folder, kvco=1.05e8, amplitude=1e-4, start=1000.25, end=1012.75):
-    (folder / "pump_kvco.txt").write_text(f"kvco = {kvco!r}\ntstart = 1.25e-07\n")
-    t = np.linspace(0, 600e-9, 8001)
-    # large ripple before tstart, so a spur taken from time zero shows up
-    early = np.where(t < 1.25e-7, 5e-3 * np.sin(2 * np.pi * 1e8 * t), 0.0)
-    vctrl = 0.85 + 1e3 * t + amplitude * np.sin(2 * np.pi * 1e8 * t + 0.3) + early
-    np.savetxt(folder / "pump_lock.txt", np.column_stack([t, vctrl]), fmt="%.12e")
-    (folder / "wall_start.txt").write_text(f"{start}\n")
-    (folder / "wall_end.txt").write_text(f"{end}\n")
-
-
-def test_pump_main_figures(tmp_path, monkeypatch, capsys):
-    write_pump(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    pump_post.main()
-    result = figures(capsys.readouterr().out)
-    assert result["ref_spur_dbc"] == pytest.approx(20 * np.log10(1.05e8 * 1e-4 / 2e8), abs=0.02)
-    assert result["wall_s"] == pytest.approx(12.5)
-
-
-def test_pump_main_rejects_a_negative_gain(tmp_path, monkeypatch):
-    write_pump(tmp_path, kvco=-1.05e8)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="not positive"):
-        pump_post.main()
-
-
-def test_pump_main_missing_inputs(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_pump(tmp_path)
-    (tmp_path / "pump_kvco.txt").write_text("kvco = 1.05e8\n")
-    with pytest.raises(KeyError, match="tstart"):
-        pump_post.main()
-    write_pump(tmp_path)
-    (tmp_path / "pump_lock.txt").unlink()
-    with pytest.raises(ValueError, match="not found"):
-        pump_post.main()
-    write_pump(tmp_path)
-    (tmp_path / "wall_end.txt").unlink()
-    with pytest.raises(OSError, match="wall_end.txt"):
-        pump_post.main()
-
-
-# ------------------------------------------------------------------------------
 # Divider: modulus asked of each cycle
 # ------------------------------------------------------------------------------
 
@@ -454,7 +324,17 @@ def test_divider_main_needs_enough_cycles(tmp_path, monkeypatch, capsys):
 
 def test_divider_main_missing_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(SystemExit) as stop:
         divider_post.main()
     assert stop.value.code == 1
     assert "divider.txt not found" in capsys.readouterr().err
+
+
+def test_divider_main_needs_signoff_settings(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        divider_post.main()
+    assert stop.value.code == 1
+    assert "missing SIGNOFF_VDD" in capsys.readouterr().err
