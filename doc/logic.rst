@@ -123,8 +123,8 @@ never disturbs the loop.
      - GAIN
      - [11:0] target, [19:16] group step
      - 1311, 3
-     - target gain as counts of 4096 cycles over 28 DAC codes times the
-       ratio (1311 is 80 MHz/V), and the gain each svar unit adds in sixteenths
+     - target gain as counts of 4096 cycles over 26 DAC codes times the
+       ratio (1339 is 80 MHz/V over codes 20 to 46, 0.409 V at 1.8 V), and the gain each svar unit adds in sixteenths
        of group 0's
    * - 0x20
      - LOCK
@@ -224,7 +224,7 @@ the following hold: the codes are valid, no calibration or record runs, the
 integer part equals that of the calibration's ratio, the fraction is within
 0.07 (1,174,406 LSB, 0.07 rounded up by one LSB) of the calibration's
 fraction, and the predicted vctrl stays within codes 8 to 58 (0.51 to 1.30 V
-at 1.8 V). The prediction is the record plus 25.4 codes (0.4 V) times the ratio step
+at 1.8 V). The prediction is the record plus 26 codes times the ratio step
 over the measured gain of the chosen group, both in counts of 4096 cycles.
 Any other ratio write is a new ratio: the gate closes, the codes-valid flag
 is cleared and calibration starts again.

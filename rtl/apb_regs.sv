@@ -81,7 +81,7 @@ module apb_regs (
             enable       <= 1'b0;
             gate_wait    <= 16'd400;
             preset_wait  <= 12'd384;
-            gain_target  <= 12'd1311;
+            gain_target  <= 12'd1339;
             group_step   <= 4'd3;
             lock_windows <= 4'd8;
             ratio_write  <= 1'b0;

@@ -187,7 +187,7 @@ module sequencer (
     assign keep_a         = magnitude_a <= magnitude_b;
     assign kept_magnitude = keep_a ? magnitude_a : magnitude_b;
 
-    // gain of group g, scaled by 256: counts per 0.4 V times the ratio,
+    // gain of group g, scaled by 256: counts over the gain codes times the ratio,
     // times (16 + step * g) / 16
     assign group_gain     = gain_base * (6'd16 + group_step * group_index[1:0]);
     assign group_error    = $signed({2'b0, group_gain}) - $signed({4'b0, gain_target, 12'd0} >> 4);
@@ -476,8 +476,8 @@ module sequencer (
                 HOP_CHECK: begin
                     hop_low   <= $signed({1'b0, 6'd0 + CODE_LOW}  - {1'b0, record}) * $signed({1'b0, cal_gain, 2'b00});
                     hop_high  <= $signed({1'b0, 6'd0 + CODE_HIGH} - {1'b0, record}) * $signed({1'b0, cal_gain, 2'b00});
-                    // 0.4 V is 25.4 codes, so the shift in codes is ratio_delta * 25.4 / 4
-                    hop_shift <= (ratio_delta * 51) >>> 3;
+                    // the gain spans the 26 codes from CODE_GAIN_LOW to CODE_GAIN_HIGH
+                    hop_shift <= (ratio_delta * 13) >>> 1;
                     state     <= HOP_DECIDE;
                 end
 

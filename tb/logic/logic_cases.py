@@ -144,9 +144,10 @@ def judge_lock(case, word, since):
                f"{errors[best] / 1e6:.1f} MHz")
 
     # group nearest 80 MHz/V as the logic measures it: counts at DAC codes
-    # 20 and 46, which are 0.70 and 1.11 V at 1.8 V, taken as 0.4 V apart
+    # 20 and 46, which are 0.70 and 1.11 V at 1.8 V and taken as that far apart
     low, high = (dac_voltage(code, case.vdd) for code in GAIN_CODES)
-    gains = [(case.table.frequency(band, g, high) - case.table.frequency(band, g, low)) / 0.4
+    span = dac_voltage(GAIN_CODES[1], 1.8) - dac_voltage(GAIN_CODES[0], 1.8)
+    gains = [(case.table.frequency(band, g, high) - case.table.frequency(band, g, low)) / span
              for g in range(4)]
     best_distance = min(abs(k - GAIN_TARGET) for k in gains)
     case.check(abs(gains[group] - GAIN_TARGET) <= best_distance + 5e6,
