@@ -14,7 +14,7 @@ NGSPICE  ?= ngspice
 
 COSIM    := build/cosim
 
-.PHONY: all cosim cosim-example rtl-test lock check test records signoff plots clean
+.PHONY: all cosim cosim-example rtl-test lock check test records signoff plots divider-full clean crossings
 
 all: cosim
 
@@ -63,12 +63,15 @@ lock: cosim
 
 # Datasheet plots, drawn from the run folders that signoff sim leaves at tt
 plots: cosim
-	signoff sim signoff/olovar.toml vco --corner tt
-	signoff sim signoff/olovar.toml loop --corner tt
-	$(PYTHON) model/plots.py tuning build/signoff/olovar.sim.vco/spec/vco/tt doc/plots/tuning_tt.png \
-	    --title "$$(printf 'Oscillator tuning at tt (schematic), run: signoff sim signoff/olovar.toml vco --corner tt\nsolid: group 0 over 0.4 to 1.3 V; dotted: groups 1 to 3 in bands 3, 6, 9')"
-	$(PYTHON) model/plots.py lock build/signoff/olovar.sim.loop/spec/loop/tt doc/plots/lock_tt.png \
-	    --title "$$(printf 'Settling run at tt, 1.5 ns start error (schematic)\nrun: signoff sim signoff/olovar.toml loop --corner tt')"
+	signoff sim signoff/olovar.toml vco --corner tt --out build/plots/vco
+	signoff sim signoff/olovar.toml loop --corner tt --out build/plots/loop
+	signoff sim signoff/olovar.toml model --corner tt --samples 0 --out build/plots/model
+	$(PYTHON) model/plots.py tuning build/plots/vco/spec/vco/tt/points doc/plots/tuning_tt.png \
+	    --title "$$(printf 'Oscillator tuning at tt (schematic), run: signoff sim signoff/olovar.toml vco --corner tt\nsolid: group 0 at five points from 0.4 to 1.3 V; dotted: every group of the bands that can lock')"
+	$(PYTHON) model/plots.py lock build/plots/loop/spec/loop/tt doc/plots/lock_tt.png \
+	    --title "$$(printf 'Settling run at tt, 0.5%% off in frequency and 1.5 ns off in phase (schematic)\nrun: signoff sim signoff/olovar.toml loop --corner tt')"
+	$(PYTHON) model/plots.py noise build/plots/model/spec/model/tt doc/plots/noise_tt.png \
+	    --title "$$(printf 'Output phase noise by source at tt, N = 30.5 + 2^-12 (model, estimate)\nrun: signoff sim signoff/olovar.toml model --corner tt')"
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
@@ -94,5 +97,42 @@ records: cosim
 
 check: test records signoff
 
+# The divider bench that the design review asks for, about 65 CPU-minutes a
+# corner: a recorded sweep, not part of make check.
+divider-full: cosim
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/olovar.toml divider_full --corner $$corner \
+	        --out build/divider-full/$$corner || exit 1; \
+	done
+
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Corner crossings
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the crossings outside the three corners, run
+# once and not in CI. A run is BENCH:CROSSING, or BENCH:CROSSING:TEMP where a
+# passives crossing is taken at the ends of the temperature range rather than
+# at its 27 C. Every run uses one signoff worker because the vco and divider
+# benches already run two simulations at a time.
+CROSS_CONFIG := build/crossings/olovar_crossings.toml
+CROSS_RUNS   := \
+    bias:ss_cold       bias:ff_hot_low    bias:ss_low_rc:-40,125 bias:ff_high_rc:-40,125 \
+    vco:ss_cold        vco:ff_hot_low     vco:ss_low_rc:-40,125  vco:ff_high_rc:-40,125 \
+    pump:ss_cold       pump:ff_hot_low    pump:ss_low_rc:-40     pump:ff_high_rc:125 \
+    divider:ss_cold    divider:ff_hot_low divider:ss_low_rc:125  divider:ff_high_rc:125
+
+crossings: cosim
+	$(PYTHON) benches/crossings.py
+	signoff validate $(CROSS_CONFIG)
+	@status=0; \
+	for run in $(CROSS_RUNS); do \
+	    set -- $$(echo $$run | tr ':' ' '); \
+	    at=$${3:+--at temp=$$3}; \
+	    echo "---- $$1 at $$2 $$at"; \
+	    OLOVAR_JOBS=2 signoff sim $(CROSS_CONFIG) $$1 --corner $$2 $$at -j 1 --samples 0 \
+	        --out build/crossings/$$1-$$2 || status=1; \
+	done; \
+	exit $$status

@@ -1,0 +1,503 @@
+=========================
+Olovar corner crossings
+=========================
+
+1. Crossings
+============
+
+CI judges every row at three corners: tt, ss_hot (ss, 1.71 V, 125 C, high
+resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low resistors and
+capacitors). Each extreme ties slow devices to heat, low supply and large
+passives, and fast devices to cold, high supply and small passives. The
+specification's ranges also allow the crossings of these ties, so each
+block's shortest bench is run once at the crossings given in the following
+table, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Reason
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+     - slow devices at their highest threshold and lowest supply, so stacks
+       have the least headroom
+   * - ff_hot_low
+     - ff
+     - 1.71
+     - 125
+     - low
+     - fast devices with the least drive of the ff corner and the most
+       leakage
+   * - ss_low_rc
+     - ss
+     - 1.8
+     - -40 and 125
+     - low
+     - slow devices against small passives, so resistor-referenced currents
+       are at their largest
+   * - ff_high_rc
+     - ff
+     - 1.8
+     - -40 and 125
+     - high
+     - fast devices against large passives, so resistor-referenced currents
+       are at their smallest
+
+A crossing between passives and transistors has no temperature of its own.
+Its nominal 27 C lies between the ends of the range, and no figure here is
+worst at mid-range, so these two crossings are run at -40 C and at 125 C
+where the bench is short enough. Where only one end could be run, the end
+is taken at which the block's weakest figure moves the wrong way, as given
+in section 3.
+
+2. Method
+=========
+
+``benches/crossings.py`` reads the project's configuration and writes
+``build/crossings/olovar_crossings.toml``. It keeps the library, the cells
+and the benches, and drops the include of the locked limits, every row and
+every planted fault, so that a run prints figures and judges nothing. It
+adds the four crossings of section 1 as corners, at 27 C for the two
+passives crossings, whose ends are reached with ``--at temp``. The file is
+checked with ``signoff validate``.
+
+``make crossings`` writes and checks the configuration and then runs every
+bench in turn with one signoff worker, ``--samples 0`` and
+``OLOVAR_JOBS=2``, into ``build/crossings/BENCH-CROSSING``. It continues
+after a failed run and fails at the end if any run failed. The runs recorded
+below were made one at a time by the commands in the following table, each
+with ``--samples 0`` and into its own folder under ``build/crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Command
+   * - bias
+     - ``signoff sim build/crossings/olovar_crossings.toml bias --corner C``,
+       with ``--at temp=-40,125`` for ss_low_rc and ff_high_rc, and
+       ``signoff sim signoff/olovar.toml bias --corner tt`` for reference
+   * - vco
+     - ``OLOVAR_JOBS=2 signoff sim build/crossings/olovar_crossings.toml vco
+       --corner C -j 1``, with ``--at temp=-40`` or ``--at temp=125`` for
+       ss_low_rc and ff_high_rc, and once more at ff_high_rc with
+       ``--at temp=125 --at vdd=1.71``
+   * - pump
+     - ``signoff sim build/crossings/olovar_crossings.toml pump --corner C
+       -j 1``, with ``--at temp=-40`` for ss_low_rc and ``--at temp=125``
+       for ff_high_rc, two runs at a time
+
+The pump and divider benches were run on the tree as it stood after
+01:45 UTC on 22 December 2026, with the work tree ahead of commit
+``5b30cab`` (pump runs at ss_cold and ff_hot_low, started 01:46) and of
+commit ``5b10471`` (pump runs at ss_low_rc and ff_high_rc, started 01:51).
+The bias and oscillator runs were made between 01:15 and 01:47, on the work
+tree ahead of commit ``3332c43`` and, from 01:36, of ``5b30cab``.
+
+3. Results
+==========
+
+3.1 Bias
+--------
+
+The bias forces a fraction of vdd across a unit of R1's own poly resistor,
+so Icp * R1 must follow vdd alone. The architecture's loop section allows it
++-5% of the loop gain. The bias bench's figures are given in the following
+table. Icp * R1 is the bench's ``icp_r1_v`` (five times ``ib_cp`` times the
+replica's R1) over the supply, and its deviation is taken from tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Icp * R1 / vdd
+     - Deviation (%)
+     - ib_cp (uA)
+     - ib_tail (uA)
+     - ib_cml (uA)
+     - R1 unit (kOhm)
+     - Status
+   * - tt (reference)
+     - 0.872
+     - 0
+     - 19.8
+     - 98.7
+     - 49.1
+     - 15.86
+     - met
+   * - ss_cold
+     - 0.854
+     - -2.0
+     - 17.2
+     - 86.0
+     - 42.7
+     - 17.01
+     - met
+   * - ff_hot_low
+     - 0.877
+     - +0.6
+     - 20.3
+     - 100.9
+     - 50.3
+     - 14.79
+     - met
+   * - ss_low_rc, -40 C
+     - 0.858
+     - -1.5
+     - 24.2
+     - 120.8
+     - 60.0
+     - 12.78
+     - met
+   * - ss_low_rc, 125 C
+     - 0.877
+     - +0.6
+     - 22.8
+     - 113.9
+     - 56.7
+     - 13.85
+     - met
+   * - ff_high_rc, -40 C
+     - 0.867
+     - -0.6
+     - 17.2
+     - 85.3
+     - 42.5
+     - 18.16
+     - met
+   * - ff_high_rc, 125 C
+     - 0.886
+     - +1.7
+     - 16.2
+     - 80.6
+     - 40.2
+     - 19.69
+     - met
+
+Icp * R1 stays within -2.0% and +1.7% of tt at every crossing. The currents
+themselves follow vdd over R1 and move from -18% (ff_high_rc, 125 C) to +22%
+(ss_low_rc, -40 C) of tt. The bias has no target of its own for them, and
+their effect is judged in the oscillator and pump tables below.
+
+3.2 Oscillator
+--------------
+
+The vco bench measures every band over vctrl 0.4 to 1.3 V with its bias
+block and buffer load. Its figures are given in the following table, with
+the rows and targets of the architecture's oscillator section. A status of
+missed is marked with an asterisk beside the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_low_rc, -40 C
+     - ss_low_rc, 125 C
+     - ff_high_rc, -40 C
+     - ff_high_rc, 125 C
+     - ff_high_rc, 125 C, 1.71 V
+     - Row or target
+   * - f_low_ghz
+     - 2.885
+     - 2.753
+     - 2.912
+     - 2.799
+     - 2.796
+     - 2.665
+     - 2.676
+     - at most 2.92 (range_low)
+   * - f_high_ghz
+     - 3.343
+     - 3.075
+     - 3.256
+     - 3.121
+     - 3.236
+     - 3.070
+     - 3.085
+     - at least 3.06 (range_high)
+   * - overlap_min_pct
+     - 100.5
+     - 166.7
+     - 142.2
+     - 179.7
+     - 82.8
+     - 109.3
+     - 103.6
+     - at least 25 (band_overlap)
+   * - startup_gain_b15
+     - 5.58
+     - 3.26
+     - 8.18
+     - 5.00
+     - 5.77
+     - 2.51 *
+     - 2.39 *
+     - at least 3
+   * - startup_gain (band 8)
+     - 6.55
+     - 3.65
+     - 9.28
+     - 5.82
+     - 6.76
+     - 2.87
+     - 2.73
+     -
+   * - tail_margin_v
+     - 0.120
+     - 0.491
+     - 0.127
+     - 0.278
+     - 0.485
+     - 0.702
+     - 0.638
+     - above 0
+   * - core_ma, core_max_ma
+     - 4.58, 4.60
+     - 5.42, 5.44
+     - 6.33, 6.39 *
+     - 6.22, 6.26 *
+     - 4.65, 4.67
+     - 4.42, 4.43
+     - 4.14, 4.14
+     - 4 to 6
+   * - swing_min_v, swing_max_v
+     - 1.03, 1.17
+     - 0.81, 0.92
+     - 1.25, 1.38
+     - 1.06, 1.19
+     - 0.90, 1.03
+     - 0.65, 0.78
+     - 0.62, 0.75
+     - about 1.1
+   * - bands reaching the lock range
+     - 8
+     - 8
+     - 9
+     - 10
+     - 7
+     - 6
+     - 7
+     -
+
+The three rows hold at every crossing. The narrowest margins are f_low_ghz
+at ss_low_rc and -40 C (8 MHz under its limit) and f_high_ghz at ff_high_rc
+and 125 C (10 MHz over its limit).
+
+Two targets are missed. The start-up loop gain in band 15 falls to 2.51 at
+ff_high_rc and 125 C, and to 2.39 with the supply also at 1.71 V, against
+the 3 that the architecture asks at ss_hot and the slow-cold crossing. The
+oscillator still starts at these crossings and every band gives a
+frequency. The worst start-up is thus on the fast side with large passives
+and heat, where the resistor-referenced tail current is at its smallest
+(ib_tail 80.6 uA against 98.7 uA at tt) and the swing is 0.62 to 0.78 V.
+The core current exceeds 6 mA at ss_low_rc, by up to 6.5% at -40 C, because
+ib_tail is 22% above tt with the low resistors. The fast-hot crossing with
+large passives at 1.71 V is not one of the four of section 1, and it was run
+once to bound the start-up gain.
+
+3.3 Detector, pump, filter, DAC and comparator
+----------------------------------------------
+
+The pump bench locks the detector, pump and filter on transistors with the
+oscillator gain measured in the same run, and records and restores vctrl
+through the DAC and comparator. The passives crossings were run at one end
+only, because each run takes about five minutes. ss_low_rc was run at -40 C,
+where the pump current is at its largest and the pfet threshold at its
+highest, so the up current has the least headroom at 1.3 V. ff_high_rc was
+run at 125 C, where the pump current is at its smallest and the leakage at
+its largest. The figures are given in the following table against the rows
+and the targets of the architecture's loop, standby and budget sections. The
+up current at 1.3 V is judged against the 2% match of up and down currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_low_rc, -40 C
+     - ff_high_rc, 125 C
+     - Row or target
+   * - ref_spur_dbc
+     - -64.6
+     - -57.9 *
+     - -54.5 *
+     - -66.5
+     - at most -45 (ref_spur), target -60
+   * - mismatch_max_pct
+     - 1.77
+     - 1.71
+     - 1.75
+     - 1.37
+     - within 2
+   * - pfd_reset_ps
+     - 376
+     - 271
+     - 329
+     - 247
+     - at least 150
+   * - iup_1v3_ua, icp_ua
+     - 84.3, 84.8
+     - 99.9, 100.9
+     - 148.5, 149.2
+     - 80.2, 80.7
+     - up current at 1.3 V within 2% of Icp
+   * - restore_error_mv
+     - 5.53
+     - 9.31
+     - 5.86
+     - 4.77
+     - at most 15 (restore_error)
+   * - leak_off_na
+     - 0.0004
+     - 0.258
+     - 0.0005
+     - 0.286
+     -
+   * - band, group, vlock_v
+     - 9, 0, 0.770
+     - 0, 2, 0.873
+     - 8, 1, 0.815
+     - 0, 2, 0.990
+     -
+   * - kvco_mhz_per_v
+     - 66.5
+     - 77.6
+     - 65.9
+     - 69.1
+     -
+
+Every row holds at the four crossings. The reference spur misses the
+design target of -60 dBc at ff_hot_low and at ss_low_rc, by 2.1 and 5.5 dB,
+and keeps 12.9 and 9.5 dB of margin to its row. At ss_low_rc and -40 C the
+pump current is 149 uA, 1.23 times five times the bias bench's ib_cp at the
+same crossing (24.2 uA), whereas the two agree within 1% at the other three
+crossings. Taken with the bias bench's R1, that current puts Icp * R1 about
+21% above tt, against the +-5% that the loop budget gives it. The pump bench
+reads its currents at DC operating points, and the bias bench after a 6 us
+transient start-up, so the two runs may have found different operating
+points of the bias block. The cause was not established in these runs.
+
+3.4 Divider
+-----------
+
+The divider's sign-off bench (``benches/divider.sp`` with
+``model/divider_post.py``) clocks the chain through the CML-to-CMOS buffer at
+3.2 GHz over every modulus and the modulator's sequences, and prints
+``count_errors``. It was run from 01:56 on the work tree ahead of commit
+``5b10471`` (ss_cold, ff_hot_low) and from 02:06 ahead of ``8dfb564``
+(ss_low_rc and ff_high_rc, both at 125 C, where the buffer's
+resistor-referenced tail current and the chain's gates are weakest). Its
+figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_low_rc, 125 C
+     - ff_high_rc, 125 C
+     - Row
+   * - count_errors
+     - none, no clock *
+     - 0 of 110 cycles
+     - 0 of 111 cycles
+     - not finished
+     - at most 0 (divider_moduli)
+   * - mod0_delay_ps, fout_lead_ps
+     - none
+     - 164.6, 461.6
+     - 219.3, 444.5
+     - none
+     -
+   * - buffer_mw, divider_mw
+     - 1.78, 0.000003
+     - 3.12, 0.70
+     - 3.24, 0.74
+     - none
+     -
+
+At ss_cold the chain is never clocked. The buffer's output stays at vdd
+(1.71 V) from 30 ns to the end of the run, so the chain draws 3 nW and the
+post script stops on a run with no ``mod0`` edge. The divider_moduli row
+therefore cannot hold at the slow-cold crossing, which is the case that the
+divider chain's own document gives for the buffer at that crossing.
+
+The speed margin figures (``fmax_ghz``, ``margin_pct`` and each cell's)
+come from the full divider bench, which takes about 65 CPU minutes a corner
+and was not run at any crossing.
+
+4. Cases listed
+===============
+
+One row of the locked limits, divider_moduli, cannot be judged at a
+crossing, because the buffer gives the chain no clock at ss_cold. That case
+belongs in the project's configuration as a row with ``corners = ["ss_hot"]``
+and ``at = {temp = -40}``, which is the slow-cold crossing. It and the design
+targets missed at a crossing are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Crossing
+     - Figure
+     - Row or target
+   * - buffer and divider
+     - ss_cold
+     - no clock from the buffer, no count_errors figure
+     - divider_moduli, at most 0
+   * - oscillator
+     - ff_high_rc, 125 C (and at 1.71 V)
+     - startup_gain_b15 of 2.51 (2.39)
+     - at least 3
+   * - oscillator
+     - ss_low_rc, -40 C and 125 C
+     - core_max_ma of 6.39 and 6.26
+     - 4 to 6 mA
+   * - pump
+     - ff_hot_low, ss_low_rc at -40 C
+     - ref_spur_dbc of -57.9 and -54.5
+     - -60 dBc
+   * - pump and bias
+     - ss_low_rc, -40 C
+     - icp_ua of 149, 1.23 times the bias bench's current
+     - Icp * R1 within +-5%
+
+5. Not run
+==========
+
+The following were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or block
+     - Reason
+   * - clk_gate
+     - it has no bench of its own, and the gate bench is not built
+   * - vco and bias at 27 C for the passives crossings
+     - both ends of the temperature range were run in its place
+   * - pump at ss_low_rc, 125 C and ff_high_rc, -40 C
+     - one end was run, as given in section 3.3
+   * - divider at ff_high_rc, 125 C
+     - started at 02:09 and stopped unfinished at 02:18, as the runs had to
+       end by 02:20
+   * - full divider bench (speed margin)
+     - about 65 CPU minutes a crossing
+   * - loop bench at ss_cold
+     - about 15 minutes on two cores, which did not fit after the block
+       benches
+   * - model bench
+     - not a block bench
