@@ -16,3 +16,5 @@ Scaling the pump current in the model with every other measured parameter of the
 A pump current of 125 uA at tt (up and down mirrors x6.25 of the 20 uA reference, the bleed scaled with them to 12.5 uA) with the filter unchanged centres every corner inside 0.7 to 1.4 MHz with about 7% margin at each end. Three units of R1 instead of two reach the same bandwidth but raise peaking to 1.7 dB at the largest gain. The pump's headroom at vctrl 1.3 V and 1.71 V must be checked again with the larger current. A flatter gain over the lock window (or a gain measured around the expected lock voltage) would shrink the spread itself, which the pump current cannot. No cell was changed here.
 
 The runs were the model bench at each corner (`signoff sim signoff/olovar.toml model --corner CORNER --samples 0`), and the scaling was the same model replayed on those runs' outputs.
+
+Both remedies were then tried on the cells and run through the whole model bench at ss_hot and ff_cold (`signoff sim signoff/olovar.toml model --corner CORNER --samples 0`). With the pump at 125 uA the bandwidth was 0.776 to 1.299 MHz at ss_hot and 0.738 to 1.214 MHz at ff_cold, but the worst fractional spur rose to -37.8 and -36.8 dBc against -38 (from -39.4 and -39.1). With three units of R1 the bandwidth was 0.862 to 1.365 and 0.828 to 1.320 MHz, but peaking reached 2.31 dB and relock 5.02 us at ss_hot, and the spur -36.8 and -36.3 dBc. The spur follows the in-band gain, so it cannot be traded away while the gain at lock spans a factor of two. Both changes were taken back, bandwidth_low stands open at ss_hot and ff_cold with these attempts, and the fix moves to the calibration: a group chosen from the gain around the lock voltage would narrow the spread that both rows pay for.
