@@ -58,7 +58,7 @@ CHARGE_FLOOR     = 0.5e-9                     # smallest cycle error whose charg
 CHARGE_FACTOR    = 2.0
 MODEL_PPM        = 1000.0                     # phase-domain oscillator against the free run
 SETTLED_PPM      = 250.0                      # halves of a settled oscillator window
-OSC_WINDOW_START = 36e-9                      # calibration and free-run windows start here
+OSC_WINDOW_START = 24e-9                      # calibration and free-run windows start here
 
 JOBS = int(os.environ.get("OLOVAR_JOBS", "2"))
 if JOBS < 1:
@@ -420,12 +420,12 @@ def window_frequency(edges):
     return whole, 1e6 * (second - first) / whole
 
 
-def free_run(corner, band, group, vctrl, name="tran_free"):
+def free_run(corner, band, group, vlock):
     """Detector and pump held off: the oscillator's settled frequency and vctrl,
     where the divider's first edge falls, and how long after the last
     buffer clock edge before it."""
     stop = OSC_WINDOW_START + 1.3 / F_REF
-    wave, cost = transistor_run(corner, name, band, group, vctrl, 5e-9, 2 * stop, stop,
+    wave, cost = transistor_run(corner, "tran_free", band, group, vlock, 5e-9, 2 * stop, stop,
                                 pump_enabled=False)
     level = corner.vdd / 2
     t = wave["time"]
@@ -433,7 +433,7 @@ def free_run(corner, band, group, vctrl, name="tran_free"):
     div_edges = div_edges[div_edges > TRAN_WARMUP]
     clk_edges = measure.crossings(t, wave["clk"], level, "rise")
     if div_edges.size < 1:
-        raise RuntimeError(f"{name}: no divider edge after start-up")
+        raise RuntimeError("tran_free: no divider edge after start-up")
     before = clk_edges[np.searchsorted(clk_edges, div_edges[0]) - 1]
     window = clk_edges[clk_edges > OSC_WINDOW_START]
     frequency, halves_ppm = window_frequency(window)
@@ -546,44 +546,26 @@ def loop(corner):
     figures["static_bleed_ua"] = static["bleed"] * 1e6
     figures["static_offset_ns"] = offset * 1e9
 
-    # The oscillator-only points give the curve's shape and the whole deck's free
-    # run at the lock voltage its offset, because the two decks differ by up to
-    # about 0.1% (a whole transistor loop against a tank and buffer). A second
-    # free run at the settling run's start then checks the result.
-    with ThreadPoolExecutor(max_workers=min(JOBS + 1, 3)) as pool:
+    with ThreadPoolExecutor(max_workers=min(JOBS, 2)) as pool:
         free_job = pool.submit(free_run, corner, band, group, vlock)
-        check_job = pool.submit(free_run, corner, band, group, vstart, "tran_check")
         model_job = pool.submit(model_parameters, corner, band, group, vlock)
         free = free_job.result()
-        check = check_job.result()
         filt, overlap = model_job.result()
+    model_hz = np.polyval(coefficients, free["vctrl"])
+    model_ppm = 1e6 * (model_hz / free["frequency"] - 1)
     figures["tran_div_after_clk_ps"] = free["div_after_clk"] * 1e12
-    for run, result in (("free", free), ("check", check)):
-        figures[f"tran_{run}_ghz"] = result["frequency"] / 1e9
-        figures[f"tran_{run}_vctrl_v"] = result["vctrl"]
-        figures[f"tran_{run}_halves_ppm"] = result["halves_ppm"]
-        if abs(result["halves_ppm"]) > SETTLED_PPM:
-            figures["locked"] = 0
-            return finish(figures, started, f"the transistor {run} run has not settled: its "
-                          f"halves differ by {result['halves_ppm']:.0f} ppm")
-    offset_hz = free["frequency"] - np.polyval(coefficients, free["vctrl"])
-    figures["tran_free_fit_ppm"] = -1e6 * offset_hz / free["frequency"]
-    coefficients = np.array(coefficients, dtype=float)
-    coefficients[-1] += offset_hz
-    model_ppm = 1e6 * (np.polyval(coefficients, check["vctrl"]) / check["frequency"] - 1)
-    figures["tran_check_model_ppm"] = model_ppm
+    figures["tran_free_ghz"] = free["frequency"] / 1e9
+    figures["tran_free_vctrl_v"] = free["vctrl"]
+    figures["tran_free_halves_ppm"] = free["halves_ppm"]
+    figures["tran_free_model_ppm"] = model_ppm
+    if abs(free["halves_ppm"]) > SETTLED_PPM:
+        figures["locked"] = 0
+        return finish(figures, started, "the transistor free run has not settled: its halves "
+                      f"differ by {free['halves_ppm']:.0f} ppm")
     if abs(model_ppm) > MODEL_PPM:
         figures["locked"] = 0
         return finish(figures, started, "the phase-domain oscillator differs from the transistor "
-                      f"free run at the settling start by {model_ppm:.0f} ppm")
-    vlock = lock_voltage(coefficients)
-    vstart = None if vlock is None else start_voltage(coefficients, vlock)
-    if vlock is None or vstart is None:
-        figures["locked"] = 0
-        return finish(figures, started, "the offset oscillator curve reaches no lock or start voltage")
-    figures["vlock_v"] = vlock
-    figures["kvco_lock_mhzv"] = np.polyval(np.polyder(coefficients), vlock) / 1e6
-    figures["settle_start_vctrl_v"] = vstart
+                      f"free run by {model_ppm:.0f} ppm")
 
     # ---- settling and transistor runs side by side
     with ThreadPoolExecutor(max_workers=min(JOBS, 2)) as pool:

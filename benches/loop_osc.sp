@@ -14,16 +14,8 @@ xbias vdd 0 vdd ib_cp ib_tail ib_cml vb_var3 vb_var2 vb_var1 vb_var0 bias
 xosc  vdd 0 vctrl @BAND@ @GROUP@ vb_var3 vb_var2 vb_var1 vb_var0 ib_tail vdd outp outn oscillator
 
 * ---- next stages
-* The buffer drives the divider's first cell, dividing by two, and the open
-* output gate. The rest of the chain runs at a quarter of the rate or less
-* and loads only the first cell, so its input is kept as an estimate.
 xcml  vdd 0 outp outn ib_cml vdd clk cml2cmos
-xdiv0 vdd 0 clk 0 0 fo0 mod0 div23_tspc
-cfo0  fo0 0 5f                  ; second cell's clock input, est.
-cmod0 mod0 0 20f                ; modulus register and clock buffers, est.
-xgate vdd 0 clk vdd clk_out clk_gate
-cw_clk clk 0 10f                ; est. wire, buffer to divider and gate
-cload clk_out 0 200f            ; clock-tree root and wire
+cclk  clk 0 50f                 ; TSPC cell and 33 fF of gate input, est.
 xcp   vdd 0 0 vdd 0 vdd ib_cp vdd 0 0 pump_out c1 cp
 
 * ---- control voltage through the loop filter
@@ -40,7 +32,7 @@ xlf   pump_out c1 vctrl 0 loop_filter
 * fitted oscillator off the transistor loop by several hundred ppm.
 .control
 set num_threads=1
-tran 6p 48n 0 6p
+tran 6p 36n 0 6p
 wrdata osc.txt v(outp) v(outn)
 .endc
 .end

@@ -331,10 +331,11 @@ through to its cause. They are given in the following table.
      - None yet. The group must be chosen nearer the lock voltage.
      - bandwidth_low open with three attempts (signoff/pending).
    * - The oscillator-only fit and the whole transistor deck differ by up
-       to 0.1% at the same vctrl.
-     - The fit is offset to the whole deck at the lock voltage and checked
-       at the settling start by a second free run.
-     - Loop bench; failure note on the oscillator offset.
+       to 0.1% at the same vctrl (1093 ppm at ff_cold), and the whole
+       deck's oscillator has not settled within 40 ns there.
+     - None yet. An offset fit and later windows were tried and taken back.
+     - Loop bench; failure note on the oscillator offset; lock_corners
+       and model_agreement open at ff_cold.
    * - cml2cmos gives no clock at ss, -40 C and 1.71 V, and the divider
        chain counts wrong from 3.4 GHz at ss_hot.
      - None yet.

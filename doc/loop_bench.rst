@@ -27,11 +27,10 @@ order in which they are made.
      - the same blocks at the lock voltage: varactor load on vctrl at 1 MHz,
        and the pump's up, down and bleed currents into its output held at
        the lock voltage
-   * - free runs
+   * - free run
      - ``loop_transistor.sp``
      - the whole transistor deck with the detector and pump held off,
-       37 ns, at the lock voltage and at the settling run's start, side by
-       side
+       37 ns
    * - model parameters
      - ``model_pump.sp``, ``model_filter.sp``
      - the detector's reset overlap and the filter with its varactor load,
@@ -51,7 +50,7 @@ code, and the two codes that bracket the target are simulated and the nearer
 one kept. The gain of each group is measured from 0.7 and 1.1 V, and the
 group nearest 80 MHz/V is taken. Five points from 0.5 to 1.3 V give a
 quadratic f(vctrl), the phase-domain oscillator of the settling run, and the
-lock voltage. Each calibration run lasts 48 ns and is measured from 36 ns,
+lock voltage. Each calibration run lasts 36 ns and is measured from 24 ns,
 because the varactor bias nodes still move the frequency by 50 to 80 ppm/ns
 at 12 ns. A point of the fit stops the bench when the two halves of its
 window differ by more than 250 ppm. The runs use the transistor run's time step of 6 ps, because
@@ -63,24 +62,15 @@ reference at which one up pulse a period carries the bleed's charge. It is
 the bleed current times the reference period over the up current, measured
 at the lock voltage in the same run.
 
-The free runs set and check the phase-domain oscillator. The oscillator
-points of the calibration, a tank with its buffer and the buffer's own next
-stages, give the shape of f(vctrl). The whole deck runs up to 0.1% away from
-them at the same vctrl (1093 ppm at ff_cold, where the first judge stopped),
-so the curve is offset to the whole deck's free run at the lock voltage. The
-offset is printed as ``tran_free_fit_ppm``. The second free run, at the
-settling run's start, then checks the offset curve over the range that the
-settling run crosses. In each free run the frequency of the buffer clock
-from 36 ns to the end of the run (about 40 periods) is taken at the mean
-vctrl of the same window. The pump is disabled in this
+The free run checks the phase-domain oscillator. The frequency of the buffer
+clock from 24 ns to the end of the run (about 40 periods) is compared with
+f(vctrl) at the mean vctrl of the same window. The pump is disabled in this
 run, because its bleed would pull vctrl down by about 2 mV/ns while the
 varactor wells follow it through their isolation resistors, and the
 frequency would then belong to a vctrl other than the one read. The bench
-prints ``locked = 0`` and fails when the offset curve and the second free
-run differ by more than 0.1% (``tran_check_model_ppm``) or when the two
-halves of either window differ by more than 250 ppm, which marks an
-oscillator that has not settled. The lock and start voltages are taken from
-the offset curve. The free run also gives the time of the
+prints ``locked = 0`` and fails when the two differ by more than 0.1% or
+when the two halves of the window differ by more than 250 ppm, which marks
+an oscillator that has not settled. The free run also gives the time of the
 divider's first edge, which places the reference of the transistor run.
 
 The settling run starts at the vctrl at which f(vctrl) is 0.5% above the
@@ -129,9 +119,9 @@ criteria are given in the following table.
 
    * - Run
      - Criterion
-   * - free runs
-     - the phase-domain oscillator, offset to the free run at the lock
-       voltage, within 0.1% of the settled free run at the settling start
+   * - free run
+     - the phase-domain oscillator within 0.1% of the transistor
+       oscillator's settled free run at the same vctrl
    * - settling
      - over the last 300 reference cycles no cycle slips, the divider's
        phase stays within 0.8 ns of its mean (the modulator alone moves it by
@@ -168,12 +158,8 @@ table.
 
    * - Figure
      - Meaning
-   * - tran_free_fit_ppm
-     - oscillator-only fit against the whole deck's free run at the lock
-       voltage, the offset applied
-   * - tran_check_model_ppm
-     - offset phase-domain oscillator against the free run at the settling
-       start
+   * - tran_free_model_ppm
+     - phase-domain oscillator against the free run, at the free run's vctrl
    * - tran_free_halves_ppm
      - second half of the free-run window against the first
    * - static_offset_ns
@@ -335,7 +321,7 @@ calibration runs. At tt and ss_hot the fit lies within the bound (-199 and
 The bench's wall time is given in the table above. The transistor run of
 about 115 ns (21,600 to 25,700 time steps at 13 to 17 ms a step) and the
 900-cycle settling run are made side by side and take about 9 to 11
-minutes. The calibration with the longer 48 ns oscillator runs and the 49 ns
+minutes. The calibration with the longer 36 ns oscillator runs and the 37 ns
 free run add about 5 minutes before them, so a corner takes 11 to 16
 minutes with two simulations at once on a shared machine, against the 12
 minutes that the architecture budgets for the loop bench.

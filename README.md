@@ -7,8 +7,11 @@ complementary cross-coupled LC oscillator whose gain is held steady across
 its 16 bands by a switched varactor array, after the enhanced-Q varactor
 oscillator for a GNSS receiver (see the references below). A MASH 1-1
 modulator sets the ratio from 29.2 to 30.6. Every analog block is a
-hand-written SPICE subcircuit on the kit's devices, simulated in ngspice, and
-the modulator is SystemVerilog co-simulated in ngspice.
+hand-written SPICE subcircuit on the kit's devices, simulated in ngspice. The
+logic (registers, calibration, lock and loss-of-reference detection, standby
+and the modulator) is synthesisable SystemVerilog, and a phase-domain model in
+Python estimates bandwidth, noise, spurs and relock from the blocks' own
+simulations at each corner.
 
 ## 1. Block diagram
 
@@ -24,97 +27,97 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 
 ## 2. Results
 
-The results below come from `make check` on a clean clone of this revision
-on 2026-12-21, whose last step is the whole sign-off run, `signoff run
-signoff/olovar.toml`. It took 26 minutes on 8 cores and ended `SIGNOFF OPEN`:
-every row that fails stands in signoff/pending with its reason, and the
-planted divider fault was caught. Every figure is from the schematic:
-transistor netlists with junction areas and estimated wire loads, no layout
-extracted yet.
+Every figure below is from the schematic (transistor netlists with junction
+areas and estimated wire loads, no layout extracted yet) or from the model
+built on it, and each names its run. The runs are `signoff sim
+signoff/olovar.toml BENCH --corner CORNER` of this revision's cells, one bench
+and corner at a time; the clean-clone run of `make check` is given at the end
+of this section. Rows that stand in signoff/pending are marked open.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench and run |
+| Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
-| range_low | at most 2.92 GHz | 2.805 | 2.704 | 2.889 | vco |
-| range_high | at least 3.06 GHz | 3.265 | 3.177 | 3.328 | vco |
-| band_overlap | at least 25% | 112.1 | 86.8 | 102.7 | vco, tank loaded by cml2cmos |
-| ref_spur | at most -45 dBc | -59.3 | -64.9 | -55.1 | pump, oscillator gain from the same run |
-| ref_spur_mismatch | at most -45 dBc | worst -59.1 of 5 samples | | | pump, fixed seeds at tt |
-| power | at most 50 mW at tt | 18.6 | | | loop, transistor run, 200 fF load |
+| range_low (GHz) | at most 2.92 | 2.809 | 2.747 | 2.818 | vco, schematic |
+| range_high (GHz) | at least 3.06 | 3.190 | 3.162 | 3.148 | vco, schematic |
+| band_overlap (%) | at least 25 | 136.1 | 108.1 | 118.7 | vco, schematic |
+| bandwidth_low (MHz) | at least 0.7 | 0.789 | 0.636, open | 0.608, open | model |
+| bandwidth_high (MHz) | at most 1.4 | 0.984 | 1.080 | 1.005 | model |
+| peaking (dB) | at most 2 | 1.25 | 1.23 | 1.76 | model |
+| jitter (ps) | at most 2 | 1.20 | 1.31 | 1.05 | model, estimate |
+| ref_spur (dBc) | at most -45 | -60.8 | -63.2 | -59.9 | pump, schematic |
+| ref_spur_mismatch (dBc) | at most -45 | worst -60.5 of 5 | | | pump, schematic |
+| frac_spur (dBc) | at most -38 | -41.1 | -39.4 | -39.1 | model, pump mismatch from its bench |
+| frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 | | | model, 5 samples |
+| relock (us) | at most 5 | 4.07 | 4.72 | 3.91 | model |
+| power (mW) | at most 50 at tt | 18.3 | | | loop, transistor run |
 | lock_typical | 1 | 1 | | | loop, settling and transistor runs |
-| lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
-| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos, 111 cycles with 9 crossings of 31/32 |
-| bandwidth, peaking, jitter, frac_spur, relock | | open | open | open | model bench not built |
-| standby_pulse | at least 45% | open | open | open | gate bench not built |
-| model_agreement | at most 20% | open | open | open | model not built |
-| logic and flow rows | | open | | | logic not built |
-| phase_noise_stretch, jitter_stretch | stretch | not measured | | | model bench not built |
+| lock_corners | 1 | 1 | 1 | 0, open | loop, settling and transistor runs |
+| model_agreement (%) | at most 20 | 13.4 | 11.4 | not measured, open | loop, model against both runs |
+| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
+| logic_bench | 0 | 0 of 36 cases | | | logic, Icarus around the plant |
+| logic_reset | 0 | 0 | | | reset, Icarus |
+| restore_error (mV, own row) | at most 15 | 6.0 | 5.4 | no valid figure, open | pump, schematic; 18.1 worst of 5 samples, open |
+| standby_pulse, flow rows | | open | | | gate bench and flow not built |
+| phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.1 | model, estimate |
+| jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.05 | model, estimate |
 
-The loop bench locks in two runs (doc/loop_bench.rst). The settling run puts
-the bias, PFD, pump and filter on transistors around the co-simulated
-modulator and a phase-domain oscillator and divider fitted at the same corner.
-The transistor run puts every block on transistors for ten reference cycles
-from lock. The figures behind `locked` are given in the following table, from
-the same whole run.
+The runs behind the table are the vco bench at each corner (about 5 to 9
+minutes with two workers), the pump bench at each corner and with five
+mismatch samples at tt, the model bench at each corner, the loop bench at
+each corner, and the logic and reset benches. The divider figures are the
+sign-off divider bench's from the previous revision's whole run, whose cells
+and bench are unchanged. At ff_cold the loop bench stops at its oscillator
+check, because the phase-domain oscillator lies 1093 ppm from the whole
+transistor deck's free run (doc/loop_bench.rst, section 4).
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| band, group chosen from the measured gain | 6, 0 | 3, 1 | 8, 1 |
-| lock voltage (V) | 0.823 | 0.813 | 0.674 |
-| settling: final phase, divider after reference (ns) | 1.056 | 0.997 | 1.160 |
-| settling: frequency error, last 300 cycles (ppm) | -10.4 | -7.5 | -7.0 |
-| settling: time to 5% (us) | 2.29 | 1.95 | 2.91 |
-| transistor run: count errors | 0 | 0 | 0 |
-| transistor run: C1 step, divider 1.5 ns late (mV) | +5.85 | +3.50 | +8.04 |
-| loop bench wall time (s) | 494 | 409 | 631 |
+Three planted faults are caught: the range-extension gate fed from the wrong
+cell fails divider_moduli, the pump's output mirror at half width gives a
+bandwidth of 0.43 MHz at tt and fails bandwidth_low, and a band search that
+keeps the bracketing band with the larger error fails 36 of the logic bench's
+36 cases.
 
-Figures that the benches print beside the rows are given in the following
-table, from the same run, except the bias figures. No row judges the bias
-bench or the behavioural loop reference (benches/loop_reference.sp), so
-`make check` runs both with `signoff sim` at every corner for the record, and
-the bias figures come from those runs.
+The corners' crossings (slow and cold, fast and hot at low supply, and the
+passives against the transistors) were run once outside CI for the bias,
+oscillator, pump and divider benches. Every row holds there except the
+divider at the slow-cold crossing, where cml2cmos gives no clock
+(doc/crossings.rst).
 
-| Figure | tt | ss_hot | ff_cold | Target |
-|---|---|---|---|---|
-| Icp * R1 / vdd (bias) | 0.858 | 0.863 | 0.856 | follows vdd alone |
-| up/down mismatch, worst over 0.4 to 1.3 V (%) | 1.43 | 1.84 | 1.18 | 2 |
-| up current at vctrl 1.3 V (uA) | 97.7 | 80.1 | 119.0 | held |
-| disabled pump leakage (nA) | 0.001 | 0.053 | 0.0005 | |
-| PFD reset pulse (ps) | 289 | 396 | 198 | 150 to 300, missed at ss_hot |
-| oscillator gain per group at lock band, g0 to g3 (MHz/V) | 76, 90, 104, 118 | 66, 78, 91, 103 | 71, 84, 98, 111 | 80 within 10% |
-| tank common mode (V) | 0.611 | 0.565 | 0.654 | |
-| oscillator core current (mA) | 5.51 | 4.61 | 6.49 | |
-| start-up loop gain | 4.29 | 3.11 | 6.48 | at least 3 at ss_hot |
-| CML buffer, divider power (mW) | 3.14, 0.72 | 2.48, 0.66 | 3.90, 0.78 | |
+Three plots are committed: doc/plots/tuning_tt.png (the vco bench's tuning
+curves), doc/plots/lock_tt.png (the loop bench's settling run) and
+doc/plots/noise_tt.png (the model's output phase noise by source). `make
+plots` draws them again from fresh runs at tt.
 
-Two plots are committed, both drawn by `make plots` (model/plots.py) from the
-run folders of `signoff sim` at tt: doc/plots/tuning_tt.png, the tuning
-curves from the vco bench, and doc/plots/lock_tt.png, the loop bench's
-settling run.
-
-Three design targets of the architecture are missed without a row failing:
-the PFD's reset pulse at ss_hot, the 80 MHz/V gain within 10% over vctrl 0.5
-to 1.3 V at the corners (the gain curve bends with temperature), and the
--60 dBc reference spur target at tt and ff_cold. Each is described in
-doc/failures/ or in the notes of its block.
+The whole run of `make check` on a clean clone is recorded in the closing
+note of this revision.
 
 ## 3. Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with
-NumPy and pytest (and matplotlib for `make plots`), and the sky130A kit under
-`$PDK_ROOT`. The specification
-names SciPy too; nothing here imports it yet.
+NumPy, SciPy, pytest and cocotb (and matplotlib for `make plots`), and the
+sky130A kit under `$PDK_ROOT`, which must be set. `.ci/run` installs Icarus,
+make and patch from Debian's packages where they are missing and the Python
+packages from requirements.txt, then runs `make check`.
+
+The make targets are given in the following table.
 
 | Command | What it does |
 |---|---|
+| `make` or `make cosim` | the modulator's co-simulation image for ngspice's d_cosim |
+| `make cosim-example` | a short d_cosim deck at tt, checked by tb/cosim_check.py |
+| `make rtl-test` | the modulator's RTL against its Python reference |
+| `make test` | pytest (measurement scripts, model, logic report, benches' plumbing) |
+| `make records` | the bias and behavioural loop reference benches at every corner, which no row judges |
+| `make signoff` | `signoff run` whole on every configuration in signoff/, then the open list |
+| `make check` | test, records and signoff: the test command that CI runs |
 | `make lock` | the closed loop at the typical corner (the loop bench through `signoff sim`) |
-| `make check` | pytest, the bias and reference benches at every corner, then `signoff run` whole on every configuration in signoff/ and the open list |
-| `make plots` | the two datasheet plots, from fresh runs at tt |
+| `make plots` | the three datasheet plots, from fresh runs at tt |
+| `make crossings` | each block's bench at the corners' crossings, outside CI |
+| `make divider-full` | the full divider bench at every corner, a recorded sweep outside CI |
+| `make clean` | removes build/ |
 
 `signoff` is the project's sign-off, and only a run whose last line reads
 `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every
 failure on the open list, signoff/pending, which `make check` prints.
-`.ci/run` installs what the checks use and runs `make check`.
 
 ## 4. Layout of the repository
 
@@ -122,13 +125,13 @@ failure on the open list, signoff/pending, which `make check` prints.
 |---|---|
 | cells/ | leaf blocks, one subcircuit a file |
 | cells/top/ | oscillator with its coil, divider chain, detector and pump core, whole analog loop |
-| benches/ | ngspice decks and the corner script (`corner.py`) |
-| rtl/ | the modulator in SystemVerilog |
-| tb/ | the modulator's Icarus bench and co-simulation check |
-| model/ | measurement scripts and the modulator's reference model |
+| benches/ | ngspice decks, the corner script (`corner.py`) and the command benches |
+| rtl/ | the logic and the modulator in SystemVerilog |
+| tb/ | the logic bench, the reset test, the modulator's Icarus bench and co-simulation check |
+| model/ | the phase-domain model, the plant of the logic bench and the measurement scripts |
 | tests/ | pytest, with tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, its locked limits and the open list |
-| doc/ | datasheet notes, design review table, failure notes and plots |
+| doc/ | block notes, design review table, failure notes and plots |
 
 ## 5. References
 
