@@ -172,7 +172,8 @@ def test_restore_block_tries_each_bit_once():
     assert stops[-1] == f"stop when time = {pump_bench.BITS * pump_bench.T_BIT:.6e}"
     assert "let code = code + keep*32" in lines and "let code = code + keep*1" in lines
     assert 'echo "restore_error_2_mv = $&error_mv"' in lines
-    assert "if abs(vrec - 0.900000) gt 5m" in lines
+    assert "let held = abs(vrec - 0.900000) le 5m" in lines
+    assert 'echo "restore_held_2 = $&held"' in lines
 
 
 def test_offset_stimulus():
