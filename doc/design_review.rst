@@ -210,8 +210,8 @@ and the test or run that covers each are given in the following table.
      - pytest known-answer cases of the judge (dead pump, stalled divider,
        extra edge, spread and mean phase on both sides of their bounds,
        charge of the wrong sign, half and twice the expected). The loop
-       bench at tt and ss_hot locks under the repaired judge (loop bench
-       note); ff_cold is listed in section 3.
+       bench at tt locks under the repaired judge (loop bench note);
+       ss_hot and ff_cold are listed in section 3.
    * - DR-17
      - major
      - The charge reaches C1 through R1 about three cycles late, so a C1
@@ -239,8 +239,8 @@ and the test or run that covers each are given in the following table.
        compared them.
      - The two must agree within 0.1%, or the loop bench fails.
      - loop bench: tran_free_model_ppm, the bench fails beyond 1000 ppm. It
-       holds at tt (-199 ppm) and ss_hot (+524 ppm); ff_cold is listed in
-       section 3.
+       fails at ss_hot (+1190 ppm) and ff_cold (-1126 ppm), which are listed
+       in section 3.
    * - DR-20
      - major
      - A truncating record misses by up to one DAC step (14.3 mV), and a
@@ -332,7 +332,8 @@ through to its cause. They are given in the following table.
      - bandwidth_low open with three attempts (signoff/pending).
    * - The oscillator-only fit and the whole transistor deck differ by up
        to 0.1% at the same vctrl (1093 ppm at ff_cold), and the whole
-       deck's oscillator has not settled within 40 ns there.
+       deck's oscillator has not settled within 40 ns there; +1190 ppm at
+       ss_hot.
      - None yet. An offset fit and later windows were tried and taken back.
      - Loop bench; failure note on the oscillator offset; lock_corners
        and model_agreement open at ff_cold.

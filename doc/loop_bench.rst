@@ -315,6 +315,13 @@ same check gave -1258 ppm before the filter was put on vctrl in the
 calibration runs. At tt and ss_hot the fit lies within the bound (-199 and
 524 ppm).
 
+The clean-clone run of ``make check`` on this revision, with the loop filter
+on vctrl in every calibration run, gives at tt a fit 182 ppm from the free
+run, ``locked = 1``, ten judged transistor cycles and ``model_error_pct`` of
+12.9. At ss_hot the fit now lies +1190 ppm from the free run and at ff_cold
+-1126 ppm, so the bench stops at both, and lock_corners and model_agreement
+stand open with their attempts in signoff/pending.
+
 5. Cost
 =======
 

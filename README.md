@@ -29,10 +29,12 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
-built on it, and each names its run. The runs are `signoff sim
-signoff/olovar.toml BENCH --corner CORNER` of this revision's cells, one bench
-and corner at a time; the clean-clone run of `make check` is given at the end
-of this section. Rows that stand in signoff/pending are marked open.
+built on it. All of them come from one run of `make check` on a clean clone
+of this revision, whose last step is the whole sign-off run, `signoff run
+signoff/olovar.toml`; its time is given at the end of this section. Rows that
+stand in signoff/pending are marked open.
+
+The results of every row at each corner are given in the following table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench and source |
 |---|---|---|---|---|---|
@@ -50,8 +52,8 @@ of this section. Rows that stand in signoff/pending are marked open.
 | relock (us) | at most 5 | 4.07 | 4.72 | 3.91 | model |
 | power (mW) | at most 50 at tt | 18.3 | | | loop, transistor run |
 | lock_typical | 1 | 1 | | | loop, settling and transistor runs |
-| lock_corners | 1 | 1 | 1 | 0, open | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | 13.4 | 11.4 | not measured, open | loop, model against both runs |
+| lock_corners | 1 | 1 | 0, open | 0, open | loop, settling and transistor runs |
+| model_agreement (%) | at most 20 | 12.9 | not measured, open | not measured, open | loop, model against both runs |
 | divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
 | logic_bench | 0 | 0 of 36 cases | | | logic, Icarus around the plant |
 | logic_reset | 0 | 0 | | | reset, Icarus |
@@ -60,14 +62,14 @@ of this section. Rows that stand in signoff/pending are marked open.
 | phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.1 | model, estimate |
 | jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.05 | model, estimate |
 
-The runs behind the table are the vco bench at each corner (about 5 to 9
-minutes with two workers), the pump bench at each corner and with five
-mismatch samples at tt, the model bench at each corner, the loop bench at
-each corner, and the logic and reset benches. The divider figures are the
-sign-off divider bench's from the previous revision's whole run, whose cells
-and bench are unchanged. At ff_cold the loop bench stops at its oscillator
-check, because the phase-domain oscillator lies 1093 ppm from the whole
-transistor deck's free run (doc/loop_bench.rst, section 4).
+The divider row is the sign-off divider bench's, whose cells and bench are
+those of the previous revision. At ss_hot and ff_cold the loop bench stops at
+its oscillator check, because the phase-domain oscillator lies +1190 and
+-1126 ppm from the whole transistor deck's free run, outside the 0.1%
+allowed. At tt the loop locks with the phase-domain oscillator 182 ppm from
+the free run, settles to 5% in 4.24 us and holds -5.9 ppm over the judged
+window, and every one of the ten transistor cycles carries the charge of its
+error.
 
 Three planted faults are caught: the range-extension gate fed from the wrong
 cell fails divider_moduli, the pump's output mirror at half width gives a
