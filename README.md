@@ -71,11 +71,13 @@ the free run, settles to 5% in 4.24 us and holds -5.9 ppm over the judged
 window, and every one of the ten transistor cycles carries the charge of its
 error.
 
-Three planted faults are caught: the range-extension gate fed from the wrong
-cell fails divider_moduli, the pump's output mirror at half width gives a
-bandwidth of 0.43 MHz at tt and fails bandwidth_low, and a band search that
-keeps the bracketing band with the larger error fails 36 of the logic bench's
-36 cases.
+Two planted faults are caught: the range-extension gate fed from the wrong
+cell fails divider_moduli, and a band search that keeps the bracketing band
+with the larger error fails 35 of the logic bench's 36 cases. The third, the
+pump's output mirror at half width, brings the least bandwidth to 0.428 MHz
+at tt (0.789 without it) and 0.338 MHz at ss_hot, but bandwidth_low already
+fails at ss_hot and ff_cold without it, so the fault check cannot count it
+until that row passes, and it stands in signoff/pending.
 
 The corners' crossings (slow and cold, fast and hot at low supply, and the
 passives against the transistors) were run once outside CI for the bias,
