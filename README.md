@@ -90,8 +90,12 @@ curves), doc/plots/lock_tt.png (the loop bench's settling run) and
 doc/plots/noise_tt.png (the model's output phase noise by source). `make
 plots` draws them again from fresh runs at tt.
 
-The whole run of `make check` on a clean clone is recorded in the closing
-note of this revision.
+The clean-clone run of `make check` took 59.4 minutes on 8 cores and 321
+CPU-minutes, with an empty HOME. Its sign-off run ended `SIGNOFF FAIL` on one
+item only, the pump mirror fault, which signoff asked to be listed until
+bandwidth_low passes; the open list was amended after that run, so the
+revision ends `SIGNOFF OPEN`. The CPU time is over the 150 minutes that a
+2-core machine could spend within CI's limit, and stands in signoff/pending.
 
 ## 3. Use
 
