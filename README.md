@@ -93,8 +93,8 @@ plots` draws them again from fresh runs at tt.
 The clean-clone run of `make check` took 59.4 minutes on 8 cores and 321
 CPU-minutes, with an empty HOME. Its sign-off run ended `SIGNOFF FAIL` on one
 item only, the pump mirror fault, which signoff asked to be listed until
-bandwidth_low passes; the open list was amended after that run, so the
-revision ends `SIGNOFF OPEN`. The CPU time is over the 150 minutes that a
+bandwidth_low passes. The open list was amended that way after the run, and
+the whole run was not repeated with it. The CPU time is over the 150 minutes that a
 2-core machine could spend within CI's limit, and stands in signoff/pending.
 
 ## 3. Use
