@@ -8,8 +8,10 @@ Olovar divider chain
 The divider is a chain of five 2/3 cells (``cells/top/divider.spice``),
 clocked by the CML-to-CMOS buffer at the oscillator's rate. Each cell divides
 its clock by two, or by three once in a cycle when its program bit is set
-and the modulus line of the cell after it is high. The first two cells are
-TSPC cells (``div23_tspc``) and the last three are static cells (``div23``).
+and the modulus line of the cell after it is high. The first cell is a TSPC
+cell (``div23_tspc``) and the other four are static cells (``div23``). A TSPC
+second cell was tried for speed and gave the same counts, so the static cell
+was kept (failure note on the second cell's margin).
 The cells are given in the following table, with their clock rate for a
 3.2 GHz input.
 
@@ -28,13 +30,14 @@ The cells are given in the following table, with their clock rate for a
      - 3.2
    * - 2
      - ``x1``
-     - ``div23_tspc``
+     - ``div23``
      - ``fo0``, the inverse of q of cell 1
      - 1.6
    * - 3
      - ``x2``
      - ``div23``
-     - ``fo1``, the inverse of q of cell 2
+     - ``fo1b``, ``fo1`` inverted by ``xfo1``, so cell 2's modulus line has a
+       whole period of ``fo1`` to settle
      - 0.8
    * - 4
      - ``x3``
@@ -143,8 +146,10 @@ runs.
 4. Bench
 ========
 
-The divider bench is the command ``python3 benches/divider_bench.py``, run
-by signoff at every corner. It splits its transients into the runs of the
+The full divider bench is the command ``python3 benches/divider_bench.py``
+(bench ``divider_full``, ``make divider-full``). At about 65 CPU-minutes a
+corner it is a recorded sweep, not a sign-off bench yet: sign-off still runs
+the earlier deck, benches/divider.sp, for divider_moduli. It splits its transients into the runs of the
 following table and makes at most three at a time (``OLOVAR_JOBS``, default
 3). Every transient steps at most a fiftieth of an input period.
 
@@ -199,8 +204,7 @@ fifth cell runs at a sixteenth of the input rate and is held while the
 extension is off, so the chain's count judges it.
 
 ``count_errors`` is the number of cycles of the fixed and modulator runs
-whose length differs from the modulus asked, and ``divider_moduli`` holds it
-at 0. ``fmax_ghz`` is the highest input frequency up to which every run
+whose length differs from the modulus asked. ``fmax_ghz`` is the highest input frequency up to which every run
 counts right, and ``cellN_fmax_ghz`` the same for cell N (1 to 4) on its own count.
 The margins are given above ``band_top_ghz``. The bench stops with an error
 where a record is missing or garbled, where the source is not released or

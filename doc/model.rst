@@ -209,10 +209,11 @@ the noise, relock, bandwidth and peaking work and prints the fractional spur.
 
 The figures below come from ``signoff sim signoff/olovar.toml model --corner
 CORNER --samples 0`` at each corner (schematic, no extraction), and are given
-in the following table. Each run stopped with an error in the oscillator's
-device-noise step (a .noise spectrum without a white floor at its top two
-frequencies), after every other figure had been computed, so signoff judged
-no row of these runs. The figures were printed by the bench before that step.
+in the following table. The clean-clone run of ``make check`` gave the same
+figures. The first runs stopped in the oscillator's device-noise step, whose
+spectrum had no white floor below 1 GHz; the white density is now read at the
+carrier (failure note on the white floor), and the noise figures are from the
+runs after that change. Every noise figure is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -282,16 +283,22 @@ no row of these runs. The figures were printed by the bench before that step.
      - 4.72
      - 3.91
      - at most 5.0
-   * - jitter, phase noise at 1 MHz
-     - not measured
-     - not measured
-     - not measured
-     - 2.0 ps, -114 dBc/Hz
+   * - jitter (ps), estimate
+     - 1.20
+     - 1.31
+     - 1.05
+     - at most 2.0 (stretch 1.5)
+   * - oscillator phase noise at 1 MHz (dBc/Hz), estimate
+     - -116.7
+     - -116.7
+     - -117.1
+     - stretch, at most -114
 
 The least bandwidth misses 0.7 MHz at ss_hot and ff_cold, because the gain
 at the lock voltage spreads far more than the 80 MHz/V within 10% that the
 group select aims at. The recentring that the model suggests is given in the
-failure note on the low bandwidth.
+failure note on the low bandwidth, which also records why neither recentring
+was kept.
 
 The fractional spur is set by the modulator itself. The output phase of a
 MASH 1-1 with a one-LSB dither, filtered by the loop, carries slowly wandering
