@@ -59,6 +59,7 @@ CHARGE_FACTOR    = 2.0
 MODEL_PPM        = 1000.0                     # phase-domain oscillator against the free run
 SETTLED_PPM      = 250.0                      # halves of a settled oscillator window
 OSC_WINDOW_START = 24e-9                      # calibration and free-run windows start here
+IC_TOL           = 2e-3                       # vctrl at time zero from the value set
 
 JOBS = int(os.environ.get("OLOVAR_JOBS", "2"))
 if JOBS < 1:
@@ -69,7 +70,10 @@ if JOBS < 1:
 # Oscillator at one code and vctrl
 # ------------------------------------------------------------------------------
 
-def oscillator_frequency(corner, band, group, vctrl):
+def oscillator_point(corner, band, group, vctrl):
+    """Frequency of the window after OSC_WINDOW_START with the trapezoidal
+    rule's slowing taken out, the difference of its halves in ppm, and the
+    window's mean vctrl."""
     name = f"osc_b{band:02d}_g{group}_v{int(round(vctrl * 1000)):04d}"
     thermometer = (1 << group) - 1
     folder = simulate(corner, name, "loop_osc.sp", {
@@ -77,16 +81,33 @@ def oscillator_frequency(corner, band, group, vctrl):
         "GROUP": " ".join(bits(thermometer, 3)),
         "VCTRL": f"{vctrl:.4f}",
     })
-    wave = measure.load_wrdata(folder / "osc.txt", ["outp", "outn"])
+    wave = measure.load_wrdata(folder / "osc.txt", ["outp", "outn", "vctrl"])
+    if abs(wave["vctrl"][0] - vctrl) > IC_TOL:
+        raise RuntimeError(f"{name}: vctrl starts at {wave['vctrl'][0]:.4f} V, not the "
+                           f"{vctrl:.4f} V set, so the operating point lost its initial "
+                           "conditions")
     edges = measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
-    return window_frequency(edges[edges > OSC_WINDOW_START])
+    return settled_window(wave["time"], edges, wave["vctrl"])
+
+
+def oscillator_frequency(corner, band, group, vctrl):
+    frequency, halves_ppm, _ = oscillator_point(corner, band, group, vctrl)
+    return frequency, halves_ppm
+
+
+def settled_window(t, edges, vctrl):
+    window = edges[edges > OSC_WINDOW_START]
+    frequency, halves_ppm = window_frequency(window)
+    frequency *= 1 + measure.trapezoid_slowing(t, window[0], window[-1], frequency)
+    inside = (t >= window[0]) & (t <= window[-1])
+    return frequency, halves_ppm, float(np.mean(vctrl[inside]))
 
 
 def sweep(corner, points):
-    """Frequency of each point, and the difference of its window's halves
-    in ppm."""
+    """Frequency of each point, the difference of its window's halves in
+    ppm, and its window's mean vctrl."""
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        values = list(pool.map(lambda p: oscillator_frequency(corner, *p), points))
+        values = list(pool.map(lambda p: oscillator_point(corner, *p), points))
     return dict(zip(points, values))
 
 
@@ -128,8 +149,8 @@ def calibrate(corner):
     gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in VCTRL_GAIN])
     slope = {}
     for group in range(GROUPS):
-        low, high = (gains[(band, group, v)][0] for v in VCTRL_GAIN)
-        slope[group] = (high - low) / (VCTRL_GAIN[1] - VCTRL_GAIN[0])
+        (f_low, _, v_low), (f_high, _, v_high) = (gains[(band, group, v)] for v in VCTRL_GAIN)
+        slope[group] = (f_high - f_low) / (v_high - v_low)
     group = nearest(range(GROUPS), slope.get, KVCO_TARGET)
 
     # The band search needs no settled window, as a band step is about 1%,
@@ -142,7 +163,7 @@ def calibrate(corner):
         if abs(halves_ppm) > SETTLED_PPM:
             raise RuntimeError(f"band {band} group {group} at {v} V: the oscillator has not "
                                f"settled, the halves of its window differ by {halves_ppm:.0f} ppm")
-    volts = np.array(VCTRL_FIT)
+    volts = np.array([curve[(band, group, v)][2] for v in VCTRL_FIT])
     hertz = np.array([curve[(band, group, v)][0] for v in VCTRL_FIT])
     return band, group, slope, volts, hertz
 
@@ -348,22 +369,29 @@ def model_parameters(corner, band, group, vlock):
     return filt, overlap
 
 
-def model_error(coefficients, start, static, overlap, filt, run_phase, run_c1):
+def model_error(coefficients, settle_start, static, overlap, filt, run_phase, run_state):
     """Model against the runs, each stepped from the run's own start.
 
-    start holds the settling run's start vctrl and the transistor run's
-    (lock) vctrl, run_phase the settling run's phase at each compared
-    reference edge and run_c1 the transistor run's C1 and first phase.
+    settle_start is the settling run's start vctrl, run_phase its phase at
+    each compared reference edge, and run_state the transistor run's C1 at
+    its reference edges, its node voltages at the first one (vctrl, the pump
+    output and the main varactor's wells) and its phase there. The model's
+    filter starts from those voltages, because the tank's start-up and the
+    bleed before the first comparison draw vctrl and the wells below the
+    lock voltage they were set to; every well branch of the fitted load
+    starts at the wells' mean.
     """
     from model import mash, relock
 
-    settle_start, tran_start = start
-    c1, tran_phase = run_c1
+    c1, start, tran_phase = run_state
     pump = (static["up"], static["down"], static["bleed"], overlap)
     moduli = mash.moduli(N_INT, FRAC_WORD, run_phase.size)
     settling = relock.settle(coefficients, settle_start, run_phase[0], *pump, filt, moduli)
-    transistor = relock.settle(coefficients, tran_start, tran_phase, *pump, filt,
-                               moduli[:c1.size])
+    known = {"in": start["pump_out"], "c1": c1[0], "out": start["vctrl"]}
+    well = 0.5 * (start["wellp"] + start["welln"])
+    nodes = [known.get(name, well) for name in filt.nodes()[0]]
+    transistor = relock.settle(coefficients, start["vctrl"], tran_phase, *pump, filt,
+                               moduli[:c1.size], nodes=nodes)
     model_phase = settling["phase"] - np.mean(settling["phase"][-LOCK_WINDOW:])
     phase = run_phase - np.mean(run_phase[-LOCK_WINDOW:])
     return compare_with_model(model_phase, phase, transistor["c1"], c1)
@@ -374,21 +402,23 @@ def model_error(coefficients, start, static, overlap, filt, run_phase, run_c1):
 # ------------------------------------------------------------------------------
 
 TRAN_NAMES = ["ref", "div", "clk", "mod0", "vctrl", "c1",
-              "ext", "p4", "p3", "p2", "p1", "p0", "ivdd", "clk_out", "ipump"]
+              "ext", "p4", "p3", "p2", "p1", "p0", "ivdd", "clk_out", "ipump",
+              "pump_out", "wellp", "welln"]
 TRAN_WARMUP = 12e-9                           # oscillator and divider start-up
 WORD = ["ext", "p4", "p3", "p2", "p1", "p0"]
 
 
-def transistor_run(corner, name, band, group, vctrl, reference_delay, enable, stop,
-                   pump_enabled=True):
+def transistor_run(corner, name, band, group, vctrl, reference_delay, enable, stop):
+    """The whole deck, the detector enabled at enable and the pump half a
+    reference period earlier, as the sequencer releases them."""
     thermometer = (1 << group) - 1
+    enable_pump = enable - 0.5 / F_REF
     folder = simulate(corner, name, "loop_transistor.sp", {
-        "ENCP": "vdd" if pump_enabled else "0",
+        "TCP": f"{enable_pump:.5e}",
+        "TCP1": f"{enable_pump + 100e-12:.5e}",
         "BAND": " ".join(bits(band, 4)),
         "GROUP": " ".join(bits(thermometer, 3)),
         "VLOCK": f"{vctrl:.5f}",
-        "VCMP": f"{0.6 + 0.3:.3f}",
-        "VCMN": f"{0.6 - 0.3:.3f}",
         "TREF": f"{reference_delay:.5e}",
         "TPFD": f"{enable:.5e}",
         "TPFD1": f"{enable + 100e-12:.5e}",
@@ -397,6 +427,12 @@ def transistor_run(corner, name, band, group, vctrl, reference_delay, enable, st
         "FRAC": FRAC_WORD,
     })
     wave = measure.load_wrdata(folder / "tran.txt", TRAN_NAMES)
+    # ngspice falls back to a transient operating point that drops the
+    # initial conditions when its own stepping fails
+    if abs(wave["vctrl"][0] - vctrl) > IC_TOL:
+        raise RuntimeError(f"{name}: vctrl starts at {wave['vctrl'][0]:.4f} V, not the "
+                           f"{vctrl:.4f} V set, so the operating point lost its initial "
+                           "conditions")
     cost = {}
     log = (folder / "run.log").read_text(errors="replace")
     for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
@@ -425,8 +461,7 @@ def free_run(corner, band, group, vlock):
     where the divider's first edge falls, and how long after the last
     buffer clock edge before it."""
     stop = OSC_WINDOW_START + 1.3 / F_REF
-    wave, cost = transistor_run(corner, "tran_free", band, group, vlock, 5e-9, 2 * stop, stop,
-                                pump_enabled=False)
+    wave, cost = transistor_run(corner, "tran_free", band, group, vlock, 5e-9, 2 * stop, stop)
     level = corner.vdd / 2
     t = wave["time"]
     div_edges = measure.crossings(t, wave["div"], level, "rise")
@@ -435,10 +470,7 @@ def free_run(corner, band, group, vlock):
     if div_edges.size < 1:
         raise RuntimeError("tran_free: no divider edge after start-up")
     before = clk_edges[np.searchsorted(clk_edges, div_edges[0]) - 1]
-    window = clk_edges[clk_edges > OSC_WINDOW_START]
-    frequency, halves_ppm = window_frequency(window)
-    inside = (t >= window[0]) & (t <= window[-1])
-    vctrl = float(np.mean(wave["vctrl"][inside]))
+    frequency, halves_ppm, vctrl = settled_window(t, clk_edges, wave["vctrl"])
     return {"first_div": div_edges[0], "div_after_clk": div_edges[0] - before,
             "frequency": frequency, "halves_ppm": halves_ppm, "vctrl": vctrl, "cost": cost}
 
@@ -487,6 +519,8 @@ def judge_transistor_run(corner, wave, first_ref, enable, static, offset):
                                  factor=CHARGE_FACTOR)
 
     c1 = np.interp(ref_edges, t, wave["c1"])
+    start = {name: float(np.interp(ref_edges[0], t, wave[name]))
+             for name in ("vctrl", "pump_out", "wellp", "welln")}
     window = t > t[-1] - 5 / F_REF
     figures = {
         "paired": int(verdict.paired),
@@ -495,6 +529,9 @@ def judge_transistor_run(corner, wave, first_ref, enable, static, offset):
         "cycles_judged": verdict.cycles_judged,
         "wrong_charges": verdict.wrong_charges,
         "c1_step_mv": (c1[-1] - c1[0]) * 1e3,
+        "vctrl_first_v": start["vctrl"],
+        "pump_out_first_v": start["pump_out"],
+        "well_first_v": 0.5 * (start["wellp"] + start["welln"]),
         "power_mw": -1e3 * corner.vdd * float(np.mean(wave["ivdd"][window])),
     }
     if verdict.paired:
@@ -504,7 +541,7 @@ def judge_transistor_run(corner, wave, first_ref, enable, static, offset):
     if verdict.cycles_judged:
         figures["charge_ratio_min"] = verdict.ratio_min
         figures["charge_ratio_max"] = verdict.ratio_max
-    return verdict, figures, c1
+    return verdict, figures, (c1, start)
 
 
 # ------------------------------------------------------------------------------
@@ -522,8 +559,9 @@ def loop(corner):
     figures["group"] = group
     for g in range(GROUPS):
         figures[f"kvco_g{g}_mhzv"] = slope[g] / 1e6
-    for v, f in zip(volts, hertz):
-        figures[f"f_v{int(round(v * 100)):03d}_ghz"] = f / 1e9
+    for nominal, v, f in zip(VCTRL_FIT, volts, hertz):
+        figures[f"f_v{int(round(nominal * 100)):03d}_ghz"] = f / 1e9
+        figures[f"vctrl_v{int(round(nominal * 100)):03d}_v"] = v
     if vlock is None:
         figures["locked"] = 0
         return finish(figures, started, "no vctrl from 0.4 to 1.3 V reaches the target")
@@ -599,15 +637,16 @@ def loop(corner):
     figures["settle_vctrl_max_v"] = float(np.max(wave["vctrl"]))
 
     # ---- transistor run
-    judged, tran_figures, c1 = judge_transistor_run(corner, twave, first_ref, enable, static, offset)
+    judged, tran_figures, (c1, tran_start) = judge_transistor_run(corner, twave, first_ref,
+                                                                   enable, static, offset)
     for key, value in tran_figures.items():
         figures[f"tran_{key}"] = value
 
     # ---- model against both runs
     figures["model_overlap_ps"] = overlap * 1e12
     if judged.paired:
-        worst, _, errors = model_error(coefficients, (vstart, vlock), static, overlap, filt,
-                                       phase, (c1, judged.phase_s[0]))
+        worst, _, errors = model_error(coefficients, vstart, static, overlap, filt,
+                                       phase, (c1, tran_start, judged.phase_s[0]))
         for key, value in errors.items():
             figures[f"model_{key}_pct"] = value
         figures["model_error_pct"] = worst

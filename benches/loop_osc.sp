@@ -16,23 +16,27 @@ xosc  vdd 0 vctrl @BAND@ @GROUP@ vb_var3 vb_var2 vb_var1 vb_var0 ib_tail vdd out
 * ---- next stages
 xcml  vdd 0 outp outn ib_cml vdd clk cml2cmos
 cclk  clk 0 50f                 ; TSPC cell and 33 fF of gate input, est.
-xcp   vdd 0 0 vdd 0 vdd ib_cp vdd 0 0 pump_out c1 cp
 
-* ---- control voltage through the loop filter
-* The filter's own C3 and R3 sit on vctrl, so the tank's ripple on vctrl is
-* what it is in the loop. The pump's output is held at vctrl.
-vout  pump_out 0 @VCTRL@
+* ---- control voltage on the loop filter, pump disabled
+* As in the transistor free run: the filter floats from the lock voltage, so
+* vctrl and the varactor wells follow the same start-up in both decks, and the
+* window's own mean vctrl is the point's abscissa.
+xcp   vdd 0 0 vdd 0 vdd ib_cp 0 0 0 pump_out c1 cp
 xlf   pump_out c1 vctrl 0 loop_filter
 
-.ic v(outp)=0.9 v(outn)=0.5 v(vctrl)=@VCTRL@ v(c1)=@VCTRL@
-.options method=trap reltol=1e-4
+* ---- start-up
+* A differential kick leaves the tank's common mode where the operating point
+* put it. A start from unequal initial voltages charges the coupling
+* capacitors of the varactor gates unequally, and the gates take microseconds
+* to recover through their bias resistors, which moved the window's frequency
+* by over 1000 ppm.
+ikick outn outp pwl(0 0 10p 1m 110p 1m 120p 0)
+.ic v(vctrl)=@VCTRL@ v(c1)=@VCTRL@ v(pump_out)=@VCTRL@
+.options method=trap reltol=1e-3 klu
 
-* The step must match the transistor run's. Trap slows an LC tank by about
-* (w h)^2 / 12, 1100 ppm at 6 ps and 3 GHz, so a finer step here would put the
-* fitted oscillator off the transistor loop by several hundred ppm.
 .control
 set num_threads=1
-tran 6p 36n 0 6p
-wrdata osc.txt v(outp) v(outn)
+tran 6p 37n 0 6p
+wrdata osc.txt v(outp) v(outn) v(vctrl)
 .endc
 .end

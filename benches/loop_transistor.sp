@@ -23,6 +23,11 @@ xrefbuf refsrc 0 0 vdrv vdrv ref sky130_fd_sc_hd__buf_2
 ven  ensrc 0 pwl(0 0 @TPFD@ 0 @TPFD1@ {vdd})
 xenbuf ensrc 0 0 vdrv vdrv en_pfd sky130_fd_sc_hd__buf_2
 
+* ---- pump enable, on the rising reference edge before, as the sequencer
+*      releases the pump half a cycle ahead of the detector
+vcp  cpsrc 0 pwl(0 0 @TCP@ 0 @TCP1@ {vdd})
+xcpbuf cpsrc 0 0 vdrv vdrv en_cp sky130_fd_sc_hd__buf_2
+
 * ---- co-simulated modulator, registered on the first cell's mod output
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
@@ -41,7 +46,7 @@ xbp1  p1_d  0 0 vdrv vdrv p1  sky130_fd_sc_hd__buf_2
 xbp0  p0_d  0 0 vdrv vdrv p0  sky130_fd_sc_hd__buf_2
 
 * ---- the loop
-xdut vdd 0 ref vdd vdd vdd en_pfd @ENCP@ 0
+xdut vdd 0 ref vdd vdd vdd en_pfd en_cp 0
 + 0 0 0 0 0 0 0 0 0 cmp_q
 + @BAND@ @GROUP@
 + p4 p3 p2 p1 p0 ext vdd clk_out mod0 div vctrl olovar_analog
@@ -49,8 +54,9 @@ cload clk_out 0 200f            ; clock-tree root and wire
 * The free run holds the pump disabled (en_cp low), so that the bleed leaves
 * vctrl and the varactor wells at the lock voltage while the frequency is read.
 
+* ---- start-up, as in the oscillator points: a differential kick across the tank
+ikick xdut.outn xdut.outp pwl(0 0 10p 1m 110p 1m 120p 0)
 .ic v(vctrl)=@VLOCK@ v(xdut.xcore.c1)=@VLOCK@ v(xdut.xcore.xloop.pump_out)=@VLOCK@
-+ v(xdut.outp)=@VCMP@ v(xdut.outn)=@VCMN@
 .options method=trap reltol=1e-3 klu
 
 * The pump's output current is the sum of the currents of the kit devices on
@@ -71,5 +77,6 @@ let ipump = @c.xdut.xcore.xloop.xlf.xc2.c1[i] + @c.xdut.xcore.xloop.xlf.cw_in[i]
 + + @c.xdut.xcore.xloop.cw_pump_out[i]
 wrdata tran.txt v(ref) v(div) v(xdut.clk) v(mod0) v(vctrl) v(xdut.xcore.c1)
 + v(ext) v(p4) v(p3) v(p2) v(p1) v(p0) i(vdd) v(clk_out) ipump
++ v(xdut.xcore.xloop.pump_out) v(xdut.xosc.xvar.wellp) v(xdut.xosc.xvar.welln)
 .endc
 .end

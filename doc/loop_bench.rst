@@ -50,12 +50,18 @@ code, and the two codes that bracket the target are simulated and the nearer
 one kept. The gain of each group is measured from 0.7 and 1.1 V, and the
 group nearest 80 MHz/V is taken. Five points from 0.5 to 1.3 V give a
 quadratic f(vctrl), the phase-domain oscillator of the settling run, and the
-lock voltage. Each calibration run lasts 36 ns and is measured from 24 ns,
-because the varactor bias nodes still move the frequency by 50 to 80 ppm/ns
-at 12 ns. A point of the fit stops the bench when the two halves of its
-window differ by more than 250 ppm. The runs use the transistor run's time step of 6 ps, because
-the trapezoidal rule slows the tank by about 1100 ppm at that step and a
-finer step would put the fitted oscillator off the transistor loop.
+lock voltage. Each calibration run lasts 37 ns and is measured from 24 ns,
+because the varactor bias nodes still move the frequency after start-up. A
+point of the fit stops the bench when the two halves of its window differ by
+more than 250 ppm. The calibration runs and the transistor runs start alike:
+the tank sits at its operating point and a differential kick of 1 mA for
+100 ps starts it, the pump is disabled and the filter floats from the set
+vctrl, and the solver settings and the 6 ps step are the same. An unequal
+start would leave the varactor gates' coupling capacitors charged off their
+bias for microseconds. Each point's abscissa is the mean vctrl of its own
+window. Each window's frequency has the trapezoidal rule's slowing,
+w^2 sum(h^3) / (12 sum(h)) over the run's own time steps (about 1100 ppm at
+6 ps), taken out, so the fit describes the circuit rather than the step.
 
 The static run gives the lock offset, the delay of the divider after the
 reference at which one up pulse a period carries the bleed's charge. It is
@@ -63,8 +69,9 @@ the bleed current times the reference period over the up current, measured
 at the lock voltage in the same run.
 
 The free run checks the phase-domain oscillator. The frequency of the buffer
-clock from 24 ns to the end of the run (about 40 periods) is compared with
-f(vctrl) at the mean vctrl of the same window. The pump is disabled in this
+clock from 24 ns to the end of the run (about 40 periods), with the
+trapezoidal rule's slowing taken out as in the calibration runs, is compared
+with f(vctrl) at the mean vctrl of the same window. The pump is disabled in this
 run, because its bleed would pull vctrl down by about 2 mV/ns while the
 varactor wells follow it through their isolation resistors, and the
 frequency would then belong to a vctrl other than the one read. The bench
@@ -83,13 +90,15 @@ moves the divider further ahead, so the phase error grows before the loop
 turns it, and its peak and the time of the peak are well defined.
 
 The transistor run starts at the lock voltage with the reference placed 1.5 ns
-plus the lock offset before the divider's first edge in the free run. The
-bleed runs in the transistor run before the detector is enabled, so the
-divider arrives somewhat later and the first error is larger than 1.5 ns
-(``tran_phase_first_ns`` less ``static_offset_ns``). The detector is enabled on
-a falling reference edge in both runs, as the sequencer does, because a
-detector enabled at time zero can start with a flip-flop set and lock one
-cycle off.
+plus the lock offset before the divider's first edge in the free run. Both
+runs start from the same operating point, with the pump and the detector
+off, so the divider's flip-flops settle alike and its first edges fall at
+the same times. The pump is enabled 0.2 ns after the rising reference edge
+half a period before the detector, as the sequencer releases them, and the
+detector on the falling edge after it, because a detector enabled at time
+zero can start with a flip-flop set and lock one cycle off. The bleed that
+runs in that half period, and the tank's start-up, leave vctrl 25 to 45 mV
+below the lock voltage at the first comparison.
 
 The pump's output current in the transistor run is the sum of the currents
 of the kit devices on the filter's input node: C2, the head resistors of R1
@@ -186,7 +195,10 @@ peak phase error, its time and the 5% settling time, each taken from the
 final mean phase, and the peak and its time are read on the 16-cycle mean.
 Against the transistor run it gives C1 at each of the ten reference edges,
 and the error is the largest difference of the C1 step from the first edge
-over the largest step of the run.
+over the largest step of the run. The model's filter starts there from the
+run's own voltages at the first reference edge: C1, the pump output and
+vctrl, and for every well branch of the fitted varactor load the mean of the
+main varactor's two wells.
 
 4. Results
 ==========

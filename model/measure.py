@@ -151,6 +151,25 @@ def frequency(t, v, level, start=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def trapezoid_slowing(t, start, stop, frequency_hz):
+    """Relative amount by which the trapezoidal rule slows a resonator at
+    frequency_hz over the time points of t from start to stop.
+
+    A step h lags the phase by (w h)^3 / 12, so the run's frequency reads
+    low by w^2 sum(h^3) / (12 sum(h)), (w h)^2 / 12 for a fixed step.
+    """
+    t = np.asarray(t, dtype=float)
+    _finite("time", t)
+    if not (np.isfinite(frequency_hz) and frequency_hz > 0):
+        raise ValueError("frequency must be a positive finite number")
+    inside = t[(t >= start) & (t <= stop)]
+    steps = np.diff(inside)
+    if steps.size < 2 or np.any(steps <= 0):
+        raise ValueError("at least two rising time steps are needed between start and stop")
+    w = 2 * np.pi * frequency_hz
+    return float(w ** 2 * np.sum(steps ** 3) / np.sum(steps) / 12)
+
+
 def min_pulse_pct(t, v, level, start=0.0):
     """Narrowest high or low pulse after start, in percent of the mean period."""
     rises = crossings(t, v, level, "rise")

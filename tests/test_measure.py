@@ -585,3 +585,22 @@ def test_band_overlap_rejects_bad_input():
         measure.band_overlap_pct([1e9, 2e9], [1.5e9])
     with pytest.raises(ValueError, match="above"):
         measure.band_overlap_pct([1e9, 2e9], [0.9e9, 2.5e9])
+
+
+def test_trapezoid_slowing_fixed_step():
+    t = np.arange(0, 10e-9, 6e-12)
+    w = 2 * np.pi * 3e9
+    assert measure.trapezoid_slowing(t, 0, 10e-9, 3e9) == pytest.approx((w * 6e-12) ** 2 / 12, rel=1e-9)
+
+
+def test_trapezoid_slowing_weights_long_steps():
+    t = np.concatenate([np.arange(0, 5e-9, 2e-12), np.arange(5e-9, 10e-9 + 1e-15, 6e-12)])
+    uniform = measure.trapezoid_slowing(np.arange(0, 10e-9, 4e-12), 0, 10e-9, 3e9)
+    assert measure.trapezoid_slowing(t, 0, 10e-9, 3e9) > uniform
+
+
+def test_trapezoid_slowing_needs_steps_and_frequency():
+    with pytest.raises(ValueError):
+        measure.trapezoid_slowing(np.array([0.0, 1e-9]), 0, 1e-9, 3e9)
+    with pytest.raises(ValueError):
+        measure.trapezoid_slowing(np.arange(0, 1e-9, 1e-12), 0, 1e-9, float("nan"))
