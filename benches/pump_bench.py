@@ -4,11 +4,10 @@
 # ==============================================================================
 
 import math
+import resource
 import sys
 import time
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -22,26 +21,30 @@ from spice_run import Corner, bits, simulate  # noqa: E402
 # Calibration
 # ------------------------------------------------------------------------------
 
-SEARCH_GROUP = 2
-OSC_STOP     = 16e-9
-OSC_START    = 8e-9       # frequency window starts here
+SEARCH_GROUP  = 2
+OSC_STEP      = 6e-12          # about 55 steps a cycle, within 70 ppm of a 4 ps step
+OSC_WINDOW    = (4e-9, 10e-9)  # frequency window of a gain or lock point
+SEARCH_WINDOW = (3e-9, 7e-9)   # within 0.02% of the longer window, enough for a band
+LOCK_SPAN     = 0.1            # the gain at lock is the slope over this span
 
 
-def oscillator_point(corner, band, group, vctrl):
+def oscillator_point(corner, band, group, vctrl, window=OSC_WINDOW):
     """Frequency at one band, group and vctrl, and the difference of its
     window's halves in ppm."""
-    name = f"osc_b{band:02d}_g{group}_v{int(round(vctrl * 1000)):04d}"
+    start, stop = window
+    name = f"osc_b{band:02d}_g{group}_v{int(round(vctrl * 1000)):04d}_{stop * 1e9:.0f}ns"
     folder = simulate(corner, name, "pump_osc.sp", {
         "BAND": " ".join(bits(band, 4)),
         "GROUP": " ".join(bits((1 << group) - 1, 3)),
         "VCTRL": f"{vctrl:.4f}",
-        "STOP": f"{OSC_STOP:.4e}",
+        "STEP": f"{OSC_STEP:.4e}",
+        "STOP": f"{stop:.4e}",
     })
     wave = measure.load_wrdata(folder / "osc.txt", ["outp", "outn"])
     edges = measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
-    edges = edges[edges > OSC_START]
+    edges = edges[edges > start]
     if edges.size < 9:
-        raise RuntimeError(f"{name}: {edges.size} oscillator edges after {OSC_START * 1e9:.0f} ns")
+        raise RuntimeError(f"{name}: {edges.size} oscillator edges after {start * 1e9:.0f} ns")
     whole = (edges.size - 1) / (edges[-1] - edges[0])
     middle = edges.size // 2
     first = middle / (edges[middle] - edges[0])
@@ -49,52 +52,117 @@ def oscillator_point(corner, band, group, vctrl):
     return whole, 1e6 * (second - first) / whole
 
 
+def nearest_group(slope_of, target=None):
+    """The group whose gain lies nearest target. The gain grows with the
+    group, as each adds a varactor unit to vctrl, so the middle groups are
+    measured first and an end group only when the target lies beyond them."""
+    target = loop_bench.KVCO_TARGET if target is None else target
+    middle = loop_bench.GROUPS // 2
+    if target < slope_of(middle - 1):
+        candidates = [middle - 2, middle - 1] if middle >= 2 else [middle - 1]
+    elif target > slope_of(middle):
+        candidates = [middle, middle + 1] if middle + 1 < loop_bench.GROUPS else [middle]
+    else:
+        candidates = [middle - 1, middle]
+    return loop_bench.nearest(candidates, slope_of, target)
+
+
+def lock_estimate(volts, hertz):
+    """Lock voltage and gain from the line through two points of f(vctrl)."""
+    (v0, v1), (f0, f1) = volts, hertz
+    if not v1 > v0:
+        raise ValueError(f"points at {v0} and {v1} V are not in order")
+    gain = (f1 - f0) / (v1 - v0)
+    if not gain > 0:
+        raise ValueError(f"the oscillator's gain {gain} between {v0} and {v1} V is not positive")
+    return v0 + (loop_bench.F_TARGET - f0) / gain, gain
+
+
+def lock_pair(vlock):
+    """Two points LOCK_SPAN apart around vlock, inside the vctrl range."""
+    low, high = loop_bench.VCTRL_RANGE
+    centre = min(max(vlock, low + LOCK_SPAN / 2), high - LOCK_SPAN / 2)
+    return round(centre - LOCK_SPAN / 2, 3), round(centre + LOCK_SPAN / 2, 3)
+
+
 def calibrate(corner):
-    """Band, group and f(vctrl) as the calibration picks them: the end bands
-    predict the band, the two codes that bracket it are compared, and the
-    group whose gain lies nearest the target is taken.
+    """Band and group as the calibration picks them, and the lock voltage
+    and gain there: the end bands predict the band, the two codes that
+    bracket it are compared, the group whose gain lies nearest the target
+    is taken, and the two codes are compared again in that group.
 
     The bench needs the band, the group and the gain at lock only, which a
     window still settling by a few hundred ppm does not move, so the halves'
     difference is reported rather than judged.
     """
     points = {}
+    search_volts, gain_volts = loop_bench.preset_volts(corner.vdd)
 
-    def frequency(band, group, vctrl):
-        if (band, group, vctrl) not in points:
-            points[(band, group, vctrl)] = oscillator_point(corner, band, group, vctrl)
-        return points[(band, group, vctrl)][0]
+    def frequency(band, group, vctrl, window=OSC_WINDOW):
+        if (band, group, vctrl, window) not in points:
+            points[(band, group, vctrl, window)] = oscillator_point(corner, band, group, vctrl,
+                                                                    window)
+        return points[(band, group, vctrl, window)][0]
 
-    search = loop_bench.VCTRL_SEARCH
-    codes = loop_bench.bracket(frequency(0, SEARCH_GROUP, search),
-                               frequency(loop_bench.BANDS - 1, SEARCH_GROUP, search),
-                               loop_bench.F_TARGET)
-    band = loop_bench.nearest(codes, lambda b: frequency(b, SEARCH_GROUP, search),
-                              loop_bench.F_TARGET)
+    def search(band):
+        return frequency(band, SEARCH_GROUP, search_volts, SEARCH_WINDOW)
 
-    low, high = loop_bench.VCTRL_GAIN
-    slope = {g: (frequency(band, g, high) - frequency(band, g, low)) / (high - low)
-             for g in range(loop_bench.GROUPS)}
-    group = loop_bench.nearest(range(loop_bench.GROUPS), slope.get, loop_bench.KVCO_TARGET)
+    codes = loop_bench.bracket(search(0), search(loop_bench.BANDS - 1), loop_bench.F_TARGET)
+    searched = loop_bench.nearest(codes, search, loop_bench.F_TARGET)
 
-    volts = np.array(loop_bench.VCTRL_FIT)
-    hertz = np.array([frequency(band, group, v) for v in volts])
-    halves = max(abs(points[(band, group, v)][1]) for v in volts)
-    return band, group, volts, hertz, halves
+    low, high = gain_volts
+    group = nearest_group(lambda g: (frequency(searched, g, high) - frequency(searched, g, low))
+                          / (high - low))
+
+    # As the logic does, the bracketing bands are compared again in the
+    # chosen group, whose curve can leave the searched band short of the
+    # target.
+    def recount(band):
+        return frequency(band, group, search_volts, SEARCH_WINDOW)
+
+    band = loop_bench.nearest(codes, recount, loop_bench.F_TARGET)
+
+    # The curve bends between the gain points, so the gain at lock comes
+    # from two points around the lock voltage that the gain points predict,
+    # and from a second pair if the lock lies outside the first.
+    slope = (frequency(searched, group, high) - frequency(searched, group, low)) / (high - low)
+    if band == searched:
+        vlock, _ = lock_estimate((low, high), (frequency(band, group, low),
+                                               frequency(band, group, high)))
+    else:
+        vlock = search_volts + (loop_bench.F_TARGET - recount(band)) / slope
+    for _ in range(2):
+        volts = lock_pair(vlock)
+        hertz = [frequency(band, group, v) for v in volts]
+        vlock, gain = lock_estimate(volts, hertz)
+        if volts[0] - LOCK_SPAN / 2 <= vlock <= volts[1] + LOCK_SPAN / 2:
+            break
+    if not loop_bench.VCTRL_RANGE[0] <= vlock <= loop_bench.VCTRL_RANGE[1]:
+        raise SystemExit(f"pump_bench.py: the lock voltage {vlock:.3f} V lies outside the vctrl range")
+    halves = max(abs(points[(band, group, v, OSC_WINDOW)][1]) for v in volts)
+    return band, group, vlock, gain, halves
 
 
 # ------------------------------------------------------------------------------
 # Record and restore timing
 # ------------------------------------------------------------------------------
 
+# The logic holds each trial code 24 reference cycles before it clocks the
+# comparator for one cycle, and reads q at the edge that ends the clock.
 BITS       = 6
-T_BIT      = 400e-9     # one trial code, DAC settling and one comparator decision
-T_SET      = 340e-9     # comparator clock after the code change
-T_HIGH     = 20e-9
+T_BIT      = 250e-9     # one trial code and one comparator decision
+T_SET      = 240e-9     # comparator clock after the code change
+T_HIGH     = 10e-9
+T_READ     = 9.5e-9     # q read after the clock rises, before it falls
 T_DAC      = 300e-9     # DAC settling after dac_half falls, before the preset closes
 T_PRESET   = 2.0e-6
 T_AFTER    = 400e-9     # preset released, vctrl settles through R1 and R3
-T_RECORDED = (20e-9, 300e-9)
+T_HOLD     = 100e-9     # C1 held from the operating point to the first record
+T_REHOLD   = 4e-6       # C1 held at the next voltage, while the varactors' bias follows
+T_RECORDED = (20e-9, 230e-9)
+T_RESTORED = 100e-9     # vctrl averaged over the end of each record
+T_EDGE     = 100e-12
+RECORD     = BITS * T_BIT + T_DAC + T_PRESET + T_AFTER
 
 # Held voltages as (volts, fraction of a step above the code below it).
 # Fractions near one half put the rounding error near its bound.
@@ -121,70 +189,177 @@ def dac_code(vdd, vctrl):
     return min(max(code, 0), (1 << BITS) - 1)
 
 
+def record_start(index):
+    """Start of record index, when C1 is released and the first trial code
+    is applied."""
+    return T_HOLD + index * (RECORD + T_REHOLD)
+
+
+def read_time(index, bit):
+    """Instant at which q is read for bit (5 first) of record index."""
+    return record_start(index) + (BITS - 1 - bit) * T_BIT + T_SET + T_READ
+
+
 # ------------------------------------------------------------------------------
-# Record and restore control
+# Record and restore stimulus and control
 # ------------------------------------------------------------------------------
 
-def restore_block(index, vhold, vdd):
-    """ngspice control lines for one record and restore at vhold."""
-    stop = BITS * T_BIT + T_DAC + T_PRESET + T_AFTER
+def pwl(levels):
+    """PWL text from (time, level) steps: each level holds until the next
+    step, which takes T_EDGE."""
+    points = [(0.0, levels[0][1])]
+    for time_, level in levels[1:]:
+        if time_ <= points[-1][0]:
+            raise ValueError(f"step at {time_} s is not after {points[-1][0]} s")
+        points += [(time_, points[-1][1]), (time_ + T_EDGE, level)]
+    return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
+
+
+def restore_stimulus(vdd, held):
+    """PWL fields of the record and restore run for the held voltages."""
+    hold, hold_on = [(0.0, held[0])], [(0.0, vdd)]
+    half, preset, clock = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, volts in enumerate(held):
+        start = record_start(index)
+        if index:
+            hold.append((start - T_REHOLD, volts))
+            hold_on.append((start - T_REHOLD, vdd))
+        hold_on.append((start, 0.0))
+        half += [(start, vdd), (start + BITS * T_BIT, 0.0)]
+        closed = start + BITS * T_BIT + T_DAC
+        preset += [(closed, vdd), (closed + T_PRESET, 0.0)]
+        for step in range(BITS):
+            rise = start + step * T_BIT + T_SET
+            clock += [(rise, vdd), (rise + T_HIGH, 0.0)]
+    return {
+        "HOLD": pwl(hold),
+        "HOLD_ON": pwl(hold_on),
+        "HALF": pwl(half),
+        "PRESET": pwl(preset),
+        "CMP": pwl(clock),
+    }
+
+
+def restore_control(vdd, held):
+    """ngspice control lines that run every record and restore at once."""
+    stop = record_start(len(held) - 1) + RECORD
     lines = [
-        f"* held at {vhold:.4f} V",
-        f"alterparam vhold = {vhold:.6f}",
-        "reset",
-        "delete all",
+        f"* held at {', '.join(f'{volts:.4f}' for volts in held)} V",
+        f"stop when time = {read_time(0, BITS - 1):.6e}",
+        f"tran 1n {stop:.6e} 0 50n",
     ]
-    for bit in range(BITS - 1, -1, -1):
-        level = vdd if bit == BITS - 1 else 0.0
-        lines.append(f"alter vc{bit}_s dc = {level:.4f}")
-    # vectors made before the tran belong to another plot, so code starts here
-    lines += [
-        f"stop when time = {T_BIT:.6e}",
-        f"tran 1n {stop:.6e} 0 10n",
-        "let code = 0",
-    ]
-    for step, bit in enumerate(range(BITS - 1, -1, -1)):
+    # vectors made before the tran belong to another plot, so codes start here
+    lines += [f"let code{index} = 0" for index in range(len(held))]
+    for index in range(len(held)):
+        for bit in range(BITS - 1, -1, -1):
+            lines += [
+                "let last = length(time) - 1",
+                "let q = v(cmp_q)[last]",
+                f"let keep = q gt {vdd / 2:.4f}",
+                f"let code{index} = code{index} + keep*{1 << bit}",
+                f"let level = keep*{vdd:.4f}",
+                f"alter vc{bit}_s dc = $&level",
+            ]
+            if bit > 0:
+                lines += [f"alter vc{bit - 1}_s dc = {vdd:.4f}",
+                          f"stop when time = {read_time(index, bit - 1):.6e}"]
+            elif index + 1 < len(held):
+                # the next record's first trial code goes in as it starts
+                lines += [f"stop when time = {record_start(index + 1):.6e}", "resume"]
+                lines += [f"alter vc{b}_s dc = {vdd if b == BITS - 1 else 0.0:.4f}"
+                          for b in range(BITS - 1, -1, -1)]
+                lines.append(f"stop when time = {read_time(index + 1, BITS - 1):.6e}")
+            lines.append("resume")
+
+    for index, volts in enumerate(held):
+        start = record_start(index)
+        end = start + RECORD
         lines += [
-            "let last = length(time) - 1",
-            "let q = v(cmp_q)[last]",
-            f"let keep = q gt {vdd / 2:.4f}",
-            f"let code = code + keep*{1 << bit}",
-            f"let level = keep*{vdd:.4f}",
-            f"alter vc{bit}_s dc = $&level",
+            f"* record {index}",
+            f"let vrec{index} = -1",
+            f"let vres{index} = -1",
+            f"meas tran vrec{index} avg v(vctrl) from={start + T_RECORDED[0]:.6e} "
+            f"to={start + T_RECORDED[1]:.6e}",
+            f"meas tran vres{index} avg v(vctrl) from={end - T_RESTORED:.6e} to={end:.6e}",
+            f"if vrec{index} lt 0 | vres{index} lt 0",
+            f"  echo \"error: a record and restore measure failed at {volts:.4f} V\"",
+            "  quit 1",
+            "end",
+            f"let held{index} = abs(vrec{index} - {volts:.6f}) le 5m",
+            f"let error{index} = 1000*(vres{index} - vrec{index})",
+            f"echo \"restore_held_{index} = $&held{index}\"",
+            f"echo \"restore_code_{index} = $&code{index}\"",
+            f"echo \"restore_recorded_{index}_v = $&vrec{index}\"",
+            f"echo \"restore_restored_{index}_v = $&vres{index}\"",
+            f"echo \"restore_error_{index}_mv = $&error{index}\"",
         ]
-        if bit > 0:
-            lines.append(f"alter vc{bit - 1}_s dc = {vdd:.4f}")
-            lines.append(f"stop when time = {(step + 2) * T_BIT:.6e}")
-        lines.append("resume")
-    lines += [
-        "let vrec = -1",
-        "let vres = -1",
-        f"meas tran vrec avg v(vctrl) from={T_RECORDED[0]:.4e} to={T_RECORDED[1]:.4e}",
-        f"meas tran vres avg v(vctrl) from={stop - 100e-9:.6e} to={stop:.6e}",
-        "if vrec lt 0 | vres lt 0",
-        f"  echo \"error: a record and restore measure failed at {vhold:.4f} V\"",
-        "  quit 1",
-        "end",
-        f"let held = abs(vrec - {vhold:.6f}) le 5m",
-        f"echo \"restore_held_{index} = $&held\"",
-        "let error_mv = 1000*(vres - vrec)",
-        f"echo \"restore_code_{index} = $&code\"",
-        f"echo \"restore_recorded_{index}_v = $&vrec\"",
-        f"echo \"restore_restored_{index}_v = $&vres\"",
-        f"echo \"restore_error_{index}_mv = $&error_mv\"",
-        "",
-    ]
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Runs of the pump deck
+# ------------------------------------------------------------------------------
+
+PARTS = {
+    "static": "xcopy vdd mup_s mupb_s mdn_s mdnb_s men_s mout pump_copy",
+    "lock": "\n".join([
+        "xdet  vdd ref_s div_s en up upb dn dnb detector",
+        "xloop vdd en preset up upb dn dnb vset pump_out c1 vctrl hold_v hold_on loop",
+        "vset_s vset 0 {vhold} ; the DAC's tap, behind the open preset switches",
+    ]),
+    "record": "\n".join([
+        "xrec  vdd half_s cmp_s c5_s c4_s c3_s c2_s c1_s c0_s vset c1 cmp_q up upb dn dnb"
+        " record_path",
+        "xloop vdd en preset up upb dn dnb vset pump_out c1 vctrl hold_v hold_on loop",
+    ]),
+}
+RUNS = ("static", "lock", "record")
+
+T_LOCK_HOLD = 40e-9     # C1 held at the DAC tap, as the preset would
+T_LOCK_EN   = 45e-9     # pump and detector enabled
+
+
+def run_fields(run, vdd, vlock, band, group, held=(), tdiv=1e-9, icp=1e-4):
+    """Fields of pump.sp for one of its three runs."""
+    idle = {key: "0" for key in ("REF", "DIV", "EN", "PRESET", "HALF", "CMP")}
+    fields = {
+        "RUN": RUNS.index(run),
+        "PARTS": PARTS[run],
+        "VLOCK": f"{vlock:.5f}",
+        "VHOLD": f"{dac_voltage(vdd, dac_code(vdd, vlock)):.5f}",
+        "TDIV": f"{tdiv:.5e}",
+        "ICP": f"{icp:.5e}",
+        "BAND": " ".join(bits(band, 4)),
+        "GROUP": " ".join(bits((1 << group) - 1, 3)),
+        "HOLD": "{vhold}",
+        "HOLD_ON": "0",
+        "RESTORE": "",
+        **idle,
+    }
+    if run == "lock":
+        fields.update({
+            "REF": f"pulse(0 {vdd:.4f} 0 100p 100p 4.9n 10n)",
+            "DIV": f"pulse(0 {vdd:.4f} {{tdiv}} 100p 100p 4.9n 10n)",
+            "EN": f"pwl({pwl([(0.0, 0.0), (T_LOCK_EN, vdd)])})",
+            "HOLD_ON": f"pwl({pwl([(0.0, vdd), (T_LOCK_HOLD, 0.0)])})",
+        })
+    elif run == "record":
+        fields.update({key: f"pwl({text})" for key, text in restore_stimulus(vdd, held).items()})
+        fields["RESTORE"] = restore_control(vdd, held)
+    return fields
 
 
 # ------------------------------------------------------------------------------
 # Comparator offset
 # ------------------------------------------------------------------------------
 
-OFFSET_LEVELS = (0.5, 0.9, 1.3)
-OFFSET_SPAN   = 15e-3      # ramp from -span to +span, 0.5 mV a decision
+OFFSET_LEVELS = (0.4, 0.85, 1.3)
+OFFSET_SPAN   = 15e-3      # ramp from -span to +span
+OFFSET_STEP   = 0.25e-3    # input change a decision
+CLK_START     = 5e-9
+CLK_PERIOD    = 20e-9
 T_SETTLE      = 100e-9
-T_RAMP        = 1.2e-6
+T_RAMP        = 2 * OFFSET_SPAN / OFFSET_STEP * CLK_PERIOD
 T_SEGMENT     = T_SETTLE + T_RAMP + 20e-9
 
 
@@ -208,19 +383,35 @@ def offset_fields(vdd):
             f"  echo \"error: comparator offset beyond {OFFSET_SPAN * 1e3:.0f} mV at {level} V\"",
             "  quit 1",
             "end",
-            f"let offset = {OFFSET_SPAN * 1e3:.4f}*(2*(rise{segment} - {ramp_start:.6e})"
-            f"/{T_RAMP:.6e} - 1)",
-            f"echo \"comparator_offset_{segment}_mv = $&offset\"",
+            f"echo \"offset_rise_{segment}_s = $&rise{segment}\"",
         ]
     first = [(0.0, OFFSET_LEVELS[0])]
     return {
         "SPAN_MV": f"{OFFSET_SPAN * 1e3:.0f}",
+        "STEP_MV": f"{OFFSET_STEP * 1e3:.2f}",
+        "HIGH_NS": f"{T_HIGH * 1e9:.0f}",
+        "CLK_START": f"{CLK_START:.4e}",
+        "CLK_HIGH": f"{T_HIGH - T_EDGE:.4e}",
+        "CLK_PERIOD": f"{CLK_PERIOD:.4e}",
         "INN_PWL": " ".join(f"{time:.6e} {value:.4f}" for time, value in first + inn),
         "RAMP_PWL": " ".join(f"{time:.6e} {value:.5f}"
                              for time, value in [(0.0, -OFFSET_SPAN)] + ramp),
         "STOP": f"{len(OFFSET_LEVELS) * T_SEGMENT:.6e}",
         "MEASURES": "\n".join(measures),
     }
+
+
+def offset_figures(printed):
+    """Offset and decision time at each level from the rises of q."""
+    figures = {}
+    for segment in range(len(OFFSET_LEVELS)):
+        ramp_start = segment * T_SEGMENT + T_SETTLE
+        offset, delay = pump_post.ramp_decision(
+            printed[f"offset_rise_{segment}_s"], ramp_start, T_RAMP, OFFSET_SPAN,
+            CLK_START, CLK_PERIOD, T_HIGH)
+        figures[f"comparator_offset_{segment}_mv"] = offset * 1e3
+        figures[f"comparator_delay_{segment}_ns"] = delay * 1e9
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -232,41 +423,32 @@ def run(corner):
     figures = {}
 
     # calibration at this corner
-    band, group, volts, hertz, halves = calibrate(corner)
-    coefficients = np.polyfit(volts, hertz, 2)
-    vlock = loop_bench.lock_voltage(coefficients)
+    band, group, vlock, kvco, halves = calibrate(corner)
     figures["band"] = band
     figures["group"] = group
     figures["osc_halves_ppm"] = halves
-    if vlock is None:
-        raise SystemExit("pump_bench.py: no vctrl from 0.4 to 1.3 V reaches the target")
-    kvco = float(np.polyval(np.polyder(coefficients), vlock))
     figures["vlock_v"] = vlock
     figures["kvco_mhz_per_v"] = kvco / 1e6
 
-    # detector, pump, filter and restore deck
+    # static currents, lock run, and record and restore
     held = [held_voltage(corner.vdd, volts, fraction) for volts, fraction in HELD]
-    half_off = BITS * T_BIT
-    fields = {
-        "CODE": dac_code(corner.vdd, vlock),
-        "VLOCK": f"{vlock:.5f}",
-        "VDD": f"{corner.vdd:.4f}",
-        "BAND": " ".join(bits(band, 4)),
-        "GROUP": " ".join(bits((1 << group) - 1, 3)),
-        "TBIT": f"{T_BIT:.4e}",
-        "THIGH": f"{T_HIGH:.4e}",
-        "CMP_AT": f"{T_SET:.4e}",
-        "HALF_OFF": f"{half_off:.4e}",
-        "PRE_ON": f"{half_off + T_DAC:.4e}",
-        "PRE_OFF": f"{half_off + T_DAC + T_PRESET:.4e}",
-        "RESTORE": "\n".join(restore_block(i, v, corner.vdd) for i, v in enumerate(held)),
-    }
-    folder = simulate(corner, "pump", "pump.sp", fields)
-    printed = pump_post.read_figures(folder / "run.log")
+    setting = (corner.vdd, vlock, band, group)
+    folder = simulate(corner, "pump_static", "pump.sp", run_fields("static", *setting))
+    printed = pump_post.read_figures(folder / "run.log", required=pump_post.STATIC_FIGURES)
     figures.update(printed)
 
+    folder = simulate(corner, "pump_lock", "pump.sp", run_fields(
+        "lock", *setting, tdiv=printed["lock_offset_ns"] * 1e-9, icp=printed["icp_ua"] * 1e-6))
+    figures.update(pump_post.read_figures(folder / "run.log", required=pump_post.LOCK_FIGURES))
     wave = pump_post.load_lock(folder / "pump_lock.txt")
     figures["ref_spur_dbc"] = pump_post.spur_figure(wave, kvco, pump_post.RIPPLE_START)
+
+    folder = simulate(corner, "pump_restore", "pump.sp", run_fields("record", *setting, held=held))
+    printed = pump_post.read_figures(folder / "run.log", required=[
+        f"restore_{name}_{i}{unit}" for i in range(len(held))
+        for name, unit in (("held", ""), ("code", ""), ("error", "_mv"))])
+    figures.update(printed)
+
     # A record whose C1 did not hold its voltage measures nothing, so the
     # restore figure is left out and its row reads as not measured.
     unheld = [i for i in range(len(held)) if printed[f"restore_held_{i}"] != 1]
@@ -279,11 +461,20 @@ def run(corner):
         errors = [printed[f"restore_error_{i}_mv"] for i in range(len(held))]
         figures["restore_error_mv"] = pump_post.worst_error(errors)
 
+    # comparator offset, decision time and current on an instance of its own
     folder = simulate(corner, "offset", "pump_offset.sp", offset_fields(corner.vdd))
-    offsets = pump_post.read_figures(folder / "run.log", required=[
-        f"comparator_offset_{i}_mv" for i in range(len(OFFSET_LEVELS))])
-    figures.update(offsets)
-    figures["comparator_offset_mv"] = pump_post.worst_error(offsets.values())
+    printed = pump_post.read_figures(folder / "run.log", required=[
+        "comparator_supply_ua", *(f"offset_rise_{i}_s" for i in range(len(OFFSET_LEVELS)))])
+    decisions = offset_figures(printed)
+    figures.update(decisions)
+    figures["comparator_offset_mv"] = pump_post.worst_error(
+        decisions[f"comparator_offset_{i}_mv"] for i in range(len(OFFSET_LEVELS)))
+    figures["comparator_delay_ns"] = max(
+        decisions[f"comparator_delay_{i}_ns"] for i in range(len(OFFSET_LEVELS)))
+    figures["comparator_supply_ua"] = printed["comparator_supply_ua"]
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
     figures["wall_s"] = time.time() - started
     return figures
 

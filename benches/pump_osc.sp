@@ -25,12 +25,15 @@ vout  pump_out 0 @VCTRL@        ; pump idle, its output at vctrl as the filter h
 vctrl vctrl_set 0 @VCTRL@
 rctrl vctrl_set vctrl 40k
 
-.ic v(outp)=0.9 v(outn)=0.5 v(vctrl)=@VCTRL@
+* A 100 fC kick starts the tank from its symmetric operating point. An .ic
+* across the coil's 1.9 Ohm would put 0.2 A into the coil and leave the
+* oscillator drifting for over 16 ns.
+ikick outp outn pulse(0 2m 0 10p 10p 50p 1)
 .options method=trap reltol=1e-4
 
 .control
 set num_threads=1
-tran 4p @STOP@ 0 4p
+tran @STEP@ @STOP@ 0 @STEP@
 wrdata osc.txt v(outp) v(outn)
 .endc
 .end

@@ -26,7 +26,8 @@ tenth of a unit, so tap k lies at vdd (24.5 + k) / 114.5 for the restore and
 half a step lower for the record. Codes 0 to 63 span 0.404 to 1.307 V at the
 worst supplies, and one step is 15.7 mV at 1.8 V (16.5 mV at 1.89 V). The
 DAC's buffer offset and string errors are common to the record and the
-restore and cancel.
+restore, so they move the record's thresholds and the restored taps
+together.
 
 The ports of the path are given in the following table.
 
@@ -48,42 +49,106 @@ The ports of the path are given in the following table.
        pll_core and olovar_analog)
    * - ``clk``, ``q``
      - comparator
-     - evaluates while ``clk`` is high, ``q`` high when C1 lies above vset,
-       held until the next evaluation
+     - evaluates while ``clk`` is high, ``q`` high when ``inp`` (C1) lies
+       above ``inn`` (vset), held until the next evaluation
    * - ``preset``
      - cp
      - connects vset to the pump output and to C1
 
-2. Timing
+2. Comparator
+=============
+
+The comparator is a two-stage preamplifier ahead of a clocked latch, with a
+set-reset pair that holds q between decisions. The preamplifier runs
+continuously, so it has the whole DAC settling time to follow its input,
+and the latch needs only to resolve its amplified output while the clock is
+high. Its ports are unchanged.
+
+The first stage is one pair of native nfets (nfet_03v3_nvt). Their
+gate-source voltage at 2.5 uA lies between -0.17 and +0.17 V over the whole
+input range at every corner and crossing, so a single pair with resistor
+loads to vdd stays saturated from 0.36 to 1.45 V, the range of C1 and vset
+over supplies of 1.71 to 1.89 V. Complementary nfet and pfet pairs could not cover that
+range at 1.71 V and -40 C (comparator-input-range note). The second stage, an
+nfet pair with larger loads, brings the gain ahead of the latch to about 40,
+so the latch's own mismatch reaches the input divided by that gain. The
+stages are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Tail
+     - Load
+     - Gain (design)
+   * - first
+     - native pair, 240 by 0.9 um (216 um2)
+     - 5 uA
+     - 10 units (79 kOhm) a side to vdd, 0.17 V drop
+     - 4.5
+   * - second
+     - nfet pair, 16 by 1 um
+     - 5 uA
+     - 24 units (190 kOhm) a side to vdd, 0.4 V drop, 32 fF against kickback
+     - 9
+   * - latch
+     - clocked tail, nfet input pair 2 by 0.5 um, cross-coupled inverters
+     - while clk is high
+     - precharged high while clk is low
+     -
+
+The tails mirror a 10 uA reference set by 14 resistor units and a diode, and
+the loads are units of the same resistor, so the drops and the gains follow
+the supply and not the resistor corner. The kit's threshold mismatch alone
+puts about 0.6 mV (one sigma) on the native pair, and the second stage and
+the latch add about 0.3 mV each behind the gain.
+
+3. Timing
 =========
 
-The pump bench drives the record and restore with the timing given in the
-following table. The logic's own sequence must allow at least these times.
+The logic (vctrl_sar) holds each trial code for 24 reference cycles before
+it raises the comparator clock for one cycle, and it reads q and applies the
+next trial code at the edge that ends the clock. The pump bench follows that
+timing, as given in the following table, and gives the restore less preset
+time than the logic's default.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Time
+     - Logic
+     - Pump bench
    * - trial code to comparator clock
-     - 340 ns
+     - 24 cycles, 240 ns
+     - 240 ns
    * - comparator clock high
-     - 20 ns
+     - 1 cycle, 10 ns
+     - 10 ns
+   * - q read after the clock rises
+     - at the edge that ends the clock
+     - 9.5 ns
    * - one bit
-     - 400 ns
+     - 25 cycles, 250 ns
+     - 250 ns
    * - ``dac_half`` low to preset closed
+     - the restore is a separate step at standby exit
      - 300 ns
    * - preset closed
+     - ``preset_wait``, 384 cycles (3.84 us) by default
      - 2.0 us
    * - preset open to settled vctrl
+     -
      - 400 ns
 
-3. Error budget
+4. Error budget
 ===============
 
-The restore error is the restored vctrl less the recorded one. Its parts are
-given in the following table against the 15 mV limit of the architecture's
-standby section.
+The restore error is the restored vctrl less the recorded one. The record
+places C1 between two of its own thresholds, which lie half a step below
+adjacent taps, so the restored tap lies within half a step of C1 plus the
+comparator's offset. The parts of the error are given in the following
+table against the 15 mV limit of the architecture's standby section.
 
 .. list-table::
    :header-rows: 1
@@ -93,34 +158,95 @@ standby section.
      - Reason
    * - rounding
      - 8.3 mV
-     - half a step at 1.89 V; the half-step switches move it by under 0.1
-       step
+     - half a step at 1.89 V
    * - comparator offset
-     - see section 4
-     - input pairs of 16 um2 (nfet) and 8 um2 (pfet), latch pair of 1 um2
-       behind the preamplifier's gain of about 2
+     - 3.5 mV
+     - about 0.9 mV (one sigma) at the input, from 60 fixed-seed draws of
+       the comparator alone with the comparator deck's stimulus at tt,
+       taken to four sigma
+   * - half-step shift
+     - 1.5 mV
+     - mismatch of the half unit and its switches, and the change of the
+       buffer's error from one tap to the next (1.3 mV between codes 54 and
+       55 at ff_cold)
    * - charge injection
      - under 0.1 mV
      - the preset switches release about 2 fC onto the 120 pF of C1
    * - droop during the record
      - under 0.1 mV
-     - under 1 nA of leakage over 2.4 us on C1
-   * - DAC buffer offset and string error
-     - none
-     - the same taps and buffer serve the record and the restore
+     - under 1 nA of leakage over 1.5 us on C1
+   * - sum
+     - 13.5 mV
+     -
 
-4. Results
+5. Bench
+========
+
+The pump bench (``benches/pump_bench.py``) calibrates its own band and group,
+runs ``benches/pump.sp`` three times and ``benches/pump_offset.sp`` once.
+Each run of pump.sp places only the parts that it drives. With the shorter
+calibration below, this brought one bench run from 8 to 13 CPU-minutes down
+to 2.5 to 4.2 (restore-bench-runtime note).
+The runs are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Parts
+     - Figures
+   * - calibration (pump_osc.sp)
+     - bias, oscillator with its coil, cml2cmos, idle pump
+     - band, group, vlock_v, kvco_mhz_per_v, osc_halves_ppm
+   * - static currents (pump.sp)
+     - a copy of the pump with its bias, output held at 0.4 to 1.3 V
+     - mismatch, icp_ua, ibleed_ua, lock_offset_ns, leak_off_na
+   * - lock run (pump.sp)
+     - detector, pump, filter, oscillator held off as the load on vctrl
+     - pfd_reset_ps, drift_mv_per_us, vctrl_lock_v, ref_spur_dbc
+   * - record and restore (pump.sp)
+     - DAC, comparator, pump with its preset switches, filter, oscillator
+       load
+     - restore_error_mv and each record's code and error
+   * - comparator (pump_offset.sp)
+     - a second comparator alone
+     - comparator_offset_mv, comparator_delay_ns, comparator_supply_ua
+
+The calibration searches the band from the end bands and the two codes that
+bracket the target at 0.85 V (7 ns runs), takes the group whose gain between
+0.7 and 1.1 V lies nearest 80 MHz/V, measuring the middle groups first, and
+compares the two codes again in that group, as the logic does. The
+frequency curve bends between the gain points, so the lock voltage and the
+gain at lock come from two more points 0.1 V apart around the lock voltage
+that the chosen band's points predict. Each oscillator run starts from a
+current kick and is measured from 4 to 10 ns at a 6 ps step.
+
+In the record run, ideal switches tie C1, the pump output and vctrl to the
+held voltage while ``hold_on`` is high, so the operating point holds them
+whichever method ngspice needs to find it (restore-ff-cold-hold note). The
+four records share one run. Each later record is held for 4 us first, as the
+varactors' bias nodes take microseconds to follow a step of vctrl
+(restore-varactor-memory note). The held voltages lie 0.45, 0.55, 0.35 and
+0.6 of a step above the codes just below 0.50, 0.77, 1.03 and 1.29 V, so that
+rounding alone gives errors near its bound.
+
+The comparator deck ramps the input difference from -15 to +15 mV at 0.4,
+0.85 and 1.3 V, 0.25 mV a decision, with the clock high for 10 ns every 20
+ns. The offset is the input half a period before the decision that first
+reads high, and the decision time runs from that clock edge to q. An
+offset beyond 15 mV, or a rise of q outside the clock's high time, stops
+the bench. As a
+second instance it gives a sample of the offset's spread under mismatch,
+while the recording instance's offset shows in the restore error.
+
+6. Results
 ==========
 
-The pump bench (``python3 benches/pump_bench.py``) holds C1 at four voltages
-between codes, records each with the sequence above and restores it. The
-held voltages lie 0.45, 0.55, 0.35 and 0.6 of a step above the codes just
-below 0.50, 0.77, 1.03 and 1.29 V, so that rounding alone gives errors near
-its bound. The comparator's offset is measured in a deck of its own, on a
-second instance, from slow ramps of its input difference at 0.5, 0.9 and
-1.3 V, so under mismatch it is a sample of the offset's spread rather than
-the offset of the recording instance. The results are given in the following
-table, from the schematic.
+The results are given in the following table, from the schematic. Each run
+is ``signoff sim signoff/olovar.toml pump --corner C`` with ``--samples 0``,
+and the samples come from ``signoff sim signoff/olovar.toml pump --corner tt
+-j 2`` with its five fixed-seed mismatch samples. The crossings are given in
+the crossings note.
 
 .. list-table::
    :header-rows: 1
@@ -129,50 +255,91 @@ table, from the schematic.
      - Error at each held voltage (mV)
      - restore_error_mv
      - comparator_offset_mv
+     - comparator_delay_ns
+     - comparator_supply_ua
+     - CPU (min)
    * - tt
      - -5.4, +2.1, +0.7, +6.0
      - 6.0
-     - 1.34
+     - 0.44
+     - 1.07
+     - 20.1
+     - 2.9
    * - ss_hot
-     - -5.0, +1.6, +0.1, +5.4
-     - 5.4
-     - 1.33
-   * - ss_hot at -40 C
-     - -5.0, +0.3, -0.7, -5.5
+     - -5.0, +1.6, +0.1, +5.5
      - 5.5
-     - 1.16
+     - 0.44
+     - 0.95
+     - 17.2
+     - 2.7
+   * - ff_cold
+     - -5.2, +2.4, +1.7, -8.2
+     - 8.2
+     - 0.19
+     - 0.59
+     - 24.3
+     - 4.2
    * - tt, sample 1
-     - +9.8, +4.3, +5.9, -0.3
-     - 9.8
-     - 6.85
+     - -9.0, -0.5, -1.3, +2.4
+     - 9.0
+     - 0.19
+     - 0.67
+     - 20.3
+     - 3.1
    * - tt, sample 2
-     - +7.1, -1.0, -0.6, +6.6
-     - 7.1
-     - 2.84
+     - +0.8, -6.4, +2.9, +4.7
+     - 6.4
+     - 0.56
+     - 0.66
+     - 20.3
+     - 3.1
    * - tt, sample 3
-     - -6.7, +4.7, +4.2, -4.3
-     - 6.7
-     - 9.65
+     - +2.0, +4.1, +0.1, -8.2
+     - 8.2
+     - 0.69
+     - 0.82
+     - 20.4
+     - 3.2
    * - tt, sample 4
-     - +7.8, +5.7, +1.0, +5.8
-     - 7.8
-     - 1.66
+     - -4.6, -0.3, -2.5, +0.7
+     - 4.6
+     - 1.69
+     - 0.64
+     - 20.2
+     - 2.5
    * - tt, sample 5
-     - -18.1, -8.8, -9.1, -7.2
-     - 18.1
-     - 14.15
+     - -7.3, -1.3, -3.7, +3.8
+     - 7.3
+     - 0.44
+     - 0.82
+     - 20.4
+     - 2.7
 
-The runs are ``signoff sim`` of the pump bench at each corner and, for the
-samples, at tt with five fixed-seed mismatch samples. The restore error stays
-within 15 mV at tt, ss_hot and the slow-cold crossing and in four samples,
-and is 18.1 mV in sample 5, where the comparator's offset exceeds the 6.7 mV
-that rounding leaves. The offset is therefore still open, and auto-zero of
-the preamplifier or a preamplifier gain near 10 is the next step. At ff_cold
-the held voltage did not take (C1 read 0.053 V at every record), so that run
-gave no valid restore figure. The bench now stops when C1 is more than 5 mV
-from the held voltage, and the cause at ff_cold is still open.
+The restore error stays within 15 mV at every corner and in every sample,
+with 9.0 mV in sample 1 the worst. At the slow-cold crossing (ss, -40 C,
+1.71 V) it reaches 47.8 mV, because the DAC's output does not follow a rising
+trial code within the 240 ns that the logic gives, while the comparator
+still decides 0.44 mV from its threshold in 0.95 ns (crossings note,
+restore-slow-cold-dac note). The comparator decides within 1.1 ns of
+its clock edge with less than 0.25 mV of input, against the 9.5 ns before
+the logic reads q, and draws 17 to 24 uA (29 to 46 uW). The CPU times are
+the bench's own figure (cpu_s), from runs that shared the machine with
+other simulations.
 
-At 1.71 V the DAC's buffer falls short of the top taps (code 63 restores to
-1.291 V at ss_hot and to 1.280 V at -40 C), so a vctrl held above about
-1.28 V cannot be restored within the budget there. The highest held voltage
-of the bench, 1.286 V, lies just inside.
+The calibration compares the bracketing bands again in the chosen group, as
+the logic does, and takes the gain at lock from two points around the lock
+voltage rather than from a parabola fitted from 0.5 to 1.3 V, which misses
+the local slope by up to a third where the curve bends. At ff_cold the
+recount in group 1 moves the band from 2 to 3, where the lock falls at 0.95 V
+on the steep part of the curve (96.6 MHz/V). The reference spur there rises
+to -53.3 dBc, inside its -45 dBc row but above the -60 dBc target. At tt and
+ss_hot it is -59.2 and -63.2 dBc, and -58.7 dBc at worst over the samples
+(-60.8, -63.2, -59.9 and -60.5 dBc with the earlier calibration).
+
+At 1.89 V and -40 C the DAC's buffer falls about 15 mV short of the top
+taps (code 54 gives 1.281 V against 1.296 V), as it does at ss_hot, where
+code 63 restores to 1.291 V against 1.307 V. The shortfall changes by under
+1.3 mV from one tap to the next, so the record's thresholds move with the
+restored taps and the error stays within its bound, but a vctrl held above
+the top code's real output cannot be restored within the budget
+(vdac-top-headroom note).

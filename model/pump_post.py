@@ -15,11 +15,12 @@ F_REF        = 100e6
 RIPPLE_START = 125e-9     # lock run settled, six reference periods follow
 FLAT_DBC     = -150.0     # below this the ripple holds no energy at the reference
 
-# Every figure the deck must print
-DECK_FIGURES = (
-    "mismatch_max_pct", "iup_1v3_ua", "icp_ua", "ibleed_ua", "lock_offset_ns",
-    "leak_off_na", "pfd_reset_ps", "up_pulse_ps", "vctrl_lock_v",
+# Every figure that the static and lock runs must print
+STATIC_FIGURES = (
+    "mismatch_max_pct", "iup_1v3_ua", "icp_ua", "ibleed_ua", "lock_offset_ns", "leak_off_na",
 )
+LOCK_FIGURES = ("pfd_reset_ps", "up_pulse_ps", "vctrl_lock_v")
+DECK_FIGURES = STATIC_FIGURES + LOCK_FIGURES
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
@@ -84,6 +85,26 @@ def worst_error(errors):
     if not all(math.isfinite(value) for value in values):
         raise ValueError("a restore error is not finite")
     return max(abs(value) for value in values)
+
+
+def ramp_decision(rise, ramp_start, ramp_time, span, clock_start, period, high):
+    """Offset and decision time from the first rise of q on an input that
+    ramps from -span to +span. The decision that raised q was made at the
+    last clock edge before the rise and the one before it still read low,
+    so the threshold is placed half a period before that decision."""
+    values = [float(value) for value in (rise, ramp_start, ramp_time, span, clock_start,
+                                         period, high)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("a ramp decision input is not finite")
+    rise, ramp_start, ramp_time, span, clock_start, period, high = values
+    if not ramp_start < rise <= ramp_start + ramp_time:
+        raise ValueError(f"q rose at {rise} s, outside the ramp from {ramp_start} s")
+    edge = clock_start + math.floor((rise - clock_start) / period) * period
+    delay = rise - edge
+    if not 0.0 < delay < high:
+        raise ValueError(f"q rose {delay} s after the clock edge, not while the clock was high")
+    crossing = edge - period / 2
+    return span * (2.0 * (crossing - ramp_start) / ramp_time - 1.0), delay
 
 
 def figure_line(name, value):

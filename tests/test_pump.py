@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,6 +18,10 @@ import pump_bench  # noqa: E402
 
 KVCO = 1.05e8
 
+
+
+# a supply at which the sequencer's search code sets 0.85 V
+SEARCH_AT_085 = SimpleNamespace(vdd=0.85 * 114.5 / 53.5)
 
 def lock_wave(amplitude, start=pump_post.RIPPLE_START):
     t = np.linspace(0, 185e-9, 7401)
@@ -161,19 +166,95 @@ def test_held_voltage():
         pump_bench.held_voltage(1.89, 0.3, 0.5)
 
 
-def test_restore_block_tries_each_bit_once():
-    text = pump_bench.restore_block(2, 0.9, 1.8)
-    lines = text.splitlines()
-    assert lines.count("resume") == pump_bench.BITS
+def test_record_times():
+    assert pump_bench.record_start(0) == pytest.approx(100e-9)
+    # each record takes 1.5 us of decisions, 0.3 us for the DAC, 2 us of
+    # preset and 0.4 us of settling, and the next is held for 4 us
+    assert pump_bench.RECORD == pytest.approx(4.2e-6)
+    assert pump_bench.record_start(1) == pytest.approx(8.3e-6)
+    assert pump_bench.read_time(0, 5) == pytest.approx(349.5e-9)
+    assert pump_bench.read_time(1, 0) == pytest.approx(8.3e-6 + 1.25e-6 + 249.5e-9)
+
+
+def test_pwl_steps():
+    text = pump_bench.pwl([(0.0, 0.0), (1e-6, 1.8), (2e-6, 0.0)])
+    values = [float(v) for v in text.split()]
+    assert values[0::2] == pytest.approx([0.0, 1e-6, 1.0001e-6, 2e-6, 2.0001e-6])
+    assert values[1::2] == pytest.approx([0.0, 0.0, 1.8, 1.8, 0.0])
+    with pytest.raises(ValueError, match="not after"):
+        pump_bench.pwl([(0.0, 0.0), (1e-6, 1.8), (1e-6, 0.0)])
+
+
+def pwl_points(text):
+    values = [float(v) for v in text.split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def level_at(points, time):
+    times = [t for t, _ in points]
+    return float(np.interp(time, times, [v for _, v in points]))
+
+
+def test_restore_stimulus():
+    held = [0.5, 0.77, 1.03]
+    fields = pump_bench.restore_stimulus(1.8, held)
+    for key, text in fields.items():
+        times = [t for t, _ in pwl_points(text)]
+        assert all(b > a for a, b in zip(times, times[1:])), key
+    hold, hold_on = pwl_points(fields["HOLD"]), pwl_points(fields["HOLD_ON"])
+    half, preset = pwl_points(fields["HALF"]), pwl_points(fields["PRESET"])
+    clock = pwl_points(fields["CMP"])
+    for index, volts in enumerate(held):
+        start = pump_bench.record_start(index)
+        # C1 held at its voltage through the hold, then free
+        if index:
+            assert level_at(hold_on, start - 3.99e-6) == pytest.approx(1.8)
+            assert level_at(hold, start - 3.99e-6) == pytest.approx(volts)
+        assert level_at(hold, start - 1e-9) == pytest.approx(volts)
+        assert level_at(hold_on, start - 1e-9) == pytest.approx(1.8)
+        assert level_at(hold_on, start + 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(hold_on, start + pump_bench.RECORD - 1e-9) == pytest.approx(0.0, abs=1e-6)
+        # dac_half high through the six decisions, preset closed after the DAC
+        assert level_at(half, start - 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(half, start + 1e-9) == pytest.approx(1.8)
+        assert level_at(half, start + 1.5e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(preset, start + 1.8e-6 - 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(preset, start + 1.8e-6 + 1e-9) == pytest.approx(1.8)
+        assert level_at(preset, start + 3.8e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
+        for bit in range(6):
+            read = pump_bench.read_time(index, 5 - bit)
+            # q is read while the clock is still high, after 9.5 ns of it
+            assert level_at(clock, read) == pytest.approx(1.8)
+            assert level_at(clock, read - 9.35e-9) == pytest.approx(1.8)
+            assert level_at(clock, read - 9.6e-9) == pytest.approx(0.0, abs=1e-6)
+            assert level_at(clock, read + 0.6e-9) == pytest.approx(0.0, abs=1e-6)
+    rises = [t for (t, v), (_, w) in zip(clock, clock[1:]) if v == 0.0 and w > 0.0]
+    assert len(rises) == 6 * len(held)
+
+
+def test_restore_control_tries_each_bit_once():
+    held = [0.5, 0.77, 1.03, 1.29]
+    lines = pump_bench.restore_control(1.8, held).splitlines()
+    # one run, six decisions a record and one more resume to reach each later record
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert lines.count("resume") == 6 * 4 + 3
     stops = [line for line in lines if line.startswith("stop when time")]
-    assert len(stops) == pump_bench.BITS
-    # MSB first at the first stop, then one stop per bit period
-    assert lines.index("alter vc5_s dc = 1.8000") < lines.index(stops[0])
-    assert stops[-1] == f"stop when time = {pump_bench.BITS * pump_bench.T_BIT:.6e}"
-    assert "let code = code + keep*32" in lines and "let code = code + keep*1" in lines
-    assert 'echo "restore_error_2_mv = $&error_mv"' in lines
-    assert "let held = abs(vrec - 0.900000) le 5m" in lines
-    assert 'echo "restore_held_2 = $&held"' in lines
+    assert stops[0] == f"stop when time = {pump_bench.read_time(0, 5):.6e}"
+    tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.index(stops[0]) < tran < lines.index("let code3 = 0")
+    reads = {f"stop when time = {pump_bench.read_time(i, b):.6e}" for i in range(4) for b in range(6)}
+    starts = {f"stop when time = {pump_bench.record_start(i):.6e}" for i in range(1, 4)}
+    assert set(stops) == reads | starts and len(stops) == len(reads) + len(starts)
+    for index in range(4):
+        for bit in range(6):
+            assert lines.count(f"let code{index} = code{index} + keep*{1 << bit}") == 1
+    assert 'echo "restore_error_2_mv = $&error2"' in lines
+    assert "let held1 = abs(vrec1 - 0.770000) le 5m" in lines
+    assert 'echo "restore_held_1 = $&held1"' in lines
+    # the next record's first trial code goes in as it starts
+    start = lines.index(f"stop when time = {pump_bench.record_start(2):.6e}")
+    assert lines[start + 1:start + 4] == ["resume", "alter vc5_s dc = 1.8000",
+                                          "alter vc4_s dc = 0.0000"]
 
 
 def test_offset_stimulus():
@@ -185,18 +266,49 @@ def test_offset_stimulus():
         assert times[-1] == pytest.approx(float(fields["STOP"]))
     ramp = [float(v) for v in fields["RAMP_PWL"].split()][1::2]
     assert min(ramp) == pytest.approx(-15e-3) and max(ramp) == pytest.approx(15e-3)
-    # one decision every 20 ns moves the input by 0.5 mV
-    assert 2 * pump_bench.OFFSET_SPAN / (pump_bench.T_RAMP / 20e-9) == pytest.approx(0.5e-3)
+    # one decision every 20 ns moves the input by 0.25 mV
+    assert 2 * pump_bench.OFFSET_SPAN / (pump_bench.T_RAMP / 20e-9) == pytest.approx(0.25e-3)
+    assert float(fields["CLK_HIGH"]) + 100e-12 == pytest.approx(pump_bench.T_HIGH)
     lines = fields["MEASURES"].splitlines()
     for segment in range(len(pump_bench.OFFSET_LEVELS)):
-        assert f'echo "comparator_offset_{segment}_mv = $&offset"' in lines
-    # the rise at mid-ramp reads as zero offset, at the ramp's end as the span
-    first = next(line for line in lines if line.startswith("let offset"))
-    rise0 = pump_bench.T_SETTLE + pump_bench.T_RAMP / 2
-    expression = first.split("=", 1)[1].replace("rise0", repr(rise0))
-    assert eval(expression) == pytest.approx(0.0, abs=1e-9)
-    expression = first.split("=", 1)[1].replace("rise0", repr(pump_bench.T_SETTLE + pump_bench.T_RAMP))
-    assert eval(expression) == pytest.approx(15.0)
+        assert f'echo "offset_rise_{segment}_s = $&rise{segment}"' in lines
+
+
+def test_ramp_decision_known_answer():
+    args = (100e-9, 2.4e-6, 15e-3, 5e-9, 20e-9, 10e-9)
+    # q rises 0.6 ns after the edge at 1305 ns, so the threshold lies at 1295 ns
+    offset, delay = pump_post.ramp_decision(1305.6e-9, *args)
+    assert delay == pytest.approx(0.6e-9)
+    assert offset == pytest.approx(15e-3 * (2 * 1195 / 2400 - 1))
+    # one period later is 0.25 mV more
+    later, _ = pump_post.ramp_decision(1325.6e-9, *args)
+    assert later - offset == pytest.approx(0.25e-3)
+    # a rise late in the clock's high time is still that edge's decision
+    assert pump_post.ramp_decision(1314.0e-9, *args)[0] == pytest.approx(offset)
+
+
+def test_ramp_decision_bad_input():
+    args = (100e-9, 2.4e-6, 15e-3, 5e-9, 20e-9, 10e-9)
+    with pytest.raises(ValueError, match="not while the clock was high"):
+        pump_post.ramp_decision(1317.0e-9, *args)
+    with pytest.raises(ValueError, match="outside the ramp"):
+        pump_post.ramp_decision(50e-9, *args)
+    with pytest.raises(ValueError, match="outside the ramp"):
+        pump_post.ramp_decision(2.6e-6, *args)
+    with pytest.raises(ValueError, match="not finite"):
+        pump_post.ramp_decision(float("nan"), *args)
+
+
+def test_offset_figures_from_rises():
+    printed = {f"offset_rise_{i}_s": i * pump_bench.T_SEGMENT + pump_bench.T_SETTLE + 1205.5e-9
+               for i in range(3)}
+    figures = pump_bench.offset_figures(printed)
+    # the ramp's middle lies 1200 ns in; the edge before 1205.5 ns of it is at 1205 ns in
+    # segment 0 (edges at 5 + 20k ns), so the threshold sits at 1195 ns, 0.0625 mV low
+    assert figures["comparator_offset_0_mv"] == pytest.approx(-0.0625)
+    assert figures["comparator_delay_0_ns"] == pytest.approx(0.5)
+    assert set(figures) == {f"comparator_{kind}_{i}_{unit}" for i in range(3)
+                            for kind, unit in (("offset", "mv"), ("delay", "ns"))}
 
 
 # ------------------------------------------------------------------------------
@@ -209,18 +321,117 @@ def table(band, group, vctrl):
 
 
 def test_calibrate_known_answer(monkeypatch):
-    monkeypatch.setattr(pump_bench, "oscillator_point", lambda corner, *p: table(*p))
-    band, group, volts, hertz, halves = pump_bench.calibrate(None)
-    # 3.0504 GHz lies between bands 8 (3.06) and 9 (3.03), nearer band 8
+    measured = []
+
+    def point(corner, band, group, vctrl, *window):
+        measured.append((band, group, vctrl))
+        # 42 MHz/V a group puts the target between groups 1 and 2
+        return table(band, 0, vctrl)[0] + 42e6 * group * (vctrl - 0.85), 120.0 - 10 * group
+
+    monkeypatch.setattr(pump_bench, "oscillator_point", point)
+    band, group, vlock, gain, halves = pump_bench.calibrate(SEARCH_AT_085)
+    # the end bands put 3.0500 GHz between bands 7 (3.09) and 8 (3.06), nearer band 8
     assert band == 8
     assert group == 2
-    assert list(volts) == [0.5, 0.7, 0.9, 1.1, 1.3]
-    assert hertz[2] == pytest.approx(3.06e9 + 80e6 * 0.05)
+    # band 8, group 2 runs at 3.06 GHz + 84 MHz/V (vctrl - 0.85)
+    assert gain == pytest.approx(84e6)
+    assert vlock == pytest.approx(0.85 + (pump_bench.loop_bench.F_TARGET - 3.06e9) / 84e6)
     assert halves == pytest.approx(100.0)
+    # ends, bracket, the middle groups' gain points and one pair at the lock
+    assert len(measured) == 2 + 2 + 4 + 2
+    assert (8, 2, 0.681) in measured and (8, 2, 0.781) in measured
 
 
 def test_calibrate_nearer_band_either_side(monkeypatch):
     # band 9 now runs 1.6 MHz above the target and band 10 28.4 MHz below it
     shifted = lambda band, group, vctrl: (table(band, group, vctrl)[0] + 22e6, 50.0)
-    monkeypatch.setattr(pump_bench, "oscillator_point", lambda corner, *p: shifted(*p))
-    assert pump_bench.calibrate(None)[0] == 9
+    monkeypatch.setattr(pump_bench, "oscillator_point", lambda corner, *p: shifted(*p[:3]))
+    assert pump_bench.calibrate(SEARCH_AT_085)[0] == 9
+
+
+def test_nearest_group_measures_from_the_middle():
+    for slopes, chosen, measured in (
+            ({0: 20e6, 1: 45e6, 2: 70e6, 3: 95e6}, 2, {1, 2, 3}),
+            ({0: 30e6, 1: 60e6, 2: 90e6, 3: 120e6}, 2, {1, 2}),
+            ({0: 60e6, 1: 85e6, 2: 110e6, 3: 135e6}, 1, {0, 1}),
+            ({0: 30e6, 1: 35e6, 2: 40e6, 3: 78e6}, 3, {1, 2, 3}),
+            ({0: 85e6, 1: 90e6, 2: 95e6, 3: 99e6}, 0, {0, 1})):
+        asked = set()
+
+        def slope_of(group, slopes=slopes, asked=asked):
+            asked.add(group)
+            return slopes[group]
+
+        assert pump_bench.nearest_group(slope_of, 80e6) == chosen
+        assert asked == measured
+        # the same group as a search over all four
+        assert chosen == min(slopes, key=lambda g: abs(slopes[g] - 80e6))
+
+
+def test_lock_estimate():
+    target = pump_bench.loop_bench.F_TARGET
+    vlock, gain = pump_bench.lock_estimate((0.7, 0.8), (target - 4e6, target + 6e6))
+    assert gain == pytest.approx(100e6)
+    assert vlock == pytest.approx(0.74)
+    # beyond the two points the line is extended
+    assert pump_bench.lock_estimate((0.7, 0.8), (target + 1e6, target + 9e6))[0] \
+        == pytest.approx(0.6875)
+    with pytest.raises(ValueError, match="not positive"):
+        pump_bench.lock_estimate((0.7, 0.8), (target + 1e6, target - 1e6))
+    with pytest.raises(ValueError, match="not in order"):
+        pump_bench.lock_estimate((0.8, 0.7), (target, target + 1e6))
+
+
+def test_lock_pair():
+    assert pump_bench.lock_pair(0.74) == pytest.approx((0.69, 0.79))
+    # kept inside 0.4 to 1.3 V
+    assert pump_bench.lock_pair(0.41) == pytest.approx((0.4, 0.5))
+    assert pump_bench.lock_pair(1.5) == pytest.approx((1.2, 1.3))
+
+
+def test_calibrate_recounts_bands_in_the_chosen_group(monkeypatch):
+    measured = []
+
+    def point(corner, band, group, vctrl, *window):
+        measured.append((band, group, vctrl))
+        # 30 MHz/V a group puts group 3 nearest the target, and each group
+        # above 2 lowers the curve by 30 MHz, so band 7 lands nearer in it
+        hertz = 3.30e9 - 30e6 * band + 30e6 * (2 - group) + 30e6 * group * (vctrl - 0.85)
+        return hertz, 100.0
+
+    monkeypatch.setattr(pump_bench, "oscillator_point", point)
+    band, group, vlock, gain, halves = pump_bench.calibrate(SEARCH_AT_085)
+    # the search at group 2 picks band 8 of 7 and 8, the recount at group 3 band 7
+    assert group == 3
+    assert band == 7
+    assert (7, 3, 0.85) in measured and (8, 3, 0.85) in measured
+    assert gain == pytest.approx(90e6)
+    assert vlock == pytest.approx(0.85 + (pump_bench.loop_bench.F_TARGET - 3.06e9) / 90e6)
+    # the lock pair lies in band 7, around the lock that its recount predicts
+    assert (7, 3, 0.689) in measured and (7, 3, 0.789) in measured
+    assert len(measured) == 2 + 2 + 6 + 2 + 2
+
+
+def test_run_fields_fill_the_deck():
+    import spice_run
+    base = {"HEADER": "h", "NETLIST": "n", "ROOT": "r", "KITCELLS": "k"}
+    held = [0.5, 0.77, 1.03, 1.29]
+    decks = {run: spice_run.render("pump.sp", {**base, **pump_bench.run_fields(
+        run, 1.8, 0.73, 4, 0, held=held, tdiv=1.05e-9, icp=98e-6)})
+        for run in pump_bench.RUNS}
+    for run, text in decks.items():
+        assert "@" not in text, run
+    # each run places its own parts and its own control branch runs
+    assert "\nxcopy " in decks["static"] and "\nxloop " not in decks["static"]
+    assert "\nxdet " in decks["lock"] and "\nxrec " not in decks["lock"]
+    assert "\nxrec " in decks["record"] and "\nxdet " not in decks["record"]
+    assert "let run = 1" in decks["lock"]
+    assert ".param tdiv  = 1.05000e-09" in decks["lock"]
+    assert "-slope*124p*10n/9.80000e-05*1e12" in decks["lock"]
+    assert "vdiv_s  div_s   0 pulse(0 1.8000 {tdiv}" in decks["lock"]
+    # the lock run starts C1 at the tap nearest vlock
+    tap = pump_bench.dac_voltage(1.8, pump_bench.dac_code(1.8, 0.73))
+    assert f".param vhold = {tap:.5f}" in decks["lock"]
+    assert decks["record"].count("alter vc5_s dc = 1.8000") == 3
+    text = spice_run.render("pump_offset.sp", {**base, **pump_bench.offset_fields(1.8)})
+    assert "@" not in text
