@@ -60,6 +60,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Main job: the closed loop at the typical corner
 lock: cosim
 	signoff sim signoff/olovar.toml loop --corner tt
+	@echo "---- rows of the loop bench still open"; \
+	grep -E '^olovar:spec:(lock_typical|lock_corners|model_agreement|power) ' signoff/pending || echo "none"
 
 # Datasheet plots, drawn from the run folders that signoff sim leaves at tt
 plots: cosim

@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.plant import dac_voltage  # noqa: E402
 from spice_run import Corner, bits, simulate  # noqa: E402,F401
 
 # ------------------------------------------------------------------------------
@@ -40,9 +41,9 @@ F_TARGET     = F_REF * N_LOCK
 KVCO_TARGET  = 80e6
 BANDS        = 16
 GROUPS       = 4
-VCTRL_SEARCH = 0.85
-VCTRL_GAIN   = (0.7, 1.1)
-VCTRL_FIT    = (0.5, 0.7, 0.9, 1.1, 1.3)
+CODE_SEARCH  = 29                             # the sequencer's preset codes
+CODE_GAIN    = (20, 46)
+VCTRL_FIT    = (0.5, 0.9, 1.3)                # with the two gain points
 VCTRL_RANGE  = (0.4, 1.3)
 
 SETTLE_CYCLES    = 900                        # reference cycles of the settling run
@@ -134,37 +135,52 @@ def nearest(candidates, value_of, target):
     return min(candidates, key=lambda c: abs(value_of(c) - target))
 
 
-def calibrate(corner):
-    """Band and group as the calibration picks them, and f(vctrl) there:
-    the end bands predict the band, the two codes that bracket it are
-    compared, and the group whose gain lies nearest the target is taken."""
-    search_group = 2
-    ends = frequencies(sweep(corner, [(0, search_group, VCTRL_SEARCH),
-                                      (BANDS - 1, search_group, VCTRL_SEARCH)]))
-    codes = bracket(ends[(0, search_group, VCTRL_SEARCH)],
-                    ends[(BANDS - 1, search_group, VCTRL_SEARCH)], F_TARGET)
-    near = frequencies(sweep(corner, [(b, search_group, VCTRL_SEARCH) for b in codes]))
-    band = nearest(codes, lambda b: near[(b, search_group, VCTRL_SEARCH)], F_TARGET)
+def preset_volts(vdd):
+    """vctrl of the sequencer's search code and of its two gain codes, which
+    the DAC sets as fractions of vdd."""
+    return dac_voltage(CODE_SEARCH, vdd), tuple(dac_voltage(code, vdd) for code in CODE_GAIN)
 
-    gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in VCTRL_GAIN])
+
+def calibrate(corner):
+    """Band and group as the sequencer picks them, and f(vctrl) there: the
+    end bands predict the band, the two codes that bracket it are compared,
+    the group whose gain lies nearest the target is taken, and the two
+    bands that bracket the target are compared again in that group."""
+    search, gain_volts = preset_volts(corner.vdd)
+    search_group = 2
+    ends = frequencies(sweep(corner, [(0, search_group, search), (BANDS - 1, search_group, search)]))
+    codes = bracket(ends[(0, search_group, search)], ends[(BANDS - 1, search_group, search)],
+                    F_TARGET)
+    near = frequencies(sweep(corner, [(b, search_group, search) for b in codes]))
+    band = nearest(codes, lambda b: near[(b, search_group, search)], F_TARGET)
+
+    gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in gain_volts])
     slope = {}
     for group in range(GROUPS):
-        (f_low, _, v_low), (f_high, _, v_high) = (gains[(band, group, v)] for v in VCTRL_GAIN)
+        (f_low, _, v_low), (f_high, _, v_high) = (gains[(band, group, v)] for v in gain_volts)
         slope[group] = (f_high - f_low) / (v_high - v_low)
     group = nearest(range(GROUPS), slope.get, KVCO_TARGET)
 
+    # recount in the chosen group: a band code up is a step down in frequency
+    here = frequencies(sweep(corner, [(band, group, search)]))[(band, group, search)]
+    start = band if here > F_TARGET else max(band - 1, 0)
+    pair = [b for b in (start, start + 1) if b < BANDS]
+    recount = frequencies(sweep(corner, [(b, group, search) for b in pair if b != band]))
+    recount[(band, group, search)] = here
+    band = nearest(pair, lambda b: recount[(b, group, search)], F_TARGET)
+
     # The band search needs no settled window, as a band step is about 1%,
     # but every point of the fit becomes the settling run's oscillator.
-    extra = [v for v in VCTRL_FIT if v not in VCTRL_GAIN]
-    curve = sweep(corner, [(band, group, v) for v in extra])
-    curve.update({key: value for key, value in gains.items() if key[1] == group})
-    for v in VCTRL_FIT:
+    fit = sorted(VCTRL_FIT + gain_volts)
+    curve = {key: value for key, value in gains.items() if key[:2] == (band, group)}
+    curve.update(sweep(corner, [(band, group, v) for v in fit if (band, group, v) not in curve]))
+    for v in fit:
         halves_ppm = curve[(band, group, v)][1]
         if abs(halves_ppm) > SETTLED_PPM:
-            raise RuntimeError(f"band {band} group {group} at {v} V: the oscillator has not "
+            raise RuntimeError(f"band {band} group {group} at {v:.3f} V: the oscillator has not "
                                f"settled, the halves of its window differ by {halves_ppm:.0f} ppm")
-    volts = np.array([curve[(band, group, v)][2] for v in VCTRL_FIT])
-    hertz = np.array([curve[(band, group, v)][0] for v in VCTRL_FIT])
+    volts = np.array([curve[(band, group, v)][2] for v in fit])
+    hertz = np.array([curve[(band, group, v)][0] for v in fit])
     return band, group, slope, volts, hertz
 
 
@@ -559,9 +575,9 @@ def loop(corner):
     figures["group"] = group
     for g in range(GROUPS):
         figures[f"kvco_g{g}_mhzv"] = slope[g] / 1e6
-    for nominal, v, f in zip(VCTRL_FIT, volts, hertz):
-        figures[f"f_v{int(round(nominal * 100)):03d}_ghz"] = f / 1e9
-        figures[f"vctrl_v{int(round(nominal * 100)):03d}_v"] = v
+    for index, (v, f) in enumerate(zip(volts, hertz)):
+        figures[f"fit{index}_ghz"] = f / 1e9
+        figures[f"fit{index}_vctrl_v"] = v
     if vlock is None:
         figures["locked"] = 0
         return finish(figures, started, "no vctrl from 0.4 to 1.3 V reaches the target")

@@ -320,3 +320,21 @@ def test_compare_with_model_rejects_bad_input():
         corner.compare_with_model(np.full(400, np.nan), phase, c1, c1)
     with pytest.raises(ValueError, match="C1 does not move"):
         corner.compare_with_model(phase, phase, c1, np.full(10, 0.8))
+
+
+def test_preset_codes_are_the_sequencers():
+    text = (ROOT / "rtl" / "sequencer.sv").read_text()
+
+    def code(name):
+        import re
+        return int(re.search(rf"localparam logic \[5:0\]\s+{name}\s*=\s*6'd(\d+);", text).group(1))
+
+    assert corner.CODE_SEARCH == code("CODE_START")
+    assert corner.CODE_GAIN == (code("CODE_GAIN_LOW"), code("CODE_GAIN_HIGH"))
+
+
+def test_preset_volts_follow_the_supply():
+    search, (low, high) = corner.preset_volts(1.8)
+    assert search == pytest.approx(0.841, abs=1e-3)
+    assert (low, high) == pytest.approx((0.700, 1.108), abs=1e-3)
+    assert corner.preset_volts(1.71)[0] < search < corner.preset_volts(1.89)[0]
