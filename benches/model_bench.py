@@ -27,7 +27,7 @@ RATIO_STEP     = 0.01
 N_INT          = 30
 FRAC_WORD      = (1 << 23) + (1 << 12)
 N_NOISE        = N_INT + FRAC_WORD / mash.FULL_SCALE        # 30.5 + 2^-12
-VCTRL_CURVE    = (0.5, 0.7, 0.9, 1.1, 1.3)
+VCTRL_CURVE    = (0.5, 0.9, 1.3)                             # with the gain points and preset
 HALVES_TOL     = 1e-3                                       # kept window's halves, relative
 WORKERS        = 2
 CURVE_ORDER    = 3                                         # f(vctrl) through six points
@@ -108,7 +108,10 @@ def ratios():
 
 
 def missing_curve(tuning, pairs):
-    return [(b, g, int(round(v * 1000))) for b, g in pairs for v in VCTRL_CURVE
+    """Points of the fit not yet simulated: the curve's five, the gain points
+    and the preset."""
+    volts = VCTRL_CURVE + tuning.gain_volts + (tuning.preset,)
+    return [(b, g, int(round(v * 1000))) for b, g in pairs for v in volts
             if tuning.key(b, g, v) not in tuning.points]
 
 
@@ -135,7 +138,7 @@ def calibrate_all(corner, tuning, pool, early=None):
     The noise point is calibrated first, and early(pick, curve) is called
     with its curve, so that the noise runs overlap the other ratios' points.
     """
-    first = [(band, calibration.SEARCH_GROUP, int(calibration.VCTRL_PRESET * 1000))
+    first = [(band, calibration.SEARCH_GROUP, int(round(tuning.preset * 1000)))
              for band in range(calibration.BANDS)]
     fill(corner, tuning, first, pool, "0")
     if early is not None:
@@ -281,7 +284,7 @@ def start_noise(corner, pool, jobs):
 def main_figures(corner, figures, notes, sampled, pool=None, noise_jobs=None):
     own_pool = pool is None
     pool = pool or ThreadPoolExecutor(max_workers=WORKERS)
-    tuning = calibration.Tuning()
+    tuning = calibration.Tuning(vdd=corner.vdd)
     pump_job = pool.submit(pump_block, corner)
     early = start_noise(corner, pool, noise_jobs) if noise_jobs is not None else None
     picks, curves, residual = calibrate_all(corner, tuning, pool, early)

@@ -6,13 +6,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.plant import dac_voltage
+
 F_REF          = 100e6
 BANDS          = 16
 GROUPS         = 4
 SEARCH_START   = 8
 SEARCH_GROUP   = 0
-VCTRL_PRESET   = 0.85
+VCTRL_PRESET   = 0.85          # fixed presets of a table with no supply
 VCTRL_GAIN     = (0.7, 1.1)
+CODE_PRESET    = 29            # the sequencer's DAC codes
+CODE_GAIN      = (20, 46)
 VCTRL_RANGE    = (0.4, 1.3)
 KVCO_TARGET    = 80e6
 CYCLES_SEARCH  = 256
@@ -25,11 +29,19 @@ class MissingPoint(LookupError):
 
 
 class Tuning:
-    """Measured oscillator frequencies, keyed by (band, group, vctrl in mV)."""
+    """Measured oscillator frequencies, keyed by (band, group, vctrl in mV).
 
-    def __init__(self, points=None):
+    With a supply, the presets are the DAC's voltages at the sequencer's
+    codes, which follow vdd; without one they are fixed."""
+
+    def __init__(self, points=None, vdd=None):
         self.points = {}
         self.missing = set()
+        if vdd is None:
+            self.preset, self.gain_volts = VCTRL_PRESET, VCTRL_GAIN
+        else:
+            self.preset = round(dac_voltage(CODE_PRESET, vdd), 3)
+            self.gain_volts = tuple(round(dac_voltage(code, vdd), 3) for code in CODE_GAIN)
         for key, value in (points or {}).items():
             self.add(*key, value)
 
@@ -74,7 +86,7 @@ def count(hertz, ratio, cycles, phase=0.5):
 
 
 def count_error(tuning, band, group, ratio, cycles):
-    return abs(count(tuning.frequency(band, group, VCTRL_PRESET), ratio, cycles) - cycles)
+    return abs(count(tuning.frequency(band, group, tuning.preset), ratio, cycles) - cycles)
 
 
 def band_search(tuning, ratio, group=SEARCH_GROUP):
@@ -84,7 +96,7 @@ def band_search(tuning, ratio, group=SEARCH_GROUP):
     code = 0
     for bit in reversed(range(4)):
         trial = code | (1 << bit)
-        fast = count(tuning.frequency(trial, group, VCTRL_PRESET), ratio, CYCLES_SEARCH) > CYCLES_SEARCH
+        fast = count(tuning.frequency(trial, group, tuning.preset), ratio, CYCLES_SEARCH) > CYCLES_SEARCH
         if fast:
             code = trial
     return code
@@ -94,14 +106,14 @@ def bracketing(tuning, band, group, ratio):
     """Keep whichever of band and band + 1 counts the smaller error,
     the lower code on a tie."""
     candidates = [b for b in (band, band + 1) if 0 <= b < BANDS]
-    tuning.require([(b, group, VCTRL_PRESET) for b in candidates])
+    tuning.require([(b, group, tuning.preset) for b in candidates])
     errors = [count_error(tuning, b, group, ratio, CYCLES_BRACKET) for b in candidates]
     return candidates[int(np.argmin(errors))]
 
 
 def gain(tuning, band, group, ratio):
-    low, high = (count(tuning.frequency(band, group, v), ratio, CYCLES_GAIN) for v in VCTRL_GAIN)
-    return (high - low) * ratio * F_REF / CYCLES_GAIN / (VCTRL_GAIN[1] - VCTRL_GAIN[0])
+    low, high = (count(tuning.frequency(band, group, v), ratio, CYCLES_GAIN) for v in tuning.gain_volts)
+    return (high - low) * ratio * F_REF / CYCLES_GAIN / (tuning.gain_volts[1] - tuning.gain_volts[0])
 
 
 def pick_group(gains, target=KVCO_TARGET):
@@ -120,10 +132,10 @@ class Calibration:
 def calibrate(tuning, ratio):
     band = band_search(tuning, ratio)
     band = bracketing(tuning, band, SEARCH_GROUP, ratio)
-    tuning.require([(band, g, v) for g in range(GROUPS) for v in VCTRL_GAIN])
+    tuning.require([(band, g, v) for g in range(GROUPS) for v in tuning.gain_volts])
     gains = {g: gain(tuning, band, g, ratio) for g in range(GROUPS)}
     group = pick_group(gains)
-    fast = count(tuning.frequency(band, group, VCTRL_PRESET), ratio, CYCLES_BRACKET) > CYCLES_BRACKET
+    fast = count(tuning.frequency(band, group, tuning.preset), ratio, CYCLES_BRACKET) > CYCLES_BRACKET
     start = band if fast else max(band - 1, 0)
     band = bracketing(tuning, start, group, ratio)
     return Calibration(ratio, band, group, gains)
