@@ -165,3 +165,18 @@ def test_bad_frequency_rejected():
         calibration.Tuning().add(3, 0, 0.85, float("nan"))
     with pytest.raises(ValueError):
         calibration.Tuning().add(3, 0, 0.85, -1.0)
+
+
+def test_presets_follow_the_supply_at_the_sequencers_codes():
+    import re
+    from pathlib import Path
+
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv").read_text()
+    code = lambda name: int(re.search(rf"{name}\s*=\s*6'd(\d+);", text).group(1))  # noqa: E731
+    assert calibration.CODE_PRESET == code("CODE_START")
+    assert calibration.CODE_GAIN == (code("CODE_GAIN_LOW"), code("CODE_GAIN_HIGH"))
+    tuning = calibration.Tuning(vdd=1.8)
+    assert tuning.preset == pytest.approx(0.841)
+    assert tuning.gain_volts == pytest.approx((0.700, 1.108))
+    assert calibration.Tuning(vdd=1.71).preset < tuning.preset < calibration.Tuning(vdd=1.89).preset
+    assert calibration.Tuning().preset == calibration.VCTRL_PRESET
