@@ -238,9 +238,9 @@ and the test or run that covers each are given in the following table.
        transistor free run by 325 to 647 ppm at the same vctrl, and nothing
        compared them.
      - The two must agree within 0.1%, or the loop bench fails.
-     - loop bench: tran_free_model_ppm, the bench fails beyond 1000 ppm. It
-       fails at ss_hot (+1190 ppm) and ff_cold (-1126 ppm), which are listed
-       in section 3.
+     - loop bench: tran_free_model_ppm, the bench fails beyond 1000 ppm.
+       Once both decks started the tank alike (section 3), it read +534,
+       +182 and -404 ppm at tt, ss_hot and ff_cold.
    * - DR-20
      - major
      - A truncating record misses by up to one DAC step (14.3 mV), and a
@@ -248,11 +248,13 @@ and the test or run that covers each are given in the following table.
        record and restore.
      - The record rounds to the nearest code, and the restore error with the
        comparator's offset stays within 15 mV over mismatch samples.
-     - Open. The record rounds through the DAC's half-code shift, and the
-       pump bench's restore_error row gives 5.4 to 6.0 mV at tt, ss_hot and
-       the slow-cold crossing, but one of five mismatch samples gives 18.1
-       mV and the ff_cold run gave no valid figure (restore note). The row
-       stands in signoff/pending.
+     - The record rounds through the DAC's half-code shift, and a
+       native-pair preamplifier ahead of the latch brings the offset to
+       about 0.9 mV one sigma. The pump bench's restore_error row gives 6.0,
+       5.5 and 8.2 mV at tt, ss_hot and ff_cold and at most 9.0 mV over five
+       mismatch samples (restore note). At the slow-cold crossing the DAC
+       rises too slowly for the logic's 240 ns a trial code and the error
+       reaches 47.8 mV, which is listed.
    * - DR-21
      - major
      - Divider cell 2 had 3% speed margin at ss_hot, and the first cell's mod
@@ -330,13 +332,17 @@ through to its cause. They are given in the following table.
        current meets both bandwidth_low and frac_spur.
      - None yet. The group must be chosen nearer the lock voltage.
      - bandwidth_low open with three attempts (signoff/pending).
-   * - The oscillator-only fit and the whole transistor deck differ by up
-       to 0.1% at the same vctrl (1093 ppm at ff_cold), and the whole
-       deck's oscillator has not settled within 40 ns there; +1190 ppm at
-       ss_hot.
-     - None yet. An offset fit and later windows were tried and taken back.
-     - Loop bench; failure note on the oscillator offset; lock_corners
-       and model_agreement open at ff_cold.
+   * - The oscillator-only fit and the whole transistor deck differed by
+       up to 0.12% at the same vctrl (-1126 ppm at ff_cold, +1190 ppm at
+       ss_hot), so the loop bench stopped at both corners.
+     - Both decks started the tank from unequal initial voltages, which left
+       the varactor gates' coupling capacitors charged off their bias for
+       microseconds. Both now start from the operating point with a
+       differential kick, the oscillator points let the filter float as the
+       free run does, and the trapezoidal rule's slowing is taken out of
+       every window.
+     - Loop bench; failure note on the oscillator offset. lock_corners is
+       met at tt, ss_hot and ff_cold.
    * - cml2cmos gives no clock at ss, -40 C and 1.71 V, and the divider
        chain counts wrong from 3.4 GHz at ss_hot.
      - None yet.
