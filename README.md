@@ -41,35 +41,41 @@ The results of every row at each corner are given in the following table.
 | range_low (GHz) | at most 2.92 | 2.809 | 2.747 | 2.818 | vco, schematic |
 | range_high (GHz) | at least 3.06 | 3.190 | 3.162 | 3.148 | vco, schematic |
 | band_overlap (%) | at least 25 | 136.1 | 108.1 | 118.7 | vco, schematic |
-| bandwidth_low (MHz) | at least 0.7 | 0.789 | 0.636, open | 0.608, open | model |
+| bandwidth_low (MHz) | at least 0.7 | 0.778 | 0.723 | 0.658, open | model, presets at the sequencer's DAC codes |
 | bandwidth_high (MHz) | at most 1.4 | 0.984 | 1.080 | 1.005 | model |
 | peaking (dB) | at most 2 | 1.25 | 1.23 | 1.76 | model |
 | jitter (ps) | at most 2 | 1.20 | 1.31 | 1.05 | model, estimate |
-| ref_spur (dBc) | at most -45 | -60.8 | -63.2 | -59.9 | pump, schematic |
+| ref_spur (dBc) | at most -45 | -59.2 | -63.2 | -53.3 | pump, schematic, band recounted in the chosen group |
 | ref_spur_mismatch (dBc) | at most -45 | worst -60.5 of 5 | | | pump, schematic |
 | frac_spur (dBc) | at most -38 | -41.1 | -39.4 | -39.1 | model, pump mismatch from its bench |
 | frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 | | | model, 5 samples |
 | relock (us) | at most 5 | 4.07 | 4.72 | 3.91 | model |
 | power (mW) | at most 50 at tt | 18.3 | | | loop, transistor run |
 | lock_typical | 1 | 1 | | | loop, settling and transistor runs |
-| lock_corners | 1 | 1 | 0, open | 0, open | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | 12.9 | not measured, open | not measured, open | loop, model against both runs |
+| lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
+| model_agreement (%) | at most 20 | 16.2 | 12.2 | 40.7, open | loop, model against both runs |
 | divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
 | logic_bench | 0 | 0 of 36 cases | | | logic, Icarus around the plant |
 | logic_reset | 0 | 0 | | | reset, Icarus |
-| restore_error (mV, own row) | at most 15 | 6.0 | 5.4 | no valid figure, open | pump, schematic; 18.1 worst of 5 samples, open |
+| restore_error (mV, own row) | at most 15 | 6.0 | 5.5 | 8.2 | pump, schematic; 9.0 worst of 5 samples |
 | standby_pulse, flow rows | | open | | | gate bench and flow not built |
 | phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.1 | model, estimate |
 | jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.05 | model, estimate |
 
-The divider row is the sign-off divider bench's, whose cells and bench are
-those of the previous revision. At ss_hot and ff_cold the loop bench stops at
-its oscillator check, because the phase-domain oscillator lies +1190 and
--1126 ppm from the whole transistor deck's free run, outside the 0.1%
-allowed. At tt the loop locks with the phase-domain oscillator 182 ppm from
-the free run, settles to 5% in 4.24 us and holds -5.9 ppm over the judged
-window, and every one of the ten transistor cycles carries the charge of its
-error.
+The figures of this revision's changed benches come from `signoff sim`
+runs of each bench at each corner during the work, not yet from one
+clean-clone run: bandwidth and the other model rows at tt from the model
+bench after its presets moved to the sequencer's DAC codes (ss_hot and
+ff_cold from the same bench, run together), restore_error from the pump bench
+with the new comparator, and the loop rows from the loop bench after the
+oscillator start was fixed (tt and ss_hot with model_agreement 16.2% and
+12.2%; ff_cold locked, with 40.7% from the run before the band recount).
+The other rows are those of the previous clean-clone run. The divider row is
+the sign-off divider bench's, whose cells and bench are those of the previous
+revision. The loop now locks at every corner: both its decks start the tank
+from the operating point with a differential kick, and the phase-domain
+oscillator lies +534, +182 and -404 ppm from the whole deck's free run at
+tt, ss_hot and ff_cold.
 
 Two planted faults are caught: the range-extension gate fed from the wrong
 cell fails divider_moduli, and a band search that keeps the bracketing band
@@ -90,12 +96,11 @@ curves), doc/plots/lock_tt.png (the loop bench's settling run) and
 doc/plots/noise_tt.png (the model's output phase noise by source). `make
 plots` draws them again from fresh runs at tt.
 
-The clean-clone run of `make check` took 59.4 minutes on 8 cores and 321
-CPU-minutes, with an empty HOME. Its sign-off run ended `SIGNOFF FAIL` on one
-item only, the pump mirror fault, which signoff asked to be listed until
-bandwidth_low passes. The open list was amended that way after the run, and
-the whole run was not repeated with it. The CPU time is over the 150 minutes that a
-2-core machine could spend within CI's limit, and stands in signoff/pending.
+The previous clean-clone run of `make check` took 59.4 minutes on 8 cores
+and 321 CPU-minutes, with an empty HOME. This revision was not run whole on a
+clean clone before the session ended. The CPU time is over the 150 minutes
+that a 2-core machine could spend within CI's limit, and stands in
+signoff/pending.
 
 ## 3. Use
 
