@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+COSIM_IMAGE = ROOT / "build" / "cosim" / "mash11_cosim.vvp"
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
@@ -567,6 +568,10 @@ def judge_transistor_run(corner, wave, first_ref, enable, static, offset):
 def loop(corner):
     started = time.time()
     figures = {}
+
+    # ngspice's d_cosim waits for ever on a missing image instead of failing
+    if not COSIM_IMAGE.is_file():
+        raise SystemExit(f"corner.py: {COSIM_IMAGE.relative_to(ROOT)} is missing, run make cosim")
 
     band, group, slope, volts, hertz = calibrate(corner)
     coefficients = np.polyfit(volts, hertz, 2)

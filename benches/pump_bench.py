@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import corner as loop_bench  # noqa: E402
 from model import measure, pump_post  # noqa: E402
+from model.plant import DAC_FIRST, DAC_UNITS, dac_code, dac_voltage  # noqa: E402
 from spice_run import Corner, bits, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -168,25 +169,12 @@ RECORD     = BITS * T_BIT + T_DAC + T_PRESET + T_AFTER
 # Fractions near one half put the rounding error near its bound.
 HELD = ((0.50, 0.45), (0.77, 0.55), (1.03, 0.35), (1.29, 0.6))
 
-DAC_UNITS = 114.5
-DAC_FIRST = 24.5
-
-
-def dac_voltage(vdd, code):
-    return vdd * (DAC_FIRST + code) / DAC_UNITS
-
-
 def held_voltage(vdd, volts, fraction):
     """A voltage fraction of a step above the code just below volts."""
     code = math.floor(volts * DAC_UNITS / vdd - DAC_FIRST)
     if not 0 <= code < (1 << BITS) - 1:
         raise ValueError(f"{volts} V is outside the DAC's range at {vdd} V")
-    return dac_voltage(vdd, code) + fraction * vdd / DAC_UNITS
-
-
-def dac_code(vdd, vctrl):
-    code = int(round(vctrl * DAC_UNITS / vdd - DAC_FIRST))
-    return min(max(code, 0), (1 << BITS) - 1)
+    return dac_voltage(code, vdd) + fraction * vdd / DAC_UNITS
 
 
 def record_start(index):
@@ -326,7 +314,7 @@ def run_fields(run, vdd, vlock, band, group, held=(), tdiv=1e-9, icp=1e-4):
         "RUN": RUNS.index(run),
         "PARTS": PARTS[run],
         "VLOCK": f"{vlock:.5f}",
-        "VHOLD": f"{dac_voltage(vdd, dac_code(vdd, vlock)):.5f}",
+        "VHOLD": f"{dac_voltage(dac_code(vlock, vdd), vdd):.5f}",
         "TDIV": f"{tdiv:.5e}",
         "ICP": f"{icp:.5e}",
         "BAND": " ".join(bits(band, 4)),

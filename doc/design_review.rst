@@ -330,8 +330,12 @@ through to its cause. They are given in the following table.
        in the restore note).
    * - The gain at lock spans 51 to 110 MHz/V over the corners, so no pump
        current meets both bandwidth_low and frac_spur.
-     - None yet. The group must be chosen nearer the lock voltage.
-     - bandwidth_low open with three attempts (signoff/pending).
+     - The model's calibration presets vctrl at the sequencer's DAC codes,
+       whose voltages follow vdd as the curves' linear parts do, and
+       recounts the bracketing bands in the chosen group.
+     - Model bench at every corner: least bandwidth 0.779, 0.722 and
+       0.718 MHz, frac_spur -41.1, -39.9 and -38.8 dBc; four earlier
+       attempts in the failure note on the low bandwidth.
    * - The oscillator-only fit and the whole transistor deck differed by
        up to 0.12% at the same vctrl (-1126 ppm at ff_cold, +1190 ppm at
        ss_hot), so the loop bench stopped at both corners.

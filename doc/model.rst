@@ -208,9 +208,9 @@ the noise, relock, bandwidth and peaking work and prints the fractional spur.
 ==========
 
 The figures below come from ``signoff sim signoff/olovar.toml model --corner
-CORNER --samples 0`` at each corner (schematic, no extraction), and are given
-in the following table. The clean-clone run of ``make check`` gave the same
-figures. The first runs stopped in the oscillator's device-noise step, whose
+tt,ss_hot,ff_cold --samples 0`` (schematic, no extraction), after the
+calibration's presets moved to the sequencer's DAC codes, and are given in
+the following table. The first runs stopped in the oscillator's device-noise step, whose
 spectrum had no white floor below 1 GHz; the white density is now read at the
 carrier (failure note on the white floor), and the noise figures are from the
 runs after that change. Every noise figure is an estimate.
@@ -230,8 +230,8 @@ runs after that change. Every noise figure is an estimate.
      -
    * - gain at lock over those ratios (MHz/V)
      - 71 to 91
-     - 59 to 110
-     - 51 to 93
+     - 69 to 107
+     - 62 to 93
      -
    * - pump current at N = 30.5 + 2^-12 (uA)
      - 98.7
@@ -259,52 +259,53 @@ runs after that change. Every noise figure is an estimate.
      - 0.89, 6.82, 1.78
      -
    * - bandwidth, least (MHz)
-     - 0.789
-     - 0.636
-     - 0.608
+     - 0.779
+     - 0.722
+     - 0.718
      - at least 0.7
    * - bandwidth, greatest (MHz)
-     - 0.984
-     - 1.080
-     - 1.005
+     - 0.980
+     - 1.034
+     - 1.012
      - at most 1.4
    * - peaking (dB)
-     - 1.25
-     - 1.23
-     - 1.76
+     - 1.26
+     - 1.17
+     - 1.56
      - at most 2.0
    * - worst fractional spur (dBc)
      - -41.1
-     - -39.4
-     - -39.1
+     - -39.9
+     - -38.8
      - at most -38
    * - relock (us)
-     - 4.07
-     - 4.72
-     - 3.91
+     - 4.10
+     - 4.73
+     - 3.43
      - at most 5.0
    * - jitter (ps), estimate
      - 1.20
      - 1.31
-     - 1.05
+     - 1.40
      - at most 2.0 (stretch 1.5)
    * - oscillator phase noise at 1 MHz (dBc/Hz), estimate
      - -116.7
      - -116.7
-     - -117.1
+     - -117.0
      - stretch, at most -114
 
-The least bandwidth misses 0.7 MHz at ss_hot and ff_cold, because the gain
-at the lock voltage spreads far more than the 80 MHz/V within 10% that the
-group select aims at. The recentring that the model suggests is given in the
-failure note on the low bandwidth, which also records why neither recentring
-was kept.
+The least bandwidth meets 0.7 MHz at every corner since the calibration
+presets vctrl at the sequencer's DAC codes, whose voltages follow vdd as the
+tuning curves' linear parts do. The margin at ff_cold is 2.5%, because the
+gain at the lock voltage still spreads far more than the 80 MHz/V within 10%
+that the group select aims at. The attempts before that change are given in
+the failure note on the low bandwidth.
 
 The fractional spur is set by the modulator itself. The output phase of a
 MASH 1-1 with a one-LSB dither, filtered by the loop, carries slowly wandering
 lines 40 to 45 dB above its median floor over an 82 us record, and both halves
 of the record show them. The worst reading falls at a fraction of 0.10 at tt,
-0.65 at ss_hot and 0.70 at ff_cold. The pump never crosses the dead zone,
+0.90 at ss_hot and 0.30 at ff_cold. The pump never crosses the dead zone,
 because the bleed holds the divider about 1 ns after the reference.
 
 With the pump's output mirror at half width (the planted fault, on a copy of

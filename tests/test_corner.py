@@ -338,3 +338,9 @@ def test_preset_volts_follow_the_supply():
     assert search == pytest.approx(0.841, abs=1e-3)
     assert (low, high) == pytest.approx((0.700, 1.108), abs=1e-3)
     assert corner.preset_volts(1.71)[0] < search < corner.preset_volts(1.89)[0]
+
+
+def test_loop_stops_without_the_cosim_image(monkeypatch):
+    monkeypatch.setattr(corner, "COSIM_IMAGE", corner.ROOT / "build" / "no-such-image.vvp")
+    with pytest.raises(SystemExit, match="run make cosim"):
+        corner.loop(None)

@@ -140,26 +140,26 @@ def test_figure_line():
 # ------------------------------------------------------------------------------
 
 def test_dac_levels():
-    assert pump_bench.dac_voltage(1.8, 0) == pytest.approx(1.8 * 24.5 / 114.5)
-    assert pump_bench.dac_voltage(1.8, 63) == pytest.approx(1.8 * 87.5 / 114.5)
+    assert pump_bench.dac_voltage(0, 1.8) == pytest.approx(1.8 * 24.5 / 114.5)
+    assert pump_bench.dac_voltage(63, 1.8) == pytest.approx(1.8 * 87.5 / 114.5)
     # 0.4 to 1.3 V over the supply range
-    assert pump_bench.dac_voltage(1.89, 0) < 0.41 and pump_bench.dac_voltage(1.71, 63) > 1.3
-    assert pump_bench.dac_code(1.8, pump_bench.dac_voltage(1.8, 31)) == 31
+    assert pump_bench.dac_voltage(0, 1.89) < 0.41 and pump_bench.dac_voltage(63, 1.71) > 1.3
+    assert pump_bench.dac_code(pump_bench.dac_voltage(31, 1.8), 1.8) == 31
     # nearest code, either side of a half step
     step = 1.8 / 114.5
-    assert pump_bench.dac_code(1.8, pump_bench.dac_voltage(1.8, 31) + 0.4 * step) == 31
-    assert pump_bench.dac_code(1.8, pump_bench.dac_voltage(1.8, 31) + 0.6 * step) == 32
-    assert pump_bench.dac_code(1.8, 0.1) == 0
-    assert pump_bench.dac_code(1.8, 1.7) == 63
+    assert pump_bench.dac_code(pump_bench.dac_voltage(31, 1.8) + 0.4 * step, 1.8) == 31
+    assert pump_bench.dac_code(pump_bench.dac_voltage(31, 1.8) + 0.6 * step, 1.8) == 32
+    assert pump_bench.dac_code(0.1, 1.8) == 0
+    assert pump_bench.dac_code(1.7, 1.8) == 63
 
 
 def test_held_voltage():
     step = 1.8 / 114.5
     held = pump_bench.held_voltage(1.8, 1.03, 0.35)
-    code = pump_bench.dac_code(1.8, held)
-    assert held - pump_bench.dac_voltage(1.8, code) == pytest.approx(0.35 * step)
-    assert pump_bench.dac_voltage(1.8, code) <= 1.03 < pump_bench.dac_voltage(1.8, code + 1)
-    assert pump_bench.held_voltage(1.71, 1.29, 0.6) < pump_bench.dac_voltage(1.71, 63)
+    code = pump_bench.dac_code(held, 1.8)
+    assert held - pump_bench.dac_voltage(code, 1.8) == pytest.approx(0.35 * step)
+    assert pump_bench.dac_voltage(code, 1.8) <= 1.03 < pump_bench.dac_voltage(code + 1, 1.8)
+    assert pump_bench.held_voltage(1.71, 1.29, 0.6) < pump_bench.dac_voltage(63, 1.71)
     with pytest.raises(ValueError, match="outside"):
         pump_bench.held_voltage(1.71, 1.5, 0.5)
     with pytest.raises(ValueError, match="outside"):
@@ -430,7 +430,7 @@ def test_run_fields_fill_the_deck():
     assert "-slope*124p*10n/9.80000e-05*1e12" in decks["lock"]
     assert "vdiv_s  div_s   0 pulse(0 1.8000 {tdiv}" in decks["lock"]
     # the lock run starts C1 at the tap nearest vlock
-    tap = pump_bench.dac_voltage(1.8, pump_bench.dac_code(1.8, 0.73))
+    tap = pump_bench.dac_voltage(pump_bench.dac_code(0.73, 1.8), 1.8)
     assert f".param vhold = {tap:.5f}" in decks["lock"]
     assert decks["record"].count("alter vc5_s dc = 1.8000") == 3
     text = spice_run.render("pump_offset.sp", {**base, **pump_bench.offset_fields(1.8)})

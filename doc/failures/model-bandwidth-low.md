@@ -20,3 +20,7 @@ The runs were the model bench at each corner (`signoff sim signoff/olovar.toml m
 Both remedies were then tried on the cells and run through the whole model bench at ss_hot and ff_cold (`signoff sim signoff/olovar.toml model --corner CORNER --samples 0`). With the pump at 125 uA the bandwidth was 0.776 to 1.299 MHz at ss_hot and 0.738 to 1.214 MHz at ff_cold, but the worst fractional spur rose to -37.8 and -36.8 dBc against -38 (from -39.4 and -39.1). With three units of R1 the bandwidth was 0.862 to 1.365 and 0.828 to 1.320 MHz, but peaking reached 2.31 dB and relock 5.02 us at ss_hot, and the spur -36.8 and -36.3 dBc. The spur follows the in-band gain, so it cannot be traded away while the gain at lock spans a factor of two. Both changes were taken back, bandwidth_low stands open at ss_hot and ff_cold with these attempts, and the fix moves to the calibration: a group chosen from the gain around the lock voltage would narrow the spread that both rows pay for.
 
 A fourth attempt moved the last band choice to the middle of the gain chord. After the group is chosen, each of the two bracketing bands was counted at 0.7 and 1.1 V and the band whose two counts summed nearest twice the window was kept, so that the lock voltage falls near 0.9 V, the middle of the span over which the gain is measured, whichever way the curve bends. In the model bench (`signoff sim signoff/olovar.toml model --corner ff_cold,ss_hot --samples 0`, calibration emulated in the model package only) the least bandwidth at ff_cold rose from 0.61 to 0.82 MHz (gain at lock 71 to 94 MHz/V, frac_spur -38.7 dBc), but at ss_hot it fell from 0.64 to 0.58 MHz (gain at lock 54 to 110 MHz/V). At ss_hot the curve is steep below 0.7 V and nearly flat above 1.1 V (105 and 23 MHz/V in band 3, group 1), so a lock voltage anywhere in the 0.4 V that one band step spans meets a slope far from the chord's. The tuning curve's linear part sits near 0.65 V at ss_hot and near 1.0 V at ff_cold, so no band choice on the calibration's counts can hold the gain at lock within the 0.8 to 1.25 that the bandwidth rows allow. The change was taken back. The remedy is in the varactor bias: the offsets that place the C-V transitions on the vctrl axis must follow the devices across corners rather than the supply.
+
+## Fix
+
+The model's calibration had measured each group's gain at fixed 0.7 and 1.1 V and preset the search at 0.85 V, while the sequencer uses DAC codes 20 and 46 and 29, whose voltages follow vdd. At ss_hot (1.71 V) those codes give 0.66 and 1.05 V, and at ff_cold (1.89 V) 0.74 and 1.16 V, so the gain chord moves with the supply in the same direction as the tuning curve's linear part, which the varactor offsets place from the supply. Calibrating at the sequencer's own codes, with the bracketing bands recounted in the chosen group as the logic does, brought the least bandwidth to 0.779, 0.722 and 0.718 MHz at tt, ss_hot and ff_cold, with peaking at most 1.56 dB, frac_spur at most -38.8 dBc and relock at most 4.73 us (model bench, `signoff sim signoff/olovar.toml model --corner tt,ss_hot,ff_cold --samples 0`). The margin at ff_cold is 2.5%, and the gain at lock over the bands that can lock still spans 71 to 91, 69 to 107 and 62 to 93 MHz/V at tt, ss_hot and ff_cold, so the remedy in the varactor bias stays the way to widen that margin.
