@@ -204,13 +204,9 @@ main varactor's two wells.
 ==========
 
 The figures below come from ``signoff sim signoff/olovar.toml loop --corner
-CORNER`` at tt, ss_hot and ff_cold, one corner at a time with two
-simulations at once (schematic, no extraction), and are given in the
-following table. The oscillator's schematic changed between the earlier
-record and these runs, which moved the band and gain at tt. The tt and
-ss_hot runs were made while the calibration runs still held vctrl through
-40 kOhm from a source. The ff_cold run already had the loop filter on vctrl,
-which raised the fitted points by 180 to 440 ppm at ff_cold.
+tt,ss_hot,ff_cold`` with three corners at once (schematic, no extraction),
+after the tank start, the pump's release and the calibration at the
+sequencer's DAC codes described above, and are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -220,127 +216,117 @@ which raised the fitted points by 180 to 440 ppm at ff_cold.
      - ss_hot
      - ff_cold
    * - band, group
-     - 4, 1
-     - 3, 2
-     - 2, 1
+     - 5, 0
+     - 3, 1
+     - 3, 1
    * - lock voltage (V)
-     - 0.767
-     - 0.810
-     - 0.564
+     - 0.956
+     - 0.705
+     - 0.924
    * - gain at lock, fit (MHz/V)
-     - 82.2
-     - 88.7
-     - 55.1
+     - 66.3
+     - 94.1
+     - 70.5
    * - varactor load on vctrl at 1 MHz (pF)
-     - 3.09
-     - 1.63
-     - 3.51
+     - 2.67
+     - 1.64
+     - 3.26
    * - up, down and bleed current (uA)
-     - 98.3, 99.0, 10.38
-     - 80.9, 81.6, 8.45
-     - 119.6, 120.3, 12.55
+     - 98.2, 99.1, 10.48
+     - 80.9, 81.6, 8.40
+     - 119.5, 120.4, 12.97
    * - lock offset (ns)
-     - 1.056
-     - 1.044
-     - 1.049
+     - 1.067
+     - 1.038
+     - 1.086
    * - fit against free run (ppm)
-     - -199
-     - 524
-     - -1093
+     - -424
+     - +208
+     - -583
    * - free-run window halves (ppm)
-     - 215
-     - 16
-     - 216
+     - 74
+     - -26
+     - 97
    * - settling: start vctrl (V)
-     - 0.960
-     - 1.018
-     - 0.815
+     - 1.193
+     - 0.892
+     - 1.117
    * - settling: mean phase less lock offset (ns)
-     - -0.004
-     - -0.087
-     - n/a
+     - -0.011
+     - -0.064
+     - 0.056
    * - settling: phase spread, last 300 cycles (ns)
-     - 0.325
-     - 0.363
-     - n/a
+     - 0.331
+     - 0.350
+     - 0.319
    * - settling: frequency error, last 300 cycles (ppm)
-     - -8.5
-     - -25.9
-     - n/a
+     - -8.7
+     - -27.4
+     - 18.1
    * - settling: peak error (ns) at (us)
-     - -2.04 at 0.155
-     - -2.01 at 0.175
-     - n/a at n/a
+     - -2.08 at 0.185
+     - -1.95 at 0.135
+     - -1.99 at 0.115
    * - settling: time to 5% (us)
-     - 4.09
-     - 5.46
-     - n/a
+     - 4.30
+     - 5.25
+     - 3.08
    * - transistor run: first phase (ns)
-     - 3.09
-     - -3.84
-     - n/a
+     - 2.44
+     - 2.39
+     - 2.48
    * - transistor run: cycles counted, count errors
      - 9, 0
-     - 10, 0
-     - n/a, n/a
+     - 9, 0
+     - 9, 0
    * - transistor run: cycles judged, charges outside
      - 10, 0
      - 10, 0
-     - n/a, n/a
+     - 10, 0
    * - transistor run: charge ratio
-     - 0.85 to 0.89
-     - 0.85 to 0.90
-     - n/a to n/a
+     - 0.78 to 0.87
+     - 0.81 to 0.90
+     - 0.78 to 0.84
    * - transistor run: C1 step over ten cycles (mV)
-     - +6.63
-     - -11.62
-     - n/a
+     - +4.17
+     - +2.86
+     - +6.33
    * - transistor run: supply power (mW)
-     - 18.3
+     - 18.2
      - 14.9
-     - n/a
+     - 22.3
+   * - model: peak, its time, 5% settling, C1 step (%)
+     - 2.4, 5.4, 0.9, 16.2
+     - 1.7, 7.4, 4.2, 8.9
+     - 4.2, 0.0, 1.6, 18.8
    * - model_error_pct
-     - 13.4
-     - 11.4
-     - n/a
+     - 16.2
+     - 8.9
+     - 18.8
    * - locked
      - 1
      - 1
-     - 0
+     - 1
    * - bench wall time (s)
-     - 941
-     - 663
-     - 436
+     - 717
+     - 630
+     - 863
 
-Every judged cycle of the transistor runs at tt and ss_hot carries 0.85 to
-0.90 of the static pump current times its error, well inside both bounds.
-The transistor run's first error differs from the planned 1.5 ns because the
-free run that places the reference holds the pump off, which changes where
-the divider's first edge falls. At ss_hot the divider arrived early instead
-of late, so that run checks the down current.
-
-At ff_cold the bench stops after the free run: the fit lies 1093 ppm below
-the free run at vctrl 0.552 V, outside the 0.1% bound, so ``locked = 0`` and
-no settling or transistor run is made. The lock voltage there is 0.564 V,
-near the bottom of the fitted range, where the gain falls to 55 MHz/V. The
-same check gave -1258 ppm before the filter was put on vctrl in the
-calibration runs. At tt and ss_hot the fit lies within the bound (-199 and
-524 ppm).
-
-The clean-clone run of ``make check`` on this revision, with the loop filter
-on vctrl in every calibration run, gives at tt a fit 182 ppm from the free
-run, ``locked = 1``, ten judged transistor cycles and ``model_error_pct`` of
-12.9. At ss_hot the fit now lies +1190 ppm from the free run and at ff_cold
--1126 ppm, so the bench stops at both, and lock_corners and model_agreement
-stand open with their attempts in signoff/pending.
+Every judged cycle of the transistor runs carries 0.78 to 0.90 of the static
+pump current times its error, inside both bounds. The bleed that runs in
+the half period before the detector is enabled, and the tank's start-up,
+bring the first error to 2.4 to 2.5 ns, above the planned 1.5 ns, so every
+corner checks the up current. The model's largest difference from the runs
+is the step of C1 over the ten transistor cycles (8.9 to 18.8%), and the
+margin to the 20% of model_agreement is smallest at ff_cold.
 
 5. Cost
 =======
 
 The bench's wall time is given in the table above. The transistor run of
-about 115 ns (21,600 to 25,700 time steps at 13 to 17 ms a step) and the
-900-cycle settling run are made side by side and take about 9 to 11
-minutes. The calibration with the longer 36 ns oscillator runs and the 37 ns
-free run add about 5 minutes before them, so a corner takes 11 to 16
-minutes with two simulations at once on a shared machine, against the 12
-minutes that the architecture budgets for the loop bench.
+about 115 ns (20,800 to 29,900 time steps at 11.9 to 14.3 ms a step) and the
+900-cycle settling run are made side by side. With the calibration's
+oscillator runs and the 37 ns free run before them, a corner took 10.5 to
+14.4 minutes in the runs above, three corners at once with two simulations
+each on 8 cores, against a budget of 12 minutes a corner for
+the loop bench.

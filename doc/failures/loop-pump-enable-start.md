@@ -9,3 +9,5 @@ The pump's enable was a constant of each run instead of a step in time, so the f
 ## Fix
 
 Both runs start from the same operating point with the pump and the detector off. The pump is enabled through a kit buffer 0.2 ns after the rising reference edge half a period before the detector, as the sequencer releases them, and the detector on the falling edge after it. The first error is now 2.4 ns at the first comparison, the 1.5 ns planned plus the bleed and the tank's start-up, which leave vctrl 25 to 45 mV below the lock voltage (loop bench, `signoff sim signoff/olovar.toml loop --corner CORNER`). The model starts from the run's own C1, pump output, vctrl and well voltages at the first reference edge, so it is compared with the run from the same state.
+
+The model's start was mended in three steps, each judged by model_agreement at tt (loop bench): started from the lock voltage, its C1 step over the ten transistor cycles differed from the run's by 29.6%; started from the run's C1 and vctrl, by 24.3%; started from the run's C1, pump output, vctrl and the varactor wells, by 16.2%. With the calibration at the sequencer's DAC codes the worst of the four comparisons is 16.2, 8.9 and 18.8% at tt, ss_hot and ff_cold (`signoff sim signoff/olovar.toml loop --corner tt,ss_hot,ff_cold`).
