@@ -101,6 +101,9 @@ The pump and divider benches were run on the tree as it stood after
 commit ``5b10471`` (pump runs at ss_low_rc and ff_high_rc, started 01:51).
 The bias and oscillator runs were made between 01:15 and 01:47, on the work
 tree ahead of commit ``3332c43`` and, from 01:36, of ``5b30cab``.
+The pump at ss_low_rc was later rerun with the same command on the tree of
+commit ``dfbe475``, unpacked into a folder of its own, as given in section
+3.3.
 
 3. Results
 ==========
@@ -331,13 +334,13 @@ up current at 1.3 V is judged against the 2% match of up and down currents.
    * - ref_spur_dbc
      - -64.6
      - -57.9 *
-     - -54.5 *
+     - -56.2 *
      - -66.5
      - at most -45 (ref_spur), target -60
    * - mismatch_max_pct
      - 1.77
      - 1.71
-     - 1.75
+     - 1.62
      - 1.37
      - within 2
    * - pfd_reset_ps
@@ -349,7 +352,7 @@ up current at 1.3 V is judged against the 2% match of up and down currents.
    * - iup_1v3_ua, icp_ua
      - 84.3, 84.8
      - 99.9, 100.9
-     - 148.5, 149.2
+     - 119.0, 119.5
      - 80.2, 80.7
      - up current at 1.3 V within 2% of Icp
    * - restore_error_mv
@@ -378,15 +381,28 @@ up current at 1.3 V is judged against the 2% match of up and down currents.
      -
 
 Every row holds at the four crossings. The reference spur misses the
-design target of -60 dBc at ff_hot_low and at ss_low_rc, by 2.1 and 5.5 dB,
-and keeps 12.9 and 9.5 dB of margin to its row. At ss_low_rc and -40 C the
-pump current is 149 uA, 1.23 times five times the bias bench's ib_cp at the
-same crossing (24.2 uA), whereas the two agree within 1% at the other three
-crossings. Taken with the bias bench's R1, that current puts Icp * R1 about
-21% above tt, against the +-5% that the loop budget gives it. The pump bench
-reads its currents at DC operating points, and the bias bench after a 6 us
-transient start-up, so the two runs may have found different operating
-points of the bias block. The cause was not established in these runs.
+design target of -60 dBc at ff_hot_low and at ss_low_rc, by 2.1 and 3.8 dB,
+and keeps 12.9 and 11.2 dB of margin to its row.
+
+The ss_low_rc column comes from a rerun on the tree of commit ``dfbe475``,
+whose cells, pump deck and pump bench script are those of the first run. The
+first run gave an up current of 148.5 uA and an Icp of 149.2 uA, 1.23 times
+five times the bias bench's ib_cp, with a mismatch of 1.75% and a spur of
+-54.5 dBc. The rerun repeats its calibration, detector reset, restore error
+and leakage exactly, but gives Icp = 119.5 uA, 0.988 times five times ib_cp,
+close to the other crossings (0.987 to 0.996). With the bias bench's R1 this
+puts Icp * R1 / vdd at 0.848, 2.7% under tt. The tree of commit ``4c6cea2``
+gives the same Icp (119.45 uA), with its own calibration (vlock 0.873 V,
+92.7 MHz/V) and a spur of -52.7 dBc.
+
+The bias loop has one operating point at this crossing. Broken at the
+reference's gate, it returns a gate voltage that falls monotonically and
+meets the driven one once, and the op from several starting points, vdd
+swept up and down, and supply ramps of 10 ns to 20 us all give ib_cp =
+24.184 uA. The same holds at the three corners and the other crossings. The
+first run's up current and Icp are both 1.249 times the rerun's and were
+reproduced on neither tree, so they are replaced. The failure note "bias:
+pump current above five times ib_cp at ss_low_rc, -40 C" gives the runs.
 
 3.4 Divider
 -----------
@@ -468,12 +484,8 @@ targets missed at a crossing are listed in the following table.
      - 4 to 6 mA
    * - pump
      - ff_hot_low, ss_low_rc at -40 C
-     - ref_spur_dbc of -57.9 and -54.5
+     - ref_spur_dbc of -57.9 and -56.2
      - -60 dBc
-   * - pump and bias
-     - ss_low_rc, -40 C
-     - icp_ua of 149, 1.23 times the bias bench's current
-     - Icp * R1 within +-5%
 
 5. Not run
 ==========
