@@ -39,7 +39,7 @@ The pump bench itself was then rerun at the crossing, on the tree of commit 4c6c
 | ref_spur_dbc | -54.5 | -56.2 | -52.7 |
 | vlock_v, kvco_mhz_per_v | 0.815, 65.9 | 0.815, 65.9 | 0.873, 92.7 |
 
-The recorded up current and Icp are both 1.249 times the rerun's, which is what a 1.25 ratio anywhere in the path from the bias's ib_cp output to the pump's sources would give. Neither the bias nor the pump cell has changed since commit 0b4d564, and neither holds such a ratio. The recorded figures were therefore not reproduced, and section 3.3 of Olovar corner crossings now carries the rerun.
+The recorded up current and Icp are both 1.249 times the rerun's, which is what a 1.25 ratio anywhere in the path from the bias's ib_cp output to the pump's sources would give. Neither the bias nor the pump cell has changed since commit 0b4d564, and neither holds such a ratio. A likely source is the second bandwidth attempt, which widened the pump's output mirrors from five to 6.25 times ib_cp (failure note on the low bandwidth) and was taken back, but which run of the work tree held it cannot be shown now. The recorded figures were therefore not reproduced, and section 3.3 of Olovar corner crossings now carries the rerun.
 
 ## Runs
 
