@@ -313,14 +313,14 @@ once to bound the start-up gain.
 
 The pump bench locks the detector, pump and filter on transistors with the
 oscillator gain measured in the same run, and records and restores vctrl
-through the DAC and comparator. The passives crossings were run at one end
-only, because each run takes about five minutes. ss_low_rc was run at -40 C,
-where the pump current is at its largest and the pfet threshold at its
-highest, so the up current has the least headroom at 1.3 V. ff_high_rc was
-run at 125 C, where the pump current is at its smallest and the leakage at
-its largest. The figures are given in the following table against the rows
-and the targets of the architecture's loop, standby and budget sections. The
-up current at 1.3 V is judged against the 2% match of up and down currents.
+through the DAC and comparator with the logic's record timing. The
+two-stage comparator with its native input pair was run at the slow-cold and
+fast-hot-low crossings by ``signoff sim build/crossings/olovar_crossings.toml
+pump --corner C -j 1 --samples 0``, into ``build/crossings/pump-C``, on the
+work tree ahead of commit ``9a3c497``. The figures are given in the following
+table against the rows and the targets of the architecture's loop, standby
+and budget sections. The up current at 1.3 V is judged against the 2% match
+of up and down currents.
 
 .. list-table::
    :header-rows: 1
@@ -328,61 +328,117 @@ up current at 1.3 V is judged against the 2% match of up and down currents.
    * - Figure
      - ss_cold
      - ff_hot_low
-     - ss_low_rc, -40 C
-     - ff_high_rc, 125 C
      - Row or target
    * - ref_spur_dbc
-     - -64.6
-     - -57.9 *
-     - -56.2 *
-     - -66.5
+     - -60.7
+     - -57.1 *
      - at most -45 (ref_spur), target -60
    * - mismatch_max_pct
      - 1.77
      - 1.71
-     - 1.62
-     - 1.37
      - within 2
    * - pfd_reset_ps
      - 376
      - 271
+     - at least 150
+   * - iup_1v3_ua, icp_ua
+     - 84.3, 84.8
+     - 99.9, 101.0
+     - up current at 1.3 V within 2% of Icp
+   * - restore_error_mv
+     - 47.8 *
+     - 5.1
+     - at most 15 (restore_error)
+   * - error at each held voltage (mV)
+     - -5.0, +47.8, +23.8, -5.5
+     - -3.8, +1.9, -0.1, +5.1
+     -
+   * - comparator_offset_mv
+     - 0.44
+     - 0.19
+     - under 3.5 (restore budget)
+   * - comparator_delay_ns
+     - 0.95
+     - 0.77
+     - under 9.5, when the logic reads q
+   * - comparator_supply_ua
+     - 15.8
+     - 22.3
+     -
+   * - leak_off_na
+     - 0.0008
+     - 0.244
+     -
+   * - band, group, vlock_v
+     - 9, 0, 0.847
+     - 0, 1, 0.812
+     -
+   * - kvco_mhz_per_v
+     - 94.4
+     - 85.4
+     -
+
+The comparator holds its offset and decision time at both crossings. The
+restore error misses its row at ss_cold, because the DAC's output rises too
+slowly there: after the step from code 8 to code 32 vset reached 0.758 V of
+0.829 V when the comparator was clocked 240 ns later, and after the step
+from 32 to 48 it reached 1.021 V of 1.075 V, so two records kept a bit they
+should have dropped (failure note "restore: DAC too slow for the record at
+the slow-cold crossing"). The reference spur misses
+the design target of -60 dBc at ff_hot_low by 2.9 dB and keeps 12.1 dB of
+margin to its row.
+
+The passives crossings were run with the earlier comparator (complementary
+input pairs) and the earlier bench, which allowed 340 ns from each trial
+code to the comparator clock and started every record from an operating
+point at the first trial code. ss_low_rc was
+run at -40 C, where the pump current is at its largest and the pfet
+threshold at its highest, so the up current has the least headroom at 1.3 V.
+ff_high_rc was run at 125 C, where the pump current is at its smallest and
+the leakage at its largest. Their figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_low_rc, -40 C
+     - ff_high_rc, 125 C
+     - Row or target
+   * - ref_spur_dbc
+     - -56.2 *
+     - -66.5
+     - at most -45 (ref_spur), target -60
+   * - mismatch_max_pct
+     - 1.62
+     - 1.37
+     - within 2
+   * - pfd_reset_ps
      - 329
      - 247
      - at least 150
    * - iup_1v3_ua, icp_ua
-     - 84.3, 84.8
-     - 99.9, 100.9
      - 119.0, 119.5
      - 80.2, 80.7
      - up current at 1.3 V within 2% of Icp
    * - restore_error_mv
-     - 5.53
-     - 9.31
      - 5.86
      - 4.77
      - at most 15 (restore_error)
    * - leak_off_na
-     - 0.0004
-     - 0.258
      - 0.0005
      - 0.286
      -
    * - band, group, vlock_v
-     - 9, 0, 0.770
-     - 0, 2, 0.873
      - 8, 1, 0.815
      - 0, 2, 0.990
      -
    * - kvco_mhz_per_v
-     - 66.5
-     - 77.6
      - 65.9
      - 69.1
      -
 
-Every row holds at the four crossings. The reference spur misses the
-design target of -60 dBc at ff_hot_low and at ss_low_rc, by 2.1 and 3.8 dB,
-and keeps 12.9 and 11.2 dB of margin to its row.
+The reference spur misses the design target at ss_low_rc by 3.8 dB and
+keeps 11.2 dB of margin to its row.
 
 The ss_low_rc column comes from a rerun on the tree of commit ``dfbe475``,
 whose cells, pump deck and pump bench script are those of the first run. The
@@ -457,11 +513,13 @@ and was not run at any crossing.
 4. Cases listed
 ===============
 
-One row of the locked limits, divider_moduli, cannot be judged at a
-crossing, because the buffer gives the chain no clock at ss_cold. That case
-belongs in the project's configuration as a row with ``corners = ["ss_hot"]``
-and ``at = {temp = -40}``, which is the slow-cold crossing. It and the design
-targets missed at a crossing are listed in the following table.
+Two rows of the locked limits fail at the slow-cold crossing: divider_moduli
+cannot be judged, because the buffer gives the chain no clock at ss_cold, and
+restore_error misses, because the DAC rises too slowly for the logic's trial
+codes. Each belongs in the project's configuration as a row with
+``corners = ["ss_hot"]`` and ``at = {temp = -40}``, which is the slow-cold
+crossing, once it is mended. Both and the design targets missed at a crossing
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -482,9 +540,14 @@ targets missed at a crossing are listed in the following table.
      - ss_low_rc, -40 C and 125 C
      - core_max_ma of 6.39 and 6.26
      - 4 to 6 mA
+   * - DAC in the record
+     - ss_cold
+     - restore_error_mv of 47.8, vset short of a rising trial code after
+       240 ns
+     - restore_error, at most 15
    * - pump
      - ff_hot_low, ss_low_rc at -40 C
-     - ref_spur_dbc of -57.9 and -56.2
+     - ref_spur_dbc of -57.1 and -56.2
      - -60 dBc
 
 5. Not run

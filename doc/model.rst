@@ -309,5 +309,7 @@ of the record show them. The worst reading falls at a fraction of 0.10 at tt,
 because the bleed holds the divider about 1 ns after the reference.
 
 With the pump's output mirror at half width (the planted fault, on a copy of
-the tree at tt), the pump gives 49.5 uA and the least bandwidth falls to
-0.428 MHz.
+the tree), the pump gives 49.5, 40.7 and 60.1 uA and the least bandwidth
+falls to 0.422, 0.386 and 0.396 MHz at tt, ss_hot and ff_cold, so the fault
+fails bandwidth_low (the sign-off's fault check in the clean-clone run of
+``make check``). The clean-clone run gave the same figures as the table above.

@@ -41,66 +41,60 @@ The results of every row at each corner are given in the following table.
 | range_low (GHz) | at most 2.92 | 2.809 | 2.747 | 2.818 | vco, schematic |
 | range_high (GHz) | at least 3.06 | 3.190 | 3.162 | 3.148 | vco, schematic |
 | band_overlap (%) | at least 25 | 136.1 | 108.1 | 118.7 | vco, schematic |
-| bandwidth_low (MHz) | at least 0.7 | 0.778 | 0.723 | 0.658, open | model, presets at the sequencer's DAC codes |
-| bandwidth_high (MHz) | at most 1.4 | 0.984 | 1.080 | 1.005 | model |
-| peaking (dB) | at most 2 | 1.25 | 1.23 | 1.76 | model |
-| jitter (ps) | at most 2 | 1.20 | 1.31 | 1.05 | model, estimate |
-| ref_spur (dBc) | at most -45 | -59.2 | -63.2 | -53.3 | pump, schematic, band recounted in the chosen group |
-| ref_spur_mismatch (dBc) | at most -45 | worst -60.5 of 5 | | | pump, schematic |
-| frac_spur (dBc) | at most -38 | -41.1 | -39.4 | -39.1 | model, pump mismatch from its bench |
+| bandwidth_low (MHz) | at least 0.7 | 0.779 | 0.722 | 0.718 | model |
+| bandwidth_high (MHz) | at most 1.4 | 0.980 | 1.034 | 1.012 | model |
+| peaking (dB) | at most 2 | 1.26 | 1.17 | 1.56 | model |
+| jitter (ps) | at most 2 | 1.20 | 1.31 | 1.40 | model, estimate |
+| ref_spur (dBc) | at most -45 | -59.1 | -63.2 | -56.0 | pump, schematic |
+| ref_spur_mismatch (dBc) | at most -45 | worst -58.7 of 5 | | | pump, schematic |
+| frac_spur (dBc) | at most -38 | -41.1 | -39.9 | -38.8 | model, pump mismatch from its bench |
 | frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 | | | model, 5 samples |
-| relock (us) | at most 5 | 4.07 | 4.72 | 3.91 | model |
-| power (mW) | at most 50 at tt | 18.3 | | | loop, transistor run |
+| relock (us) | at most 5 | 4.10 | 4.73 | 3.43 | model |
+| power (mW) | at most 50 at tt | 18.2 | | | loop, transistor run |
 | lock_typical | 1 | 1 | | | loop, settling and transistor runs |
 | lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | 16.2 | 12.2 | 40.7, open | loop, model against both runs |
+| model_agreement (%) | at most 20 | 16.2 | 8.9 | 18.8 | loop, model against both runs |
 | divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
 | logic_bench | 0 | 0 of 36 cases | | | logic, Icarus around the plant |
 | logic_reset | 0 | 0 | | | reset, Icarus |
 | restore_error (mV, own row) | at most 15 | 6.0 | 5.5 | 8.2 | pump, schematic; 9.0 worst of 5 samples |
 | standby_pulse, flow rows | | open | | | gate bench and flow not built |
-| phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.1 | model, estimate |
-| jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.05 | model, estimate |
+| phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.0 | model, estimate |
+| jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.40 | model, estimate |
 
-The figures of this revision's changed benches come from `signoff sim`
-runs of each bench at each corner during the work, not yet from one
-clean-clone run: bandwidth and the other model rows at tt from the model
-bench after its presets moved to the sequencer's DAC codes (ss_hot and
-ff_cold from the same bench, run together), restore_error from the pump bench
-with the new comparator, and the loop rows from the loop bench after the
-oscillator start was fixed (tt and ss_hot with model_agreement 16.2% and
-12.2%; ff_cold locked, with 40.7% from the run before the band recount).
-The other rows are those of the previous clean-clone run. The divider row is
-the sign-off divider bench's, whose cells and bench are those of the previous
-revision. The loop now locks at every corner: both its decks start the tank
-from the operating point with a differential kick, and the phase-domain
-oscillator lies +534, +182 and -404 ppm from the whole deck's free run at
-tt, ss_hot and ff_cold.
+The least bandwidth meets its row at every corner since the model's
+calibration presets vctrl at the sequencer's DAC codes, whose voltages follow
+vdd as the tuning curves' linear parts do. The margins that are thinnest are
+bandwidth_low at ff_cold (2.5%), frac_spur at ff_cold (0.8 dB) and
+model_agreement at ff_cold (1.2 points). The loop locks at every corner, and
+the phase-domain oscillator lies -424, +208 and -583 ppm from the whole
+deck's free run at tt, ss_hot and ff_cold.
 
-Two planted faults are caught: the range-extension gate fed from the wrong
-cell fails divider_moduli, and a band search that keeps the bracketing band
-with the larger error fails 35 of the logic bench's 36 cases. The third, the
-pump's output mirror at half width, brings the least bandwidth to 0.428 MHz
-at tt (0.789 without it) and 0.338 MHz at ss_hot, but bandwidth_low already
-fails at ss_hot and ff_cold without it, so the fault check cannot count it
-until that row passes, and it stands in signoff/pending.
+Three planted faults are caught in the same run, each on a patched copy of
+the tree: the range-extension gate fed from the wrong cell fails
+divider_moduli (71 count errors at each corner), a band search that keeps the
+bracketing band with the larger error fails 35 of the logic bench's 36
+cases, and the pump's output mirror at half width fails bandwidth_low at
+every corner (least bandwidth 0.422, 0.386 and 0.396 MHz at tt, ss_hot and
+ff_cold, with the pump at 49.5, 40.7 and 60.1 uA).
 
 The corners' crossings (slow and cold, fast and hot at low supply, and the
 passives against the transistors) were run once outside CI for the bias,
 oscillator, pump and divider benches. Every row holds there except the
-divider at the slow-cold crossing, where cml2cmos gives no clock
-(doc/crossings.rst).
+divider at the slow-cold crossing, where cml2cmos gives no clock, and the
+restore at the same crossing, where the DAC rises too slowly for the
+logic's trial codes (doc/crossings.rst).
 
 Three plots are committed: doc/plots/tuning_tt.png (the vco bench's tuning
 curves), doc/plots/lock_tt.png (the loop bench's settling run) and
 doc/plots/noise_tt.png (the model's output phase noise by source). `make
 plots` draws them again from fresh runs at tt.
 
-The previous clean-clone run of `make check` took 59.4 minutes on 8 cores
-and 321 CPU-minutes, with an empty HOME. This revision was not run whole on a
-clean clone before the session ended. The CPU time is over the 150 minutes
-that a 2-core machine could spend within CI's limit, and stands in
-signoff/pending.
+This revision's clean-clone run of `.ci/run` (`make check`) took 54.7
+minutes on 8 cores and 310 CPU-minutes (306.5 user, 3.8 system), with an
+empty HOME, and ended `SIGNOFF OPEN` with every failure on the open list.
+The CPU time is over the 150 minutes that a 2-core machine could spend
+within CI's limit, and stands in signoff/pending.
 
 ## 3. Use
 
