@@ -8,4 +8,4 @@ The loop bench, unlike the divider bench, did not check that build/cosim/mash11_
 
 ## Fix
 
-The loop bench now stops at once with an error that names the missing image and `make cosim`, and a pytest case checks that it does.
+The loop bench now stops at once with an error that names the missing image and `make cosim`, and a pytest case checks that it does. The behavioural reference deck, which signoff runs as a plain deck, has no such check and relies on signoff's default time-out for a bench; `make records` builds the image before it.
