@@ -60,7 +60,10 @@ CHARGE_FLOOR     = 0.5e-9                     # smallest cycle error whose charg
 CHARGE_FACTOR    = 2.0
 MODEL_PPM        = 1000.0                     # phase-domain oscillator against the free run
 SETTLED_PPM      = 250.0                      # halves of a settled oscillator window
-OSC_WINDOW_START = 24e-9                      # calibration and free-run windows start here
+OSC_WINDOW_START = 24e-9                      # fit and free-run windows start here
+FIT_WINDOW       = (OSC_WINDOW_START, 37e-9)  # settled varactor bias, every fit point
+SEARCH_WINDOW    = (3e-9, 7e-9)               # band counts, as the pump bench takes them
+GAIN_WINDOW      = (4e-9, 10e-9)              # group gains
 IC_TOL           = 2e-3                       # vctrl at time zero from the value set
 
 JOBS = int(os.environ.get("OLOVAR_JOBS", "2"))
@@ -72,16 +75,17 @@ if JOBS < 1:
 # Oscillator at one code and vctrl
 # ------------------------------------------------------------------------------
 
-def oscillator_point(corner, band, group, vctrl):
-    """Frequency of the window after OSC_WINDOW_START with the trapezoidal
-    rule's slowing taken out, the difference of its halves in ppm, and the
-    window's mean vctrl."""
-    name = f"osc_b{band:02d}_g{group}_v{int(round(vctrl * 1000)):04d}"
+def oscillator_point(corner, band, group, vctrl, window=FIT_WINDOW):
+    """Frequency of the window with the trapezoidal rule's slowing taken
+    out, the difference of its halves in ppm, and the window's mean vctrl."""
+    start, stop = window
+    name = f"osc_b{band:02d}_g{group}_v{int(round(vctrl * 1000)):04d}_{stop * 1e9:.0f}ns"
     thermometer = (1 << group) - 1
     folder = simulate(corner, name, "loop_osc.sp", {
         "BAND": " ".join(bits(band, 4)),
         "GROUP": " ".join(bits(thermometer, 3)),
         "VCTRL": f"{vctrl:.4f}",
+        "STOP": f"{stop:.4e}",
     })
     wave = measure.load_wrdata(folder / "osc.txt", ["outp", "outn", "vctrl"])
     if abs(wave["vctrl"][0] - vctrl) > IC_TOL:
@@ -89,7 +93,7 @@ def oscillator_point(corner, band, group, vctrl):
                            f"{vctrl:.4f} V set, so the operating point lost its initial "
                            "conditions")
     edges = measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
-    return settled_window(wave["time"], edges, wave["vctrl"])
+    return settled_window(wave["time"], edges, wave["vctrl"], start)
 
 
 def oscillator_frequency(corner, band, group, vctrl):
@@ -97,19 +101,19 @@ def oscillator_frequency(corner, band, group, vctrl):
     return frequency, halves_ppm
 
 
-def settled_window(t, edges, vctrl):
-    window = edges[edges > OSC_WINDOW_START]
+def settled_window(t, edges, vctrl, start=OSC_WINDOW_START):
+    window = edges[edges > start]
     frequency, halves_ppm = window_frequency(window)
     frequency *= 1 + measure.trapezoid_slowing(t, window[0], window[-1], frequency)
     inside = (t >= window[0]) & (t <= window[-1])
     return frequency, halves_ppm, float(np.mean(vctrl[inside]))
 
 
-def sweep(corner, points):
+def sweep(corner, points, window=FIT_WINDOW):
     """Frequency of each point, the difference of its window's halves in
     ppm, and its window's mean vctrl."""
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        values = list(pool.map(lambda p: oscillator_point(corner, *p), points))
+        values = list(pool.map(lambda p: oscillator_point(corner, *p, window), points))
     return dict(zip(points, values))
 
 
@@ -149,13 +153,15 @@ def calibrate(corner):
     bands that bracket the target are compared again in that group."""
     search, gain_volts = preset_volts(corner.vdd)
     search_group = 2
-    ends = frequencies(sweep(corner, [(0, search_group, search), (BANDS - 1, search_group, search)]))
+    ends = frequencies(sweep(corner, [(0, search_group, search), (BANDS - 1, search_group, search)],
+                             SEARCH_WINDOW))
     codes = bracket(ends[(0, search_group, search)], ends[(BANDS - 1, search_group, search)],
                     F_TARGET)
-    near = frequencies(sweep(corner, [(b, search_group, search) for b in codes]))
+    near = frequencies(sweep(corner, [(b, search_group, search) for b in codes], SEARCH_WINDOW))
     band = nearest(codes, lambda b: near[(b, search_group, search)], F_TARGET)
 
-    gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in gain_volts])
+    gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in gain_volts],
+                  GAIN_WINDOW)
     slope = {}
     for group in range(GROUPS):
         (f_low, _, v_low), (f_high, _, v_high) = (gains[(band, group, v)] for v in gain_volts)
@@ -163,18 +169,20 @@ def calibrate(corner):
     group = nearest(range(GROUPS), slope.get, KVCO_TARGET)
 
     # recount in the chosen group: a band code up is a step down in frequency
-    here = frequencies(sweep(corner, [(band, group, search)]))[(band, group, search)]
+    here = frequencies(sweep(corner, [(band, group, search)], SEARCH_WINDOW))[(band, group, search)]
     start = band if here > F_TARGET else max(band - 1, 0)
     pair = [b for b in (start, start + 1) if b < BANDS]
-    recount = frequencies(sweep(corner, [(b, group, search) for b in pair if b != band]))
+    recount = frequencies(sweep(corner, [(b, group, search) for b in pair if b != band],
+                                SEARCH_WINDOW))
     recount[(band, group, search)] = here
     band = nearest(pair, lambda b: recount[(b, group, search)], F_TARGET)
 
-    # The band search needs no settled window, as a band step is about 1%,
-    # but every point of the fit becomes the settling run's oscillator.
+    # A band step is about 1% and the group gains lie 15% apart, so the
+    # search and gain points read short windows that the varactor bias still
+    # moves by a few hundred ppm. Every fit point becomes the settling run's
+    # oscillator and waits for the bias.
     fit = sorted(VCTRL_FIT + gain_volts)
-    curve = {key: value for key, value in gains.items() if key[:2] == (band, group)}
-    curve.update(sweep(corner, [(band, group, v) for v in fit if (band, group, v) not in curve]))
+    curve = sweep(corner, [(band, group, v) for v in fit])
     for v in fit:
         halves_ppm = curve[(band, group, v)][1]
         if abs(halves_ppm) > SETTLED_PPM:

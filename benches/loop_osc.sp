@@ -36,7 +36,7 @@ ikick outn outp pwl(0 0 10p 1m 110p 1m 120p 0)
 
 .control
 set num_threads=1
-tran 6p 37n 0 6p
+tran 6p @STOP@ 0 6p
 wrdata osc.txt v(outp) v(outn) v(vctrl)
 .endc
 .end

@@ -98,13 +98,21 @@ def spur_ratio(fraction):
     return n_int, int(round(fraction * mash.FULL_SCALE))
 
 
-def ratios():
-    count = int(round((RATIO_RANGE[1] - RATIO_RANGE[0]) / RATIO_STEP)) + 1
-    grid = {round(RATIO_RANGE[0] + k * RATIO_STEP, 6) for k in range(count)}
+def spur_ratios():
+    found = set()
     for fraction in spurs.fractions():
         n_int, word = spur_ratio(fraction)
-        grid.add(n_int + word / mash.FULL_SCALE)
-    return sorted(grid | {N_NOISE})
+        found.add(n_int + word / mash.FULL_SCALE)
+    return found
+
+
+def ratios(sampled=False):
+    """Every ratio of the range at RATIO_STEP, the spur ratios and the noise
+    ratio. A mismatch sample judges the fractional spur alone, so it
+    calibrates only the spur ratios and the noise ratio."""
+    count = int(round((RATIO_RANGE[1] - RATIO_RANGE[0]) / RATIO_STEP)) + 1
+    grid = set() if sampled else {round(RATIO_RANGE[0] + k * RATIO_STEP, 6) for k in range(count)}
+    return sorted(grid | spur_ratios() | {N_NOISE})
 
 
 def missing_curve(tuning, pairs):
@@ -132,7 +140,7 @@ def calibrate_rounds(corner, tuning, pool, wanted, prefix):
     fail("calibration still needs points after nine rounds")
 
 
-def calibrate_all(corner, tuning, pool, early=None):
+def calibrate_all(corner, tuning, pool, early=None, sampled=False):
     """Calibration of every ratio and the curve of each chosen group.
 
     The noise point is calibrated first, and early(pick, curve) is called
@@ -147,7 +155,7 @@ def calibrate_all(corner, tuning, pool, early=None):
         fill(corner, tuning, missing_curve(tuning, [pair]), pool, "nc")
         early(pick, calibration.fit_curve(*tuning.curve(*pair), CURVE_ORDER))
 
-    picks = calibrate_rounds(corner, tuning, pool, ratios(), "r")
+    picks = calibrate_rounds(corner, tuning, pool, ratios(sampled), "r")
     chosen = sorted({(p.band, p.group) for p in picks.values()})
     fill(corner, tuning, missing_curve(tuning, chosen), pool, "c")
     curves, residual = {}, 0.0
@@ -287,7 +295,7 @@ def main_figures(corner, figures, notes, sampled, pool=None, noise_jobs=None):
     tuning = calibration.Tuning(vdd=corner.vdd)
     pump_job = pool.submit(pump_block, corner)
     early = start_noise(corner, pool, noise_jobs) if noise_jobs is not None else None
-    picks, curves, residual = calibrate_all(corner, tuning, pool, early)
+    picks, curves, residual = calibrate_all(corner, tuning, pool, early, sampled)
     pump, leak, overlap = pump_job.result()
     figures["osc_points"] = len(tuning.points)
     figures["curve_fit_mhz"] = residual / 1e6
@@ -442,7 +450,7 @@ def run(corner):
         print(f"model_bench: {name} = {value}", file=sys.stderr, flush=True)
     if sampled:
         notes.append("mismatch sample: noise, relock, bandwidth and peaking are not run, "
-                     "only the fractional spur")
+                     "only the fractional spur, and only the spur ratios are calibrated")
     else:
         relock_figures(figures, state)
         print(f"model_bench: relock_us = {figures['relock_us']}", file=sys.stderr, flush=True)

@@ -50,10 +50,17 @@ code, and the two codes that bracket the target are simulated and the nearer
 one kept. The gain of each group is measured from 0.7 and 1.1 V, and the
 group nearest 80 MHz/V is taken. Five points from 0.5 to 1.3 V give a
 quadratic f(vctrl), the phase-domain oscillator of the settling run, and the
-lock voltage. Each calibration run lasts 37 ns and is measured from 24 ns,
+lock voltage. Each point of the fit lasts 37 ns and is measured from 24 ns,
 because the varactor bias nodes still move the frequency after start-up. A
 point of the fit stops the bench when the two halves of its window differ by
-more than 250 ppm. The calibration runs and the transistor runs start alike:
+more than 250 ppm. The band counts are read from 3 to 7 ns and the group
+gains from 4 to 10 ns, as in the pump bench, because a band step is about 1%
+and the group gains lie about 15% apart, while the unsettled bias moves a
+point by a few hundred ppm. At tt the short windows read the group gains
+3.5 to 4.5% above the 37 ns windows (79.7, 93.6, 107.2 and 120.6 MHz/V
+against 76.2, 89.4, 102.6 and 115.6) and picked the same band and group,
+and the bench took 16.7 CPU-minutes against 23.7 (``signoff sim
+signoff/olovar.toml loop --corner tt``, alone on the machine). The calibration runs and the transistor runs start alike:
 the tank sits at its operating point and a differential kick of 1 mA for
 100 ps starts it, the pump is disabled and the filter floats from the set
 vctrl, and the solver settings and the 6 ps step are the same. An unequal

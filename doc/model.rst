@@ -203,6 +203,13 @@ The bench keeps two ngspice runs going at a time. The noise point
 oscillator points of the other ratios. At tt the bench reached the oscillator
 noise step 4.9 minutes after it started. Under a mismatch sample it skips
 the noise, relock, bandwidth and peaking work and prints the fractional spur.
+It then calibrates only the spur ratios (29.61 to 30.60) and the noise
+ratio. Each ratio's band search visits only its own points, so a spur
+ratio gets the band and group that the full calibration gives it. At tt the
+second of two samples took 71 oscillator points and 115 s with the shorter
+calibration, the first 113 points and 174 s with the full one (``signoff sim
+signoff/olovar.toml model --corner tt --samples 2 -j 2``, the bench changed
+between the two samples' starts).
 
 4. Results
 ==========
