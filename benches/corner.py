@@ -135,6 +135,26 @@ def bracket(f_top, f_bottom, target, bands=BANDS):
     return sorted({low, high})
 
 
+def straddle(codes, frequency_of, target, bands=BANDS):
+    """The bracketing pair moved a code at a time until its two frequencies
+    lie either side of target, as the logic's bracketing count compares the
+    band the search ends on with the next. The end bands' 1/f^2 predicts the
+    pair, and where the curve of frequency against code bends it can miss by
+    a code."""
+    codes = sorted(codes)
+    if len(codes) == 1:
+        codes = [codes[0], codes[0] + 1] if codes[0] + 1 < bands else [codes[0] - 1, codes[0]]
+    for _ in range(bands):
+        hertz = [frequency_of(b) for b in codes]
+        if min(hertz) > target and codes[-1] + 1 < bands:
+            codes = [codes[-1], codes[-1] + 1]
+        elif max(hertz) < target and codes[0] > 0:
+            codes = [codes[0] - 1, codes[0]]
+        else:
+            break
+    return codes
+
+
 def nearest(candidates, value_of, target):
     """The candidate whose value lies nearest target; the first on a tie."""
     return min(candidates, key=lambda c: abs(value_of(c) - target))
@@ -158,7 +178,14 @@ def calibrate(corner):
     codes = bracket(ends[(0, search_group, search)], ends[(BANDS - 1, search_group, search)],
                     F_TARGET)
     near = frequencies(sweep(corner, [(b, search_group, search) for b in codes], SEARCH_WINDOW))
-    band = nearest(codes, lambda b: near[(b, search_group, search)], F_TARGET)
+
+    def searched(b):
+        if (b, search_group, search) not in near:
+            near.update(frequencies(sweep(corner, [(b, search_group, search)], SEARCH_WINDOW)))
+        return near[(b, search_group, search)]
+
+    codes = straddle(codes, searched, F_TARGET)
+    band = nearest(codes, searched, F_TARGET)
 
     gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in gain_volts],
                   GAIN_WINDOW)

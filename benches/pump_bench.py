@@ -109,19 +109,22 @@ def calibrate(corner):
         return frequency(band, SEARCH_GROUP, search_volts, SEARCH_WINDOW)
 
     codes = loop_bench.bracket(search(0), search(loop_bench.BANDS - 1), loop_bench.F_TARGET)
+    codes = loop_bench.straddle(codes, search, loop_bench.F_TARGET)
     searched = loop_bench.nearest(codes, search, loop_bench.F_TARGET)
 
     low, high = gain_volts
     group = nearest_group(lambda g: (frequency(searched, g, high) - frequency(searched, g, low))
                           / (high - low))
 
-    # As the logic does, the bracketing bands are compared again in the
-    # chosen group, whose curve can leave the searched band short of the
-    # target.
+    # As the logic does, the searched band and its neighbour on the target's
+    # side are compared again in the chosen group, whose curve can leave the
+    # searched band short of the target.
     def recount(band):
         return frequency(band, group, search_volts, SEARCH_WINDOW)
 
-    band = loop_bench.nearest(codes, recount, loop_bench.F_TARGET)
+    start = searched if recount(searched) > loop_bench.F_TARGET else max(searched - 1, 0)
+    pair = [b for b in (start, start + 1) if b < loop_bench.BANDS]
+    band = loop_bench.nearest(pair, recount, loop_bench.F_TARGET)
 
     # The curve bends between the gain points, so the gain at lock comes
     # from two points around the lock voltage that the gain points predict,
@@ -148,11 +151,11 @@ def calibrate(corner):
 # Record and restore timing
 # ------------------------------------------------------------------------------
 
-# The logic holds each trial code 24 reference cycles before it clocks the
+# The logic holds each trial code 48 reference cycles before it clocks the
 # comparator for one cycle, and reads q at the edge that ends the clock.
 BITS       = 6
-T_BIT      = 250e-9     # one trial code and one comparator decision
-T_SET      = 240e-9     # comparator clock after the code change
+T_BIT      = 490e-9     # one trial code and one comparator decision
+T_SET      = 480e-9     # comparator clock after the code change
 T_HIGH     = 10e-9
 T_READ     = 9.5e-9     # q read after the clock rises, before it falls
 T_DAC      = 300e-9     # DAC settling after dac_half falls, before the preset closes

@@ -43,6 +43,24 @@ def test_bracket_on_a_code_and_past_the_ends():
     assert corner.bracket(F_TOP, F_BOTTOM, band_frequency(4.3), bands=8) == [2, 3]
 
 
+def test_straddle_moves_a_predicted_pair_onto_the_target():
+    # a bent curve: every code runs 1.2 codes slower than the line predicts
+    bent = lambda code: band_frequency(code + 1.2)
+    target = band_frequency(9.5)
+    codes = corner.bracket(F_TOP, F_BOTTOM, target)
+    assert codes == [9, 10]
+    assert corner.straddle(codes, bent, target) == [8, 9]
+    assert corner.straddle(codes, lambda c: band_frequency(c - 1.2), target) == [10, 11]
+    assert corner.straddle(codes, band_frequency, target) == [9, 10]
+
+
+def test_straddle_stops_at_the_ends_and_splits_a_single_code():
+    assert corner.straddle([14, 15], band_frequency, 2.0e9) == [14, 15]
+    assert corner.straddle([0, 1], band_frequency, 3.8e9) == [0, 1]
+    assert corner.straddle([7], band_frequency, band_frequency(7)) == [7, 8]
+    assert corner.straddle([15], band_frequency, band_frequency(15)) == [14, 15]
+
+
 def test_bracket_rejects_swapped_ends():
     with pytest.raises(ValueError, match="band 0 must run faster"):
         corner.bracket(F_BOTTOM, F_TOP, 3.0e9)

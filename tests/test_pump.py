@@ -168,12 +168,12 @@ def test_held_voltage():
 
 def test_record_times():
     assert pump_bench.record_start(0) == pytest.approx(100e-9)
-    # each record takes 1.5 us of decisions, 0.3 us for the DAC, 2 us of
+    # each record takes 2.94 us of decisions, 0.3 us for the DAC, 2 us of
     # preset and 0.4 us of settling, and the next is held for 4 us
-    assert pump_bench.RECORD == pytest.approx(4.2e-6)
-    assert pump_bench.record_start(1) == pytest.approx(8.3e-6)
-    assert pump_bench.read_time(0, 5) == pytest.approx(349.5e-9)
-    assert pump_bench.read_time(1, 0) == pytest.approx(8.3e-6 + 1.25e-6 + 249.5e-9)
+    assert pump_bench.RECORD == pytest.approx(5.64e-6)
+    assert pump_bench.record_start(1) == pytest.approx(9.74e-6)
+    assert pump_bench.read_time(0, 5) == pytest.approx(589.5e-9)
+    assert pump_bench.read_time(1, 0) == pytest.approx(9.74e-6 + 5 * 490e-9 + 489.5e-9)
 
 
 def test_pwl_steps():
@@ -217,10 +217,10 @@ def test_restore_stimulus():
         # dac_half high through the six decisions, preset closed after the DAC
         assert level_at(half, start - 1e-9) == pytest.approx(0.0, abs=1e-6)
         assert level_at(half, start + 1e-9) == pytest.approx(1.8)
-        assert level_at(half, start + 1.5e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
-        assert level_at(preset, start + 1.8e-6 - 1e-9) == pytest.approx(0.0, abs=1e-6)
-        assert level_at(preset, start + 1.8e-6 + 1e-9) == pytest.approx(1.8)
-        assert level_at(preset, start + 3.8e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(half, start + 2.94e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(preset, start + 3.24e-6 - 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(preset, start + 3.24e-6 + 1e-9) == pytest.approx(1.8)
+        assert level_at(preset, start + 5.24e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
         for bit in range(6):
             read = pump_bench.read_time(index, 5 - bit)
             # q is read while the clock is still high, after 9.5 ns of it
@@ -330,15 +330,17 @@ def test_calibrate_known_answer(monkeypatch):
 
     monkeypatch.setattr(pump_bench, "oscillator_point", point)
     band, group, vlock, gain, halves = pump_bench.calibrate(SEARCH_AT_085)
-    # the end bands put 3.0500 GHz between bands 7 (3.09) and 8 (3.06), nearer band 8
+    # the end bands predict bands 7 (3.09) and 8 (3.06), both above 3.0500 GHz,
+    # so the pair moves to 8 and 9 (3.03), and band 8 lies nearer
     assert band == 8
     assert group == 2
     # band 8, group 2 runs at 3.06 GHz + 84 MHz/V (vctrl - 0.85)
     assert gain == pytest.approx(84e6)
     assert vlock == pytest.approx(0.85 + (pump_bench.loop_bench.F_TARGET - 3.06e9) / 84e6)
     assert halves == pytest.approx(100.0)
-    # ends, bracket, the middle groups' gain points and one pair at the lock
-    assert len(measured) == 2 + 2 + 4 + 2
+    # ends, bracket and its move, the middle groups' gain points and one pair
+    # at the lock; the recount in group 2 reuses the search points
+    assert len(measured) == 2 + 2 + 1 + 4 + 2
     assert (8, 2, 0.681) in measured and (8, 2, 0.781) in measured
 
 
@@ -401,7 +403,9 @@ def test_calibrate_recounts_bands_in_the_chosen_group(monkeypatch):
 
     monkeypatch.setattr(pump_bench, "oscillator_point", point)
     band, group, vlock, gain, halves = pump_bench.calibrate(SEARCH_AT_085)
-    # the search at group 2 picks band 8 of 7 and 8, the recount at group 3 band 7
+    # the search at group 2 moves the pair from 7 and 8 to 8 and 9 and picks
+    # band 8; band 8 runs slow in group 3, so the recount compares 7 and 8 there
+    # and picks band 7
     assert group == 3
     assert band == 7
     assert (7, 3, 0.85) in measured and (8, 3, 0.85) in measured
@@ -409,7 +413,7 @@ def test_calibrate_recounts_bands_in_the_chosen_group(monkeypatch):
     assert vlock == pytest.approx(0.85 + (pump_bench.loop_bench.F_TARGET - 3.06e9) / 90e6)
     # the lock pair lies in band 7, around the lock that its recount predicts
     assert (7, 3, 0.689) in measured and (7, 3, 0.789) in measured
-    assert len(measured) == 2 + 2 + 6 + 2 + 2
+    assert len(measured) == 2 + 2 + 1 + 6 + 2 + 2
 
 
 def test_run_fields_fill_the_deck():
