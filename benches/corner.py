@@ -427,7 +427,8 @@ def model_error(coefficients, settle_start, static, overlap, filt, run_phase, ru
     settle_start is the settling run's start vctrl, run_phase its phase at
     each compared reference edge, and run_state the transistor run's C1 at
     its reference edges, its node voltages at the first one (vctrl, the pump
-    output and the main varactor's wells) and its phase there. The model's
+    output and the main varactor's wells), its phase there and the input
+    periods that its divider counted from each reference edge to the next. The model's
     filter starts from those voltages, because the tank's start-up and the
     bleed before the first comparison draw vctrl and the wells below the
     lock voltage they were set to; every well branch of the fitted load
@@ -435,7 +436,7 @@ def model_error(coefficients, settle_start, static, overlap, filt, run_phase, ru
     """
     from model import mash, relock
 
-    c1, start, tran_phase = run_state
+    c1, start, tran_phase, counted = run_state
     pump = (static["up"], static["down"], static["bleed"], overlap)
     moduli = mash.moduli(N_INT, FRAC_WORD, run_phase.size)
     settling = relock.settle(coefficients, settle_start, run_phase[0], *pump, filt, moduli)
@@ -443,10 +444,29 @@ def model_error(coefficients, settle_start, static, overlap, filt, run_phase, ru
     well = 0.5 * (start["wellp"] + start["welln"])
     nodes = [known.get(name, well) for name in filt.nodes()[0]]
     transistor = relock.settle(coefficients, start["vctrl"], tran_phase, *pump, filt,
-                               moduli[:c1.size], nodes=nodes)
+                               aligned_moduli(counted, c1.size), nodes=nodes)
     model_phase = settling["phase"] - np.mean(settling["phase"][-LOCK_WINDOW:])
     phase = run_phase - np.mean(run_phase[-LOCK_WINDOW:])
     return compare_with_model(model_phase, phase, transistor["c1"], c1)
+
+
+def aligned_moduli(counted, size, search=64):
+    """The modulator's sequence over the stretch that the transistor run's
+    divider counted. The model's modulus k is the divider period that ends
+    at its edge k, so counted[k], the period from the edge paired with
+    reference edge k to the next, is its modulus k + 1; modulus 0 only sets
+    the start. The chain can start its first cycle a modulus earlier or
+    later than the compared reference edges, so the model takes its moduli
+    from the run rather than from the sequence's start."""
+    from model import mash
+
+    counted = np.asarray(counted, dtype=int)
+    sequence = mash.moduli(N_INT, FRAC_WORD, search + max(size, counted.size) + 1)
+    for shift in range(search):
+        if np.array_equal(sequence[shift + 1:shift + 1 + counted.size], counted):
+            return sequence[shift:shift + size]
+    raise RuntimeError(f"tran: the counted divider cycles {counted.tolist()} follow no "
+                       f"stretch of the modulator's first {search} moduli")
 
 
 # ------------------------------------------------------------------------------
@@ -571,6 +591,8 @@ def judge_transistor_run(corner, wave, first_ref, enable, static, offset):
                                  factor=CHARGE_FACTOR)
 
     c1 = np.interp(ref_edges, t, wave["c1"])
+    paired = div_edges[measure.nearest_pairs(ref_edges, div_edges)]
+    counted = np.diff(np.searchsorted(clk_edges, paired))
     start = {name: float(np.interp(ref_edges[0], t, wave[name]))
              for name in ("vctrl", "pump_out", "wellp", "welln")}
     window = t > t[-1] - 5 / F_REF
@@ -593,7 +615,7 @@ def judge_transistor_run(corner, wave, first_ref, enable, static, offset):
     if verdict.cycles_judged:
         figures["charge_ratio_min"] = verdict.ratio_min
         figures["charge_ratio_max"] = verdict.ratio_max
-    return verdict, figures, (c1, start)
+    return verdict, figures, (c1, start, counted)
 
 
 # ------------------------------------------------------------------------------
@@ -693,7 +715,7 @@ def loop(corner):
     figures["settle_vctrl_max_v"] = float(np.max(wave["vctrl"]))
 
     # ---- transistor run
-    judged, tran_figures, (c1, tran_start) = judge_transistor_run(corner, twave, first_ref,
+    judged, tran_figures, (c1, tran_start, counted) = judge_transistor_run(corner, twave, first_ref,
                                                                    enable, static, offset)
     for key, value in tran_figures.items():
         figures[f"tran_{key}"] = value
@@ -702,7 +724,7 @@ def loop(corner):
     figures["model_overlap_ps"] = overlap * 1e12
     if judged.paired:
         worst, _, errors = model_error(coefficients, vstart, static, overlap, filt,
-                                       phase, (c1, tran_start, judged.phase_s[0]))
+                                       phase, (c1, tran_start, judged.phase_s[0], counted))
         for key, value in errors.items():
             figures[f"model_{key}_pct"] = value
         figures["model_error_pct"] = worst

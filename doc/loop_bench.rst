@@ -197,7 +197,8 @@ table.
 
 The model is stepped cycle by cycle from each run's own start, with the
 fitted oscillator, the static run's pump currents, the measured overlap and
-filter, and the modulator's sequence. Against the settling run it gives the
+filter, and the modulator's sequence, which against the transistor run
+starts where the run's own divider counts put it. Against the settling run it gives the
 peak phase error, its time and the 5% settling time, each taken from the
 final mean phase, and the peak and its time are read on the 16-cycle mean.
 Against the transistor run it gives C1 at each of the ten reference edges,
@@ -328,6 +329,15 @@ bring the first error to 2.4 to 2.5 ns, above the planned 1.5 ns, so every
 corner checks the up current. The model's largest difference from the runs
 is the step of C1 over the ten transistor cycles (8.9 to 18.8%), and the
 margin to the 20% of model_agreement is smallest at ff_cold.
+
+Those model figures took the transistor run's moduli one cycle off the
+periods that its divider counted (failure note "Model stepped the
+transistor run with its moduli a cycle off"). With the moduli aligned, the
+C1 step differs by 29.3% at tt with the earlier divider cells and by 24.7%
+with the reworked ones (``signoff sim signoff/olovar.toml loop --corner tt``
+on each tree), so model_agreement misses at tt. The model steps the pump with
+its static currents, while each judged transistor cycle carries 0.78 to 0.90
+of them, and that shortfall is the likely cause; it is on the open list.
 
 5. Cost
 =======

@@ -362,3 +362,20 @@ def test_loop_stops_without_the_cosim_image(monkeypatch):
     monkeypatch.setattr(corner, "COSIM_IMAGE", corner.ROOT / "build" / "no-such-image.vvp")
     with pytest.raises(SystemExit, match="run make cosim"):
         corner.loop(None)
+
+
+# ------------------------------------------------------------------------------
+# Moduli of the transistor run
+# ------------------------------------------------------------------------------
+
+def test_aligned_moduli_follow_the_counted_stretch():
+    from model import mash
+    sequence = mash.moduli(corner.N_INT, corner.FRAC_WORD, 40)
+    # the period after the first compared edge is the model's second modulus
+    assert np.array_equal(corner.aligned_moduli(sequence[1:10], 10), sequence[:10])
+    assert np.array_equal(corner.aligned_moduli(sequence[2:11], 10), sequence[1:11])
+
+
+def test_aligned_moduli_refuse_a_count_off_the_sequence():
+    with pytest.raises(RuntimeError, match="follow no stretch"):
+        corner.aligned_moduli([31, 30, 31, 33, 29, 32, 30, 30, 31], 10)
