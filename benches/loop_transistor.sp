@@ -57,16 +57,6 @@ cload clk_out 0 200f            ; clock-tree root and wire
 * ---- start-up, as in the oscillator points: a differential kick across the tank
 ikick xdut.outn xdut.outp pwl(0 0 10p 1m 110p 1m 120p 0)
 .ic v(vctrl)=@VLOCK@ v(xdut.xcore.c1)=@VLOCK@ v(xdut.xcore.xloop.pump_out)=@VLOCK@
-
-* ---- charge of the two TSPC cells' dynamic nodes
-* With the oscillator not yet swinging, the buffer's clock rests low and q,
-* qf and m of the first cell float, and with fo0 high so do xq, yq and ym of
-* the second. No circuit element defines them, and the operating point
-* fails at ff_cold without these values; .nodeset was not enough. They are
-* a consistent stopped state (both cells with q and m low) and are released
-* at time zero.
-.ic v(xdut.xdiv.x0.q)=0 v(xdut.xdiv.x0.qf)=0 v(xdut.xdiv.mod0i)=0
-+ v(xdut.xdiv.x1.xq)=0 v(xdut.xdiv.x1.yq)={vdd} v(xdut.xdiv.x1.ym)={vdd} v(xdut.xdiv.mod1)=0
 .options method=trap reltol=1e-3 klu
 
 * The pump's output current is the sum of the currents of the kit devices on

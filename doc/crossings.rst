@@ -378,23 +378,13 @@ of up and down currents.
      - 85.4
      -
 
-The comparator holds its offset and decision time at both crossings. In
-that run the restore error missed its row at ss_cold, because the DAC's
-output rose too slowly there: after the step from code 8 to code 32 vset
-reached 0.758 V of 0.829 V when the comparator was clocked 240 ns later, and
-after the step from 32 to 48 it reached 1.021 V of 1.075 V, so two records
-kept a bit they should have dropped (failure note "restore: DAC too slow for
-the record at the slow-cold crossing"). The logic now holds each trial code
-480 ns. The first rerun at ss_cold on commit ``ef9fef0`` stopped in the
-bench's calibration, whose predicted band pair (7 and 8) lay wholly above
-the target, and the bench now moves the pair onto the target as the logic's
-bracketing count does (failure note "Pump bench calibration missed the band
-at the slow-cold crossing"). The rerun on the tree of commit ``e5fe3a5``
-(``signoff sim build/crossings/olovar_crossings.toml pump --corner ss_cold
--j 1 --samples 0``) picked band 9, group 0 and locked at 0.852 V, with a
-reference spur of -60.6 dBc, codes 8, 28, 45 and 63, restore errors of
--5.0, +0.4, -0.6 and -5.5 mV, and the comparator's offset and delay
-unchanged at 0.44 mV and 0.95 ns. The reference spur misses
+The comparator holds its offset and decision time at both crossings. The
+restore error misses its row at ss_cold, because the DAC's output rises too
+slowly there: after the step from code 8 to code 32 vset reached 0.758 V of
+0.829 V when the comparator was clocked 240 ns later, and after the step
+from 32 to 48 it reached 1.021 V of 1.075 V, so two records kept a bit they
+should have dropped (failure note "restore: DAC too slow for the record at
+the slow-cold crossing"). The reference spur misses
 the design target of -60 dBc at ff_hot_low by 2.9 dB and keeps 12.1 dB of
 margin to its row.
 
@@ -473,28 +463,14 @@ pump current above five times ib_cp at ss_low_rc, -40 C" gives the runs.
 3.4 Divider
 -----------
 
-The divider's moduli bench measures the oscillator's top band at the
-crossing, drives the CML-to-CMOS buffer from a source of the tank's
-amplitude and common mode there, and counts every modulus from 16 to 63 and
-the modulator's sequences at N = 30.6 and 30.5 + 2^-12 at 3.2 GHz. Its speed
-bench steps the input through plateaus from 1.1 to 1.6 times the top band
-(Olovar divider chain, section 5). At the slow-cold crossing both were run
-from the configuration that ``make crossings`` writes, at another path, by
-these commands::
-
-    python3 benches/crossings.py --out build/try/cross/olovar_crossings.toml
-    OLOVAR_JOBS=2 signoff sim build/try/cross/olovar_crossings.toml divider \
-        --corner ss_cold -j 1 --samples 0 --out build/try/div_sc
-    OLOVAR_JOBS=2 signoff sim build/try/cross/olovar_crossings.toml divider_speed \
-        --corner ss_cold -j 1 --samples 0 --out build/try/spd_sc
-
-The fast-hot crossing was run with the same cells in the earlier form of the
-bench, moduli and three plateaus (1.2, 1.3 and 1.4 times) in one command
-(``OLOVAR_JOBS=2 signoff sim`` of bench ``divider`` from that configuration,
-``--corner ff_hot_low -j 1 --samples 0``), and not again. The figures are
-given in the following table, with ss_hot from ``signoff sim
-signoff/olovar.toml divider --corner ss_hot --samples 0 -j 1`` and
-``divider_speed`` the same way for reference.
+The divider's sign-off bench (``benches/divider.sp`` with
+``model/divider_post.py``) clocks the chain through the CML-to-CMOS buffer at
+3.2 GHz over every modulus and the modulator's sequences, and prints
+``count_errors``. It was run from 01:56 on the work tree ahead of commit
+``5b10471`` (ss_cold, ff_hot_low) and from 02:06 ahead of ``8dfb564``
+(ss_low_rc and ff_high_rc, both at 125 C, where the buffer's
+resistor-referenced tail current and the chain's gates are weakest). Its
+figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -502,63 +478,48 @@ signoff/olovar.toml divider --corner ss_hot --samples 0 -j 1`` and
    * - Figure
      - ss_cold
      - ff_hot_low
-     - ss_hot
-     - Row or target
+     - ss_low_rc, 125 C
+     - ff_high_rc, 125 C
+     - Row
    * - count_errors
-     - 0 of 64
-     - 0 of 64
-     - 0 of 64
+     - none, no clock *
+     - 0 of 110 cycles
+     - 0 of 111 cycles
+     - not finished
      - at most 0 (divider_moduli)
-   * - register_errors
-     - 0
-     - 0
-     - 0
+   * - mod0_delay_ps, fout_lead_ps
+     - none
+     - 164.6, 461.6
+     - 219.3, 444.5
+     - none
      -
-   * - band_top_ghz
-     - 3.348
-     - 3.064
-     - 3.157
-     -
-   * - tank_amplitude_v, tank_vcm_v
-     - 0.584, 0.534
-     - 0.461, 0.455
-     - 0.487, 0.487
-     -
-   * - fmax_ghz, every cell
-     - 4.184 (+25%)
-     - at least 4.290 (+40%)
-     - 4.104 (+30%)
-     - at least 20% above band_top_ghz (divider_speed_margin)
-   * - divider_mw, buffer_mw
-     - 0.68, 4.20
-     - 0.76, 5.15
-     - 0.73, 4.33
-     -
-   * - ngspice CPU, moduli and speed (min)
-     - 8.6, 3.2
-     - 11.7, both in one
-     - 8.2, 2.9
+   * - buffer_mw, divider_mw
+     - 1.78, 0.000003
+     - 3.12, 0.70
+     - 3.24, 0.74
+     - none
      -
 
-Both crossings hold the rows. At the slow-cold crossing the chain counts
-right at 1.25 times the top band and wrong at 1.3 times, so its margin is
-met with the least room of any corner or crossing. The buffer gives its
-clock there with low-threshold input inverters (failure note
-divider-slow-cold-clock). The passives crossings (ss_low_rc and ff_high_rc)
-were not run with these cells.
+At ss_cold the chain is never clocked. The buffer's output stays at vdd
+(1.71 V) from 30 ns to the end of the run, so the chain draws 3 nW and the
+post script stops on a run with no ``mod0`` edge. The divider_moduli row
+therefore cannot hold at the slow-cold crossing, which is the case that the
+divider chain's own document gives for the buffer at that crossing.
+
+The speed margin figures (``fmax_ghz``, ``margin_pct`` and each cell's)
+come from the full divider bench, which takes about 65 CPU minutes a corner
+and was not run at any crossing.
 
 4. Cases listed
 ===============
 
-Two rows of the locked limits failed at the slow-cold crossing before they
-were mended: divider_moduli could not be judged, because the buffer gave the
-chain no clock at ss_cold, and restore_error missed, because the DAC rose too
-slowly for the logic's trial codes. Both, and the chain's speed margin that
-the design review asks there, are now rows of the project's configuration
-with ``corners = ["ss_hot"]`` and ``at = {temp = -40}``, which is the
-slow-cold crossing (divider_moduli_slow_cold, divider_speed_margin_slow_cold
-and restore_error_slow_cold), so every sign-off run judges them. The design
-targets still missed at a crossing are listed in the following table.
+Two rows of the locked limits fail at the slow-cold crossing: divider_moduli
+cannot be judged, because the buffer gives the chain no clock at ss_cold, and
+restore_error misses, because the DAC rises too slowly for the logic's trial
+codes. Each belongs in the project's configuration as a row with
+``corners = ["ss_hot"]`` and ``at = {temp = -40}``, which is the slow-cold
+crossing, once it is mended. Both and the design targets missed at a crossing
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -567,6 +528,10 @@ targets still missed at a crossing are listed in the following table.
      - Crossing
      - Figure
      - Row or target
+   * - buffer and divider
+     - ss_cold
+     - no clock from the buffer, no count_errors figure
+     - divider_moduli, at most 0
    * - oscillator
      - ff_high_rc, 125 C (and at 1.71 V)
      - startup_gain_b15 of 2.51 (2.39)
@@ -575,6 +540,11 @@ targets still missed at a crossing are listed in the following table.
      - ss_low_rc, -40 C and 125 C
      - core_max_ma of 6.39 and 6.26
      - 4 to 6 mA
+   * - DAC in the record
+     - ss_cold
+     - restore_error_mv of 47.8, vset short of a rising trial code after
+       240 ns
+     - restore_error, at most 15
    * - pump
      - ff_hot_low, ss_low_rc at -40 C
      - ref_spur_dbc of -57.1 and -56.2
@@ -596,15 +566,11 @@ The following were not run at the crossings.
      - both ends of the temperature range were run in its place
    * - pump at ss_low_rc, 125 C and ff_high_rc, -40 C
      - one end was run, as given in section 3.3
-   * - pump at ss_low_rc and ff_high_rc with the two-stage comparator
-     - only the two crossings that the comparator's change asked for were
-       run again
    * - divider at ff_high_rc, 125 C
      - started at 02:09 and stopped unfinished at 02:18, as the runs had to
        end by 02:20
-   * - full divider bench (every modulus twice, 50 steps a period)
-     - about 65 CPU minutes a crossing; the sign-off moduli and speed
-       benches were run at ss_cold (section 3.4)
+   * - full divider bench (speed margin)
+     - about 65 CPU minutes a crossing
    * - loop bench at ss_cold
      - about 15 minutes on two cores, which did not fit after the block
        benches
