@@ -25,6 +25,6 @@ A fourth attempt moved the last band choice to the middle of the gain chord. Aft
 
 The model's calibration had measured each group's gain at fixed 0.7 and 1.1 V and preset the search at 0.85 V, while the sequencer uses DAC codes 20 and 46 and 29, whose voltages follow vdd. At ss_hot (1.71 V) those codes give 0.66 and 1.05 V, and at ff_cold (1.89 V) 0.74 and 1.16 V, so the gain chord moves with the supply in the same direction as the tuning curve's linear part, which the varactor offsets place from the supply. Calibrating at the sequencer's own codes, with the bracketing bands recounted in the chosen group as the logic does, brought the least bandwidth to 0.779, 0.722 and 0.718 MHz at tt, ss_hot and ff_cold, with peaking at most 1.56 dB, frac_spur at most -38.8 dBc and relock at most 4.73 us (model bench, `signoff sim signoff/olovar.toml model --corner tt,ss_hot,ff_cold --samples 0`). The margin at ff_cold is 2.5%, and the gain at lock over the bands that can lock still spans 71 to 91, 69 to 107 and 62 to 93 MHz/V at tt, ss_hot and ff_cold, so the remedy in the varactor bias stays the way to widen that margin.
 
-## After the divider rework (open)
+## With the reworked divider (open)
 
-The clean-clone run of the commit that landed the reworked divider gave 0.658 MHz at ff_cold, against 0.718 MHz before, with tt and ss_hot unchanged (0.778 and 0.723 MHz). The model's oscillator runs load the tank with the reworked cml2cmos, and the least gain at lock at ff_cold fell to 56.4 MHz/V. No attempt has yet been made against the new buffer's load.
+The clean-clone run of commit 0c21184, which carried the reworked divider (now on branch divider-rework), gave 0.658 MHz at ff_cold, against 0.718 MHz before, with tt and ss_hot unchanged (0.778 and 0.723 MHz). The model's oscillator runs load the tank with the reworked cml2cmos, and the least gain at lock at ff_cold fell to 56.4 MHz/V. No attempt has yet been made against the new buffer's load, and the rework was reverted meanwhile.
