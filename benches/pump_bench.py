@@ -151,11 +151,11 @@ def calibrate(corner):
 # Record and restore timing
 # ------------------------------------------------------------------------------
 
-# The logic holds each trial code 48 reference cycles before it clocks the
+# The logic holds each trial code 24 reference cycles before it clocks the
 # comparator for one cycle, and reads q at the edge that ends the clock.
 BITS       = 6
-T_BIT      = 490e-9     # one trial code and one comparator decision
-T_SET      = 480e-9     # comparator clock after the code change
+T_BIT      = 250e-9     # one trial code and one comparator decision
+T_SET      = 240e-9     # comparator clock after the code change
 T_HIGH     = 10e-9
 T_READ     = 9.5e-9     # q read after the clock rises, before it falls
 T_DAC      = 300e-9     # DAC settling after dac_half falls, before the preset closes

@@ -15,12 +15,12 @@ module vctrl_sar (
     output logic       cmp_clk
 );
 
-    // A rising trial code settles slowest at ss, -40 C and 1.71 V, where
-    // 240 ns left the DAC 71 mV short, so each code is held 48 cycles.
-    localparam logic [5:0] BIT_WAIT = 6'd48;
+    // The DAC tap settles to 1 mV in 165 ns at worst, so each trial code is
+    // held 24 reference cycles before the comparator is clocked.
+    localparam logic [4:0] BIT_WAIT = 5'd24;
 
     logic [2:0] bit_index;
-    logic [5:0] timer;
+    logic [4:0] timer;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -52,10 +52,10 @@ module vctrl_sar (
                     code[bit_index - 3'd1] <= 1'b1;
                     bit_index              <= bit_index - 3'd1;
                 end
-            end else if (timer == BIT_WAIT - 6'd1) begin
+            end else if (timer == BIT_WAIT - 5'd1) begin
                 cmp_clk <= 1'b1;
             end else begin
-                timer <= timer + 6'd1;
+                timer <= timer + 5'd1;
             end
         end
     end

@@ -168,12 +168,12 @@ def test_held_voltage():
 
 def test_record_times():
     assert pump_bench.record_start(0) == pytest.approx(100e-9)
-    # each record takes 2.94 us of decisions, 0.3 us for the DAC, 2 us of
+    # each record takes 1.5 us of decisions, 0.3 us for the DAC, 2 us of
     # preset and 0.4 us of settling, and the next is held for 4 us
-    assert pump_bench.RECORD == pytest.approx(5.64e-6)
-    assert pump_bench.record_start(1) == pytest.approx(9.74e-6)
-    assert pump_bench.read_time(0, 5) == pytest.approx(589.5e-9)
-    assert pump_bench.read_time(1, 0) == pytest.approx(9.74e-6 + 5 * 490e-9 + 489.5e-9)
+    assert pump_bench.RECORD == pytest.approx(4.2e-6)
+    assert pump_bench.record_start(1) == pytest.approx(8.3e-6)
+    assert pump_bench.read_time(0, 5) == pytest.approx(349.5e-9)
+    assert pump_bench.read_time(1, 0) == pytest.approx(8.3e-6 + 1.25e-6 + 249.5e-9)
 
 
 def test_pwl_steps():
@@ -217,10 +217,10 @@ def test_restore_stimulus():
         # dac_half high through the six decisions, preset closed after the DAC
         assert level_at(half, start - 1e-9) == pytest.approx(0.0, abs=1e-6)
         assert level_at(half, start + 1e-9) == pytest.approx(1.8)
-        assert level_at(half, start + 2.94e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
-        assert level_at(preset, start + 3.24e-6 - 1e-9) == pytest.approx(0.0, abs=1e-6)
-        assert level_at(preset, start + 3.24e-6 + 1e-9) == pytest.approx(1.8)
-        assert level_at(preset, start + 5.24e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(half, start + 1.5e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(preset, start + 1.8e-6 - 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(preset, start + 1.8e-6 + 1e-9) == pytest.approx(1.8)
+        assert level_at(preset, start + 3.8e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
         for bit in range(6):
             read = pump_bench.read_time(index, 5 - bit)
             # q is read while the clock is still high, after 9.5 ns of it
