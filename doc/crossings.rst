@@ -384,8 +384,8 @@ output rose too slowly there: after the step from code 8 to code 32 vset
 reached 0.758 V of 0.829 V when the comparator was clocked 240 ns later, and
 after the step from 32 to 48 it reached 1.021 V of 1.075 V, so two records
 kept a bit they should have dropped (failure note "restore: DAC too slow for
-the record at the slow-cold crossing"). The logic now holds each trial code
-480 ns. The first rerun at ss_cold on commit ``ef9fef0`` stopped in the
+the record at the slow-cold crossing"). A hold of 480 ns a trial code was
+tried. The first rerun at ss_cold on commit ``ef9fef0`` stopped in the
 bench's calibration, whose predicted band pair (7 and 8) lay wholly above
 the target, and the bench now moves the pair onto the target as the logic's
 bracketing count does (failure note "Pump bench calibration missed the band
@@ -394,7 +394,8 @@ at the slow-cold crossing"). The rerun on the tree of commit ``e5fe3a5``
 -j 1 --samples 0``) picked band 9, group 0 and locked at 0.852 V, with a
 reference spur of -60.6 dBc, codes 8, 28, 45 and 63, restore errors of
 -5.0, +0.4, -0.6 and -5.5 mV, and the comparator's offset and delay
-unchanged at 0.44 mV and 0.95 ns. The reference spur misses
+unchanged at 0.44 mV and 0.95 ns. The longer hold stuck the DAC in a
+mismatch sample at tt, so the logic keeps 240 ns and the case is listed. The reference spur misses
 the design target of -60 dBc at ff_hot_low by 2.9 dB and keeps 12.1 dB of
 margin to its row.
 
@@ -523,15 +524,13 @@ and was not run at any crossing.
 4. Cases listed
 ===============
 
-Two rows of the locked limits failed at the slow-cold crossing: divider_moduli
+Two rows of the locked limits fail at the slow-cold crossing: divider_moduli
 cannot be judged, because the buffer gives the chain no clock at ss_cold, and
-restore_error missed, because the DAC rose too slowly for the logic's trial
-codes. The record is mended, and its case is the row restore_error_slow_cold
-of the project's configuration, with ``corners = ["ss_hot"]`` and ``at =
-{temp = -40}``, which is the slow-cold crossing. The divider's case waits for
-the reworked buffer and joins the configuration the same way once it is
-mended. It and the design targets missed at a crossing are listed in the
-following table.
+restore_error misses, because the DAC rises too slowly for the logic's trial
+codes. Each belongs in the project's configuration as a row with
+``corners = ["ss_hot"]`` and ``at = {temp = -40}``, which is the slow-cold
+crossing, once it is mended. Both and the design targets missed at a crossing
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -552,6 +551,11 @@ following table.
      - ss_low_rc, -40 C and 125 C
      - core_max_ma of 6.39 and 6.26
      - 4 to 6 mA
+   * - DAC in the record
+     - ss_cold
+     - restore_error_mv of 47.8, vset short of a rising trial code after
+       240 ns
+     - restore_error, at most 15
    * - pump
      - ff_hot_low, ss_low_rc at -40 C
      - ref_spur_dbc of -57.1 and -56.2

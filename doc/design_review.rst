@@ -253,9 +253,9 @@ and the test or run that covers each are given in the following table.
        about 0.9 mV one sigma. The pump bench's restore_error row gives 6.0,
        5.5 and 8.2 mV at tt, ss_hot and ff_cold and at most 9.0 mV over five
        mismatch samples (restore note). At the slow-cold crossing the DAC
-       rose too slowly for the logic's 240 ns a trial code and the error
-       reached 47.8 mV, so the logic now holds each code 480 ns, and a
-       record run at that crossing gives 5.5 mV at worst.
+       rises too slowly for the logic's 240 ns a trial code and the error
+       reaches 47.8 mV, which is listed. A hold of 480 ns mended that
+       crossing but stuck the DAC in one mismatch sample, and was undone.
    * - DR-21
      - major
      - Divider cell 2 had 3% speed margin at ss_hot, and the first cell's mod

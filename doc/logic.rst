@@ -210,8 +210,8 @@ miss (section 5).
 ----------------
 
 The record is a 6-bit successive approximation of C1 with the DAC and the
-comparator. Each trial code is held 48 cycles before the comparator is
-clocked, so a record takes about 300 cycles. ``dac_half`` is high during the
+comparator. Each trial code is held 24 cycles before the comparator is
+clocked, so a record takes about 150 cycles. ``dac_half`` is high during the
 record, which lowers every tap by half a code, so the result is the nearest
 code. A record is taken whenever lock is asserted (after a cold start, a hop,
 a recovery or a standby exit) and at standby entry.

@@ -107,7 +107,7 @@ the latch add about 0.3 mV each behind the gain.
 3. Timing
 =========
 
-The logic (vctrl_sar) holds each trial code for 48 reference cycles before
+The logic (vctrl_sar) holds each trial code for 24 reference cycles before
 it raises the comparator clock for one cycle, and it reads q and applies the
 next trial code at the edge that ends the clock. The pump bench follows that
 timing, as given in the following table, and gives the restore less preset
@@ -120,8 +120,8 @@ time than the logic's default.
      - Logic
      - Pump bench
    * - trial code to comparator clock
-     - 48 cycles, 480 ns
-     - 480 ns
+     - 24 cycles, 240 ns
+     - 240 ns
    * - comparator clock high
      - 1 cycle, 10 ns
      - 10 ns
@@ -129,8 +129,8 @@ time than the logic's default.
      - at the edge that ends the clock
      - 9.5 ns
    * - one bit
-     - 49 cycles, 490 ns
-     - 490 ns
+     - 25 cycles, 250 ns
+     - 250 ns
    * - ``dac_half`` low to preset closed
      - the restore is a separate step at standby exit
      - 300 ns
@@ -174,7 +174,7 @@ table against the 15 mV limit of the architecture's standby section.
      - the preset switches release about 2 fC onto the 120 pF of C1
    * - droop during the record
      - under 0.1 mV
-     - under 1 nA of leakage over 3 us on C1
+     - under 1 nA of leakage over 1.5 us on C1
    * - sum
      - 13.5 mV
      -
@@ -316,16 +316,15 @@ the crossings note.
      - 2.7
 
 The restore error stays within 15 mV at every corner and in every sample,
-with 9.0 mV in sample 1 the worst. Those runs held each trial code 240 ns.
-At the slow-cold crossing (ss, -40 C, 1.71 V) that timing gave 47.8 mV,
-because the DAC's output did not follow a rising trial code in 240 ns, while
-the comparator still decided 0.44 mV from its threshold in 0.95 ns. The logic
-now holds each trial code 480 ns. With it the restore error is 5.97, 5.46 and
-8.18 mV at tt, ss_hot and ff_cold (``signoff sim signoff/olovar.toml pump
---corner tt,ss_hot,ff_cold -j 3 --samples 0``), and a hand run of the record
-deck at the slow-cold crossing, at band 9, group 0 and 0.85 V, gave 5.5 mV
-at worst (failure note "restore: DAC too slow for the record at the
-slow-cold crossing"). The comparator decides within 1.1 ns of
+with 9.0 mV in sample 1 the worst. At the slow-cold crossing (ss, -40 C,
+1.71 V) it reaches 47.8 mV, because the DAC's output does not follow a rising
+trial code within the 240 ns that the logic gives, while the comparator
+still decides 0.44 mV from its threshold in 0.95 ns. A hold of 480 ns a
+trial code gave 5.5 mV there and 5.5 to 8.2 mV at the three corners, but in
+sample 1 at tt the DAC's output then stuck on a rising step and the error
+reached 654.7 mV, so the logic keeps 240 ns (failure notes "restore: DAC too
+slow for the record at the slow-cold crossing" and "DAC output stops rising
+in one mismatch sample"). The comparator decides within 1.1 ns of
 its clock edge with less than 0.25 mV of input, against the 9.5 ns before
 the logic reads q, and draws 17 to 24 uA (29 to 46 uW). The CPU times are
 the bench's own figure (cpu_s), from runs that shared the machine with

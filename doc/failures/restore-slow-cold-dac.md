@@ -4,6 +4,6 @@ At ss, -40 C and 1.71 V the restore error reached 47.8 and 23.8 mV at the held v
 
 It was found by the pump bench at the slow-cold crossing (signoff sim of build/crossings/olovar_crossings.toml pump --corner ss_cold). It lies in the DAC's rising settling at the slow-cold crossing, which the logic's wait of 24 cycles assumes to be 165 ns at worst, and it is not fixed here.
 
-## Fix
+## Attempt
 
-The logic now holds each trial code 48 reference cycles (480 ns) before it clocks the comparator, in place of 24, so a record takes about 300 cycles (2.9 us) in place of 150. No row bounds the record's length, and C1's leakage over the longer record stays under 0.1 mV. The pump bench at the slow-cold crossing (signoff sim of build/crossings/olovar_crossings.toml pump --corner ss_cold, with the bench's calibration fixed as in the failure note "Pump bench calibration missed the band at the slow-cold crossing") now gives codes 8, 28, 45 and 63 and a restore error of 5.5 mV at worst. At tt, ss_hot and ff_cold the restore error is 5.97, 5.46 and 8.18 mV (signoff sim signoff/olovar.toml pump --corner tt,ss_hot,ff_cold -j 3 --samples 0).
+The logic held each trial code 48 reference cycles (480 ns) in place of 24. The pump bench at the slow-cold crossing (signoff sim of build/crossings/olovar_crossings.toml pump --corner ss_cold, with the bench's calibration fixed as in the failure note "Pump bench calibration missed the band at the slow-cold crossing") then gave codes 8, 28, 45 and 63 and a restore error of 5.5 mV at worst, and the three corners gave 5.97, 5.46 and 8.18 mV (signoff sim signoff/olovar.toml pump --corner tt,ss_hot,ff_cold -j 3 --samples 0). The clean-clone run of a7fa10f, however, gave 654.7 mV in mismatch sample 1 at tt, where the DAC's output stuck on a rising step (failure note "DAC output stops rising in one mismatch sample"). The same draw gives 9.0 mV with 240 ns, so the timing went back to 240 ns and this case stays open.
