@@ -30,8 +30,9 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
 built on it. All of them come from one run of `make check` on a clean clone
-of this revision, whose last step is the whole sign-off run, `signoff run
-signoff/olovar.toml`; its time is given at the end of this section. Rows that
+of commit d57e167, whose last step is the whole sign-off run, `signoff run
+signoff/olovar.toml`; its time is given at the end of this section. Later
+commits change only the docs. Rows that
 stand in signoff/pending are marked open.
 
 The results of every row at each corner are given in the following table.
@@ -46,27 +47,29 @@ The results of every row at each corner are given in the following table.
 | peaking (dB) | at most 2 | 1.26 | 1.17 | 1.56 | model |
 | jitter (ps) | at most 2 | 1.20 | 1.31 | 1.40 | model, estimate |
 | ref_spur (dBc) | at most -45 | -59.1 | -63.2 | -56.0 | pump, schematic |
-| ref_spur_mismatch (dBc) | at most -45 | worst -58.7 of 5 | | | pump, schematic |
+| ref_spur_mismatch (dBc) | at most -45 | worst -58.7 of 5 |  |  | pump, schematic |
 | frac_spur (dBc) | at most -38 | -41.1 | -39.9 | -38.8 | model, pump mismatch from its bench |
-| frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 | | | model, 5 samples |
+| frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 |  |  | model, 5 samples |
 | relock (us) | at most 5 | 4.10 | 4.73 | 3.43 | model |
-| power (mW) | at most 50 at tt | 18.2 | | | loop, transistor run |
-| lock_typical | 1 | 1 | | | loop, settling and transistor runs |
+| power (mW) | at most 50 at tt | 18.2 |  |  | loop, transistor run |
+| lock_typical | 1 | 1 |  |  | loop, settling and transistor runs |
 | lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | 16.2 | 8.9 | 18.8 | loop, model against both runs |
+| model_agreement (%) | at most 20 | 29.3 (open) | 7.4 | 31.3 (open) | loop, model against both runs |
 | divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
-| logic_bench | 0 | 0 of 36 cases | | | logic, Icarus around the plant |
-| logic_reset | 0 | 0 | | | reset, Icarus |
-| restore_error (mV, own row) | at most 15 | 6.0 | 5.5 | 8.2 | pump, schematic; 9.0 worst of 5 samples |
-| standby_pulse, flow rows | | open | | | gate bench and flow not built |
+| logic_bench | 0 | 0 of 36 cases |  |  | logic, Icarus around the plant |
+| logic_reset | 0 | 0 |  |  | reset, Icarus |
+| restore_error (mV, own row) | at most 15 | worst 9.0 of 5 samples |  |  | pump, schematic |
+| standby_pulse, flow rows |  | open |  |  | gate bench and flow not built |
 | phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.0 | model, estimate |
 | jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.40 | model, estimate |
 
 The least bandwidth meets its row at every corner since the model's
 calibration presets vctrl at the sequencer's DAC codes, whose voltages follow
 vdd as the tuning curves' linear parts do. The margins that are thinnest are
-bandwidth_low at ff_cold (2.5%), frac_spur at ff_cold (0.8 dB) and
-model_agreement at ff_cold (1.2 points). The loop locks at every corner, and
+bandwidth_low at ff_cold (2.5%) and frac_spur at ff_cold (0.8 dB).
+model_agreement misses at tt since the model is stepped with the moduli that
+the transistor run's divider counted, which it took a cycle off before; the
+model's static pump currents are the likely cause (open list). The loop locks at every corner, and
 the phase-domain oscillator lies -424, +208 and -583 ppm from the whole
 deck's free run at tt, ss_hot and ff_cold.
 
@@ -83,18 +86,21 @@ passives against the transistors) were run once outside CI for the bias,
 oscillator, pump and divider benches. Every row holds there except the
 divider at the slow-cold crossing, where cml2cmos gives no clock, and the
 restore at the same crossing, where the DAC rises too slowly for the
-logic's trial codes (doc/crossings.rst).
+logic's trial codes (corner crossings note, section 4). A reworked divider
+that clocks and keeps 25% speed margin there waits on branch divider-rework,
+because its buffer's load on the tank took bandwidth_low at ff_cold to
+0.658 MHz (open list, divider_bench).
 
 Three plots are committed: doc/plots/tuning_tt.png (the vco bench's tuning
 curves), doc/plots/lock_tt.png (the loop bench's settling run) and
 doc/plots/noise_tt.png (the model's output phase noise by source). `make
 plots` draws them again from fresh runs at tt.
 
-This revision's clean-clone run of `.ci/run` (`make check`) took 54.7
-minutes on 8 cores and 310 CPU-minutes (306.5 user, 3.8 system), with an
-empty HOME, and ended `SIGNOFF OPEN` with every failure on the open list.
-The CPU time is over the 150 minutes that a 2-core machine could spend
-within CI's limit, and stands in signoff/pending.
+The clean-clone run of `.ci/run` (`make check`) on commit d57e167 took 47.2
+minutes on 8 cores and 254.8 CPU-minutes (251.6 user, 3.1 system), with an
+empty HOME, and ended `SIGNOFF OPEN` with every failure on the open list and
+the three planted faults caught. The CPU time is over the 150 minutes that a
+2-core machine could spend within CI's limit, and stands in signoff/pending.
 
 ## 3. Use
 
