@@ -60,8 +60,9 @@ point by a few hundred ppm. At tt the short windows read the group gains
 3.5 to 4.5% above the 37 ns windows (79.7, 93.6, 107.2 and 120.6 MHz/V
 against 76.2, 89.4, 102.6 and 115.6) and picked the same band and group,
 and the bench took 16.7 CPU-minutes against 23.7 (``signoff sim
-signoff/olovar.toml loop --corner tt``, alone on the machine). The calibration runs and the transistor runs start alike:
-the tank sits at its operating point and a differential kick of 1 mA for
+signoff/olovar.toml loop --corner tt``, alone on the machine).
+
+The calibration runs and the transistor runs start alike: the tank sits at its operating point and a differential kick of 1 mA for
 100 ps starts it, the pump is disabled and the filter floats from the set
 vctrl, and the solver settings and the 6 ps step are the same. An unequal
 start would leave the varactor gates' coupling capacitors charged off their
@@ -198,8 +199,8 @@ table.
 The model is stepped cycle by cycle from each run's own start, with the
 fitted oscillator, the static run's pump currents, the measured overlap and
 filter, and the modulator's sequence, which against the transistor run
-starts where the run's own divider counts put it. Against the settling run it gives the
-peak phase error, its time and the 5% settling time, each taken from the
+starts where the run's own divider counts put it. Against the settling run
+it gives the peak phase error, its time and the 5% settling time, each taken from the
 final mean phase, and the peak and its time are read on the 16-cycle mean.
 Against the transistor run it gives C1 at each of the ten reference edges,
 and the error is the largest difference of the C1 step from the first edge
@@ -335,7 +336,10 @@ periods that its divider counted (failure note "Model stepped the
 transistor run with its moduli a cycle off"). With the moduli aligned, the
 C1 step differs by 29.3% at tt with the earlier divider cells and by 24.7%
 with the reworked ones (``signoff sim signoff/olovar.toml loop --corner tt``
-on each tree), so model_agreement misses at tt. The model steps the pump with
+on each tree). In the clean-clone run of d57e167 the worst model errors are
+29.3, 7.4 and 31.3% at tt, ss_hot and ff_cold, so model_agreement misses at
+tt and ff_cold, and the table above no longer gives this tree's model
+figures. The model steps the pump with
 its static currents, while each judged transistor cycle carries 0.78 to 0.90
 of them, and that shortfall is the likely cause; it is on the open list.
 
