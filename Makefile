@@ -68,11 +68,11 @@ plots: cosim
 	signoff sim signoff/olovar.toml vco --corner tt --out build/plots/vco
 	signoff sim signoff/olovar.toml loop --corner tt --out build/plots/loop
 	signoff sim signoff/olovar.toml model --corner tt --samples 0 --out build/plots/model
-	$(PYTHON) model/plots.py tuning build/plots/vco/spec/vco/tt/points doc/plots/tuning_tt.png \
+	$(PYTHON) doc/plots/draw.py tuning build/plots/vco/spec/vco/tt/points doc/plots/tuning_tt.png \
 	    --title "$$(printf 'Oscillator tuning at tt (schematic), run: signoff sim signoff/olovar.toml vco --corner tt\nsolid: group 0 at five points from 0.4 to 1.3 V; dotted: every group of the bands that can lock')"
-	$(PYTHON) model/plots.py lock build/plots/loop/spec/loop/tt doc/plots/lock_tt.png \
+	$(PYTHON) doc/plots/draw.py lock build/plots/loop/spec/loop/tt doc/plots/lock_tt.png \
 	    --title "$$(printf 'Settling run at tt, 0.5%% off in frequency and 1.5 ns off in phase (schematic)\nrun: signoff sim signoff/olovar.toml loop --corner tt')"
-	$(PYTHON) model/plots.py noise build/plots/model/spec/model/tt doc/plots/noise_tt.png \
+	$(PYTHON) doc/plots/draw.py noise build/plots/model/spec/model/tt doc/plots/noise_tt.png \
 	    --title "$$(printf 'Output phase noise by source at tt, N = 30.5 + 2^-12 (model, estimate)\nrun: signoff sim signoff/olovar.toml model --corner tt')"
 
 test: cosim
@@ -97,7 +97,10 @@ records: cosim
 	    signoff sim signoff/olovar.toml reference --corner $$corner || exit 1; \
 	done
 
-check: test records signoff
+# The test command of CI. Benches that no row judges (records, plots, the
+# recorded sweeps) stay out of it, and its whole CPU time is printed last.
+check: cosim
+	@$(PYTHON) benches/timed.py "make check" $(MAKE) --no-print-directory test signoff
 
 # The divider bench that the design review asks for, about 65 CPU-minutes a
 # corner: a recorded sweep, not part of make check.

@@ -26,8 +26,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COSIM_IMAGE = ROOT / "build" / "cosim" / "mash11_cosim.vvp"
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
-from model.plant import dac_voltage  # noqa: E402
+import measure  # noqa: E402
+from model.calibration import dac_voltage  # noqa: E402
 from spice_run import Corner, bits, simulate  # noqa: E402,F401
 
 # ------------------------------------------------------------------------------

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import divider_run_post as post  # noqa: E402
+from measure import divider_run_post as post  # noqa: E402
 from model import mash  # noqa: E402
 from spice_run import Corner, kit_cell_library, simulate  # noqa: E402
 import corner as loop  # noqa: E402

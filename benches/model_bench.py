@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import calibration, loop, mash, measure, noise, relock, spurs, stepping  # noqa: E402
+import measure  # noqa: E402
+from model import calibration, loop, mash, noise, relock, spurs, stepping  # noqa: E402
 from spice_run import bits, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------

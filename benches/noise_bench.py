@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 from spice_run import Corner, bits, render, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------

@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import corner as loop_bench  # noqa: E402
-from model import measure, pump_post  # noqa: E402
-from model.plant import DAC_FIRST, DAC_UNITS, dac_code, dac_voltage  # noqa: E402
+import measure
+from measure import pump_post  # noqa: E402
+from model.calibration import DAC_FIRST, DAC_UNITS, dac_code, dac_voltage  # noqa: E402
 from spice_run import Corner, bits, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------

@@ -3,8 +3,10 @@
 # ==============================================================================
 
 import os
+import resource
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,3 +102,12 @@ def bits(value, width):
     if not 0 <= value < (1 << width):
         raise ValueError(f"code {value} does not fit in {width} bits")
     return ["vdd" if (value >> bit) & 1 else "0" for bit in reversed(range(width))]
+
+
+def run_times(started):
+    """Wall and CPU seconds of this bench since started (time.time()),
+    its own process and every simulation it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return {"wall_s": time.time() - started, "cpu_s": cpu}

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import vco_post  # noqa: E402
+from measure import vco_post  # noqa: E402
 from spice_run import Corner, simulate  # noqa: E402
 
 WORKERS = 2

@@ -475,7 +475,7 @@ pump current above five times ib_cp at ss_low_rc, -40 C" gives the runs.
 -----------
 
 The divider's sign-off bench (``benches/divider.sp`` with
-``model/divider_post.py``) clocks the chain through the CML-to-CMOS buffer at
+``measure/divider_post.py``) clocks the chain through the CML-to-CMOS buffer at
 3.2 GHz over every modulus and the modulator's sequences, and prints
 ``count_errors``. It was run from 01:56 on the work tree ahead of commit
 ``5b10471`` (ss_cold, ff_hot_low) and from 02:06 ahead of ``8dfb564``

@@ -276,7 +276,7 @@ crossing goes through a two-flop synchroniser.
 ============
 
 The testbench (tb/logic_bench.py) runs the RTL in Icarus under cocotb and
-closes the loop around the plant model in model/plant.py. The plant's
+closes the loop around the plant model in tb/plant.py. The plant's
 oscillator is a piecewise-linear table of every band and group against
 vctrl, built from the oscillator bench's figures at each corner
 (tests/cases/logic_band_tables.toml). The divider edges come from the

@@ -6,7 +6,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.plant import dac_voltage
 
 F_REF          = 100e6
 BANDS          = 16
@@ -22,6 +21,24 @@ KVCO_TARGET    = 80e6
 CYCLES_SEARCH  = 256
 CYCLES_BRACKET = 2048
 CYCLES_GAIN    = 4096
+
+
+# The DAC's ladder: 114.5 units across vdd, code 0 at 24.5 units above ground.
+DAC_UNITS = 114.5
+DAC_FIRST = 24.5
+DAC_CODES = 64
+
+
+def dac_voltage(code, vdd, half=False):
+    if not 0 <= code < DAC_CODES:
+        raise ValueError(f"DAC code {code} out of range")
+    return vdd * (DAC_FIRST + code - (0.5 if half else 0.0)) / DAC_UNITS
+
+
+def dac_code(vctrl, vdd):
+    """The nearest DAC code to vctrl, clipped to the ladder's ends."""
+    code = int(round(vctrl * DAC_UNITS / vdd - DAC_FIRST))
+    return min(max(code, 0), DAC_CODES - 1)
 
 
 class MissingPoint(LookupError):

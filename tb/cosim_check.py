@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import mash, measure
+import measure
+from model import mash
 
 VDD = 1.8
 SETTLE = 5e-9

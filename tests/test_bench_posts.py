@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import divider_post, vco_post
+from measure import divider_post, vco_post
 
 
 def write_pairs(path, t, *columns):

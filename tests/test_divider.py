@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import divider_run_post as post
+from measure import divider_run_post as post
 from model import mash
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model import mash
-from model.plant import (T_REF, BandTable, LoopParameters, Plant, dac_voltage, group_of,
+from tb.plant import (T_REF, BandTable, LoopParameters, Plant, dac_voltage, group_of,
                          load_band_tables)
 
 ROOT = Path(__file__).resolve().parent.parent

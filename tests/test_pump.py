@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import pump_post  # noqa: E402
+from measure import pump_post  # noqa: E402
 import pump_bench  # noqa: E402
 
 KVCO = 1.05e8

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import vco_bench  # noqa: E402
-from model import vco_post  # noqa: E402
+from measure import vco_post  # noqa: E402
 
 
 def write_pairs(path, t, *columns):

@@ -4,7 +4,7 @@
 
 from cocotb.triggers import Timer
 
-from model.plant import T_REF, group_of
+from tb.plant import T_REF, group_of
 
 PS = 1e-12
 

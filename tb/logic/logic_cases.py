@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 import cocotb  # noqa: E402
 from cocotb.simtime import get_sim_time  # noqa: E402
 
-from model.plant import (F_REF, T_REF, BandTable, LoopParameters, Plant,  # noqa: E402
+from tb.plant import (F_REF, T_REF, BandTable, LoopParameters, Plant,  # noqa: E402
                          dac_voltage, group_of, load_band_tables)
 from tb.logic.engine import (CODES, CTRL, HOP, LOCK, RATIO, STATUS,  # noqa: E402
                              Engine, status_bits)

@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.measure import crossings, load_wrdata, locked  # noqa: E402
+from measure import crossings, load_wrdata, locked  # noqa: E402
 
 LOCK_WINDOW = 300
 PHASE_SPREAD_S = 0.8e-9

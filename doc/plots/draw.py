@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plots.py                       datasheet plots from bench run folders
+# draw.py                        datasheet plots from bench run folders
 # ==============================================================================
 """Draw the datasheet's plots from the run folders that signoff leaves.
 
-    python3 model/plots.py tuning VCO_RUN_FOLDER OUT.png
-    python3 model/plots.py lock LOOP_RUN_FOLDER OUT.png
-    python3 model/plots.py noise MODEL_RUN_FOLDER OUT.png
+    python3 doc/plots/draw.py tuning VCO_RUN_FOLDER OUT.png
+    python3 doc/plots/draw.py lock LOOP_RUN_FOLDER OUT.png
+    python3 doc/plots/draw.py noise MODEL_RUN_FOLDER OUT.png
 
 Every plot names the run folder that it was drawn from.
 """
@@ -19,8 +19,8 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.measure import crossings, frequency, load_wrdata  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from measure import crossings, frequency, load_wrdata  # noqa: E402
 
 
 def _pyplot():
@@ -148,7 +148,7 @@ def main():
     parser.add_argument("--title", default=None)
     arguments = parser.parse_args()
     if not os.path.isdir(arguments.folder):
-        raise SystemExit(f"plots.py: {arguments.folder} is not a folder")
+        raise SystemExit(f"draw.py: {arguments.folder} is not a folder")
     title = arguments.title or arguments.folder
     if arguments.kind == "tuning":
         plot_tuning(arguments.folder, arguments.output, title)

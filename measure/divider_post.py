@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.measure import count_cycles, count_errors, crossings, load_wrdata  # noqa: E402
+from measure import count_cycles, count_errors, crossings, load_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings

@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model.measure import load_wrdata, ref_spur_dbc  # noqa: E402
+from measure import load_wrdata, ref_spur_dbc  # noqa: E402
 
 F_REF        = 100e6
 RIPPLE_START = 125e-9     # lock run settled, six reference periods follow

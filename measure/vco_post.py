@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from model.measure import band_overlap_pct, frequency, load_wrdata  # noqa: E402
+from measure import band_overlap_pct, frequency, load_wrdata  # noqa: E402
 
 RANGE_BANDS = range(16)
 GAIN_BANDS = (3, 6, 9)

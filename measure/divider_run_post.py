@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import mash  # noqa: E402
-from model.measure import count_cycles, crossings, load_wrdata  # noqa: E402
+from measure import count_cycles, crossings, load_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings

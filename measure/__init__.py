@@ -1,5 +1,5 @@
 # ==============================================================================
-# measure.py                     waveform measurements for the Olovar benches
+# __init__.py                    waveform measurements of the Olovar benches
 # ==============================================================================
 
 from dataclasses import dataclass

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.calibration import DAC_CODES, DAC_FIRST, DAC_UNITS, dac_code, dac_voltage  # noqa: F401
+
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 
@@ -152,24 +154,6 @@ class LoopParameters:
     dac_tau: float = 35e-9       # DAC tap into the comparator
     droop: float = 42.0          # V/s on C1 with the pump off (5 nA on 120 pF)
     comparator_offset: float = 0.0
-
-
-# The DAC's ladder: 114.5 units across vdd, code 0 at 24.5 units above ground.
-DAC_UNITS = 114.5
-DAC_FIRST = 24.5
-DAC_CODES = 64
-
-
-def dac_voltage(code, vdd, half=False):
-    if not 0 <= code < DAC_CODES:
-        raise ValueError(f"DAC code {code} out of range")
-    return vdd * (DAC_FIRST + code - (0.5 if half else 0.0)) / DAC_UNITS
-
-
-def dac_code(vctrl, vdd):
-    """The nearest DAC code to vctrl, clipped to the ladder's ends."""
-    code = int(round(vctrl * DAC_UNITS / vdd - DAC_FIRST))
-    return min(max(code, 0), DAC_CODES - 1)
 
 
 def group_of(thermometer):

@@ -140,11 +140,12 @@ failure on the open list, signoff/pending, which `make check` prints.
 | cells/top/ | oscillator with its coil, divider chain, detector and pump core, whole analog loop |
 | benches/ | ngspice decks, the corner script (`corner.py`) and the command benches |
 | rtl/ | the logic and the modulator in SystemVerilog |
-| tb/ | the logic bench, the reset test, the modulator's Icarus bench and co-simulation check |
-| model/ | the phase-domain model, the plant of the logic bench and the measurement scripts |
+| tb/ | the logic bench with its plant, the reset test, the modulator's Icarus bench and co-simulation check |
+| model/ | the phase-domain model: filter and loop gain, calibration, noise, spurs, relock, stepping, modulator |
+| measure/ | waveform measurements and the benches' post scripts |
 | tests/ | pytest, with tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, its locked limits and the open list |
-| doc/ | block notes, design review table, failure notes and plots |
+| doc/ | block notes, design review table, failure notes, and the plots with their generator (doc/plots/draw.py) |
 
 ## 5. References
 
