@@ -41,6 +41,8 @@ class BandTable:
         if not np.all(np.isfinite(points)) or np.any(points <= 0):
             raise ValueError("band table holds a frequency that is not a positive number")
         self.points = points
+        self._curves = points.tolist()
+        self._breaks = BREAKPOINTS.tolist()
 
     @classmethod
     def from_figures(cls, f_low, f_high, gains):
@@ -98,7 +100,17 @@ class BandTable:
     def frequency(self, band, group, vctrl):
         if not (0 <= band < BANDS and 0 <= group < GROUPS):
             raise ValueError(f"band {band} or group {group} out of range")
-        return float(np.interp(vctrl, BREAKPOINTS, self.points[band, group]))
+
+        # plain interpolation, held flat past the ends as np.interp does; the
+        # logic bench calls this twice an event
+        curve, breaks = self._curves[band][group], self._breaks
+        if vctrl <= breaks[0]:
+            return curve[0]
+        for k in range(1, len(breaks)):
+            if vctrl <= breaks[k]:
+                share = (vctrl - breaks[k - 1]) / (breaks[k] - breaks[k - 1])
+                return curve[k - 1] + share * (curve[k] - curve[k - 1])
+        return curve[-1]
 
     def gain(self, band, group, vctrl, step=1e-3):
         return (self.frequency(band, group, vctrl + step)

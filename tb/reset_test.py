@@ -4,8 +4,10 @@
 # ==============================================================================
 
 import os
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +40,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("reset_test: SIGNOFF_DIR is not set; run the test through signoff")
+    started = time.time()
     work = Path(folder).resolve() / "reset_sim"
     work.mkdir(parents=True, exist_ok=True)
     binary = work / "reset_tb.vvp"
@@ -57,6 +60,9 @@ def main():
     for name in unknown:
         print(f"unknown after reset: {name}")
     print(f"checks = {checks}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"wall_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"unknown_outputs = {len(unknown)}")
     if unknown:
         sys.exit(1)

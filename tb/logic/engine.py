@@ -73,6 +73,8 @@ class Engine:
 
     def __init__(self, dut, plant, start_ps, phase):
         self.dut = dut
+        self.pins = {}
+        self.obs = dut.obs
         self.plant = plant
         self.time_ps = start_ps
         self.reference = Reference(start_ps + int(round(phase / PS)))
@@ -103,10 +105,15 @@ class Engine:
     # ---- pins
 
     def drive(self, name, value):
-        getattr(self.dut, name).value = value
+        pin = self.pins.get(name)
+        if pin is None:
+            pin = self.pins[name] = getattr(self.dut, name)
+        pin.value = value
 
     def read(self):
-        self.word = self.dut.obs.value.to_unsigned()
+        # the raw bit string skips cocotb's LogicArray, a third of the bench's
+        # time; int() still raises on an x or z bit as to_unsigned() did
+        self.word = int(self.obs._handle.get_signal_val_binstr(), 2)
         return self.word
 
     def get(self, name):

@@ -107,9 +107,26 @@ the three planted faults caught. The CPU time is over the 150 minutes that a
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with
 NumPy, SciPy, pytest and cocotb (and matplotlib for `make plots`), and the
-sky130A kit under `$PDK_ROOT`, which must be set. `.ci/run` installs Icarus,
-make and patch from Debian's packages where they are missing and the Python
-packages from requirements.txt, then runs `make check`.
+sky130A kit under `$PDK_ROOT`, which must be set.
+
+The Python packages are pinned in requirements.txt and live in a virtual
+environment, because a distribution's own python3 refuses `pip install`. The
+environment is set up from the repository's root as follows (on Debian,
+`apt-get install python3-venv` first where `python3 -m venv` is missing):
+
+```
+python3 -m venv .venv
+. .venv/bin/activate
+python3 -m pip install -r requirements.txt
+export PDK_ROOT=/path/to/the/kits
+make lock
+```
+
+The benches that `signoff` starts call `python3` from PATH, so the
+environment must stand first on PATH (activate does that). `.ci/run` does
+the same: it installs make, patch, Icarus and python3-venv from Debian's
+packages where they are missing, makes `.venv`, installs requirements.txt
+into it, puts it first on PATH and runs `make check`.
 
 The make targets are given in the following table.
 
@@ -119,10 +136,10 @@ The make targets are given in the following table.
 | `make cosim-example` | a short d_cosim deck at tt, checked by tb/cosim_check.py |
 | `make rtl-test` | the modulator's RTL against its Python reference |
 | `make test` | pytest (measurement scripts, model, logic report, benches' plumbing) |
-| `make records` | the bias and behavioural loop reference benches at every corner, which no row judges |
+| `make records` | the bias and behavioural loop reference benches at every corner, which no row judges (not in make check) |
 | `make signoff` | `signoff run` whole on every configuration in signoff/, then the open list |
-| `make check` | test, records and signoff: the test command that CI runs |
-| `make lock` | the closed loop at the typical corner (the loop bench through `signoff sim`) |
+| `make check` | test and signoff, then the whole run's wall and CPU time: the test command that CI runs |
+| `make lock` | the closed loop at the typical corner (the loop bench through `signoff sim`); exits 0 when the loop locks and prints the rows still open |
 | `make plots` | the three datasheet plots, from fresh runs at tt |
 | `make crossings` | each block's bench at the corners' crossings, outside CI |
 | `make divider-full` | the full divider bench at every corner, a recorded sweep outside CI |
