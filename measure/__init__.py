@@ -118,7 +118,7 @@ def load_wrdata(path, names):
 
 
 # ------------------------------------------------------------------------------
-# Crossings, periods and frequency
+# Crossings and frequency
 # ------------------------------------------------------------------------------
 
 def crossings(t, v, level, edge="rise"):
@@ -135,13 +135,6 @@ def crossings(t, v, level, edge="rise"):
     t0, t1 = t[index], t[index + 1]
     v0, v1 = v[index], v[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def periods(t, v, level, start=0.0):
-    """Periods between successive rising crossings after start."""
-    edges = crossings(t, v, level, "rise")
-    edges = _edges("rising crossings after start", edges[edges >= start], 2)
-    return np.diff(edges)
 
 
 def frequency(t, v, level, start=0.0):
@@ -168,25 +161,6 @@ def trapezoid_slowing(t, start, stop, frequency_hz):
         raise ValueError("at least two rising time steps are needed between start and stop")
     w = 2 * np.pi * frequency_hz
     return float(w ** 2 * np.sum(steps ** 3) / np.sum(steps) / 12)
-
-
-def min_pulse_pct(t, v, level, start=0.0):
-    """Narrowest high or low pulse after start, in percent of the mean period."""
-    rises = crossings(t, v, level, "rise")
-    falls = crossings(t, v, level, "fall")
-    rises = rises[rises >= start]
-    falls = falls[falls >= start]
-    _edges("rising crossings after start", rises, 2)
-    _edges("falling crossings after start", falls, 2)
-
-    widths = []
-    for leading, trailing in ((rises, falls), (falls, rises)):
-        following = np.searchsorted(trailing, leading, side="right")
-        whole = following < trailing.size
-        widths.append(trailing[following[whole]] - leading[whole])
-    widths = np.concatenate(widths)
-    period = (rises[-1] - rises[0]) / (rises.size - 1)
-    return 100.0 * widths.min() / period
 
 
 # ------------------------------------------------------------------------------
@@ -444,22 +418,8 @@ def correction(ref_edges, div_edges, period_s, t, pump_current, lengths, moduli,
 
 
 # ------------------------------------------------------------------------------
-# Worst of a set
+# Band overlap
 # ------------------------------------------------------------------------------
-
-def worst(values, pick):
-    """(index, value) of the smallest (pick='min') or largest ('max') value."""
-    values = _finite("values", values)
-    if values.size == 0:
-        raise ValueError("no values to pick from")
-    if pick == "min":
-        index = int(np.argmin(values))
-    elif pick == "max":
-        index = int(np.argmax(values))
-    else:
-        raise ValueError(f"pick must be 'min' or 'max', not {pick!r}")
-    return index, float(values[index])
-
 
 def band_overlap_pct(f_low, f_high):
     """Overlap of each pair of adjacent band codes in percent of their step.
@@ -485,8 +445,3 @@ def band_overlap_pct(f_low, f_high):
             raise ValueError(f"bands {band} and {band + 1} share a centre frequency")
         result.append(100.0 * (f_high[lower] - f_low[upper]) / step)
     return np.array(result)
-
-
-def overlap_min(f_low, f_high):
-    """(index, pct) of the adjacent pair (index, index + 1) that overlaps least."""
-    return worst(band_overlap_pct(f_low, f_high), "min")

@@ -21,7 +21,7 @@ def test_load_wrdata_reads_both_layouts(name):
     data = measure.load_wrdata(CASES / name, ["a", "b"])
     assert set(data) == {"time", "a", "b"}
     t = data["time"]
-    assert t[0] == 0.0 and t[-1] == pytest.approx(1e-9)
+    assert t[0] == 0.0 and t[-1] * 1e9 == pytest.approx(1.0, rel=1e-9, abs=0)
     assert np.allclose(data["a"], 0.9 + 0.4 * np.sin(2 * np.pi * 1e9 * t), atol=1e-6)
     assert data["b"][-1] < data["a"].max()
 
@@ -114,47 +114,14 @@ def test_crossings_rejects_bad_input():
 
 def test_frequency_of_a_sine():
     t, v = sine(F_OSC)
-    assert measure.frequency(t, v, 0.9) == pytest.approx(F_OSC, rel=1e-4)
-    assert measure.frequency(t, v, 0.9, start=10 / F_OSC) == pytest.approx(F_OSC, rel=1e-4)
-
-
-def test_periods_after_start():
-    t = np.linspace(0, 10e-9, 10001)
-    v = np.where((t % 2e-9) < 1e-9, 0.0, 1.8)
-    v[t >= 6e-9] = np.where((t[t >= 6e-9] % 1e-9) < 0.5e-9, 0.0, 1.8)
-    late = measure.periods(t, v, 0.9, start=6.2e-9)
-    assert np.allclose(late, 1e-9, rtol=1e-3)
-    early = measure.periods(t, v, 0.9)
-    assert early[0] == pytest.approx(2e-9, rel=1e-3)
+    assert measure.frequency(t, v, 0.9) == pytest.approx(F_OSC, rel=1e-4, abs=0)
+    assert measure.frequency(t, v, 0.9, start=10 / F_OSC) == pytest.approx(F_OSC, rel=1e-4, abs=0)
 
 
 def test_frequency_needs_two_edges():
     t, v = sine(F_OSC, cycles=3)
     with pytest.raises(ValueError, match="at least 2"):
         measure.frequency(t, v, 0.9, start=2.5 / F_OSC)
-
-
-# ------------------------------------------------------------------------------
-# Pulse width
-# ------------------------------------------------------------------------------
-
-def square(duty, period=1e-9, cycles=20, steps=1000):
-    index = np.arange(cycles * steps + 1)
-    return index * (period / steps), np.where(index % steps < duty * steps, 1.8, 0.0)
-
-
-@pytest.mark.parametrize("duty", [0.4, 0.6])
-def test_min_pulse_pct_finds_either_narrow_half(duty):
-    t, v = square(duty)
-    assert measure.min_pulse_pct(t, v, 0.9) == pytest.approx(40.0, abs=0.2)
-
-
-def test_min_pulse_pct_finds_one_short_pulse():
-    t, v = square(0.5)
-    runt = (t >= 10.0e-9) & (t < 10.2e-9)
-    v[(t >= 10.2e-9) & (t < 10.5e-9)] = 0.0
-    v[runt] = 1.8
-    assert measure.min_pulse_pct(t, v, 0.9) == pytest.approx(20.0, abs=0.3)
 
 
 # ------------------------------------------------------------------------------
@@ -301,7 +268,7 @@ def test_locked_reports_the_sign_of_a_frequency_error(ppm):
     reference, divider = lock_edges(ppm=ppm, wobble=0.0)
     verdict = judge(reference, divider, cycles=200, tolerance=1e-9, ppm=10)
     assert not verdict.locked
-    assert verdict.frequency_error_ppm == pytest.approx(ppm, rel=1e-3)
+    assert verdict.frequency_error_ppm == pytest.approx(ppm, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("spread, expected", [(0.75e-9, True), (0.80e-9, False)])
@@ -309,7 +276,7 @@ def test_locked_reports_the_sign_of_a_frequency_error(ppm):
 def test_locked_spread_on_both_sides_of_its_bound(spread, expected, ppm):
     reference, divider = pattern_edges(OFFSET, spread, ppm=ppm)
     verdict = judge(reference, divider)
-    assert abs(verdict.frequency_error_ppm) == pytest.approx(20.0, rel=1e-6)
+    assert verdict.frequency_error_ppm == pytest.approx(ppm, rel=1e-6, abs=0)
     assert abs(verdict.phase_spread_s - 0.8e-9) < 0.05e-9
     assert (verdict.phase_spread_s <= 0.8e-9) == expected
     assert verdict.locked == expected
@@ -350,8 +317,8 @@ def test_locked_rejects_bad_input():
 
 
 def test_lock_offset_is_the_bleed_charge_over_the_pump():
-    assert measure.lock_offset(10e-6, 100e-6, 1e-8) == pytest.approx(1e-9, rel=1e-12)
-    assert measure.lock_offset(12e-6, 96e-6, 1e-8) == pytest.approx(1.25e-9, rel=1e-12)
+    assert measure.lock_offset(10e-6, 100e-6, 1e-8) * 1e9 == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert measure.lock_offset(12e-6, 96e-6, 1e-8) * 1e9 == pytest.approx(1.25, rel=1e-12, abs=0)
     for bad in [(0.0, 100e-6, 1e-8), (10e-6, -100e-6, 1e-8), (10e-6, 100e-6, np.nan)]:
         with pytest.raises(ValueError, match="positive"):
             measure.lock_offset(*bad)
@@ -416,6 +383,64 @@ def test_correction_early_divider_draws_charge_out():
     assert np.all(verdict.charge_c < 0)
 
 
+UP_A, DOWN_A = 120e-6, 80e-6
+MIXED = STEP * np.round(np.array([1.6, -1.4, 1.2, -1.1, 0.9, -0.8, 0.7, -0.6, 1.1, -1.3]) * 1e-9 / STEP)
+
+
+def unequal_record(errors, up=UP_A, down=DOWN_A):
+    """Pump pulses of up for a late divider and down for an early one, and
+    the bleed always, so every cycle's net charge is its own current times
+    its error from the lock offset."""
+    reference = FIRST + PERIOD * np.arange(len(errors))
+    divider = reference + OFFSET + np.asarray(errors)
+    t = STEP * np.arange(int(round((reference[-1] + PERIOD) / STEP)) + 1)
+    current = np.full(t.size, -BLEED)
+    for ref, div, error in zip(reference, divider, errors):
+        current_a = up if error > 0 else down
+        # the pulse carries the bleed's 100 fC as well as the correction
+        pulse = (current_a * error + BLEED * PERIOD) / (OFFSET + error)
+        first, last = sorted((int(round(ref / STEP)), int(round(div / STEP))))
+        current[first:last] += pulse * np.sign(div - ref)
+    return reference, divider, t, current
+
+
+def test_correction_with_unequal_up_and_down_currents():
+    reference, divider, t, current = unequal_record(MIXED)
+    lengths, moduli = counts()
+    verdict = measure.correction(reference, divider, PERIOD, t, current, lengths, moduli,
+                                 OFFSET, UP_A, DOWN_A)
+    assert verdict.passed and verdict.cycles_judged == 10
+    assert (verdict.ratio_min, verdict.ratio_max) == pytest.approx((1.0, 1.0), rel=0, abs=2e-3)
+    # late cycles carry +120 uA x error, early ones -80 uA x error, in fC
+    expected_fc = np.where(MIXED > 0, UP_A, DOWN_A) * MIXED * 1e15
+    assert np.allclose(verdict.charge_c * 1e15, expected_fc, rtol=2e-3, atol=0)
+    assert verdict.charge_c[0] * 1e15 == pytest.approx(192.0, rel=2e-3, abs=0)
+    assert verdict.charge_c[1] * 1e15 == pytest.approx(-112.0, rel=2e-3, abs=0)
+
+
+def test_correction_with_the_currents_swapped_misreads_every_cycle():
+    # up and down given the wrong way round read 120/80 and 80/120
+    reference, divider, t, current = unequal_record(MIXED)
+    lengths, moduli = counts()
+    verdict = measure.correction(reference, divider, PERIOD, t, current, lengths, moduli,
+                                 OFFSET, DOWN_A, UP_A)
+    assert verdict.ratio_min == pytest.approx(80 / 120, rel=2e-3, abs=0)
+    assert verdict.ratio_max == pytest.approx(120 / 80, rel=2e-3, abs=0)
+
+
+@pytest.mark.parametrize("up, passed", [(235e-6, True), (250e-6, False), (61e-6, True),
+                                        (59e-6, False)])
+def test_correction_bound_applies_to_the_up_cycles_alone(up, passed):
+    # late cycles carry 120 uA x error against a claimed up current, early
+    # ones exactly the down current, so only the up ratio moves
+    reference, divider, t, current = unequal_record(MIXED)
+    lengths, moduli = counts()
+    verdict = measure.correction(reference, divider, PERIOD, t, current, lengths, moduli,
+                                 OFFSET, up, DOWN_A)
+    assert verdict.passed == passed
+    assert min(verdict.ratio_min, 1.0) == pytest.approx(min(UP_A / up, 1.0), rel=3e-3, abs=0)
+
+
 def test_correction_fails_a_dead_pump():
     reference, divider, t, _ = correction_record(falling_errors())
     verdict = verdict_of(reference, divider, t, np.zeros(t.size))
@@ -444,7 +469,7 @@ def test_correction_charge_within_a_factor_of_two(scale, expected):
     for ref, div, gain in zip(reference, divider, pulse):
         current[int(round(ref / STEP)):int(round(div / STEP))] += gain * ICP
     verdict = verdict_of(reference, divider, t, current)
-    assert verdict.ratio_min == pytest.approx(scale, rel=0.01)
+    assert verdict.ratio_min == pytest.approx(scale, rel=0.01, abs=0)
     assert verdict.passed == expected
 
 
@@ -523,35 +548,16 @@ def test_correction_rejects_bad_input():
 
 def test_cycle_charges_of_a_known_current():
     t = np.linspace(0, 50e-9, 5001)
-    current = np.where((t >= 20e-9) & (t < 21.5e-9), 1e-4, 0.0) - 1e-5
+    # 150 samples of 100 uA from 20 ns: the piecewise-linear pulse holds
+    # 150 fC, less 100 fC of bleed, then the bleed alone
+    current = np.where((t >= 19.995e-9) & (t < 21.495e-9), 1e-4, 0.0) - 1e-5
     charges = measure.cycle_charges(t, current, [20e-9, 30e-9], PERIOD)
-    assert charges == pytest.approx([1.5e-13 - 1e-13, -1e-13], rel=1e-3)
+    assert charges * 1e15 == pytest.approx([50.0, -100.0], rel=1e-3, abs=0)
 
 
 # ------------------------------------------------------------------------------
-# Worst of a set
+# Band overlap
 # ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("values, pick, expected", [
-    ([3.0, 1.0, 2.0], "min", (1, 1.0)),
-    ([1.0, 3.0, 2.0], "min", (0, 1.0)),
-    ([2.0, 3.0, 1.0], "max", (1, 3.0)),
-    ([3.0, 1.0, 2.0], "max", (0, 3.0)),
-])
-def test_worst_in_both_orders(values, pick, expected):
-    assert measure.worst(values, pick) == expected
-    reversed_index = len(values) - 1 - expected[0]
-    assert measure.worst(values[::-1], pick) == (reversed_index, expected[1])
-
-
-def test_worst_rejects_bad_input():
-    with pytest.raises(ValueError, match="no values"):
-        measure.worst([], "min")
-    with pytest.raises(ValueError, match="NaN"):
-        measure.worst([1.0, np.nan], "max")
-    with pytest.raises(ValueError, match="pick"):
-        measure.worst([1.0], "mean")
-
 
 def bands(overlaps, step=30e6, top=3.25e9):
     centres = top - step * np.arange(len(overlaps) + 1)
@@ -563,21 +569,27 @@ def bands(overlaps, step=30e6, top=3.25e9):
 
 def test_band_overlap_known_values():
     f_low, f_high = bands([50.0, 20.0, 40.0])
-    assert np.allclose(measure.band_overlap_pct(f_low, f_high), [50.0, 20.0, 40.0])
+    assert np.allclose(measure.band_overlap_pct(f_low, f_high), [50.0, 20.0, 40.0], rtol=0,
+                       atol=1e-9)
 
 
-@pytest.mark.parametrize("overlaps, index", [([50.0, 20.0, 40.0], 1), ([40.0, 20.0, 50.0], 1),
-                                             ([15.0, 30.0, 45.0], 0), ([45.0, 30.0, 15.0], 2)])
-def test_overlap_min_in_both_orders(overlaps, index):
+@pytest.mark.parametrize("overlaps", [[50.0, 20.0, 40.0], [40.0, 20.0, 50.0], [15.0, 30.0, 45.0],
+                                      [45.0, 30.0, 15.0]])
+def test_band_overlap_in_both_code_orders(overlaps):
+    # band 0 highest, or the codes given the other way round
     f_low, f_high = bands(overlaps)
-    assert measure.overlap_min(f_low, f_high) == pytest.approx((index, overlaps[index]))
-    flipped = measure.overlap_min(f_low[::-1], f_high[::-1])
-    assert flipped == pytest.approx((len(overlaps) - 1 - index, overlaps[index]))
+    assert np.allclose(measure.band_overlap_pct(f_low, f_high), overlaps, rtol=0, atol=1e-9)
+    assert np.allclose(measure.band_overlap_pct(f_low[::-1], f_high[::-1]), overlaps[::-1],
+                       rtol=0, atol=1e-9)
 
 
 def test_band_overlap_reports_a_gap_as_negative():
     f_low, f_high = bands([30.0, -10.0])
-    assert measure.overlap_min(f_low, f_high) == pytest.approx((1, -10.0))
+    assert np.allclose(measure.band_overlap_pct(f_low, f_high), [30.0, -10.0], rtol=0, atol=1e-9)
+    # a step of 30 MHz with the lower band's top 3 MHz under the upper band's bottom
+    f_low = np.array([3.215e9, 3.188e9])
+    f_high = np.array([3.245e9, 3.212e9])
+    assert measure.band_overlap_pct(f_low, f_high) == pytest.approx([-10.0], rel=0, abs=1e-9)
 
 
 def test_band_overlap_rejects_bad_input():
@@ -590,7 +602,10 @@ def test_band_overlap_rejects_bad_input():
 def test_trapezoid_slowing_fixed_step():
     t = np.arange(0, 10e-9, 6e-12)
     w = 2 * np.pi * 3e9
-    assert measure.trapezoid_slowing(t, 0, 10e-9, 3e9) == pytest.approx((w * 6e-12) ** 2 / 12, rel=1e-9)
+    assert measure.trapezoid_slowing(t, 0, 10e-9, 3e9) == pytest.approx((w * 6e-12) ** 2 / 12, rel=1e-9,
+                                                                   abs=0)
+    # (2 pi 3 GHz x 6 ps)^2 / 12 = 1066 ppm
+    assert measure.trapezoid_slowing(t, 0, 10e-9, 3e9) * 1e6 == pytest.approx(1065.9, rel=0, abs=0.1)
 
 
 def test_trapezoid_slowing_weights_long_steps():
