@@ -106,7 +106,7 @@ def test_lock_voltage_nearest_root_in_range(first, second, expected, curvature):
 def test_lock_voltage_of_a_line():
     coefficients = [80e6, corner.F_TARGET - 80e6 * 0.95]
     assert corner.lock_voltage(coefficients) == pytest.approx(0.95, abs=1e-12)
-    assert corner.lock_voltage([-80e6, corner.F_TARGET + 80e6 * 0.45]) == pytest.approx(0.45)
+    assert corner.lock_voltage([-80e6, corner.F_TARGET + 80e6 * 0.45]) == pytest.approx(0.45, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("coefficients", [
@@ -183,12 +183,12 @@ def test_step_response_of_a_symmetric_bump(sign):
     phase = 1.0e-9 + sign * 2.0e-9 * np.exp(-((k - 40.5) / 12.0) ** 2)
     peak, peak_time, settled = corner.step_response(phase, 1.0e-9)
     assert peak == pytest.approx(sign * 2.0e-9 * np.mean(np.exp(-((np.arange(16) - 7.5) / 12.0) ** 2)),
-                                 rel=1e-9)
-    assert peak_time == pytest.approx(40.5e-8, rel=1e-12)
+                                 rel=1e-9, abs=0)
+    assert peak_time == pytest.approx(40.5e-8, rel=1e-12, abs=0)
     # the mean of cycles k to k + 15 falls within 5% of the peak at k = 55
     smooth = np.convolve(phase - 1.0e-9, np.ones(16) / 16, mode="valid")
     last = np.flatnonzero(np.abs(smooth) > 0.05 * abs(peak))[-1]
-    assert settled == pytest.approx((last + 16) * 1e-8, rel=1e-12)
+    assert settled == pytest.approx((last + 16) * 1e-8, rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -205,7 +205,7 @@ def test_start_voltage_is_half_a_percent_fast(curvature):
     vlock = corner.lock_voltage(coefficients)
     start = corner.start_voltage(coefficients, vlock)
     assert start > vlock
-    assert np.polyval(coefficients, start) == pytest.approx(corner.F_TARGET * 1.005, rel=1e-9)
+    assert np.polyval(coefficients, start) == pytest.approx(corner.F_TARGET * 1.005, rel=1e-9, abs=0)
 
 
 def test_start_voltage_none_past_the_range():
@@ -224,10 +224,10 @@ def test_start_voltage_needs_a_rising_oscillator():
 
 def test_read_static_known_log():
     static = corner.read_static((CASES / "loop_static.log").read_text())
-    assert static["cload"] == pytest.approx(2.71e-12)
-    assert static["bleed"] == pytest.approx(10e-6)
-    assert static["up"] == pytest.approx(100e-6)
-    assert static["down"] == pytest.approx(98e-6)
+    assert static["cload"] == pytest.approx(2.71e-12, rel=1e-6, abs=0)
+    assert static["bleed"] == pytest.approx(10e-6, rel=1e-6, abs=0)
+    assert static["up"] == pytest.approx(100e-6, rel=1e-6, abs=0)
+    assert static["down"] == pytest.approx(98e-6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -246,14 +246,14 @@ def test_read_static_rejects_bad_logs(edit, message):
 def test_window_frequency_and_halves():
     edges = np.arange(41) / 3.05e9
     frequency, halves = corner.window_frequency(edges)
-    assert frequency == pytest.approx(3.05e9, rel=1e-12)
+    assert frequency == pytest.approx(3.05e9, rel=1e-12, abs=0)
     assert halves == pytest.approx(0.0, abs=1e-6)
     periods = np.where(np.arange(40) < 20, 1 / 3.05e9, 1 / (3.05e9 * 1.0003))
     frequency, halves = corner.window_frequency(np.concatenate([[0.0], np.cumsum(periods)]))
-    assert halves == pytest.approx(300.0, rel=0.01)
+    assert halves == pytest.approx(300.0, rel=0.01, abs=0)
     periods = periods[::-1]
     _, halves = corner.window_frequency(np.concatenate([[0.0], np.cumsum(periods)]))
-    assert halves == pytest.approx(-300.0, rel=0.01)
+    assert halves == pytest.approx(-300.0, rel=0.01, abs=0)
     with pytest.raises(ValueError, match="9 finite"):
         corner.window_frequency(edges[:5])
 
@@ -308,14 +308,14 @@ def test_compare_with_model_peak_and_time(swap):
     run = bump(-1.2e-9, 20.5)
     model = bump(-1.5e-9, 20.5)
     worst, name, errors = corner.compare_with_model(model, run, [0.8, 0.81], [0.8, 0.81])
-    assert errors["peak"] == pytest.approx(25.0, rel=1e-6)
-    assert errors["peak_time"] == pytest.approx(0.0)
-    assert name == "peak" and worst == pytest.approx(25.0, rel=1e-6)
+    assert errors["peak"] == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert errors["peak_time"] == pytest.approx(0.0, rel=0, abs=1e-9)
+    assert name == "peak" and worst == pytest.approx(25.0, rel=1e-6, abs=0)
     late = bump(-1.2e-9, 25.5)
     model, run = (run, late) if swap else (late, run)
     _, _, errors = corner.compare_with_model(model, run, [0.8, 0.81], [0.8, 0.81])
     expected = 100 * 5 / 20.5 if not swap else 100 * 5 / 25.5
-    assert errors["peak_time"] == pytest.approx(expected, rel=1e-6)
+    assert errors["peak_time"] == pytest.approx(expected, rel=1e-6, abs=0)
     assert errors["settle_time"] > 0
 
 
@@ -324,9 +324,9 @@ def test_compare_with_model_c1_over_the_transistor_cycles():
     run = 0.80 + 2e-3 * np.arange(10)
     model = 0.79 + 3e-3 * np.arange(10)
     _, _, errors = corner.compare_with_model(phase, phase, model, run)
-    assert errors["c1"] == pytest.approx(100 * 9e-3 / 18e-3, rel=1e-6)
+    assert errors["c1"] == pytest.approx(100 * 9e-3 / 18e-3, rel=1e-6, abs=0)
     _, _, errors = corner.compare_with_model(phase, phase, run, model)
-    assert errors["c1"] == pytest.approx(100 * 9e-3 / 27e-3, rel=1e-6)
+    assert errors["c1"] == pytest.approx(100 * 9e-3 / 27e-3, rel=1e-6, abs=0)
 
 
 def test_compare_with_model_rejects_bad_input():

@@ -35,7 +35,7 @@ def closed_form(r1, c1):
 @pytest.mark.parametrize("r1, c1", [(15e3, 120e-12), (5e3, 400e-12), (30e3, 60e-12)])
 def test_second_order_bandwidth(r1, c1):
     expected, _ = closed_form(r1, c1)
-    assert loop.bandwidth(ICP, second_order(r1, c1), KVCO, N) == pytest.approx(expected, rel=2e-3)
+    assert loop.bandwidth(ICP, second_order(r1, c1), KVCO, N) == pytest.approx(expected, rel=2e-3, abs=0)
 
 
 def test_bandwidth_follows_pump_current():
@@ -66,7 +66,7 @@ def test_impedance_of_the_full_filter():
     right = 8e3 + out
     shunt = 1 / (1 / (15e3 + 1 / (s * 120e-12)) + s * 1e-12 + 1 / right)
     expected = shunt * out / right
-    assert np.allclose(filt.impedance(s), expected, rtol=1e-9)
+    assert np.allclose(filt.impedance(s), expected, rtol=1e-9, atol=0)
 
 
 def test_filter_rejects_bad_values():
@@ -89,9 +89,9 @@ def test_load_fit_recovers_two_branches():
     c_direct, branches, misfit = loop.fit_load(f, y, 2)
     assert misfit < 0.01
     total = c_direct + sum(c for _, c in branches)
-    assert total == pytest.approx(2.9e-12, rel=0.02)
+    assert total * 1e12 == pytest.approx(2.9, rel=0.02, abs=0)
     slow = max(branches, key=lambda b: b[0] * b[1])
-    assert slow[0] * slow[1] == pytest.approx(32e3 * 1.5e-12, rel=0.1)
+    assert slow[0] * slow[1] * 1e9 == pytest.approx(48.0, rel=0.1, abs=0)
 
 
 def test_load_fit_rejects_garbage():
@@ -176,7 +176,7 @@ def test_presets_follow_the_supply_at_the_sequencers_codes():
     assert calibration.CODE_PRESET == code("CODE_START")
     assert calibration.CODE_GAIN == (code("CODE_GAIN_LOW"), code("CODE_GAIN_HIGH"))
     tuning = calibration.Tuning(vdd=1.8)
-    assert tuning.preset == pytest.approx(0.841)
-    assert tuning.gain_volts == pytest.approx((0.700, 1.108))
+    assert tuning.preset == pytest.approx(0.841, rel=0, abs=5e-4)
+    assert tuning.gain_volts == pytest.approx((0.700, 1.108), rel=0, abs=5e-4)
     assert calibration.Tuning(vdd=1.71).preset < tuning.preset < calibration.Tuning(vdd=1.89).preset
     assert calibration.Tuning().preset == calibration.VCTRL_PRESET

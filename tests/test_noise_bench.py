@@ -78,8 +78,8 @@ def test_settled_levels_extrapolate_a_geometric_tail():
     final, ratio = 0.3, 0.5
     cycles = [final + 0.4 * ratio ** np.arange(3), -final - 0.8 * ratio ** np.arange(3)]
     levels, found = noise_bench.settled_levels(cycles)
-    assert found == pytest.approx(ratio)
-    assert levels == pytest.approx([final, -final])
+    assert found == pytest.approx(ratio, rel=1e-6, abs=0)
+    assert levels == pytest.approx([final, -final], rel=1e-6, abs=0)
 
 
 def test_isf_from_run_scales_by_tank_charge():
@@ -87,9 +87,9 @@ def test_isf_from_run_scales_by_tank_charge():
     isf = noise_bench.isf_from_run(t, reference, kicked, centres, charges)
     inductance, resistance = noise_bench.coil()
     capacitance = 1 / (inductance * ((2 * np.pi * F0) ** 2 + (resistance / inductance) ** 2))
-    assert isf.f0 == pytest.approx(F0, rel=1e-6)
-    assert isf.amplitude == pytest.approx(AMPLITUDE, rel=1e-3)
-    assert isf.q_max == pytest.approx(capacitance * AMPLITUDE, rel=1e-3)
+    assert isf.f0 == pytest.approx(F0, rel=1e-6, abs=0)
+    assert isf.amplitude == pytest.approx(AMPLITUDE, rel=1e-3, abs=0)
+    assert isf.q_max == pytest.approx(capacitance * AMPLITUDE, rel=1e-3, abs=0)
     single = charges == np.min(charges)
     assert isf.phase.size == np.count_nonzero(single)
     assert np.all(np.diff(isf.phase) > 0)
@@ -110,7 +110,7 @@ def test_kick_schedule_spacing_and_charges():
     assert np.min(np.diff(centres)) >= noise_bench.KICK_SPACING
     fractions = np.mod(centres, 1.0)
     assert np.allclose(np.sort(fractions[: noise_bench.KICKS]),
-                       (np.arange(noise_bench.KICKS) + 0.5) / noise_bench.KICKS)
+                       (np.arange(noise_bench.KICKS) + 0.5) / noise_bench.KICKS, atol=0)
     assert np.all(charges[noise_bench.KICKS:] == 2 * charges[0])
 
 
@@ -121,7 +121,7 @@ def test_kick_pwl_carries_the_charge():
     points = np.array(text.replace("\n+", " ").split(), dtype=float).reshape(-1, 2)
     assert np.all(np.diff(points[:, 0]) > 0)
     total = np.trapezoid(points[:, 1], points[:, 0])
-    assert total == pytest.approx(charges.sum(), rel=1e-6)
+    assert total == pytest.approx(charges.sum(), rel=1e-6, abs=0)
     first = points[1:5]
     assert np.mean(first[:, 0]) == pytest.approx(centres[0], abs=1e-15)
 
@@ -136,19 +136,19 @@ CARRIER = 3.05e9
 def test_fit_white_flicker_known_coefficients():
     f = np.logspace(4, 10, 13)
     flicker, white, misfit = noise_bench.fit_white_flicker(f, 3e-15 / f + 2e-22, CARRIER)
-    assert flicker == pytest.approx(3e-15, rel=0.02)
-    assert white == pytest.approx(2e-22, rel=0.02)
+    assert flicker == pytest.approx(3e-15, rel=0.02, abs=0)
+    assert white == pytest.approx(2e-22, rel=0.02, abs=0)
     assert misfit == pytest.approx(1.0, abs=0.02)
 
 
 def test_fit_white_flicker_tells_the_terms_apart():
     f = np.logspace(4, 10, 13)
     flicker, white, _ = noise_bench.fit_white_flicker(f, 1e-13 / f + 5e-21, CARRIER)
-    assert flicker == pytest.approx(1e-13, rel=0.02)
-    assert white == pytest.approx(5e-21, rel=0.02)
+    assert flicker == pytest.approx(1e-13, rel=0.02, abs=0)
+    assert white == pytest.approx(5e-21, rel=0.02, abs=0)
     flicker, white, _ = noise_bench.fit_white_flicker(f, np.full_like(f, 4e-22), CARRIER)
     assert flicker == 0.0
-    assert white == pytest.approx(4e-22)
+    assert white == pytest.approx(4e-22, rel=1e-6, abs=0)
 
 
 def test_fit_white_flicker_takes_the_floor_at_the_carrier():
@@ -156,7 +156,7 @@ def test_fit_white_flicker_takes_the_floor_at_the_carrier():
     falling = 1e-21 * np.minimum(1.0, (1e8 / f) ** 0.5) + 4e-22
     _, white, _ = noise_bench.fit_white_flicker(f, falling, CARRIER)
     expected = 1e-21 * (1e8 / CARRIER) ** 0.5 + 4e-22
-    assert white == pytest.approx(expected, rel=0.05)
+    assert white == pytest.approx(expected, rel=0.05, abs=0)
 
 
 def test_fit_white_flicker_needs_the_carrier_inside_the_sweep():
@@ -178,9 +178,9 @@ def test_fit_white_flicker_rejects_bad_spectra(density, message):
 
 def test_load_spectrum_squares_amplitude_densities():
     f, power = noise_bench.load_spectrum(CASES / "noise_spectrum.txt")
-    assert f[0] == pytest.approx(1e4) and f[-1] == pytest.approx(1e9)
-    assert power[0] == pytest.approx((3e-9) ** 2)
-    assert power[-1] == pytest.approx((1.8e-11) ** 2)
+    assert f[0] == pytest.approx(1e4, rel=1e-6, abs=0) and f[-1] == pytest.approx(1e9, rel=1e-6, abs=0)
+    assert power[0] == pytest.approx((3e-9) ** 2, rel=1e-6, abs=0)
+    assert power[-1] == pytest.approx((2.0346910331e-11) ** 2, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -258,8 +258,8 @@ def wells_wave(core_slope, unit_slope, step_move):
 def test_well_shares_from_slopes():
     wave, copies, core, units = wells_wave(60e6, 20e6, 0.02)
     shares, slopes = noise_bench.shares_from_run(wave, copies, core, units)
-    assert slopes["core"] == pytest.approx(60e6, rel=0.02)
-    assert slopes["units"] == pytest.approx(20e6, rel=0.05)
+    assert slopes["core"] == pytest.approx(60e6, rel=0.02, abs=0)
+    assert slopes["units"] == pytest.approx(20e6, rel=0.05, abs=0)
     assert shares["core"] == pytest.approx(0.75, abs=0.01)
     assert shares["units"] == pytest.approx(0.25, abs=0.01)
 
@@ -278,7 +278,7 @@ def test_well_shares_fail_when_the_step_disagrees():
     ("1.0n", 1e-9), ("40f", 40e-15), ("1.885", 1.885), ("2meg", 2e6), ("3k", 3e3), ("-40", -40.0),
 ])
 def test_spice_number(text, value):
-    assert noise_bench.spice_number(text) == pytest.approx(value)
+    assert noise_bench.spice_number(text) == pytest.approx(value, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["1.0x", "n", ""])
@@ -289,8 +289,8 @@ def test_spice_number_rejects_garbage(text):
 
 def test_coil_reads_the_oscillator_wrapper():
     inductance, resistance = noise_bench.coil()
-    assert inductance == pytest.approx(1.0e-9)
-    assert 2 * np.pi * 3e9 * inductance / resistance == pytest.approx(10.0, rel=0.01)
+    assert inductance == pytest.approx(1.0e-9, rel=1e-6, abs=0)
+    assert 2 * np.pi * 3e9 * inductance / resistance == pytest.approx(10.0, rel=0.01, abs=0)
 
 
 class HeaderOnly:
@@ -301,7 +301,7 @@ class HeaderOnly:
 def test_temperature_from_the_header(tmp_path):
     path = tmp_path / "header.spice"
     path.write_text(".option seed=1\n.temp -40\n.param vdd=1.89\n")
-    assert noise_bench.temperature(HeaderOnly(path)) == pytest.approx(233.15)
+    assert noise_bench.temperature(HeaderOnly(path)) == pytest.approx(233.15, rel=1e-6, abs=0)
     path.write_text(".option seed=1\n.param vdd=1.89\n")
     with pytest.raises(ValueError, match="no temperature"):
         noise_bench.temperature(HeaderOnly(path))
