@@ -274,6 +274,25 @@ def lock_point(curves, pick):
     return vlock, float(np.polyval(np.polyder(coefficients), vlock))
 
 
+def loop_spread(figures, locks, pump, filters):
+    """Least and greatest bandwidth, greatest peaking and the span of the
+    gain over the lock point of every ratio, each with its own pump
+    currents and varactor load."""
+    widths, peaks = [], []
+    for ratio, (p, v, k) in locks.items():
+        up_r, down_r, _ = pump.at(v)
+        gain_icp = 0.5 * (up_r + down_r)
+        f_band = filters[(p.band, p.group)]
+        widths.append(loop.bandwidth(gain_icp, f_band, k, ratio))
+        peaks.append(loop.peaking_db(gain_icp, f_band, k, ratio))
+    figures["bw_min_mhz"] = min(widths) / 1e6
+    figures["bw_max_mhz"] = max(widths) / 1e6
+    figures["peaking_db"] = max(peaks)
+    kvcos = [k for _, _, k in locks.values()]
+    figures["kvco_min_mhzv"] = min(kvcos) / 1e6
+    figures["kvco_max_mhzv"] = max(kvcos) / 1e6
+
+
 def start_noise(corner, pool, jobs):
     """Submit the noise runs of the noise point as soon as its curve is
     known, so that they overlap the remaining oscillator points."""
@@ -342,19 +361,7 @@ def main_figures(corner, figures, notes, sampled, pool=None, noise_jobs=None):
 
     # ---- bandwidth and peaking over every ratio
     if not sampled:
-        widths, peaks = [], []
-        for ratio, (p, v, k) in locks.items():
-            up_r, down_r, _ = pump.at(v)
-            gain_icp = 0.5 * (up_r + down_r)
-            f_band = filters[(p.band, p.group)]
-            widths.append(loop.bandwidth(gain_icp, f_band, k, ratio))
-            peaks.append(loop.peaking_db(gain_icp, f_band, k, ratio))
-        figures["bw_min_mhz"] = min(widths) / 1e6
-        figures["bw_max_mhz"] = max(widths) / 1e6
-        figures["peaking_db"] = max(peaks)
-        kvcos = [k for _, _, k in locks.values()]
-        figures["kvco_min_mhzv"] = min(kvcos) / 1e6
-        figures["kvco_max_mhzv"] = max(kvcos) / 1e6
+        loop_spread(figures, locks, pump, filters)
         figures["bw_noise_mhz"] = loop.bandwidth(icp, filt, kvco, N_NOISE) / 1e6
 
     # ---- fractional spurs
