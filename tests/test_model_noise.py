@@ -282,6 +282,17 @@ def test_pump_noise_referred_through_two_pi_over_icp():
     assert 10 * np.log10(spectra["pump"][0]) == pytest.approx(-114.35, rel=0, abs=0.01)
 
 
+def test_log_interp_is_exact_on_its_points_and_floors_a_zero():
+    f_known = np.array([1e3, 1e5, 1e7])
+    values = np.array([1e-20, 1e-22, 0.0])
+    found = noise.log_interp(np.array([1e3, 1e4, 1e5]), f_known, values, "case")
+    assert 10 * np.log10(found) == pytest.approx([-200.0, -210.0, -220.0], rel=0, abs=1e-9)
+    # a zero is taken as 30 decades below the largest value (-500 dB), so
+    # halfway from -220 dB in log frequency it reads -360 dB
+    halfway = noise.log_interp(np.array([1e6]), f_known, values, "case")[0]
+    assert 10 * np.log10(halfway) == pytest.approx(-360.0, rel=0, abs=1e-6)
+
+
 def test_pump_slow_noise_weighted_by_duty_squared():
     # source noise only below 20 MHz: nothing folds back to 1 MHz
     spectrum = SimpleNamespace(f=np.array([1e3, 2e7, 2.1e7, 1e9]),

@@ -226,6 +226,17 @@ def test_spur_of_a_tone_on_its_bin(amplitude, expected_dbc):
     assert where == pytest.approx(300 * F_REF / 8192, rel=0, abs=1e-6)
 
 
+@pytest.mark.parametrize("drift", [40.0, -40.0])
+def test_spur_of_a_tone_on_a_phase_ramp(drift):
+    # a frequency error ramps the phase by 40 rad over the record; the fitted
+    # line comes out before the window, so the -60 dBc tone still reads
+    k = np.arange(8192)
+    phase = drift * k / k.size + 2e-3 * np.cos(2 * np.pi * 300 * k / 8192 + 0.3)
+    level, where = spurs.tone_dbc(phase)
+    assert level == pytest.approx(-60.0, rel=0, abs=0.05)
+    assert where == pytest.approx(300 * F_REF / 8192, rel=0, abs=1e-6)
+
+
 TONES = [(0.02, 0.011), (0.006, 0.2), (0.002, 0.37)]
 
 
