@@ -329,6 +329,19 @@ def test_compare_with_model_c1_over_the_transistor_cycles():
     assert errors["c1"] == pytest.approx(100 * 9e-3 / 27e-3, rel=1e-6, abs=0)
 
 
+@pytest.mark.parametrize("model_slope, worst_name, worst_pct", [(3e-3, "c1", 50.0),
+                                                                  (2.2e-3, "peak", 25.0)])
+def test_compare_with_model_names_the_largest_error(model_slope, worst_name, worst_pct):
+    # peak 25% off, C1 step 50% or 10% off, peak and settling times unchanged
+    run = bump(-1.2e-9, 20.5)
+    model = bump(-1.5e-9, 20.5)
+    worst, name, errors = corner.compare_with_model(model, run, 0.79 + model_slope * np.arange(10),
+                                                    0.80 + 2e-3 * np.arange(10))
+    assert errors["peak"] == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert errors["c1"] == pytest.approx(100 * 9 * (model_slope - 2e-3) / 18e-3, rel=1e-6, abs=0)
+    assert (name, worst) == (worst_name, pytest.approx(worst_pct, rel=1e-6, abs=0))
+
+
 def test_compare_with_model_rejects_bad_input():
     phase = bump(-1.2e-9, 20.5)
     c1 = 0.8 + 1e-3 * np.arange(10)
