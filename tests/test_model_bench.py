@@ -58,8 +58,9 @@ def patch_blocks(patch, pump):
 
 @pytest.fixture(scope="module")
 def flow(tmp_path_factory):
-    """One run of the whole flow on synthetic blocks: main figures with the
-    noise runs started early, relock, then noise."""
+    """One run of the flow on synthetic blocks: main figures with the noise
+    runs started early, then noise. Relock is stepped in the model's own
+    tests and its figures are taken from a stand-in here."""
     corner = SimpleNamespace(folder=tmp_path_factory.mktemp("model"), vdd=1.8, name="tt")
     spur_calls = []
     with pytest.MonkeyPatch.context() as patch:
@@ -80,11 +81,18 @@ def flow(tmp_path_factory):
         pool = model_bench.ThreadPoolExecutor(max_workers=2)
         state = model_bench.main_figures(corner, figures, notes, False, pool, jobs)
         main = dict(figures)
+        relock_calls = []
+
+        def relock(*arguments):
+            relock_calls.append(arguments)
+            return 3e-6, {(15e-3, 0.3e-9, 10e-6): 3e-6, (-15e-3, 0.3e-9, 10e-6): 2e-6}
+
+        patch.setattr(model_bench.relock, "relock", relock)
         model_bench.relock_figures(figures, state)
         model_bench.noise_figures(corner, figures, notes, state, pool, jobs)
         pool.shutdown()
     return SimpleNamespace(corner=corner, main=main, figures=figures, notes=notes,
-                           state=state, spur_calls=spur_calls)
+                           state=state, spur_calls=spur_calls, relock_calls=relock_calls)
 
 
 # ------------------------------------------------------------------------------
@@ -98,7 +106,17 @@ def test_flow_on_synthetic_blocks(flow):
     assert figures["icp_ua"] == pytest.approx(99.25, rel=1e-9, abs=0)
     assert figures["mismatch_pct"] == pytest.approx(1.5113, rel=0, abs=1e-4)
     assert -90 < figures["frac_spur_dbc"] < -20
-    assert 0 < figures["relock_us"] < 10
+
+
+def test_relock_runs_at_the_noise_point(flow):
+    (coefficients, vlock, up, down, bleed, overlap, leak, filt, moduli), = flow.relock_calls
+    pick = flow.state["pick"]
+    assert np.array_equal(coefficients, flow.state["curves"][(pick.band, pick.group)])
+    assert vlock == flow.state["vlock"] == flow.figures["vlock_v"]
+    assert (up, down, bleed, overlap, leak) == (UP, DOWN, BLEED, OVERLAP, -1e-12)
+    assert filt is FILTER
+    assert np.array_equal(moduli, mash.moduli(30, (1 << 23) + (1 << 12), 1500))
+    assert flow.figures["relock_us"] == pytest.approx(3.0, rel=1e-12, abs=0)
 
 
 def test_spur_cases_carry_the_pump_at_their_lock_point(flow):
@@ -149,6 +167,9 @@ def test_half_pump_lowers_the_bandwidth(flow, tmp_path):
     halved = {}
     with pytest.MonkeyPatch.context() as patch:
         patch_blocks(patch, flat_pump(50e-6, 49e-6))
+        patch.setattr(model_bench.spurs, "worst_spur",
+                      lambda filt, cases, overlap, **options: (-60.0, 0, np.full(len(cases), -60.0),
+                                                               np.ones(len(cases), dtype=bool)))
         model_bench.main_figures(corner, halved, [], sampled=False)
     assert halved["bw_min_mhz"] < 0.7 * flow.main["bw_min_mhz"]
 
