@@ -305,6 +305,16 @@ def test_locked_catches_a_missing_divider_edge():
     assert verdict.slipped and not verdict.locked
 
 
+def test_locked_catches_a_divider_edge_half_a_period_early():
+    # one edge 6 ns early: still the nearest to its own reference edge and
+    # used once, so only the half-period bound shows the slip
+    reference, divider = lock_edges(wobble=0.0)
+    divider[150] = reference[150] - 0.6 * PERIOD
+    verdict = judge(reference, divider, cycles=200, tolerance=10e-9, ppm=1e6)
+    assert np.array_equal(measure.nearest_pairs(reference, divider), np.arange(300))
+    assert verdict.slipped and not verdict.locked
+
+
 def test_locked_rejects_bad_input():
     reference, divider = lock_edges(cycles=50)
     with pytest.raises(ValueError, match="at least 200"):
