@@ -227,14 +227,16 @@ def test_spur_of_a_tone_on_its_bin(amplitude, expected_dbc):
 
 
 @pytest.mark.parametrize("drift", [40.0, -40.0])
-def test_spur_of_a_tone_on_a_phase_ramp(drift):
-    # a frequency error ramps the phase by 40 rad over the record; the fitted
-    # line comes out before the window, so the -60 dBc tone still reads
+@pytest.mark.parametrize("bin_, amplitude, expected_dbc", [(300, 2e-3, -60.0), (20, 2e-4, -80.0)])
+def test_spur_of_a_tone_on_a_phase_ramp(drift, bin_, amplitude, expected_dbc):
+    # A frequency error ramps the phase by 40 rad over the record. The fitted
+    # line comes out before the window, so a tone near the bottom of the
+    # spectrum still reads; the ramp's own leakage there is near -62 dBc.
     k = np.arange(8192)
-    phase = drift * k / k.size + 2e-3 * np.cos(2 * np.pi * 300 * k / 8192 + 0.3)
+    phase = drift * k / k.size + amplitude * np.cos(2 * np.pi * bin_ * k / 8192 + 0.3)
     level, where = spurs.tone_dbc(phase)
-    assert level == pytest.approx(-60.0, rel=0, abs=0.05)
-    assert where == pytest.approx(300 * F_REF / 8192, rel=0, abs=1e-6)
+    assert level == pytest.approx(expected_dbc, rel=0, abs=0.05)
+    assert where == pytest.approx(bin_ * F_REF / 8192, rel=0, abs=1e-6)
 
 
 TONES = [(0.02, 0.011), (0.006, 0.2), (0.002, 0.37)]
