@@ -231,7 +231,7 @@ def test_spur_of_a_tone_on_its_bin(amplitude, expected_dbc):
 def test_spur_of_a_tone_on_a_phase_ramp(drift, bin_, amplitude, expected_dbc):
     # A frequency error ramps the phase by 40 rad over the record. The fitted
     # line comes out before the window, so a tone near the bottom of the
-    # spectrum still reads; the ramp's own leakage there is near -62 dBc.
+    # spectrum still reads, where an 80 rad ramp left in reads -61.8 dBc.
     k = np.arange(8192)
     phase = drift * k / k.size + amplitude * np.cos(2 * np.pi * bin_ * k / 8192 + 0.3)
     level, where = spurs.tone_dbc(phase)
