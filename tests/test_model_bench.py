@@ -52,7 +52,7 @@ def patch_blocks(patch, pump):
     patch.setattr(model_bench, "oscillator_batch", batch)
     patch.setattr(model_bench, "pump_block", lambda corner: (pump, -1e-12, OVERLAP))
     patch.setattr(model_bench, "filter_block", lambda corner, b, g, v: (FILTER, 0.004))
-    patch.setattr(model_bench.spurs, "fractions", lambda: np.array([0.31, 0.0425]))
+    patch.setattr(model_bench.spurs, "fractions", lambda: np.array([0.0425, 0.75]))
     patch.setattr(model_bench, "SPUR_CYCLES", 1024)
 
 
@@ -127,10 +127,12 @@ def test_spur_cases_carry_the_pump_at_their_lock_point(flow):
 
 
 def test_frac_spur_names_the_fraction_picked(flow):
+    # 0.75 runs at 29.75, below the other fraction's integer part
     (cases, levels), = flow.spur_calls
+    assert [case["n_int"] for case in cases] == [30, 29]
     ratio = cases[1]["n_int"] + cases[1]["frac"] / mash.FULL_SCALE
-    assert ratio == pytest.approx(30.0425, rel=0, abs=1e-6)
-    assert flow.figures["frac_spur_at"] == pytest.approx(30.0425, rel=0, abs=1e-6)
+    assert ratio == pytest.approx(29.75, rel=0, abs=1e-6)
+    assert flow.figures["frac_spur_at"] == pytest.approx(29.75, rel=0, abs=1e-6)
     assert flow.figures["frac_spur_dbc"] == levels[1]
 
 
