@@ -393,6 +393,11 @@ def main():
     applied = counts["caught"] + counts["survived"]
     print(f"rows {len(rows)}, applied {applied}, caught {counts['caught']}, "
           f"survived {counts['survived']}, not applicable {counts['n/a']}")
+    # an older commit may lack some texts, the working tree must hold every one
+    if counts["n/a"] and not arguments.commit:
+        print("mutations.py: the table names texts that the tree no longer holds",
+              file=sys.stderr)
+        return 1
     return 0
 
 
