@@ -28,8 +28,8 @@ def test_dac_steps():
     assert dac_voltage(29, 1.8) == pytest.approx(0.841048, abs=1e-6)
     assert dac_voltage(8, 1.8) == pytest.approx(0.510917, abs=1e-6)
     assert dac_voltage(58, 1.8) == pytest.approx(1.296943, abs=1e-6)
-    assert dac_voltage(63, 1.71) == pytest.approx(1.71 * 87.5 / 114.5)
-    assert dac_voltage(29, 1.8) - dac_voltage(29, 1.8, half=True) == pytest.approx(1.8 / 229)
+    assert dac_voltage(63, 1.71) == pytest.approx(1.71 * 87.5 / 114.5, rel=1e-6, abs=0)
+    assert dac_voltage(29, 1.8) - dac_voltage(29, 1.8, half=True) == pytest.approx(1.8 / 229, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         dac_voltage(64, 1.8)
 
@@ -47,16 +47,16 @@ def test_group_thermometer():
 def test_table_holds_the_bench_figures(tt):
     table, vdd = tt
     assert vdd == 1.8
-    assert table.frequency(6, 0, 0.4) == pytest.approx(3.01956e9)
-    assert table.frequency(6, 0, 1.3) == pytest.approx(3.07978e9)
-    assert table.frequency(6, 0, 0.9) == pytest.approx(3.07978e9 - 0.4 * 67.712e6)
+    assert table.frequency(6, 0, 0.4) == pytest.approx(3.01956e9, rel=1e-6, abs=0)
+    assert table.frequency(6, 0, 1.3) == pytest.approx(3.07978e9, rel=1e-6, abs=0)
+    assert table.frequency(6, 0, 0.9) == pytest.approx(3.07978e9 - 0.4 * 67.712e6, rel=1e-6, abs=0)
     # groups tune about 0.9 V with their own slopes
-    assert table.frequency(6, 2, 0.9) == pytest.approx(table.frequency(6, 0, 0.9))
+    assert table.frequency(6, 2, 0.9) == pytest.approx(table.frequency(6, 0, 0.9), rel=1e-6, abs=0)
     slope = (table.frequency(6, 1, 1.3) - table.frequency(6, 1, 0.9)) / 0.4
-    assert slope == pytest.approx(80.0e6, rel=1e-6)
+    assert slope == pytest.approx(80.0e6, rel=1e-6, abs=0)
     # a band without gain figures keeps its own ends
-    assert table.frequency(12, 0, 0.4) == pytest.approx(2.87296e9)
-    assert table.frequency(12, 0, 1.3) == pytest.approx(2.92546e9)
+    assert table.frequency(12, 0, 0.4) == pytest.approx(2.87296e9, rel=1e-6, abs=0)
+    assert table.frequency(12, 0, 1.3) == pytest.approx(2.92546e9, rel=1e-6, abs=0)
 
 
 def test_lock_point_inverts_frequency(tt):
@@ -98,11 +98,11 @@ def test_detector_sign(tt):
     plant.set_controls(True, False, 31, False, False, 7, 0, True)
     plant.reference_edge(10e-9)
     plant.divider_edge(11e-9)
-    assert plant.net_up == pytest.approx(1e-9)
+    assert plant.net_up == pytest.approx(1e-9, rel=1e-6, abs=0)
     plant.net_up = 0.0
     plant.divider_edge(20e-9)
     plant.reference_edge(22e-9)
-    assert plant.net_up == pytest.approx(-2e-9)
+    assert plant.net_up == pytest.approx(-2e-9, rel=1e-6, abs=0)
 
 
 def closed_loop(plant, moduli, cycles):
@@ -153,7 +153,7 @@ def test_loop_rails_outside_its_range(tt):
     plant = plant_at(tt, vctrl=0.85)
     plant.set_controls(True, False, 31, False, False, 0, 0, True)
     closed_loop(plant, [29] * 3000, 2000)
-    assert plant.v_c1 == pytest.approx(0.4)
+    assert plant.v_c1 == pytest.approx(0.4, rel=1e-6, abs=0)
 
 
 def test_preset_settles_with_slew(tt):
@@ -161,7 +161,7 @@ def test_preset_settles_with_slew(tt):
     plant.set_controls(True, True, 46, True, False, 7, 0, False)
     for k in range(1, 11):
         plant.update_loop(k * T_REF)
-    assert plant.v_c1 - 0.85 == pytest.approx(0.6e6 * 100e-9, rel=1e-6)
+    assert plant.v_c1 - 0.85 == pytest.approx(0.6e6 * 100e-9, rel=1e-6, abs=0)
     for k in range(11, 400):
         plant.update_loop(k * T_REF)
     assert plant.v_c1 == pytest.approx(1.8 * 70.5 / 114.5, abs=1e-3)
