@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# vco_bench.py                   oscillator bench over two workers
+# vco_bench.py                   oscillator band ends and the full sweep
 # ==============================================================================
 
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,9 +14,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import vco_post  # noqa: E402
-from spice_run import Corner, simulate  # noqa: E402
+from spice_run import Corner, run_times, simulate  # noqa: E402
 
-WORKERS = 2
+WORKERS = os.environ.get("OLOVAR_JOBS", "2")
+if not WORKERS.isdigit() or int(WORKERS) < 1:
+    raise SystemExit("vco_bench.py: OLOVAR_JOBS must be a whole number of at least 1")
+WORKERS = int(WORKERS)
 TAIL = "@m.xosc.xcore.xmtail.msky130_fd_pr__pfet_01v8"
 
 # Each point runs 6 ns (about 18 cycles) at 6.5 ps, 50 steps a cycle at the
@@ -49,9 +53,8 @@ def transient(band, group, vctrl, supply=None, nominal=None):
     return lines
 
 
-def small_signal():
-    """Start-up gain in bands 8 and 15, the tail at the zero-swing point, and
-    the load on vctrl."""
+def startup():
+    """Start-up gain in bands 8 and 15 and the tail at the zero-swing point."""
     lines = []
     for prefix, band, vctrl in (("ac", 8, 0.85), ("ac15", 15, 0.4)):
         lines += codes(band, 0, vctrl)
@@ -64,7 +67,12 @@ def small_signal():
                   "reset", "ac lin 401 2.2g 3.8g",
                   "let zon = v(outp) - v(outn)", "let gact = real(1/zon)",
                   f"wrdata {prefix}_on.txt gact", "destroy all"]
-    lines += codes(8, 0, 0.85)
+    return lines
+
+
+def vctrl_load():
+    """Admittance into vctrl in groups 0 and 3."""
+    lines = codes(8, 0, 0.85)
     lines += ["alterparam acd = 0", "alterparam acv = 1"]
     for group in (0, 3):
         lines += [f"alterparam g{k} = {int(group > k)}" for k in range(3)]
@@ -72,6 +80,34 @@ def small_signal():
                   f"wrdata vctrl_g{group}.txt real(yv) imag(yv)", "destroy all"]
     lines += ["alterparam acd = 1", "alterparam acv = 0"]
     return lines
+
+
+def range_jobs():
+    """Group 0 at both ends of the control range in every band."""
+    return [startup()] + [transient(b, 0, v) for b in vco_post.RANGE_BANDS
+                          for v in vco_post.RANGE_POINTS]
+
+
+def sweep_jobs(vdd):
+    """Five points a band, the gain bands and the supply points."""
+    jobs = [startup() + vctrl_load()]
+    jobs += [transient(b, 0, v) for b in vco_post.RANGE_BANDS for v in vco_post.CURVE_POINTS]
+    jobs += [transient(b, g, v) for b in vco_post.GAIN_BANDS for g in vco_post.GROUPS
+             for v in vco_post.GAIN_POINTS if not (g == 0 and v in vco_post.CURVE_POINTS)]
+    band, group, vctrl = vco_post.PUSH_POINT
+    for sign in (-1, 1):
+        supply = round(vdd * (1 + sign * vco_post.PUSH_STEP), 4)
+        jobs.append(transient(band, group, vctrl, supply, vdd))
+    return jobs
+
+
+def lock_jobs(folder):
+    """Every other group at 0.7 and 1.1 V in the bands that reach the lock range."""
+    f_low = [vco_post.point(folder, b, 0, vco_post.VCTRL_LOW)["f"] for b in vco_post.RANGE_BANDS]
+    f_high = [vco_post.point(folder, b, 0, vco_post.VCTRL_HIGH)["f"] for b in vco_post.RANGE_BANDS]
+    bands = vco_post.lock_bands(f_low, f_high)
+    return [transient(b, g, v) for b in bands for g in vco_post.GROUPS if g > 0
+            for v in vco_post.LOCK_POINTS]
 
 
 def run_workers(corner, stage, jobs):
@@ -99,43 +135,39 @@ def gather(folders, target):
 # Bench
 # ------------------------------------------------------------------------------
 
-def main():
-    start = time.time()
+def zero_swing(folders):
+    log = "\n".join((f / "run.log").read_text(errors="replace") for f in folders)
+    return vco_post.zero_swing_margins(log)
+
+
+def main(argv):
+    started = time.time()
+    if argv not in ([], ["full"]):
+        raise ValueError("usage: vco_bench.py [full]")
     corner = Corner()
     folder = corner.folder / "points"
     folder.mkdir(parents=True, exist_ok=True)
 
-    # range curves, the gain bands and the supply points
-    jobs = [small_signal()]
-    jobs += [transient(b, 0, v) for b in vco_post.RANGE_BANDS for v in vco_post.CURVE_POINTS]
-    jobs += [transient(b, g, v) for b in vco_post.GAIN_BANDS for g in vco_post.GROUPS
-             for v in vco_post.GAIN_POINTS if not (g == 0 and v in vco_post.CURVE_POINTS)]
-    band, group, vctrl = vco_post.PUSH_POINT
-    for sign in (-1, 1):
-        supply = round(corner.vdd * (1 + sign * vco_post.PUSH_STEP), 4)
-        jobs.append(transient(band, group, vctrl, supply, corner.vdd))
-    first = run_workers(corner, "sweep", jobs)
-    gather(first, folder)
+    if argv == ["full"]:
+        first = run_workers(corner, "sweep", sweep_jobs(corner.vdd))
+        gather(first, folder)
+        jobs = lock_jobs(folder)
+        gather(run_workers(corner, "lock", jobs) if jobs else [], folder)
+        figures = vco_post.figures(folder, corner.vdd, zero_swing(first))
+    else:
+        first = run_workers(corner, "ends", range_jobs())
+        gather(first, folder)
+        figures = vco_post.range_bench_figures(folder, zero_swing(first))
 
-    # every group at 0.7 and 1.1 V in the bands that reach the lock range
-    f_low = [vco_post.point(folder, b, 0, vco_post.VCTRL_LOW)["f"] for b in vco_post.RANGE_BANDS]
-    f_high = [vco_post.point(folder, b, 0, vco_post.VCTRL_HIGH)["f"] for b in vco_post.RANGE_BANDS]
-    bands = vco_post.lock_bands(f_low, f_high)
-    jobs = [transient(b, g, v) for b in bands for g in vco_post.GROUPS if g > 0
-            for v in vco_post.LOCK_POINTS]
-    second = run_workers(corner, "lock", jobs) if jobs else []
-    gather(second, folder)
-
-    log = "\n".join((f / "run.log").read_text(errors="replace") for f in first)
-    figures = vco_post.figures(folder, corner.vdd, vco_post.zero_swing_margins(log))
-    figures["wall_s"] = time.time() - start
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures.update(run_times(started))
+    lines = [f"{name} = {value:.6g}" for name, value in vco_post.checked(figures).items()]
+    (corner.folder / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (ValueError, OSError, RuntimeError) as error:
         print(f"vco_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,6 +16,7 @@ RANGE_BANDS = range(16)
 GAIN_BANDS = (3, 6, 9)
 GROUPS = range(4)
 VCTRL_LOW, VCTRL_HIGH = 0.4, 1.3
+RANGE_POINTS = (VCTRL_LOW, VCTRL_HIGH)
 CURVE_POINTS = (0.4, 0.7, 0.85, 1.1, 1.3)
 GAIN_POINTS = (0.5, 0.9, 1.3)
 LOCK_POINTS = (0.7, 1.1)
@@ -150,13 +151,15 @@ def vname(vctrl):
     return f"v{int(round(vctrl * 100)):03d}"
 
 
-def figures(folder, vdd, zero_swing):
-    figures = {}
-    curves = {b: {v: point(folder, b, 0, v) for v in CURVE_POINTS} for b in RANGE_BANDS}
-    margins = [(f"b{b}_g0_v{v}", tail_margin(folder, b, 0, v)) for b in RANGE_BANDS for v in CURVE_POINTS]
-
+def band_ends(curves):
+    """Group 0 frequencies of every band at both ends of the control range."""
     f_low = np.array([curves[b][VCTRL_LOW]["f"] for b in RANGE_BANDS])
     f_high = np.array([curves[b][VCTRL_HIGH]["f"] for b in RANGE_BANDS])
+    return f_low, f_high
+
+
+def range_figures(f_low, f_high):
+    figures = {}
     bottom, top = covered_range(f_low, f_high, 2.99e9)
     figures["f_low_ghz"] = bottom / 1e9
     figures["f_high_ghz"] = top / 1e9
@@ -164,6 +167,41 @@ def figures(folder, vdd, zero_swing):
     for band in RANGE_BANDS:
         figures[f"f_b{band:02d}_v04_ghz"] = f_low[band] / 1e9
         figures[f"f_b{band:02d}_v13_ghz"] = f_high[band] / 1e9
+    return figures
+
+
+def startup_figures(folder, zero_swing):
+    return {
+        "tail_margin_zero_v": min(zero_swing.values()),
+        "startup_gain": startup_gain(folder, "ac")[0],
+        "startup_gain_b15": startup_gain(folder, "ac15")[0],
+    }
+
+
+def checked(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not a finite number")
+    return figures
+
+
+def range_bench_figures(folder, zero_swing):
+    """Figures of the sign-off bench: the range rows from both ends of every
+    band, the start-up gain and the tail at the zero-swing point."""
+    curves = {b: {v: point(folder, b, 0, v) for v in RANGE_POINTS} for b in RANGE_BANDS}
+    figures = range_figures(*band_ends(curves))
+    figures.update(startup_figures(folder, zero_swing))
+    return checked(figures)
+
+
+def figures(folder, vdd, zero_swing):
+    """Figures of the whole sweep, the gain table and tuning curves."""
+    curves = {b: {v: point(folder, b, 0, v) for v in CURVE_POINTS} for b in RANGE_BANDS}
+    margins = [(f"b{b}_g0_v{v}", tail_margin(folder, b, 0, v)) for b in RANGE_BANDS for v in CURVE_POINTS]
+
+    f_low, f_high = band_ends(curves)
+    figures = range_figures(f_low, f_high)
+    for band in RANGE_BANDS:
         for v in CURVE_POINTS:
             figures[f"f_b{band:02d}_{vname(v)}_ghz"] = curves[band][v]["f"] / 1e9
 
@@ -207,18 +245,142 @@ def figures(folder, vdd, zero_swing):
     figures["core_max_ma"] = max(p["idd"] for p in points) * 1e3
 
     # tail margin, oscillating and at the zero-swing point
+    small = startup_figures(folder, zero_swing)
     figures["tail_margin_swing_v"] = min(value for _, value in margins)
-    figures["tail_margin_zero_v"] = min(zero_swing.values())
+    figures["tail_margin_zero_v"] = small["tail_margin_zero_v"]
     figures["tail_margin_v"] = min(figures["tail_margin_swing_v"], figures["tail_margin_zero_v"])
-
-    gain, _ = startup_gain(folder, "ac")
-    figures["startup_gain"] = gain
-    gain, _ = startup_gain(folder, "ac15")
-    figures["startup_gain_b15"] = gain
+    figures["startup_gain"] = small["startup_gain"]
+    figures["startup_gain_b15"] = small["startup_gain_b15"]
     figures["vctrl_load_g0_pf"] = vctrl_load(folder, "vctrl_g0.txt") * 1e12
     figures["vctrl_load_g3_pf"] = vctrl_load(folder, "vctrl_g3.txt") * 1e12
+    return checked(figures)
 
-    for name, value in figures.items():
+
+# ------------------------------------------------------------------------------
+# Table of the full sweep
+# ------------------------------------------------------------------------------
+
+TARGET_GAIN = 80.0
+TABLE_FIGURES = (
+    "f_low_ghz", "f_high_ghz", "overlap_min_pct", "lock_bands",
+    "startup_gain", "startup_gain_b15",
+    "tail_margin_zero_v", "tail_margin_swing_v", "tail_margin_v",
+    "pushing_mhzv", "swing_min_v", "swing_max_v",
+    "vcm_v", "vcm_min_v", "vcm_max_v", "core_ma", "core_max_ma",
+    "vctrl_load_g0_pf", "vctrl_load_g3_pf", "wall_s", "cpu_s",
+)
+
+
+def read_figures(path):
+    """{name: value} from the 'name = value' lines that the bench wrote."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"figure file {path} not found") from None
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"{path}:{number}: garbled line {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
         if not math.isfinite(value):
-            raise ValueError(f"{name} is not a finite number")
-    return figures
+            raise ValueError(f"{path}:{number}: {match.group(1)} is not finite")
+        if match.group(1) in found:
+            raise ValueError(f"{path}:{number}: {match.group(1)} given twice")
+        found[match.group(1)] = value
+    missing = [name for name in TABLE_FIGURES if name not in found]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def gain_table(figures):
+    """{band: [gain of group 0, 1, 2, 3]} in MHz/V over the lock bands."""
+    table = {}
+    for name, value in figures.items():
+        match = re.fullmatch(r"kvco_b(\d\d)_g(\d)_mhzv", name)
+        if match:
+            table.setdefault(int(match.group(1)), {})[int(match.group(2))] = value
+    for band, groups in table.items():
+        if sorted(groups) != list(GROUPS):
+            raise ValueError(f"band {band} lacks the gain of some group")
+    if len(table) != figures["lock_bands"]:
+        raise ValueError(f"{len(table)} bands with gains, {figures['lock_bands']:g} lock bands")
+    return {band: [table[band][g] for g in GROUPS] for band in sorted(table)}
+
+
+def nearest_error_pct(gains, target=TARGET_GAIN):
+    """Worst, over the bands, of the nearest group's distance from target."""
+    return max(min(abs(k - target) for k in row) for row in gains.values()) / target * 100
+
+
+def rule(title):
+    return f"\n{title}\n{'-' * len(title)}"
+
+
+def table_text(corners):
+    """Text table of the full sweep; corners is [(name, figures), ...]."""
+    names = [name for name, _ in corners]
+    gains = {name: gain_table(figures) for name, figures in corners}
+    lines = ["Oscillator full sweep (schematic)", "=" * 33]
+
+    lines.append(rule("Figures"))
+    lines.append(f"{'figure':<22}" + "".join(f"{name:>12}" for name in names))
+    for figure in TABLE_FIGURES:
+        lines.append(f"{figure:<22}" + "".join(f"{f[figure]:>12.4g}" for _, f in corners))
+    lines.append(f"{'lock band codes':<22}"
+                 + "".join(f"{f'{min(gains[n])} to {max(gains[n])}':>12}" for n in names))
+    lines.append(f"{'nearest_gain_err_pct':<22}"
+                 + "".join(f"{nearest_error_pct(gains[n]):>12.2f}" for n in names))
+
+    lines.append(rule("Gain at lock over the lock bands, 0.7 to 1.1 V (MHz/V)"))
+    lines.append(f"{'group':<22}" + "".join(f"{name:>16}" for name in names))
+    for group in GROUPS:
+        cells = []
+        for name in names:
+            column = [row[group] for row in gains[name].values()]
+            cells.append(f"{f'{min(column):.1f} to {max(column):.1f}':>16}")
+        lines.append(f"{group:<22}" + "".join(cells))
+
+    for name, figures in corners:
+        lines.append(rule(f"Gain of every group at {name} (MHz/V)"))
+        lines.append(f"{'band':<6}" + "".join(f"{f'g{g}':>8}" for g in GROUPS))
+        for band, row in gains[name].items():
+            lines.append(f"{band:<6}" + "".join(f"{k:>8.1f}" for k in row))
+
+        lines.append(rule(f"Group 0 tuning at {name} (GHz)"))
+        lines.append(f"{'band':<6}" + "".join(f"{f'{v:.2f} V':>9}" for v in CURVE_POINTS))
+        for band in RANGE_BANDS:
+            cells = []
+            for v in CURVE_POINTS:
+                key = f"f_b{band:02d}_{vname(v)}_ghz"
+                if key not in figures:
+                    raise ValueError(f"{name} lacks {key}")
+                cells.append(f"{figures[key]:>9.4f}")
+            lines.append(f"{band:<6}" + "".join(cells))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    """python3 measure/vco_post.py table CORNER=FIGURES_FILE ..."""
+    if len(argv) < 2 or argv[0] != "table":
+        raise ValueError("usage: vco_post.py table CORNER=FIGURES_FILE ...")
+    corners = []
+    for argument in argv[1:]:
+        name, equals, path = argument.partition("=")
+        if not (name and equals and path):
+            raise ValueError(f"{argument!r} is not CORNER=FIGURES_FILE")
+        corners.append((name, read_figures(path)))
+    sys.stdout.write(table_text(corners))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (ValueError, OSError) as error:
+        print(f"vco_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,8 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
+import draw  # noqa: E402
 import vco_bench  # noqa: E402
 from measure import vco_post  # noqa: E402
 
@@ -220,3 +223,219 @@ def test_figures_stop_on_a_missing_lock_point(tmp_path):
     (tmp_path / "pt_b13_g2_v1.1.txt").unlink()
     with pytest.raises(ValueError, match="pt_b13_g2_v1.1.txt not found"):
         vco_post.figures(tmp_path, VDD, {8: 0.3})
+
+
+# ------------------------------------------------------------------------------
+# Sign-off bench: both ends of every band
+# ------------------------------------------------------------------------------
+
+def written(jobs, prefix):
+    """Names of the files that the jobs' wrdata steps write, by prefix."""
+    names = [line.split()[1] for job in jobs for line in job if line.startswith("wrdata ")]
+    return sorted(name for name in names if name.startswith(prefix))
+
+
+def test_range_jobs_hold_only_the_band_ends():
+    jobs = vco_bench.range_jobs()
+    expected = sorted(f"pt_{vco_post.point_name(b, 0, v)}.txt"
+                      for b in range(16) for v in (0.4, 1.3))
+    assert written(jobs, "pt_") == expected
+    assert len(expected) == 32
+    assert written(jobs, "ac") == ["ac15_off.txt", "ac15_on.txt", "ac_off.txt", "ac_on.txt"]
+    assert written(jobs, "vctrl_") == []
+    steps = [line for job in jobs for line in job]
+    assert "print zs_b8" in steps and "print zs_b15" in steps
+
+
+def test_sweep_jobs_keep_the_full_sweep():
+    jobs = vco_bench.sweep_jobs(VDD)
+    points = written(jobs, "pt_")
+    # 16 bands at five points, bands 3, 6 and 9 at three points in every
+    # group less group 0 at 1.3 V, two supply points
+    assert len(points) == 80 + 33 + 2
+    assert "pt_b8_g0_v0.85_s1.71.txt" in points and "pt_b8_g0_v0.85_s1.89.txt" in points
+    assert written(jobs, "vctrl_") == ["vctrl_g0.txt", "vctrl_g3.txt"]
+
+
+def write_written(folder, jobs):
+    """Synthetic files for exactly what the jobs write."""
+    for name in written(jobs, "pt_"):
+        band, group, vctrl = name[len("pt_b"):-len(".txt")].split("_")[:3]
+        band, group, vctrl = int(band), int(group[1:]), float(vctrl[1:])
+        sine_point(folder, name[len("pt_"):-len(".txt")], synthetic_frequency(band, group, vctrl))
+    write_ac(folder, "ac", 4.0)
+    write_ac(folder, "ac15", 3.2)
+
+
+def test_range_bench_reads_what_its_jobs_write(tmp_path):
+    write_written(tmp_path, vco_bench.range_jobs())
+    result = vco_post.range_bench_figures(tmp_path, {8: 0.35, 15: 0.15})
+    assert result["f_low_ghz"] == pytest.approx(2.913, abs=1e-4)
+    assert result["f_high_ghz"] == pytest.approx(3.427, abs=1e-4)
+    assert result["overlap_min_pct"] == pytest.approx(35.0, abs=0.1)
+    assert result["f_b15_v04_ghz"] == pytest.approx(2.913, abs=1e-4)
+    assert result["startup_gain_b15"] == pytest.approx(3.2, rel=1e-6)
+    assert result["tail_margin_zero_v"] == pytest.approx(0.15, abs=1e-9)
+    assert not [name for name in result if name.startswith("kvco") or "pushing" in name]
+
+
+def test_range_bench_matches_the_full_sweep_on_the_same_points(tmp_path):
+    write_bench(tmp_path, (15, 0, 0.4))
+    trimmed = vco_post.range_bench_figures(tmp_path, {8: 0.35, 15: 0.15})
+    full = vco_post.figures(tmp_path, VDD, {8: 0.35, 15: 0.15})
+    assert set(trimmed) <= set(full)
+    for name, value in trimmed.items():
+        assert value == full[name], name
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "unsettled", "dead"])
+def test_range_bench_stops_on_a_bad_band_end(tmp_path, damage):
+    write_written(tmp_path, vco_bench.range_jobs())
+    path = tmp_path / "pt_b11_g0_v1.3.txt"
+    if damage == "missing":
+        path.unlink()
+        match = "not found"
+    elif damage == "garbled":
+        text = path.read_text().splitlines()
+        text[5] = text[5].replace("e", "x", 1)
+        path.write_text("\n".join(text) + "\n")
+        match = "garbled"
+    elif damage == "unsettled":
+        t = np.arange(40 * 20 + 1) / (3.1e9 * 20)
+        phase = 2 * np.pi * 3.1e9 * (t + 0.01 * (t - t[-1] / 2) ** 2 / (2 * t[-1]))
+        write_pairs(path, t, 0.5 + 0.5 * np.sin(phase), 0.5 - 0.5 * np.sin(phase), 5e-3 + 0 * t)
+        match = "inside the window"
+    else:
+        sine_point(tmp_path, "b11_g0_v1.3", 3.1e9, amplitude=0.05)
+        match = "not oscillating"
+    with pytest.raises(ValueError, match=match):
+        vco_post.range_bench_figures(tmp_path, {8: 0.35, 15: 0.15})
+
+
+def test_range_bench_stops_on_a_missing_ac_run(tmp_path):
+    write_written(tmp_path, vco_bench.range_jobs())
+    (tmp_path / "ac15_on.txt").unlink()
+    with pytest.raises(OSError, match="ac15_on.txt"):
+        vco_post.range_bench_figures(tmp_path, {8: 0.35, 15: 0.15})
+
+
+def test_checked_rejects_a_figure_that_is_not_finite():
+    with pytest.raises(ValueError, match="cpu_s is not a finite number"):
+        vco_post.checked({"f_low_ghz": 2.8, "cpu_s": float("nan")})
+
+
+# ------------------------------------------------------------------------------
+# Table of the full sweep
+# ------------------------------------------------------------------------------
+
+def figure_file(path, figures):
+    path.write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    return path
+
+
+def full_figures(scale=1.0):
+    """A full sweep's figure set, lock bands 11 to 15 with the synthetic slopes."""
+    result = {name: 1.0 for name in vco_post.TABLE_FIGURES}
+    result.update(f_low_ghz=2.913, lock_bands=5)
+    for band in range(11, 16):
+        for group in vco_post.GROUPS:
+            result[f"kvco_b{band:02d}_g{group}_mhzv"] = scale * SLOPES[group] / 1e6
+    for band in vco_post.RANGE_BANDS:
+        for v in vco_post.CURVE_POINTS:
+            result[f"f_b{band:02d}_{vco_post.vname(v)}_ghz"] = synthetic_frequency(band, 0, v) / 1e9
+    return result
+
+
+def test_table_known_answers():
+    first = full_figures()
+    second = full_figures(scale=0.9)
+    text = vco_post.table_text([("tt", first), ("ss_hot", second)])
+    gains = vco_post.gain_table(first)
+    assert sorted(gains) == [11, 12, 13, 14, 15]
+    assert gains[12] == pytest.approx([60.0, 80.0, 100.0, 120.0], rel=1e-4)
+    # group 1 is exactly on target at tt; at 0.9 times the gain group 1 is 72
+    # and group 2 is 90 MHz/V, so the nearest is 8 MHz/V or 10% away
+    assert vco_post.nearest_error_pct(gains) == pytest.approx(0.0, abs=1e-3)
+    assert vco_post.nearest_error_pct(vco_post.gain_table(second)) == pytest.approx(10.0, abs=1e-3)
+    lines = text.splitlines()
+    row = next(line for line in lines if line.startswith("nearest_gain_err_pct"))
+    assert row.split()[1:] == ["0.00", "10.00"]
+    row = next(line for line in lines if line.startswith("lock band codes"))
+    assert row.split()[3:] == ["11", "to", "15", "11", "to", "15"]
+    assert "Group 0 tuning at ss_hot (GHz)" in text
+
+
+def test_table_command_writes_every_corner(tmp_path, capsys):
+    path = figure_file(tmp_path / "figures.txt", full_figures())
+    vco_post.main(["table", f"tt={path}", f"ff_cold={path}"])
+    out = capsys.readouterr().out
+    header = next(line for line in out.splitlines() if line.startswith("figure"))
+    assert header.split() == ["figure", "tt", "ff_cold"]
+
+
+@pytest.mark.parametrize("damage, match", [
+    ("missing", "not found"),
+    ("garbled", "garbled line"),
+    ("word", "is not a number"),
+    ("nan", "is not finite"),
+    ("twice", "given twice"),
+    ("lacking", "lacks pushing_mhzv"),
+])
+def test_table_rejects_a_bad_figure_file(tmp_path, damage, match):
+    figures = full_figures()
+    path = figure_file(tmp_path / "figures.txt", figures)
+    text = path.read_text()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(text + "vctrl_load_g3_pf 3.1\n")
+    elif damage == "word":
+        path.write_text(text.replace("f_low_ghz = 2.913", "f_low_ghz = 2.9l3"))
+    elif damage == "nan":
+        path.write_text(text.replace("f_low_ghz = 2.913", "f_low_ghz = nan"))
+    elif damage == "twice":
+        path.write_text(text + "f_low_ghz = 2.913\n")
+    else:
+        path.write_text("".join(line + "\n" for line in text.splitlines()
+                                if not line.startswith("pushing_mhzv")))
+    with pytest.raises(ValueError, match=match):
+        vco_post.main(["table", f"tt={path}"])
+
+
+def test_table_rejects_a_band_without_every_group(tmp_path):
+    figures = full_figures()
+    del figures["kvco_b13_g2_mhzv"]
+    with pytest.raises(ValueError, match="band 13 lacks"):
+        vco_post.gain_table(figures)
+    figures = full_figures()
+    figures["lock_bands"] = 6
+    with pytest.raises(ValueError, match="5 bands with gains, 6 lock bands"):
+        vco_post.gain_table(figures)
+
+
+def test_table_command_usage():
+    for argv in ([], ["table"], ["tabel", "tt=x"], ["table", "tt"], ["table", "=x"]):
+        with pytest.raises(ValueError):
+            vco_post.main(argv)
+
+
+# ------------------------------------------------------------------------------
+# Tuning plot input
+# ------------------------------------------------------------------------------
+
+def test_tuning_points_of_the_full_sweep(tmp_path):
+    write_bench(tmp_path, (15, 0, 0.4))
+    points = draw.tuning_points(tmp_path)
+    assert [v for v, _ in points[(7, 0)]] == [0.4, 0.7, 0.85, 1.1, 1.3]
+    assert points[(7, 0)][2][1] == pytest.approx(3.19e9, rel=1e-5)
+    assert (8, 0) in points and len(points[(12, 3)]) == 2
+
+
+def test_tuning_points_reject_the_sign_off_folder(tmp_path):
+    write_written(tmp_path, vco_bench.range_jobs())
+    with pytest.raises(ValueError, match="not the full sweep"):
+        draw.tuning_points(tmp_path)
+    for path in tmp_path.glob("pt_*"):
+        path.unlink()
+    with pytest.raises(ValueError, match="no oscillator points"):
+        draw.tuning_points(tmp_path)
