@@ -14,7 +14,7 @@ NGSPICE  ?= ngspice
 
 COSIM    := build/cosim
 
-.PHONY: all cosim cosim-example rtl-test lock check test records signoff plots divider-full clean crossings
+.PHONY: all cosim cosim-example rtl-test lock check test records signoff plots divider-full vco-table clean crossings
 
 all: cosim
 
@@ -64,12 +64,15 @@ lock: cosim
 	grep -E '^olovar:spec:(lock_typical|lock_corners|model_agreement|power) ' signoff/pending || echo "none"
 
 # Datasheet plots, drawn from the run folders that signoff sim leaves at tt
+# The tuning plot comes from the recorded sweep's folder at tt, because the
+# sign-off vco bench runs only the ends of each band.
 plots: cosim
-	signoff sim signoff/olovar.toml vco --corner tt --out build/plots/vco
+	OLOVAR_JOBS=$${OLOVAR_JOBS:-2} signoff sim signoff/olovar.toml vco_full --corner tt -j 1 \
+	    --out $(VCO_TABLE)/tt
 	signoff sim signoff/olovar.toml loop --corner tt --out build/plots/loop
 	signoff sim signoff/olovar.toml model --corner tt --samples 0 --out build/plots/model
-	$(PYTHON) doc/plots/draw.py tuning build/plots/vco/spec/vco/tt/points doc/plots/tuning_tt.png \
-	    --title "$$(printf 'Oscillator tuning at tt (schematic), run: signoff sim signoff/olovar.toml vco --corner tt\nsolid: group 0 at five points from 0.4 to 1.3 V; dotted: every group of the bands that can lock')"
+	$(PYTHON) doc/plots/draw.py tuning $(VCO_TABLE)/tt/spec/vco_full/tt/points doc/plots/tuning_tt.png \
+	    --title "$$(printf 'Oscillator tuning at tt (schematic), run: signoff sim signoff/olovar.toml vco_full --corner tt\nsolid: group 0 at five points from 0.4 to 1.3 V; dotted: every group of the bands that can lock')"
 	$(PYTHON) doc/plots/draw.py lock build/plots/loop/spec/loop/tt doc/plots/lock_tt.png \
 	    --title "$$(printf 'Settling run at tt, 0.5%% off in frequency and 1.5 ns off in phase (schematic)\nrun: signoff sim signoff/olovar.toml loop --corner tt')"
 	$(PYTHON) doc/plots/draw.py noise build/plots/model/spec/model/tt doc/plots/noise_tt.png \
@@ -109,6 +112,22 @@ divider-full: cosim
 	    signoff sim signoff/olovar.toml divider_full --corner $$corner \
 	        --out build/divider-full/$$corner || exit 1; \
 	done
+
+# The oscillator's gain table and tuning curves (bench vco_full): five points
+# a band, every group of the bands that can lock, the gain bands and the
+# supply points, about 9 CPU-minutes a corner. A recorded sweep, not part of
+# make check. VCO_CORNERS=tt runs one corner.
+VCO_TABLE   := build/vco-table
+VCO_CORNERS ?= $(CORNERS)
+vco-table:
+	for corner in $(VCO_CORNERS); do \
+	    OLOVAR_JOBS=$${OLOVAR_JOBS:-2} signoff sim signoff/olovar.toml vco_full --corner $$corner -j 1 \
+	        --out $(VCO_TABLE)/$$corner || exit 1; \
+	done
+	$(PYTHON) measure/vco_post.py table \
+	    $(foreach corner,$(VCO_CORNERS),$(corner)=$(VCO_TABLE)/$(corner)/spec/vco_full/$(corner)/figures.txt) \
+	    > $(VCO_TABLE)/table.txt || { rm -f $(VCO_TABLE)/table.txt; exit 1; }
+	cat $(VCO_TABLE)/table.txt
 
 clean:
 	rm -rf build

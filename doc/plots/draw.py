@@ -4,7 +4,7 @@
 # ==============================================================================
 """Draw the datasheet's plots from the run folders that signoff leaves.
 
-    python3 doc/plots/draw.py tuning VCO_RUN_FOLDER OUT.png
+    python3 doc/plots/draw.py tuning VCO_FULL_RUN_FOLDER OUT.png
     python3 doc/plots/draw.py lock LOOP_RUN_FOLDER OUT.png
     python3 doc/plots/draw.py noise MODEL_RUN_FOLDER OUT.png
 
@@ -20,7 +20,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-from measure import crossings, frequency, load_wrdata  # noqa: E402
+from measure import crossings, frequency, load_wrdata, vco_post  # noqa: E402
 
 
 def _pyplot():
@@ -49,6 +49,13 @@ def tuning_points(folder):
         points.setdefault((band, group), []).append((vctrl, f))
     if not points:
         raise ValueError(f"no oscillator points in {folder}")
+
+    # the sign-off bench's folder holds only the band ends
+    for band in vco_post.RANGE_BANDS:
+        volts = sorted(v for v, _ in points.get((band, 0), []))
+        if not set(vco_post.CURVE_POINTS) <= set(volts):
+            raise ValueError(f"{folder}: band {band} has group 0 points at {volts} V, "
+                             f"not the full sweep's {list(vco_post.CURVE_POINTS)}")
     return {key: sorted(value) for key, value in points.items()}
 
 
