@@ -67,21 +67,26 @@ are those of the architecture.
 3. Testbench
 ============
 
-The vco bench is the command ``python3 benches/vco_bench.py``. It splits the
-points over two ngspice runs of ``benches/vco_points.sp`` and then runs the
-groups of the bands that reach the lock range in two more. The bias block
-feeds the oscillator, the CML buffer loads the tank, and the charge pump,
-disabled, loads ib_cp. vctrl is driven through 1 kOhm.
+The oscillator has two benches, both the command ``benches/vco_bench.py``
+on ``benches/vco_points.sp``. The bias block feeds the oscillator, the CML
+buffer loads the tank, and the charge pump, disabled, loads ib_cp. vctrl is
+driven through 1 kOhm. The points are split over ``OLOVAR_JOBS`` ngspice
+runs (default 2), and each bench prints its own wall_s and cpu_s, the
+latter counting the script and every simulation it waited for.
 
 Each transient point runs 6 ns from a 12 mA kick and keeps the last 3 ns.
 A point fails unless the frequencies of the two halves of that window agree
-within 0.2% and the swing exceeds 0.2 V. The points are every band at vctrl
-0.4, 0.7, 0.85, 1.1 and 1.3 V in group 0, every group at 0.5, 0.9 and 1.3 V
-in bands 3, 6 and 9, every group at 0.7 and 1.1 V in each band whose span
-meets 2.92 to 3.06 GHz, and band 8 at 0.85 V with the supply 5% either side
-of the corner's own.
+within 0.2% and the swing exceeds 0.2 V. A figure that is not a finite
+number stops the bench.
 
-The figures are given in the following table.
+3.1 Sign-off bench
+------------------
+
+The vco bench (``python3 benches/vco_bench.py``) holds the points that the
+range rows need: every band in group 0 at vctrl 0.4 and 1.3 V, 32
+transient points a corner. The ac runs of the start-up gain in bands 8 and
+15 and the operating points of the zero-swing tail margin cost about 4% of
+the run and are kept. Its figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -91,32 +96,137 @@ The figures are given in the following table.
    * - f_low_ghz, f_high_ghz, overlap_min_pct
      - ends of the gap-free range holding 2.99 GHz, least overlap of
        adjacent bands over vctrl 0.4 to 1.3 V
+   * - f_bBB_v04_ghz, f_bBB_v13_ghz
+     - frequency of band BB at vctrl 0.4 and 1.3 V, group 0
+   * - startup_gain, startup_gain_b15
+     - tank loss conductance with the core off against the net conductance
+       with it on, at resonance, in band 8 at 0.85 V and band 15 at 0.4 V
+   * - tail_margin_zero_v
+     - tail drain-source voltage above its saturation voltage at the
+       zero-swing point, the lesser of bands 8 and 15
+   * - wall_s, cpu_s
+     - the bench's wall time and CPU time
+
+3.2 Full sweep
+--------------
+
+The bench vco_full (``python3 benches/vco_bench.py full``) is a recorded
+sweep that no row judges. ``make vco-table`` runs it at tt, ss_hot and
+ff_cold (``VCO_CORNERS=tt`` runs one corner) into
+``build/vco-table/CORNER`` and gathers the figures that each run writes to
+``figures.txt`` into ``build/vco-table/table.txt``, which also holds the
+gain of every group in every band that can lock and the group 0 tuning
+curves at each corner. ``make plots`` draws the tuning plot from its tt
+folder.
+
+Its points are every band at vctrl 0.4, 0.7, 0.85, 1.1 and 1.3 V in group
+0, every group at 0.5, 0.9 and 1.3 V in bands 3, 6 and 9, band 8 at 0.85 V
+with the supply 5% either side of the corner's own, and then every group at
+0.7 and 1.1 V in each band whose span meets 2.92 to 3.06 GHz, so 115 points
+and six more for each band that can lock (169 at tt). It prints every figure of the sign-off bench from the same point files
+and those of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
    * - f_bBB_vVVV_ghz
      - frequency of band BB at vctrl VVV (in 10 mV), group 0
    * - kvco_bBB_gG_mhzv
      - gain of group G over vctrl 0.7 to 1.1 V, in every band that reaches
-       the lock range
-   * - startup_gain, startup_gain_b15
-     - tank loss conductance with the core off against the net conductance
-       with it on, at resonance, in band 8 at 0.85 V and band 15 at 0.4 V
-   * - tail_margin_zero_v, tail_margin_swing_v, tail_margin_v
-     - tail drain-source voltage above its saturation voltage at the
-       zero-swing point (bands 8 and 15), the least over every transient
-       window, and the worse of the two
+       the lock range (lock_bands of them)
+   * - kvco_bBB_gG_vAABB_mhzv
+     - gain of group G in bands 3, 6 and 9 over 0.5 to 0.9 and 0.9 to 1.3 V
+   * - tail_margin_swing_v, tail_margin_v
+     - the least tail margin over every transient window, and the worse of
+       it and tail_margin_zero_v
    * - pushing_mhzv
      - frequency change with the supply, band 8 at 0.85 V
-   * - swing_min_v, swing_max_v, vcm_v, core_ma
+   * - swing_min_v, swing_max_v, vcm_v, vcm_min_v, vcm_max_v, core_ma,
+       core_max_ma
      - differential amplitude, tank common mode and core current over the
-       points
+       range and gain points
+   * - vctrl_load_g0_pf, vctrl_load_g3_pf
+     - capacitance into vctrl at 1 MHz in groups 0 and 3
+
+The table adds nearest_gain_err_pct, the largest distance from 80 MHz/V of
+the nearest group over the bands that can lock.
 
 4. Results
 ==========
 
-The results below come from ``signoff sim signoff/olovar.toml vco`` with
-``--corner tt``, ``--corner ss_hot``, ``--corner ff_cold``, the slow-cold
-crossing (``--corner ss_hot --at temp=-40``) and fast-hot at low supply
-(``--corner ff_cold --at temp=125 --at vdd=1.71``), on the schematic. The
-tt and slow-cold runs were repeated after the filter bypass was added and
+4.1 Sign-off bench
+------------------
+
+The sign-off bench was run by ``OLOVAR_JOBS=2 signoff sim
+signoff/olovar.toml vco --corner CORNER --out build/sim/vco-CORNER -j 1`` at
+tt, ss_hot and ff_cold on commit e1995c8, on the schematic, while the
+machine was shared with other runs at a load near 9 on 8 cores. Each of its
+32 point files, their tail files and its four ac files is byte for byte the
+file of the same name in the full sweep of the same corner (section 4.2),
+so its figures equal the full sweep's. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Target
+   * - f_low_ghz
+     - 2.80872
+     - 2.74696
+     - 2.81781
+     - at most 2.92
+   * - f_high_ghz
+     - 3.18998
+     - 3.16190
+     - 3.14841
+     - at least 3.06
+   * - overlap_min_pct
+     - 136.086
+     - 108.068
+     - 118.720
+     - at least 25
+   * - startup_gain_b15
+     - 5.694
+     - 3.449
+     - 8.400
+     - at least 3
+   * - tail_margin_zero_v
+     - 0.406
+     - 0.376
+     - 0.492
+     - above 0
+   * - wall_s
+     - 144
+     - 176
+     - 235
+     -
+   * - cpu_s (CPU-minutes)
+     - 207 (3.5)
+     - 254 (4.2)
+     - 368 (6.1)
+     -
+
+The full sweep took 1148 and 1374 CPU-seconds at tt in two runs on the same
+machine at about the same load, so the sign-off bench costs 15 to 18% of
+it there.
+
+4.2 Full sweep
+--------------
+
+The tt, ss_hot and ff_cold columns below come from ``OLOVAR_JOBS=2 make
+vco-table`` on commit 4ffe247, on the schematic. Its figures at tt equal
+those of the vco bench of commit 67de038, which ran the same sweep, in
+every digit printed, and every point file is byte for byte the same. The
+crossing columns, the slow-cold crossing (``--corner ss_hot --at
+temp=-40``) and fast-hot at low supply (``--corner ff_cold --at temp=125
+--at vdd=1.71``), were recorded with commit 3332c43, whose vco bench ran the
+same sweep, and the oscillator's cells and the bench deck have not changed
+since. The slow-cold run was repeated after the filter bypass was added and
 gave the same figures, as the bypass is off while en is held high. The
 figures are given in the following table.
 
@@ -221,12 +331,12 @@ figures are given in the following table.
      - 2.57
      - 2.00
      -
-   * - wall_s
-     - 290
-     - 286
-     - 537
-     - 290
-     - 261
+   * - wall_s, cpu_s
+     - 796, 1374
+     - 673, 1085
+     - 925, 1564
+     - 290, not printed
+     - 261, not printed
      -
 
 The oscillator draws 9.7 mW at tt against its budget of 10 mW. After a
@@ -235,7 +345,11 @@ and its current runs about 13% high for the first microsecond while the bias
 node recovers. The gain of
 each group over the bands that reach the lock range is given in the
 following table (MHz/V, 0.7 to 1.1 V). In every such band and corner the
-group nearest 80 MHz/V lies within 8.5% of it.
+group nearest 80 MHz/V lies within 8.5% of it (nearest_gain_err_pct of 7.95,
+8.13 and 6.48% at tt, ss_hot and ff_cold). The gain of every group in every
+band and the group 0 tuning curves of each corner are in the table that
+``make vco-table`` writes, and the tuning plot of the datasheet
+(``doc/plots/tuning_tt.png``) was drawn from its tt folder.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +394,16 @@ the architecture. The same dependence sets the supply pushing of 210 to
 330 MHz/V, because the amplitude follows the tail current and the
 low-threshold pfet pair's capacitance follows the amplitude. The range has
 15 MHz of margin at its top at ff, 125 C and 1.71 V and 35 MHz at its bottom
-at the slow-cold crossing. The bench takes 4 to 9 minutes a corner on two
-workers.
+at the slow-cold crossing.
+
+The sign-off bench takes 3.5 to 6.1 CPU-minutes a corner on the shared
+machine (section 4.1), 13.8 for the three corners. That is over the 12
+CPU-minutes that the architecture (section 9) gives the vco bench, which
+must later also hold the step response and the start-up settling. The 6 ns
+transient of each point is the whole of the cost (of a point's 6.4 s at tt
+on that machine, about 0.5 s is the reset and 1.2 s the operating point),
+and a shorter window or a coarser step would change the figures that the
+rows judge.
 
 The varactor gate nodes (64 kOhm behind 4.8 pF) and wells (32 kOhm) move
 when the swing builds up and settle over hundreds of nanoseconds, longer than

@@ -62,7 +62,7 @@ def tuning_points(folder):
 def plot_tuning(folder, output, title):
     plt = _pyplot()
     points = tuning_points(folder)
-    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    figure, axis = plt.subplots(figsize=(7.2, 4.6), dpi=90)
     for (band, group), curve in sorted(points.items()):
         volts, hertz = zip(*curve)
         style = "-" if group == 0 else ":"
@@ -72,7 +72,7 @@ def plot_tuning(folder, output, title):
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title(title, fontsize=9)
-    axis.legend(fontsize=6, ncol=4, loc="upper left")
+    axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
