@@ -102,7 +102,7 @@ def sweep_jobs(vdd):
 
 
 def lock_jobs(folder):
-    """Every other group at 0.7 and 1.1 V in the bands that reach the lock range."""
+    """Groups 1 to 3 at 0.7 and 1.1 V in the bands that reach the lock range."""
     f_low = [vco_post.point(folder, b, 0, vco_post.VCTRL_LOW)["f"] for b in vco_post.RANGE_BANDS]
     f_high = [vco_post.point(folder, b, 0, vco_post.VCTRL_HIGH)["f"] for b in vco_post.RANGE_BANDS]
     bands = vco_post.lock_bands(f_low, f_high)
