@@ -4,7 +4,7 @@
 # ==============================================================================
 """Draw the datasheet's plots from the run folders that signoff leaves.
 
-    python3 doc/plots/draw.py tuning VCO_RUN_FOLDER OUT.png
+    python3 doc/plots/draw.py tuning VCO_FULL_RUN_FOLDER OUT.png
     python3 doc/plots/draw.py lock LOOP_RUN_FOLDER OUT.png
     python3 doc/plots/draw.py noise MODEL_RUN_FOLDER OUT.png
 
@@ -20,7 +20,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
-from measure import crossings, frequency, load_wrdata  # noqa: E402
+from measure import crossings, frequency, load_wrdata, vco_post  # noqa: E402
 
 
 def _pyplot():
@@ -49,13 +49,20 @@ def tuning_points(folder):
         points.setdefault((band, group), []).append((vctrl, f))
     if not points:
         raise ValueError(f"no oscillator points in {folder}")
+
+    # the sign-off bench's folder holds only the band ends
+    for band in vco_post.RANGE_BANDS:
+        volts = sorted(v for v, _ in points.get((band, 0), []))
+        if not set(vco_post.CURVE_POINTS) <= set(volts):
+            raise ValueError(f"{folder}: band {band} has group 0 points at {volts} V, "
+                             f"not the full sweep's {list(vco_post.CURVE_POINTS)}")
     return {key: sorted(value) for key, value in points.items()}
 
 
 def plot_tuning(folder, output, title):
     plt = _pyplot()
     points = tuning_points(folder)
-    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    figure, axis = plt.subplots(figsize=(7.2, 4.6), dpi=90)
     for (band, group), curve in sorted(points.items()):
         volts, hertz = zip(*curve)
         style = "-" if group == 0 else ":"
@@ -65,7 +72,7 @@ def plot_tuning(folder, output, title):
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title(title, fontsize=9)
-    axis.legend(fontsize=6, ncol=4, loc="upper left")
+    axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
