@@ -144,7 +144,7 @@ clean:
 CROSS_CONFIG := build/crossings/olovar_crossings.toml
 CROSS_RUNS   := \
     bias:ss_cold       bias:ff_hot_low    bias:ss_low_rc:-40,125 bias:ff_high_rc:-40,125 \
-    vco:ss_cold        vco:ff_hot_low     vco:ss_low_rc:-40,125  vco:ff_high_rc:-40,125 \
+    vco_full:ss_cold   vco_full:ff_hot_low vco_full:ss_low_rc:-40,125 vco_full:ff_high_rc:-40,125 \
     pump:ss_cold       pump:ff_hot_low    pump:ss_low_rc:-40     pump:ff_high_rc:125 \
     divider:ss_cold    divider:ff_hot_low divider:ss_low_rc:125  divider:ff_high_rc:125
 
