@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import resource
 import sys
 import time
 from pathlib import Path
@@ -17,7 +16,7 @@ import corner as loop_bench  # noqa: E402
 import measure
 from measure import pump_post  # noqa: E402
 from model.calibration import DAC_FIRST, DAC_UNITS, dac_code, dac_voltage  # noqa: E402
-from spice_run import Corner, bits, simulate  # noqa: E402
+from spice_run import Corner, bits, run_times, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Calibration
@@ -246,6 +245,8 @@ def restore_control(vdd, held):
         for bit in range(BITS - 1, -1, -1):
             lines += [
                 "let last = length(time) - 1",
+                "let now = time[last]",
+                f"echo \"record_read_{index}_{bit}_s = $&now\"",
                 "let q = v(cmp_q)[last]",
                 f"let keep = q gt {vdd / 2:.4f}",
                 f"let code{index} = code{index} + keep*{1 << bit}",
@@ -257,7 +258,10 @@ def restore_control(vdd, held):
                           f"stop when time = {read_time(index, bit - 1):.6e}"]
             elif index + 1 < len(held):
                 # the next record's first trial code goes in as it starts
-                lines += [f"stop when time = {record_start(index + 1):.6e}", "resume"]
+                lines += [f"stop when time = {record_start(index + 1):.6e}", "resume",
+                          "let last = length(time) - 1",
+                          "let now = time[last]",
+                          f"echo \"record_start_{index + 1}_s = $&now\""]
                 lines += [f"alter vc{b}_s dc = {vdd if b == BITS - 1 else 0.0:.4f}"
                           for b in range(BITS - 1, -1, -1)]
                 lines.append(f"stop when time = {read_time(index + 1, BITS - 1):.6e}")
@@ -286,6 +290,43 @@ def restore_control(vdd, held):
             f"echo \"restore_error_{index}_mv = $&error{index}\"",
         ]
     return "\n".join(lines)
+
+
+PAST_STOP  = "would set breakpoint in the past"
+READ_SLACK = 1e-12      # a stop lands on its breakpoint, so a read is exact
+
+
+def planned_reads(count):
+    """Every instant at which the record run's control stops, by the name
+    under which the deck echoes the time that it reached."""
+    plan = {}
+    for index in range(count):
+        if index:
+            plan[f"record_start_{index}_s"] = record_start(index)
+        for bit in range(BITS):
+            plan[f"record_read_{index}_{bit}_s"] = read_time(index, bit)
+    return plan
+
+
+def check_reads(printed, count, log_text=""):
+    """Refuse a record run that did not stop where the control planned.
+
+    ngspice ignores a stop set at a time that the run has already passed,
+    with only a warning, and every later read then sees the run's last
+    point, so each decision would be made on the wrong waveform.
+    """
+    if PAST_STOP in log_text:
+        raise RuntimeError(f"record run: ngspice ignored a stop ({PAST_STOP}), "
+                           "so its later decisions read the wrong instant")
+    plan = planned_reads(count)
+    missing = [name for name in plan if name not in printed]
+    if missing:
+        raise RuntimeError(f"record run: no read time for {', '.join(missing)}")
+    for name, planned in plan.items():
+        reached = float(printed[name])
+        if not math.isfinite(reached) or abs(reached - planned) > READ_SLACK:
+            raise RuntimeError(f"record run: {name} read at {reached * 1e9:.4f} ns, "
+                               f"planned at {planned * 1e9:.4f} ns")
 
 
 # ------------------------------------------------------------------------------
@@ -439,6 +480,9 @@ def run(corner):
     printed = pump_post.read_figures(folder / "run.log", required=[
         f"restore_{name}_{i}{unit}" for i in range(len(held))
         for name, unit in (("held", ""), ("code", ""), ("error", "_mv"))])
+    check_reads(printed, len(held), (folder / "run.log").read_text(errors="replace"))
+    for name in planned_reads(len(held)):
+        printed.pop(name)
     figures.update(printed)
 
     # A record whose C1 did not hold its voltage measures nothing, so the
@@ -465,9 +509,7 @@ def run(corner):
         decisions[f"comparator_delay_{i}_ns"] for i in range(len(OFFSET_LEVELS)))
     figures["comparator_supply_ua"] = printed["comparator_supply_ua"]
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime
-    figures["wall_s"] = time.time() - started
+    figures.update(run_times(started))
     return figures
 
 

@@ -251,10 +251,67 @@ def test_restore_control_tries_each_bit_once():
     assert 'echo "restore_error_2_mv = $&error2"' in lines
     assert "let held1 = abs(vrec1 - 0.770000) le 5m" in lines
     assert 'echo "restore_held_1 = $&held1"' in lines
-    # the next record's first trial code goes in as it starts
+    # the next record's first trial code goes in as it starts, once the
+    # instant reached is echoed
     start = lines.index(f"stop when time = {pump_bench.record_start(2):.6e}")
-    assert lines[start + 1:start + 4] == ["resume", "alter vc5_s dc = 1.8000",
-                                          "alter vc4_s dc = 0.0000"]
+    assert lines[start + 1:start + 7] == ["resume", "let last = length(time) - 1",
+                                          "let now = time[last]",
+                                          'echo "record_start_2_s = $&now"',
+                                          "alter vc5_s dc = 1.8000", "alter vc4_s dc = 0.0000"]
+    # every decision echoes the instant that it reads before it reads q
+    for index in range(4):
+        for bit in range(6):
+            echo = lines.index(f'echo "record_read_{index}_{bit}_s = $&now"')
+            assert lines[echo - 1] == "let now = time[last]"
+            assert lines[echo + 1] == "let q = v(cmp_q)[last]"
+
+
+def planned_printed(count):
+    return {name: planned for name, planned in pump_bench.planned_reads(count).items()}
+
+
+def test_planned_reads_cover_every_stop():
+    plan = pump_bench.planned_reads(4)
+    assert len(plan) == 6 * 4 + 3
+    assert plan["record_read_0_5_s"] == pump_bench.read_time(0, 5)
+    assert plan["record_start_3_s"] == pump_bench.record_start(3)
+    assert "record_start_0_s" not in plan
+
+
+def test_check_reads_accepts_the_plan():
+    pump_bench.check_reads(planned_printed(4), 4, "Note: Simulation executed from .control section\n")
+
+
+@pytest.mark.parametrize("name", ["record_read_1_4_s", "record_start_2_s", "record_read_3_0_s"])
+def test_check_reads_refuses_a_read_off_its_plan(name):
+    # a stop set after the run had passed it: the run went on to its end,
+    # and every later read saw its last point
+    printed = planned_printed(4)
+    printed[name] = pump_bench.record_start(3) + pump_bench.RECORD
+    with pytest.raises(RuntimeError, match=f"{name} read at .* planned at"):
+        pump_bench.check_reads(printed, 4)
+
+
+def test_check_reads_refuses_a_read_one_step_late():
+    printed = planned_printed(4)
+    printed["record_read_0_2_s"] += 1e-9
+    with pytest.raises(RuntimeError, match="record_read_0_2_s"):
+        pump_bench.check_reads(printed, 4)
+
+
+def test_check_reads_refuses_the_past_stop_warning_and_missing_reads():
+    log = ("Warning: command 'stop' would set breakpoint in the past, ignored!\n"
+           "    time: 1.0e-05, bkpt: 1.071950e-05\n")
+    with pytest.raises(RuntimeError, match="ignored a stop"):
+        pump_bench.check_reads(planned_printed(4), 4, log)
+    printed = planned_printed(4)
+    del printed["record_read_2_3_s"]
+    with pytest.raises(RuntimeError, match="no read time for record_read_2_3_s"):
+        pump_bench.check_reads(printed, 4)
+    printed = planned_printed(4)
+    printed["record_read_2_3_s"] = float("nan")
+    with pytest.raises(RuntimeError, match="record_read_2_3_s"):
+        pump_bench.check_reads(printed, 4)
 
 
 def test_offset_stimulus():
