@@ -71,6 +71,7 @@ vdiv_s  div_s   0 @DIV@
 ven_s   en_s    0 @EN@
 vpre_s  pre_s   0 @PRESET@
 vhalf_s half_s  0 @HALF@
+vden_s  den_s   0 @DEN@
 vcmp_s  cmp_s   0 @CMP@
 vhold_s hold_v  0 @HOLD@
 vhon_s  hold_on 0 @HOLD_ON@
@@ -96,13 +97,15 @@ xpfd    vdd 0 ref div en up upb dn dnb pfd
 * Record path: DAC and comparator
 * ------------------------------------------------------------------------------
 * The detector's outputs rest with the pump disabled, and the DAC's tap
-* reaches C1 through the pump's preset switches.
-.subckt record_path vdd half_s cmp_s c5_s c4_s c3_s c2_s c1_s c0_s vset c1 cmp_q
+* reaches C1 through the pump's preset switches. As in the logic, the DAC is
+* enabled as each record starts.
+.subckt record_path vdd den_s half_s cmp_s c5_s c4_s c3_s c2_s c1_s c0_s vset c1 cmp_q
 + up upb dn dnb
 vup     up   0 0
 vupb    upb  0 {vdd}
 vdn     dn   0 0
 vdnb    dnb  0 {vdd}
+xbden   den_s  0 0 vdd vdd dac_en   sky130_fd_sc_hd__buf_2
 xbhalf  half_s 0 0 vdd vdd dac_half sky130_fd_sc_hd__buf_2
 xbcmp   cmp_s  0 0 vdd vdd cmp_clk  sky130_fd_sc_hd__buf_2
 xbc5    c5_s   0 0 vdd vdd code5    sky130_fd_sc_hd__buf_2
@@ -111,7 +114,7 @@ xbc3    c3_s   0 0 vdd vdd code3    sky130_fd_sc_hd__buf_2
 xbc2    c2_s   0 0 vdd vdd code2    sky130_fd_sc_hd__buf_2
 xbc1    c1_s   0 0 vdd vdd code1    sky130_fd_sc_hd__buf_2
 xbc0    c0_s   0 0 vdd vdd code0    sky130_fd_sc_hd__buf_2
-xdac    vdd 0 code5 code4 code3 code2 code1 code0 vdd dac_half vset vdac
+xdac    vdd 0 code5 code4 code3 code2 code1 code0 dac_en dac_half vset vdac
 xcmp    vdd 0 cmp_clk c1 vset cmp_q comparator
 cw_cmp_q cmp_q 0 5f ; est. wire, the logic's input
 .ends record_path

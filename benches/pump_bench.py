@@ -168,6 +168,13 @@ T_RESTORED = 100e-9     # vctrl averaged over the end of each record
 T_EDGE     = 100e-12
 RECORD     = BITS * T_BIT + T_DAC + T_PRESET + T_AFTER
 
+# After the records, the DAC alone steps through these codes with the preset
+# open and dac_half high, as in a record. vset at the instant that the logic
+# would read the comparator is compared with vset at the end of the step, and
+# the rising steps from 8 to 32 and from 32 to 48 are the slowest.
+PROBE_CODES = (8, 32, 48)
+T_PROBE     = 1e-6
+
 # Held voltages as (volts, fraction of a step above the code below it).
 # Fractions near one half put the rounding error near its bound.
 HELD = ((0.50, 0.45), (0.77, 0.55), (1.03, 0.35), (1.29, 0.6))
@@ -191,6 +198,16 @@ def read_time(index, bit):
     return record_start(index) + (BITS - 1 - bit) * T_BIT + T_SET + T_READ
 
 
+def probe_step(count, step):
+    """Instant at which the DAC step probe applies PROBE_CODES[step], after
+    count records."""
+    return record_start(count - 1) + RECORD + step * T_PROBE
+
+
+def run_end(count):
+    return probe_step(count, len(PROBE_CODES))
+
+
 # ------------------------------------------------------------------------------
 # Record and restore stimulus and control
 # ------------------------------------------------------------------------------
@@ -210,21 +227,26 @@ def restore_stimulus(vdd, held):
     """PWL fields of the record and restore run for the held voltages."""
     hold, hold_on = [(0.0, held[0])], [(0.0, vdd)]
     half, preset, clock = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    enable = [(0.0, 0.0)]
     for index, volts in enumerate(held):
         start = record_start(index)
         if index:
             hold.append((start - T_REHOLD, volts))
             hold_on.append((start - T_REHOLD, vdd))
+            enable.append((start - T_REHOLD, 0.0))
         hold_on.append((start, 0.0))
+        enable.append((start, vdd))
         half += [(start, vdd), (start + BITS * T_BIT, 0.0)]
         closed = start + BITS * T_BIT + T_DAC
         preset += [(closed, vdd), (closed + T_PRESET, 0.0)]
         for step in range(BITS):
             rise = start + step * T_BIT + T_SET
             clock += [(rise, vdd), (rise + T_HIGH, 0.0)]
+    half.append((probe_step(len(held), 0), vdd))
     return {
         "HOLD": pwl(hold),
         "HOLD_ON": pwl(hold_on),
+        "DEN": pwl(enable),
         "HALF": pwl(half),
         "PRESET": pwl(preset),
         "CMP": pwl(clock),
@@ -233,7 +255,7 @@ def restore_stimulus(vdd, held):
 
 def restore_control(vdd, held):
     """ngspice control lines that run every record and restore at once."""
-    stop = record_start(len(held) - 1) + RECORD
+    stop = run_end(len(held))
     lines = [
         f"* held at {', '.join(f'{volts:.4f}' for volts in held)} V",
         f"stop when time = {read_time(0, BITS - 1):.6e}",
@@ -265,6 +287,8 @@ def restore_control(vdd, held):
                 lines += [f"alter vc{b}_s dc = {vdd if b == BITS - 1 else 0.0:.4f}"
                           for b in range(BITS - 1, -1, -1)]
                 lines.append(f"stop when time = {read_time(index + 1, BITS - 1):.6e}")
+            else:
+                lines += probe_control(vdd, len(held))
             lines.append("resume")
 
     for index, volts in enumerate(held):
@@ -289,7 +313,61 @@ def restore_control(vdd, held):
             f"echo \"restore_restored_{index}_v = $&vres{index}\"",
             f"echo \"restore_error_{index}_mv = $&error{index}\"",
         ]
-    return "\n".join(lines)
+    lines += probe_measures(len(held))
+    return "\n".join(one_shot_stops(lines))
+
+
+def one_shot_stops(lines):
+    """Each stop as 'time ge', deleted once it has fired. An equality stop
+    can be stepped over without firing, and a 'ge' stop that is kept fires
+    again at every later point. ngspice numbers its stops from 1 in the order
+    given, and the run pauses at the last one set."""
+    out, given, pending = [], 0, None
+    for line in lines:
+        if line.startswith("stop when time = "):
+            line = line.replace(" = ", " ge ", 1)
+            given += 1
+            pending = given
+        out.append(line)
+        if (line == "resume" or line.startswith("tran ")) and pending is not None:
+            out.append(f"delete {pending}")
+            pending = None
+    return out
+
+
+def probe_control(vdd, count):
+    """Control lines that apply each code of the DAC step probe at its
+    instant, from the last record's last decision on."""
+    lines = []
+    for step, code in enumerate(PROBE_CODES):
+        lines += [f"stop when time = {probe_step(count, step):.6e}", "resume",
+                  "let last = length(time) - 1",
+                  "let now = time[last]",
+                  f"echo \"probe_step_{step}_s = $&now\""]
+        lines += [f"alter vc{b}_s dc = {vdd if (code >> b) & 1 else 0.0:.4f}"
+                  for b in range(BITS - 1, -1, -1)]
+    return lines
+
+
+def probe_measures(count):
+    """Measures of the DAC step probe: vset where the logic would read the
+    comparator, less vset at the end of the step."""
+    lines = ["* DAC step probe"]
+    for step, code in enumerate(PROBE_CODES[1:], start=1):
+        start = probe_step(count, step)
+        lines += [
+            f"let early{step} = -1",
+            f"let late{step} = -1",
+            f"meas tran early{step} find v(vset) at={start + T_SET + T_READ:.6e}",
+            f"meas tran late{step} find v(vset) at={start + T_PROBE - T_EDGE:.6e}",
+            f"if early{step} lt 0 | late{step} lt 0",
+            f"  echo \"error: a DAC step probe measure failed at code {code}\"",
+            "  quit 1",
+            "end",
+            f"let short{step} = 1000*(early{step} - late{step})",
+            f"echo \"dac_step_{code}_mv = $&short{step}\"",
+        ]
+    return lines
 
 
 PAST_STOP  = "would set breakpoint in the past"
@@ -305,6 +383,8 @@ def planned_reads(count):
             plan[f"record_start_{index}_s"] = record_start(index)
         for bit in range(BITS):
             plan[f"record_read_{index}_{bit}_s"] = read_time(index, bit)
+    for step in range(len(PROBE_CODES)):
+        plan[f"probe_step_{step}_s"] = probe_step(count, step)
     return plan
 
 
@@ -341,7 +421,7 @@ PARTS = {
         "vset_s vset 0 {vhold} ; the DAC's tap, behind the open preset switches",
     ]),
     "record": "\n".join([
-        "xrec  vdd half_s cmp_s c5_s c4_s c3_s c2_s c1_s c0_s vset c1 cmp_q up upb dn dnb"
+        "xrec  vdd den_s half_s cmp_s c5_s c4_s c3_s c2_s c1_s c0_s vset c1 cmp_q up upb dn dnb"
         " record_path",
         "xloop vdd en preset up upb dn dnb vset pump_out c1 vctrl hold_v hold_on loop",
     ]),
@@ -354,7 +434,7 @@ T_LOCK_EN   = 45e-9     # pump and detector enabled
 
 def run_fields(run, vdd, vlock, band, group, held=(), tdiv=1e-9, icp=1e-4):
     """Fields of pump.sp for one of its three runs."""
-    idle = {key: "0" for key in ("REF", "DIV", "EN", "PRESET", "HALF", "CMP")}
+    idle = {key: "0" for key in ("REF", "DIV", "EN", "PRESET", "DEN", "HALF", "CMP")}
     fields = {
         "RUN": RUNS.index(run),
         "PARTS": PARTS[run],
@@ -477,13 +557,15 @@ def run(corner):
     figures["ref_spur_dbc"] = pump_post.spur_figure(wave, kvco, pump_post.RIPPLE_START)
 
     folder = simulate(corner, "pump_restore", "pump.sp", run_fields("record", *setting, held=held))
+    steps = [f"dac_step_{code}_mv" for code in PROBE_CODES[1:]]
     printed = pump_post.read_figures(folder / "run.log", required=[
         f"restore_{name}_{i}{unit}" for i in range(len(held))
-        for name, unit in (("held", ""), ("code", ""), ("error", "_mv"))])
+        for name, unit in (("held", ""), ("code", ""), ("error", "_mv"))] + steps)
     check_reads(printed, len(held), (folder / "run.log").read_text(errors="replace"))
     for name in planned_reads(len(held)):
         printed.pop(name)
     figures.update(printed)
+    figures["dac_settle_mv"] = max(abs(printed[name]) for name in steps)
 
     # A record whose C1 did not hold its voltage measures nothing, so the
     # restore figure is left out and its row reads as not measured.

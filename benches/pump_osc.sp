@@ -29,7 +29,7 @@ rctrl vctrl_set vctrl 40k
 * across the coil's 1.9 Ohm would put 0.2 A into the coil and leave the
 * oscillator drifting for over 16 ns.
 ikick outp outn pulse(0 2m 0 10p 10p 50p 1)
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu
 
 .control
 set num_threads=1

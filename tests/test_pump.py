@@ -214,6 +214,14 @@ def test_restore_stimulus():
         assert level_at(hold_on, start - 1e-9) == pytest.approx(1.8)
         assert level_at(hold_on, start + 1e-9) == pytest.approx(0.0, abs=1e-6)
         assert level_at(hold_on, start + pump_bench.RECORD - 1e-9) == pytest.approx(0.0, abs=1e-6)
+        # the DAC enabled as the record starts, as the logic does, and off
+        # through the hold before the next
+        enable = pwl_points(fields["DEN"])
+        assert level_at(enable, start - 1e-9) == pytest.approx(0.0, abs=1e-6)
+        assert level_at(enable, start + 1e-9) == pytest.approx(1.8)
+        assert level_at(enable, start + pump_bench.RECORD - 1e-9) == pytest.approx(1.8)
+        if index + 1 < len(held):
+            assert level_at(enable, start + pump_bench.RECORD + 1e-9) == pytest.approx(0.0, abs=1e-6)
         # dac_half high through the six decisions, preset closed after the DAC
         assert level_at(half, start - 1e-9) == pytest.approx(0.0, abs=1e-6)
         assert level_at(half, start + 1e-9) == pytest.approx(1.8)
@@ -235,16 +243,21 @@ def test_restore_stimulus():
 def test_restore_control_tries_each_bit_once():
     held = [0.5, 0.77, 1.03, 1.29]
     lines = pump_bench.restore_control(1.8, held).splitlines()
-    # one run, six decisions a record and one more resume to reach each later record
+    # one run, six decisions a record, one more resume to reach each later
+    # record and one for each step of the DAC probe
     assert sum(line.startswith("tran ") for line in lines) == 1
-    assert lines.count("resume") == 6 * 4 + 3
+    assert lines.count("resume") == 6 * 4 + 3 + 3
     stops = [line for line in lines if line.startswith("stop when time")]
-    assert stops[0] == f"stop when time = {pump_bench.read_time(0, 5):.6e}"
+    assert stops[0] == f"stop when time ge {pump_bench.read_time(0, 5):.6e}"
     tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
     assert lines.index(stops[0]) < tran < lines.index("let code3 = 0")
-    reads = {f"stop when time = {pump_bench.read_time(i, b):.6e}" for i in range(4) for b in range(6)}
-    starts = {f"stop when time = {pump_bench.record_start(i):.6e}" for i in range(1, 4)}
-    assert set(stops) == reads | starts and len(stops) == len(reads) + len(starts)
+    reads = {f"stop when time ge {pump_bench.read_time(i, b):.6e}" for i in range(4) for b in range(6)}
+    starts = {f"stop when time ge {pump_bench.record_start(i):.6e}" for i in range(1, 4)}
+    probes = {f"stop when time ge {pump_bench.probe_step(4, k):.6e}" for k in range(3)}
+    assert set(stops) == reads | starts | probes
+    assert len(stops) == len(reads) + len(starts) + len(probes)
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert tran == f"tran 1n {pump_bench.run_end(4):.6e} 0 50n"
     for index in range(4):
         for bit in range(6):
             assert lines.count(f"let code{index} = code{index} + keep*{1 << bit}") == 1
@@ -253,8 +266,9 @@ def test_restore_control_tries_each_bit_once():
     assert 'echo "restore_held_1 = $&held1"' in lines
     # the next record's first trial code goes in as it starts, once the
     # instant reached is echoed
-    start = lines.index(f"stop when time = {pump_bench.record_start(2):.6e}")
-    assert lines[start + 1:start + 7] == ["resume", "let last = length(time) - 1",
+    start = lines.index(f"stop when time ge {pump_bench.record_start(2):.6e}")
+    assert lines[start + 1] == "resume" and lines[start + 2].startswith("delete ")
+    assert lines[start + 3:start + 8] == ["let last = length(time) - 1",
                                           "let now = time[last]",
                                           'echo "record_start_2_s = $&now"',
                                           "alter vc5_s dc = 1.8000", "alter vc4_s dc = 0.0000"]
@@ -266,13 +280,60 @@ def test_restore_control_tries_each_bit_once():
             assert lines[echo + 1] == "let q = v(cmp_q)[last]"
 
 
+def test_probe_steps_after_the_last_restore():
+    held = [0.5, 0.77, 1.03, 1.29]
+    # the probe starts as the last record's restore ends, one step a microsecond
+    assert pump_bench.probe_step(4, 0) == pytest.approx(pump_bench.record_start(3) + 4.2e-6,
+                                                        rel=1e-12, abs=0)
+    assert pump_bench.run_end(4) - pump_bench.probe_step(4, 0) == pytest.approx(3e-6, rel=1e-9,
+                                                                                abs=0)
+    lines = pump_bench.restore_control(1.8, held).splitlines()
+    start = lines.index(f"stop when time ge {pump_bench.probe_step(4, 1):.6e}")
+    # code 32 goes in at the second step
+    assert lines[start + 6:start + 12] == ["alter vc5_s dc = 1.8000"] + [
+        f"alter vc{b}_s dc = 0.0000" for b in range(4, -1, -1)]
+    read = pump_bench.probe_step(4, 2) + pump_bench.T_SET + pump_bench.T_READ
+    assert f"meas tran early2 find v(vset) at={read:.6e}" in lines
+    assert 'echo "dac_step_48_mv = $&short2"' in lines
+    # dac_half stays high through the probe, as in a record
+    half = pwl_points(pump_bench.restore_stimulus(1.8, held)["HALF"])
+    assert level_at(half, pump_bench.probe_step(4, 0) + 1e-9) == pytest.approx(1.8)
+    assert level_at(half, pump_bench.run_end(4)) == pytest.approx(1.8)
+
+
+def test_stops_fire_once_and_are_deleted():
+    lines = pump_bench.restore_control(1.8, [0.5, 0.77, 1.03, 1.29]).splitlines()
+    assert not [line for line in lines if line.startswith("stop when time = ")]
+    # every stop is deleted by its number as the run pauses there, the last
+    # resume runs to the end
+    numbers, given = [], 0
+    for number, line in enumerate(lines):
+        if line.startswith("stop when time ge "):
+            given += 1
+        if line.startswith("delete "):
+            assert lines[number - 1] == "resume" or lines[number - 1].startswith("tran ")
+            numbers.append(int(line.split()[1]))
+    assert numbers == list(range(1, given + 1)) and given == 6 * 4 + 3 + 3
+    last = max(i for i, line in enumerate(lines) if line == "resume")
+    assert not lines[last + 1].startswith("delete ")
+
+
+def test_one_shot_stops_known_answer():
+    lines = ["stop when time = 1e-6", "tran 1n 3e-6", "let a = 1", "stop when time = 2e-6",
+             "resume", "resume"]
+    assert pump_bench.one_shot_stops(lines) == [
+        "stop when time ge 1e-6", "tran 1n 3e-6", "delete 1", "let a = 1",
+        "stop when time ge 2e-6", "resume", "delete 2", "resume"]
+
+
 def planned_printed(count):
     return {name: planned for name, planned in pump_bench.planned_reads(count).items()}
 
 
 def test_planned_reads_cover_every_stop():
     plan = pump_bench.planned_reads(4)
-    assert len(plan) == 6 * 4 + 3
+    assert len(plan) == 6 * 4 + 3 + 3
+    assert plan["probe_step_2_s"] == pump_bench.probe_step(4, 2)
     assert plan["record_read_0_5_s"] == pump_bench.read_time(0, 5)
     assert plan["record_start_3_s"] == pump_bench.record_start(3)
     assert "record_start_0_s" not in plan
@@ -493,6 +554,8 @@ def test_run_fields_fill_the_deck():
     # the lock run starts C1 at the tap nearest vlock
     tap = pump_bench.dac_voltage(pump_bench.dac_code(0.73, 1.8), 1.8)
     assert f".param vhold = {tap:.5f}" in decks["lock"]
-    assert decks["record"].count("alter vc5_s dc = 1.8000") == 3
+    # code 32 at the start of the three later records, and codes 32 and 48 of
+    # the DAC probe
+    assert decks["record"].count("alter vc5_s dc = 1.8000") == 3 + 2
     text = spice_run.render("pump_offset.sp", {**base, **pump_bench.offset_fields(1.8)})
     assert "@" not in text
