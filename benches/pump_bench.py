@@ -371,7 +371,7 @@ def probe_measures(count):
 
 
 PAST_STOP  = "would set breakpoint in the past"
-READ_SLACK = 1e-12      # a stop lands on its breakpoint, so a read is exact
+READ_SLACK = T_EDGE     # a stop on a source's corner can pause one step after it
 
 
 def planned_reads(count):

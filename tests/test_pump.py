@@ -358,6 +358,13 @@ def test_check_reads_refuses_a_read_one_step_late():
     printed["record_read_0_2_s"] += 1e-9
     with pytest.raises(RuntimeError, match="record_read_0_2_s"):
         pump_bench.check_reads(printed, 4)
+    # a pause one 10 ps step after a source's corner is the planned instant
+    printed = planned_printed(4)
+    printed["record_start_1_s"] += 10e-12
+    pump_bench.check_reads(printed, 4)
+    printed["record_start_1_s"] += 100e-12
+    with pytest.raises(RuntimeError, match="record_start_1_s"):
+        pump_bench.check_reads(printed, 4)
 
 
 def test_check_reads_refuses_the_past_stop_warning_and_missing_reads():
