@@ -19,6 +19,16 @@ so the search ends on the code nearest the held voltage rather than the one
 below it. The restore applies that code with ``dac_half`` low and closes the
 preset switches until C1 has settled.
 
+A code reaches the buffer's input (the tap) through a tree of six
+transmission gates in series, one for each bit. Every gate is low-threshold
+(nfet_01v8_lvt 1 by 0.15 um, pfet_01v8_lvt 2 by 0.35 um), because near 0.8 V
+at ss, -40 C and 1.71 V both halves of a standard-threshold gate sit at their
+thresholds. The buffer is two 5T amplifiers on one output, a low-threshold
+nfet pair with low-threshold mirror loads for the middle and top of the range
+and a standard pfet pair for the bottom. No single low-threshold pair spans
+0.4 to 1.3 V at 1.71 V, as an nfet_01v8_lvt pair needs about 0.58 V of
+gate-source voltage and a pfet_01v8_lvt pair about 0.53 V at ss, -40 C.
+
 The string holds 114 units and a half unit made of two units in parallel.
 The half unit sits below the string while ``dac_half`` is low and above it
 while ``dac_half`` is high. Each position has its own bypass switch, under a
@@ -113,12 +123,23 @@ next trial code at the edge that ends the clock. The pump bench follows that
 timing, as given in the following table, and gives the restore less preset
 time than the logic's default.
 
+The 240 ns hold is kept. With the low-threshold tree and nfet half, the DAC
+follows a rising trial code within the hold at the slow-cold crossing
+(section 6), so the 480 ns hold that once mended that crossing was not
+tried again, and the logic, its bench's plant and the calibration emulation
+are unchanged. The 654.7 mV sample that had withdrawn the 480 ns hold came
+from the bench, not from the DAC (failure note "DAC output stops rising in
+one mismatch sample").
+
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Logic
      - Pump bench
+   * - DAC enabled
+     - with the record's start
+     - with each record's start
    * - trial code to comparator clock
      - 24 cycles, 240 ns
      - 240 ns
@@ -207,7 +228,7 @@ The runs are given in the following table.
    * - record and restore (pump.sp)
      - DAC, comparator, pump with its preset switches, filter, oscillator
        load
-     - restore_error_mv and each record's code and error
+     - restore_error_mv, each record's code and error, dac_settle_mv
    * - comparator (pump_offset.sp)
      - a second comparator alone
      - comparator_offset_mv, comparator_delay_ns, comparator_supply_ua
@@ -220,6 +241,24 @@ frequency curve bends between the gain points, so the lock voltage and the
 gain at lock come from two more points 0.1 V apart around the lock voltage
 that the chosen band's points predict. Each oscillator run starts from a
 current kick and is measured from 4 to 10 ns at a 6 ps step.
+
+The DAC is enabled as each record starts, as the logic does, so the first
+trial code rises from a disabled DAC, and it stays enabled through the
+restore that follows. The logic instead disables it through standby and
+enables it together with the preset at exit. After the last restore the DAC
+alone steps through codes 8, 32 and 48, 1 us each, with ``dac_half`` high and
+the preset open. vset at the instant that the logic would read q, less vset
+at the end of the step, is printed for the two rising steps (dac_step_32_mv,
+dac_step_48_mv), and the larger magnitude as dac_settle_mv.
+
+The control stops the transient at every read instant, reads q, alters the
+next trial code and sets the next stop. Each stop is ``stop when time ge``,
+deleted once it has fired, and the control echoes the instant that each stop
+reached. ngspice ignores a stop set at a time that the run has already
+passed, with only a warning, and every later read then sees the run's last
+point, so the bench fails where a read lies more than 100 ps (one source
+edge) from its plan or the log holds that warning (failure note "Record run
+read past its stops").
 
 In the record run, ideal switches tie C1, the pump output and vctrl to the
 held voltage while ``hold_on`` is high, so the operating point holds them
@@ -242,108 +281,132 @@ while the recording instance's offset shows in the restore error.
 6. Results
 ==========
 
-The results are given in the following table, from the schematic. Each run
-is ``signoff sim signoff/olovar.toml pump --corner C`` with ``--samples 0``,
-and the samples come from ``signoff sim signoff/olovar.toml pump --corner tt
--j 2`` with its five fixed-seed mismatch samples. The crossings are given in
-the crossings note.
+The results are given in the following table, from the schematic. They come
+from one run of ``signoff sim signoff/olovar.toml pump -j 2`` on commit
+``77756dc``, which ran tt, ss_hot and ff_cold, five fixed-seed mismatch
+samples at tt, and the slow-cold crossing (ss, -40 C, 1.71 V) of the
+restore_error_slow_cold row. dac_settle_mv is the larger shortfall of the
+DAC step probe (section 5). The other crossings are given in the crossings
+note.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Codes
      - Error at each held voltage (mV)
      - restore_error_mv
+     - dac_settle_mv
      - comparator_offset_mv
      - comparator_delay_ns
-     - comparator_supply_ua
      - CPU (min)
    * - tt
-     - -5.4, +2.1, +0.7, +6.0
-     - 6.0
+     - 7, 24, 41, 58
+     - +4.2, +0.3, -0.7, -0.9
+     - 4.2
+     - 0.03
      - 0.44
      - 1.07
-     - 20.1
-     - 2.9
+     - 4.6
    * - ss_hot
-     - -5.0, +1.6, +0.1, +5.5
-     - 5.5
+     - 7, 27, 44, 62
+     - -8.3, -0.5, -2.3, -1.4
+     - 8.3
+     - 0.12
      - 0.44
      - 0.95
-     - 17.2
-     - 2.7
+     - 4.3
    * - ff_cold
-     - -5.2, +2.4, +1.7, -8.2
-     - 8.2
+     - 5, 22, 37, 54
+     - +1.4, +1.5, +1.9, +1.8
+     - 1.9
+     - 0.07
      - 0.19
      - 0.59
-     - 24.3
-     - 4.2
+     - 6.4
    * - tt, sample 1
-     - -9.0, -0.5, -1.3, +2.4
-     - 9.0
+     - 6, 24, 41, 58
+     - -10.5, +3.3, +3.9, +1.3
+     - 10.5
+     - 0.03
      - 0.19
      - 0.67
-     - 20.3
-     - 3.1
+     - 4.9
    * - tt, sample 2
-     - +0.8, -6.4, +2.9, +4.7
-     - 6.4
+     - 7, 24, 41, 58
+     - +6.1, +2.6, -0.3, -7.2
+     - 7.2
+     - 0.08
      - 0.56
      - 0.66
-     - 20.3
-     - 3.1
+     - 4.7
    * - tt, sample 3
-     - +2.0, +4.1, +0.1, -8.2
-     - 8.2
+     - 7, 24, 41, 58
+     - +0.7, +3.2, +0.1, +1.6
+     - 3.2
+     - 0.09
      - 0.69
      - 0.82
-     - 20.4
-     - 3.2
+     - 4.4
    * - tt, sample 4
-     - -4.6, -0.3, -2.5, +0.7
-     - 4.6
+     - 7, 24, 41, 58
+     - +3.4, -3.0, -0.9, +1.1
+     - 3.4
+     - 0.04
      - 1.69
      - 0.64
-     - 20.2
-     - 2.5
+     - 4.2
    * - tt, sample 5
-     - -7.3, -1.3, -3.7, +3.8
-     - 7.3
+     - 7, 24, 41, 58
+     - +5.3, +2.6, +0.6, -0.6
+     - 5.3
+     - 0.04
      - 0.44
      - 0.82
-     - 20.4
-     - 2.7
+     - 4.2
+   * - slow-cold (ss_hot at -40 C)
+     - 8, 27, 45, 63
+     - -1.3, -1.4, +1.9, +1.6
+     - 1.9
+     - 0.33
+     - 0.44
+     - 0.95
+     - 4.5
 
-The restore error stays within 15 mV at every corner and in every sample,
-with 9.0 mV in sample 1 the worst. At the slow-cold crossing (ss, -40 C,
-1.71 V) it reaches 47.8 mV, because the DAC's output does not follow a rising
-trial code within the 240 ns that the logic gives, while the comparator
-still decides 0.44 mV from its threshold in 0.95 ns. A hold of 480 ns a
-trial code gave 5.5 mV there and 5.5 to 8.2 mV at the three corners, but in
-sample 1 at tt the DAC's output then stuck on a rising step and the error
-reached 654.7 mV, so the logic keeps 240 ns (failure notes "restore: DAC too
-slow for the record at the slow-cold crossing" and "DAC output stops rising
-in one mismatch sample"). The comparator decides within 1.1 ns of
-its clock edge with less than 0.25 mV of input, against the 9.5 ns before
-the logic reads q, and draws 17 to 24 uA (29 to 46 uW). The CPU times are
-the bench's own figure (cpu_s), from runs that shared the machine with
-other simulations.
+The restore error stays within 15 mV at every corner, in every sample and at
+the slow-cold crossing, with 10.5 mV in sample 1 the worst. At the
+slow-cold crossing the DAC now follows each rising trial code within the
+logic's 240 ns (0.33 mV short at the read instant on the probe's
+steps), where the earlier DAC left vset 71 mV short and the error reached
+47.8 mV (failure note "restore: DAC too slow for the record at the slow-cold
+crossing"). The comparator decides within 1.1 ns of its clock edge with less
+than 0.25 mV of input, against the 9.5 ns before the logic reads q, and
+draws 17 to 24 uA (29 to 46 uW).
+
+The CPU times are the bench's own figure (cpu_s, its own process and every
+simulation), from runs that shared the machine with other simulations at a
+load of about 9 on 8 cores. The three corners and five samples took
+37.6 CPU-minutes against the 20 of the architecture's budget table, and
+the slow-cold row 4.5 more. About 55 to 60% of a run's simulation time is the calibration's
+twelve or thirteen oscillator points (9 to 33 s each), and the rest the lock
+run, the record run and the comparator deck. The oscillator points now use KLU,
+which took one point from 21.95 to 18.83 CPU-seconds with its frequency
+unchanged to 2e-11, and the bench stays over its budget (open list).
 
 The calibration compares the bracketing bands again in the chosen group, as
 the logic does, and takes the gain at lock from two points around the lock
 voltage rather than from a parabola fitted from 0.5 to 1.3 V, which misses
-the local slope by up to a third where the curve bends. At ff_cold the
-recount in group 1 moves the band from 2 to 3, where the lock falls at 0.95 V
-on the steep part of the curve (96.6 MHz/V). The reference spur there rises
-to -53.3 dBc, inside its -45 dBc row but above the -60 dBc target. At tt and
-ss_hot it is -59.2 and -63.2 dBc, and -58.7 dBc at worst over the samples
-(-60.8, -63.2, -59.9 and -60.5 dBc with the earlier calibration).
+the local slope by up to a third where the curve bends. At ff_cold it picks
+band 3 in group 0 and locks at 0.848 V with 75.0 MHz/V, where the reference
+spur is -56.0 dBc, inside its -45 dBc row but above the -60 dBc target. At
+tt and ss_hot it is -59.1 and -63.2 dBc, and -58.7 dBc at worst over the
+samples.
 
-At 1.89 V and -40 C the DAC's buffer falls about 15 mV short of the top
-taps (code 54 gives 1.281 V against 1.296 V), as it does at ss_hot, where
-code 63 restores to 1.291 V against 1.307 V. The shortfall changes by under
-1.3 mV from one tap to the next, so the record's thresholds move with the
-restored taps and the error stays within its bound, but a vctrl held above
-the top code's real output cannot be restored within the budget
-(vdac-top-headroom note).
+The buffer still falls short of the top taps, by less than before because
+the nfet half's mirror loads are low-threshold. The record at 1.29 V
+restores code 62 to 1.2845 V at ss_hot against 1.2918 V for an ideal string
+(7.3 mV short, 16 mV for code 63 before) and code 54 to 1.2909 V at ff_cold
+against 1.2958 V (4.9 mV short, 15 mV before). The shortfall moves the
+record's thresholds with the restored taps, so the error stays within its
+bound, but a vctrl held above the top code's real output cannot be restored
+within the budget (vdac-top-headroom note).
