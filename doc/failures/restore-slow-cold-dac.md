@@ -8,7 +8,7 @@ A code reaches the buffer through six series transmission gates of minimum size 
 
 ## Fix
 
-Every gate of the tree is now low-threshold (nfet_01v8_lvt 1 by 0.15 um, pfet_01v8_lvt 2 by 0.35 um), and the buffer's nfet half is a low-threshold pair with low-threshold mirror loads, which keeps its tail saturated from about 0.6 V and its drains high enough at 1.3 V. The standard pfet half stays for the bottom of the range, because no single low-threshold pair spans 0.4 to 1.3 V at 1.71 V (0.58 V of gate-source voltage for the nfet and 0.53 V for the pfet at 20 uA in 40 um at ss, -40 C). The logic keeps 240 ns a trial code.
+Every gate of the tree is now low-threshold (nfet_01v8_lvt 1 by 0.15 um, pfet_01v8_lvt 2 by 0.35 um), and the buffer's nfet half is a low-threshold pair with low-threshold mirror loads, which doubles the voltage across its tail at 0.84 V (0.21 V against 0.11 V) and keeps its drains high enough at 1.3 V. The standard pfet half stays for the bottom of the range, because no single low-threshold pair spans 0.4 to 1.3 V at 1.71 V (0.58 V of gate-source voltage for the nfet and 0.53 V for the pfet at 20 uA in 40 um at ss, -40 C). The logic keeps 240 ns a trial code.
 
 In scratch transients of the DAC with the comparator and the pump's preset switches as its load at ss, -40 C and 1.71 V, the worst error 240 ns after a code change fell from 33.5 mV (code 0 to 32) to 1.7 mV, and code 63 rose from 1.276 to 1.282 V. The pump bench's restore_error_slow_cold row (signoff sim signoff/olovar.toml pump -j 2 on commit 77756dc, which also enables the DAC as each record starts) then gave codes 8, 27, 45 and 63, restore errors of -1.3, -1.4, +1.9 and +1.6 mV, and a DAC step probe 0.34 mV short of code 32 and 0.11 mV short of code 48 at the instant the logic reads the comparator.
 
