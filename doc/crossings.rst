@@ -394,8 +394,11 @@ at the slow-cold crossing"). The rerun on the tree of commit ``e5fe3a5``
 -j 1 --samples 0``) picked band 9, group 0 and locked at 0.852 V, with a
 reference spur of -60.6 dBc, codes 8, 28, 45 and 63, restore errors of
 -5.0, +0.4, -0.6 and -5.5 mV, and the comparator's offset and delay
-unchanged at 0.44 mV and 0.95 ns. The longer hold stuck the DAC in a
-mismatch sample at tt, so the logic keeps 240 ns and the case is listed. The reference spur misses
+unchanged at 0.44 mV and 0.95 ns. The longer hold was withdrawn after a
+mismatch sample at tt read 654.7 mV, which came from a stop that the record
+run stepped over and not from the DAC (failure note "DAC output stops rising
+in one mismatch sample"). The low-threshold DAC mends the crossing with the
+logic's 240 ns (section 3.3.1). The reference spur misses
 the design target of -60 dBc at ff_hot_low by 2.9 dB and keeps 12.1 dB of
 margin to its row.
 
@@ -471,6 +474,110 @@ first run's up current and Icp are both 1.249 times the rerun's and were
 reproduced on neither tree, so they are replaced. The failure note "bias:
 pump current above five times ib_cp at ss_low_rc, -40 C" gives the runs.
 
+3.3.1 Rerun with the low-threshold DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump bench was rerun at the four crossings after the DAC's tree and
+nfet half became low-threshold, with the bench's read checks, the DAC
+enabled as each record starts and the DAC step probe, by the pump entries of
+the Makefile's crossing runs (``OLOVAR_JOBS=2 signoff sim
+build/crossings/olovar_crossings.toml pump --corner C -j 1 --samples 0
+--out build/crossings/pump-C``, with ``--at temp=-40`` for ss_low_rc and
+``--at temp=125`` for ff_high_rc, two runs at a time). The bench and cells
+were those of commit ``77756dc``, as the later commits up to ``6c1dcca``
+change only comments and notes. The figures are given in the following
+table, and they replace the restore figures of the tables above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_low_rc, -40 C
+     - ff_high_rc, 125 C
+     - Row or target
+   * - restore_error_mv
+     - 1.87
+     - 6.44
+     - 4.08
+     - 6.80
+     - at most 15 (restore_error)
+   * - error at each held voltage (mV)
+     - -1.3, -1.4, +1.9, +1.6
+     - -1.6, +4.9, +4.6, -6.4
+     - -2.9, -2.3, +3.0, +4.1
+     - +1.0, -6.8, +5.3, -1.0
+     -
+   * - codes
+     - 8, 27, 45, 63
+     - 7, 27, 44, 61
+     - 7, 24, 42, 59
+     - 6, 23, 41, 57
+     -
+   * - dac_settle_mv
+     - 0.34
+     - 0.02
+     - 0.09
+     - 0.14
+     - within 2 at the read instant
+   * - ref_spur_dbc
+     - -60.6
+     - -57.1 *
+     - -52.7 *
+     - -65.3
+     - at most -45 (ref_spur), target -60
+   * - mismatch_max_pct
+     - 1.77
+     - 1.71
+     - 1.62
+     - 1.37
+     - within 2
+   * - pfd_reset_ps
+     - 376
+     - 271
+     - 329
+     - 246
+     - at least 150
+   * - iup_1v3_ua, icp_ua
+     - 84.3, 84.8
+     - 99.9, 101.0
+     - 119.0, 119.4
+     - 80.2, 80.8
+     - up current at 1.3 V within 2% of Icp
+   * - comparator_offset_mv, comparator_delay_ns
+     - 0.44, 0.95
+     - 0.19, 0.77
+     - 0.19, 1.05
+     - 0.44, 0.61
+     - under 3.5 mV, under 9.5 ns
+   * - band, group, vlock_v
+     - 9, 0, 0.852
+     - 0, 1, 0.817
+     - 8, 1, 0.873
+     - 0, 1, 0.929
+     -
+   * - kvco_mhz_per_v
+     - 94.9
+     - 85.3
+     - 92.7
+     - 79.5
+     -
+   * - CPU (min)
+     - 4.95
+     - 4.44
+     - 5.73
+     - 4.03
+     -
+
+The restore error holds its row at every crossing, and at ss_cold it falls
+from 47.8 to 1.87 mV, the same figure as the restore_error_slow_cold row of
+the project's configuration at those conditions. The DAC step probe stays
+0.34 mV or less short of the settled output at the instant that the logic
+reads the comparator. The reference spur misses the design target at
+ff_hot_low and ss_low_rc, -40 C by 2.9 and 7.3 dB, and keeps 12.1 and 7.7 dB
+of margin to its row.
+
 3.4 Divider
 -----------
 
@@ -524,13 +631,14 @@ and was not run at any crossing.
 4. Cases listed
 ===============
 
-Two rows of the locked limits fail at the slow-cold crossing: divider_moduli
-cannot be judged, because the buffer gives the chain no clock at ss_cold, and
-restore_error misses, because the DAC rises too slowly for the logic's trial
-codes. Each belongs in the project's configuration as a row with
-``corners = ["ss_hot"]`` and ``at = {temp = -40}``, which is the slow-cold
-crossing, once it is mended. Both and the design targets missed at a crossing
-are listed in the following table.
+One row of the locked limits fails at the slow-cold crossing: divider_moduli
+cannot be judged, because the buffer gives the chain no clock at ss_cold. It
+belongs in the project's configuration as a row with ``corners =
+["ss_hot"]`` and ``at = {temp = -40}``, which is the slow-cold crossing,
+once it is mended. restore_error, which the DAC missed there until its
+rework, is now such a row (restore_error_slow_cold, section 3.3.1). The
+row and the design targets missed at a crossing are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -551,14 +659,9 @@ are listed in the following table.
      - ss_low_rc, -40 C and 125 C
      - core_max_ma of 6.39 and 6.26
      - 4 to 6 mA
-   * - DAC in the record
-     - ss_cold
-     - restore_error_mv of 47.8, vset short of a rising trial code after
-       240 ns
-     - restore_error, at most 15
    * - pump
      - ff_hot_low, ss_low_rc at -40 C
-     - ref_spur_dbc of -57.1 and -56.2
+     - ref_spur_dbc of -57.1 and -52.7
      - -60 dBc
 
 5. Not run
