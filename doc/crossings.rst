@@ -516,7 +516,7 @@ table, and they replace the restore figures of the tables above.
      - 6, 23, 41, 57
      -
    * - dac_settle_mv
-     - 0.34
+     - 0.33
      - 0.02
      - 0.09
      - 0.14
@@ -573,7 +573,7 @@ table, and they replace the restore figures of the tables above.
 The restore error holds its row at every crossing, and at ss_cold it falls
 from 47.8 to 1.87 mV, the same figure as the restore_error_slow_cold row of
 the project's configuration at those conditions. The DAC step probe stays
-0.34 mV or less short of the settled output at the instant that the logic
+0.33 mV or less short of the settled output at the instant that the logic
 reads the comparator. The reference spur misses the design target at
 ff_hot_low and ss_low_rc, -40 C by 2.9 and 7.3 dB, and keeps 12.1 and 7.7 dB
 of margin to its row.

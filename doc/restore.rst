@@ -381,17 +381,21 @@ steps), where the earlier DAC left vset 71 mV short and the error reached
 47.8 mV (failure note "restore: DAC too slow for the record at the slow-cold
 crossing"). The comparator decides within 1.1 ns of its clock edge with less
 than 0.25 mV of input, against the 9.5 ns before the logic reads q, and
-draws 17 to 24 uA (29 to 46 uW).
+draws 16 to 24 uA (27 to 46 uW).
 
 The CPU times are the bench's own figure (cpu_s, its own process and every
 simulation), from runs that shared the machine with other simulations at a
 load of about 9 on 8 cores. The three corners and five samples took
 37.6 CPU-minutes against the 20 of the architecture's budget table, and
-the slow-cold row 4.5 more. About 55 to 60% of a run's simulation time is the calibration's
-twelve or thirteen oscillator points (9 to 33 s each), and the rest the lock
-run, the record run and the comparator deck. The oscillator points now use KLU,
-which took one point from 21.95 to 18.83 CPU-seconds with its frequency
-unchanged to 2e-11, and the bench stays over its budget (open list).
+the slow-cold row 4.5 more. About 55 to 60% of a run's simulation time is
+the calibration's twelve or thirteen oscillator points (9 to 33 s each), and
+the rest the lock run, the record run and the comparator deck. The
+oscillator points now use KLU, which took one point from 21.95 to 18.83
+CPU-seconds with its frequency unchanged to 2e-11, and the bench stays over
+its budget (open list). The bench as it stood before this rework took 5.3
+CPU-minutes at tt on the same day and machine (``signoff sim
+signoff/olovar.toml pump --corner tt --samples 0 -j 1`` on commit
+``67de038``), against 4.6 now.
 
 The calibration compares the bracketing bands again in the chosen group, as
 the logic does, and takes the gain at lock from two points around the lock
