@@ -82,11 +82,16 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the open list is printed whatever the
-# verdict, so a failing run still shows what stands pending.
+# verdict, so a failing run still shows what stands pending. The command
+# benches run two simulations at a time (OLOVAR_JOBS), so signoff gets half
+# the cores; more workers than that only slow every simulation down.
+CORES        := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) / 2 > 0 ? $(CORES) / 2 : 1 )))
+
 signoff: cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
