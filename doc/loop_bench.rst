@@ -323,6 +323,14 @@ apart from the wall times.
      - 630
      - 863
 
+The fit against the free run read -424, +208 and -583 ppm at tt, ss_hot and
+ff_cold in the clean-clone run of ``make check`` on commit d57e167
+(schematic). ``signoff sim signoff/olovar.toml loop --corner tt --out
+build/plots/loop -j 1`` on commit 67de038 (schematic, one simulation at a
+time) gave every figure of the tt column again, -424 ppm included, apart
+from the model's C1 step error and model_error_pct (both 29.3%) and the wall
+time (3220 s on a loaded machine).
+
 Every judged cycle of the transistor runs carries 0.78 to 0.90 of the static
 pump current times its error, inside both bounds. The bleed that runs in
 the half period before the detector is enabled, and the tank's start-up,

@@ -306,7 +306,12 @@ presets vctrl at the sequencer's DAC codes, whose voltages follow vdd as the
 tuning curves' linear parts do. The margin at ff_cold is 2.5%, because the
 gain at the lock voltage still spreads far more than the 80 MHz/V within 10%
 that the group select aims at. The attempts before that change are given in
-the failure note on the low bandwidth.
+the failure note on the low bandwidth. The bandwidth and peaking rows take
+the oscillator's gain as a constant at the lock voltage and the pump's
+static currents. The third round of the design review (design review
+findings, section 4) replayed the model with the tuning transfer and the
+pump's charge per pulse measured as the loop sees them, and found the least
+bandwidth at ff_cold under 0.7 MHz and the peaking over 2 dB.
 
 The fractional spur is set by the modulator itself. The output phase of a
 MASH 1-1 with a one-LSB dither, filtered by the loop, carries slowly wandering
@@ -319,4 +324,6 @@ With the pump's output mirror at half width (the planted fault, on a copy of
 the tree), the pump gives 49.5, 40.7 and 60.1 uA and the least bandwidth
 falls to 0.422, 0.386 and 0.396 MHz at tt, ss_hot and ff_cold, so the fault
 fails bandwidth_low (the sign-off's fault check in the clean-clone run of
-``make check``). The clean-clone run gave the same figures as the table above.
+``make check``). The clean-clone run of ``make check`` on commit d57e167 gave
+the same bandwidth, peaking, spur, relock, jitter and phase-noise figures as
+the table above.
