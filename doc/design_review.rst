@@ -58,9 +58,12 @@ signoff/pending.
        at ff_cold, which breaks the bandwidth and peaking rows.
      - The bias forces a fraction of vdd across a unit of R1's own poly
        resistor, so Icp * R1 follows vdd alone.
-     - The bias bench prints Icp * R1 at every corner (0.858, 0.863 and 0.856
-       of vdd at tt, ss_hot and ff_cold). The bandwidth and peaking rows wait
-       for the model and stand open.
+     - The bias bench, a recorded bench that no row judges, prints Icp * R1
+       as icp_r1_v: 0.872, 0.877 and 0.870 of vdd at tt, ss_hot and ff_cold
+       (``signoff sim signoff/olovar.toml bias --corner C`` on commit
+       67de038, schematic), and within -2.0% and +1.7% of tt at the
+       crossings (corner crossings note). The model bench's bandwidth and
+       peaking rows carry it (DR-12).
    * - DR-05
      - major
      - Varactor groups keyed to the band code move the gain at lock from 51
@@ -96,9 +99,16 @@ signoff/pending.
        DC-coupled CML stage has no headroom at ss_hot.
      - Varactor units and the CML input are MIM-coupled to the tank and
        biased from one resistor string.
-     - The vco bench prints the tank common mode (0.565 to 0.654 V) and the
-       gain per group. The loop bench's transistor run drives cml2cmos from
-       the oscillator at every corner.
+     - The vco bench prints the tank common mode (vcm_min_v, vcm_max_v) and
+       the gain of every group from 0.5 to 0.9 V and from 0.9 to 1.3 V in
+       bands 3, 6 and 9. In ``signoff sim signoff/olovar.toml vco --corner
+       C`` on commit 67de038 (schematic) the common mode spans 0.472 to
+       0.487 V at ss_hot and 0.511 to 0.541 V at ff_cold. The gains of
+       groups 0 to 3 span 77.9 to 135.0 MHz/V from 0.5 to 0.9 V and 33.6 to
+       63.5 MHz/V from 0.9 to 1.3 V at ss_hot, and 39.1 to 63.1 MHz/V and
+       65.9 to 112.6 MHz/V at ff_cold, so the curves bend in opposite
+       directions at the two corners (DR-44, DR-48). The loop bench's
+       transistor run drives cml2cmos from the oscillator at every corner.
    * - DR-09
      - major
      - At the 31/32 crossing the modulus can change while a cell samples p,
@@ -135,9 +145,14 @@ signoff/pending.
        detector's 10 us would delay the gate at exit.
      - The filter is recentred by the model. The gate opens after a
        programmable wait.
-     - The model bench's bandwidth and peaking rows, with the pump current
-       raised to 125 uA to centre the loop. The gate bench is not built yet
-       (standby_pulse pending).
+     - The model bench's bandwidth and peaking rows. In the clean-clone run
+       of ``make check`` on commit d57e167 (model) the bandwidth spans 0.718
+       to 1.034 MHz and the peaking reaches 1.56 dB over tt, ss_hot and
+       ff_cold, with the first cut's pump current of about 100 uA. These
+       rows take a constant oscillator gain and the pump's static currents,
+       and DR-26 and DR-28 find them missed once both are measured as the
+       loop sees them. The gate bench is not built yet (standby_pulse
+       pending).
 
 2. Second round
 ===============
@@ -239,8 +254,12 @@ and the test or run that covers each are given in the following table.
        compared them.
      - The two must agree within 0.1%, or the loop bench fails.
      - loop bench: tran_free_model_ppm, the bench fails beyond 1000 ppm.
-       Once both decks started the tank alike (section 3), it read +534,
-       +182 and -404 ppm at tt, ss_hot and ff_cold.
+       Once both decks started the tank alike (section 3), it read -424,
+       +208 and -583 ppm at tt, ss_hot and ff_cold in the clean-clone run of
+       ``make check`` on commit d57e167, and -424 ppm at tt again in
+       ``signoff sim signoff/olovar.toml loop --corner tt`` on commit
+       67de038 (schematic). DR-50 asks for the comparison on the step
+       response as well.
    * - DR-20
      - major
      - A truncating record misses by up to one DAC step (14.3 mV), and a
@@ -255,7 +274,8 @@ and the test or run that covers each are given in the following table.
        mismatch samples (restore note). At the slow-cold crossing the DAC
        rises too slowly for the logic's 240 ns a trial code and the error
        reaches 47.8 mV, which is listed. A hold of 480 ns mended that
-       crossing but stuck the DAC in one mismatch sample, and was undone.
+       crossing and was undone for a mismatch sample whose DAC seemed stuck,
+       a reading that came from a stop set in the past (DR-38).
    * - DR-21
      - major
      - Divider cell 2 had 3% speed margin at ss_hot, and the first cell's mod
@@ -352,3 +372,326 @@ through to its cause. They are given in the following table.
        chain counts wrong from 3.4 GHz at ss_hot.
      - None yet.
      - Full divider bench and crossings note; listed in signoff/pending.
+
+4. Third round
+==============
+
+The loop with its logic and model was read again as a designer reads it, by
+five reviewers who had no part in it, each on one area: the oscillator and
+its tuning path, the loop evidence and the model, the logic, the other analog
+blocks, and the project's own tests. They ran short ngspice runs of single
+blocks in scratch copies, replayed the model on the figures of a clean-clone
+run of ``make check``, ran cocotb cases of their own around the logic and
+applied deliberate mutations to the measurement code. The findings are those
+of "Design review of the Olovar plan", section "Third round: the model, logic
+and corners of the first loop". Three binding rows that the model
+shows as met are missed once its inputs are measured as the loop sees them:
+bandwidth_low at ff_cold, peaking and relock.
+
+A row marked open has no fix in the tree yet. The tuning path, the pump,
+relock from the exit request, the model's agreement and the gain at lock
+come next, and the rows marked later work (the lock window and the logic's
+repairs) follow them. A row marked in progress is being mended in this
+revision, and the test or run named beside it is the one that will cover it.
+The findings, their fixes and their cover are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-26
+     - blocker
+     - The model takes the oscillator's gain as a constant, but the wells sit
+       behind 32 kOhm and the gates behind 63 kOhm on bias taps of 48 to
+       80 kOhm. A 30 mV vctrl step reaches 35% of its frequency change in
+       10 ns and 74% in 30 ns, with a doublet near 80 kHz. With the measured
+       transfer the peaking is 2.1 to 2.4 dB at tt and 2.1 dB at ff_cold,
+       and the least bandwidth at ff_cold falls to 0.68 MHz.
+     - Low-impedance bias taps and smaller gate and well resistors, held to
+       the bound of DR-46. The model's loop gain and its stepped loop use the
+       measured tuning transfer K(s).
+     - Open. The vco bench has no step response yet, and the model's
+       bandwidth and peaking rows still use a constant gain.
+   * - DR-27
+     - major
+     - Every oscillator point is read 3 to 37 ns after a start, while the
+       tank's common-mode drop at start-up (about 140 mV) pulls the
+       high-impedance taps with a time constant near 1.35 us. The frequency
+       rises by 3560 ppm over 800 ns at tt, so the curves, lock voltages and
+       gains describe a transient state, and relock misses the restart drift.
+     - The frequency settles within 100 ppm of its final value within 500 ns
+       of the oscillator's enable at every corner.
+     - Open. The slow settling of the gates is listed in signoff/pending
+       (varactor_bias_settling).
+   * - DR-28
+     - major
+     - The pump delivers 0.86 to 0.90 of its static current times the error,
+       because the dump buffer's pfet half is off near 0.94 V and the dump
+       node lags the output by up to 0.42 V. A running oscillator lowers the
+       up current by a further 5 to 7% through the shared bias, while the
+       model's currents come from a deck with the oscillator at rest. With
+       both, the least bandwidth at ff_cold is about 0.65 to 0.69 MHz.
+     - A dump buffer that sources and sinks the full pump current over 0.4
+       to 1.3 V. The model takes the charge per pulse against the error from
+       a transient with the real filter and the oscillator running.
+     - Open. The loop bench's transistor run prints each judged cycle's
+       charge over the static current times the error, 0.78 to 0.87 at tt
+       in ``signoff sim signoff/olovar.toml loop --corner tt`` on commit
+       67de038 (schematic).
+   * - DR-29
+     - major
+     - Relock is timed from the loop's close, but standby exit first holds
+       the preset for 384 reference cycles (3.84 us), so from the exit
+       request relock takes 7.3 to 8.6 us.
+     - Relock counts from the exit request and carries the oscillator's
+       restart drift, the restore and the preset wait from transistor runs.
+       The preset wait is set from the measured settling.
+     - Open. The model's relock row still counts from the close.
+   * - DR-30
+     - major
+     - The ten-cycle part of model_agreement compares the C1 step, which
+       moves from 5% to 53% with the voltages that the model's well branches
+       start from, read as an instantaneous sample of tank-coupled nodes. A
+       model pump scaled by 0.82 takes tt from 29.3% to 4.8%.
+     - The ten cycles start with a phase step of at least 1 ns and compare
+       divider edge times and C1, the model's filter starts from
+       cycle-averaged voltages, and a model whose pump gain is 25% off must
+       miss the bound.
+     - Open. model_agreement is listed in signoff/pending.
+   * - DR-31
+     - major
+     - With the oscillator held 0.03% slow after the close, lock rises after
+       41 us, opens the gate and sets codes-valid, then drops at each slip
+       and returns. At +0.03% every slip raises a false ref_lost. The toggle
+       sees only an edge that crosses a falling reference edge, so slips
+       rarer than about one in 2300 cycles pass.
+     - A lock window beside the PFD flags a cycle that lock must not
+       contain (as amended by DR-47), and lock needs every cycle of its
+       windows without the flag.
+     - Open, later work.
+   * - DR-32
+     - major
+     - In lock at 30.25, a standby request, the reference lost once the gate
+       has closed and the request dropped during the loss: the logic
+       relocks with valid codes but the gate stays closed, because only a
+       cold or exit close opens it.
+     - A close that relocks with valid codes and no standby request opens
+       the gate.
+     - Open, later work.
+   * - DR-33
+     - major
+     - A standby request during the exit's restore clears codes-valid,
+       because every close clears it, so the next exit reruns the band
+       search (about 190 us).
+     - Only a cold close clears codes-valid.
+     - Open, later work.
+   * - DR-34
+     - major
+     - With no divider edges (a dead oscillator or buffer), the power-up
+       state waits for the ratio handshake for ever, so calibrating stays 1
+       and cal_fail never rises.
+     - Every state that waits on the divider has a timeout that raises
+       cal_fail.
+     - Open, later work.
+   * - DR-35
+     - major
+     - The reset test toggles the divider clocks through reset and has no
+       reset edge, so a modulator flop without reset still gives no unknown
+       output, and its output count is typed in.
+     - A real reset edge with the divider clocks held, the output list taken
+       from the module, and a mutant without reset that must fail.
+     - Open, later work.
+   * - DR-36
+     - major
+     - At the slow-cold crossing the buffer's first self-biased
+       standard-threshold inverter has a gain of 0.77, so the cross-coupled
+       stage latches and there is no clock.
+     - Low-threshold inverters after the CML stage, with the same input
+       admittance.
+     - In progress: the divider or buffer bench at the slow-cold crossing,
+       kept as a row of the project's configuration.
+   * - DR-37
+     - major
+     - At ss_hot the first cell's m arrives 171 ps late through a loaded
+       inverter and its precharge reaches only 1.13 V of 1.71 V, so the
+       chain counts 33 for 31 at 3.4 GHz, 7% above the top band.
+     - The modulus flop takes m from its own stage. The buffer's output
+       stage then sets the limit, above 3.6 GHz.
+     - In progress: the divider's speed at ss_hot and the slow-cold
+       crossing, with 20% margin above the top band.
+   * - DR-38
+     - major
+     - The record run's stop at 10.72 us fell in the past and ngspice
+       ignored it, so every later decision read the run's last point. The
+       654.7 mV "stuck DAC" sample was this, and the 480 ns code timing was
+       withdrawn for it.
+     - The bench fails when a read instant differs from its plan.
+     - In progress: the pump bench's record run.
+   * - DR-39
+     - major
+     - At the slow-cold crossing the DAC's six series minimum transmission
+       gates and its starved buffer leave vset at 0.760 V of 0.836 V after
+       240 ns.
+     - One-level decode or low-threshold switches, and a single
+       low-threshold input pair.
+     - In progress: the restore at the slow-cold crossing (pump bench).
+   * - DR-40
+     - major
+     - The jitter and spur known-answer tests cannot fail. pytest's default
+       absolute tolerance accepts any jitter from 0 to 1.1 ps, and 19 of 60
+       mutations (a 3 dB noise error, first-order shaping, min and max
+       swapped in the bandwidth, peaking, spur and relock picks) pass every
+       test.
+     - Tolerances without an absolute floor, known answers in ps and dB,
+       every worst-pick tested in both orders, and the spur search tested
+       on a known tone.
+     - In progress: the same mutations rerun against the tests.
+   * - DR-41
+     - major
+     - The CI script stops where python3 is the distribution's own, because
+       pip refuses an externally managed interpreter.
+     - The CI script makes a virtual environment and puts it first on PATH.
+     - In progress: CI with that interpreter first on PATH.
+   * - DR-42
+     - major
+     - ``make check`` took 265 CPU-minutes and 54 minutes on 8 cores, so a
+       2-core machine would overrun CI's 120 minutes, and 80% of the vco
+       bench's points and the fault reruns judge no row.
+     - A CPU budget for every bench, within 150 CPU-minutes for the parts
+       built so far and 200 for the whole specification. Points that no row
+       judges move to recorded make targets.
+     - In progress: ``make check`` prints its CPU time against the budget.
+   * - DR-43
+     - minor
+     - Several records are false for the tree: the figures of DR-04, DR-08,
+       DR-12 and DR-19, the noise note's phase noise of -123.5 dBc/Hz where
+       the model bench prints -116.7, a lock plot from an older run, and a
+       branch cited that does not exist.
+     - Every figure is rerun or removed, and every one that stays names its
+       run.
+     - In progress: a reading of the records against their runs. The DR-04,
+       DR-08, DR-12 and DR-19 rows above, the noise note's results, the loop
+       bench and model notes' figures for those rows and the lock plot now
+       name the runs that made them.
+   * - DR-44
+     - minor
+     - The gain at lock spans 51 to 110 MHz/V. The logic bench lists two
+       group choices as misses, one of which lies inside the window, while
+       nine of fifteen cold starts lie outside 72 to 88 MHz/V unchecked.
+     - The gain is measured around the lock point, the logic bench checks
+       the gain at lock against the window, and its listed misses are the
+       true ones.
+     - Open. The spread is listed in signoff/pending (gain_at_lock).
+   * - DR-45
+     - minor
+     - The oscillator's impulse sensitivity has an rms of 1.33 (peak 1.89),
+       5.5 dB above the white-noise estimate with an ideal one, and the gate
+       and tap resistors are missing from the noise sources.
+     - A second impulse-sensitivity run with kicks of both signs and half
+       the size, and the tuning network's resistors in the noise.
+     - Open. The noise bench prints the rms and peak of the impulse
+       sensitivity (noise note, section 6).
+   * - DR-51
+     - major
+     - The vco bench prints supply pushing of -290, -219 and -312 MHz/V at
+       tt, ss_hot and ff_cold at fixed vctrl, read in the same unsettled
+       windows as every other point. That is over three times the tuning
+       gain, and 1 mV of supply ripple at 2 MHz, above the loop bandwidth,
+       gives 7.7 ps peak at the output.
+     - Supply pushing below 50 MHz/V from settled points, by a tail current
+       and varactor taps that do not follow vdd, or by less
+       amplitude-to-frequency conversion.
+     - Open. The vco bench prints pushing_mhzv, still -219 and -312 MHz/V
+       at ss_hot and ff_cold in the runs given under DR-08.
+
+The review also checked and found sound the plant of the logic bench, which
+closes its loops from the logic's outputs alone, the cal_fail cases, the
+planted faults, which apply to copies and fail for the right reasons, the
+reset overlap of 196 ps or more, the all-MIM filter with about 0.3 nA of
+leakage, Icp R1 / vdd within 2% over the crossings, the jitter integration
+and the bandwidth at the tt noise point (0.826 MHz, 58.8 degrees), which
+recompute by hand, and the glitch-free gate, which showed no runt over 26
+enable phases at 3.06 GHz with a 50% clock.
+
+4.1 The changed plan read again
+-------------------------------
+
+The plan as changed for the findings above was read again by one reviewer
+who had no part in it, working the changed parts in closed form from the
+first-cut loop values. Its five findings changed the plan again and are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-46
+     - blocker
+     - A target of 90% of a vctrl step within 50 ns allows a 22 ns pole,
+       which costs 5 degrees at the 0.69 MHz crossover and gives 2.36 dB of
+       peaking at 1.25 times the loop gain.
+     - K(s) stays within 5% and 3 degrees of its low-frequency value up to
+       1.5 MHz (a pole of at most about 5 ns, 1.73 dB at the same edge).
+     - Open. Needs the vco bench's step response and the model's peaking at
+       the gain's worst edge.
+   * - DR-47
+     - major
+     - A 2 ns lock window on a delay that moves about 30% over the corners
+       shrinks to 1.4 ns at ff_cold, below the 1.5 to 1.9 ns pulses of lock,
+       so lock never comes. Sized for ff it opens to 2.8 ns at ss_hot, where
+       a loop 0.03% off stays clean for 1380 cycles and shows lock again.
+     - The window flags a leading divider edge, which the bleed never allows
+       in lock, and an up pulse above about 2.5 ns at the fastest corner.
+       Lock also needs vctrl inside 0.4 to 1.3 V.
+     - Open, later work: a lock window bench at every corner, and logic bench
+       steady errors of both signs.
+   * - DR-48
+     - major
+     - Group steps of 16 to 18% leave up to 9% after the nearest group is
+       picked, and a gain measured over about 86 mV with 4096-cycle counts
+       resolves only 11% a count. A gain 20% high with Icp R1 at +5% and N
+       at its end gives 1.29 times the loop gain.
+     - Group steps of at most 8%, and at least 50 counts between the two
+       readings, measured where the bracketing band will lock.
+     - Open. Needs the vco bench's gain at lock and the logic bench's gain
+       check.
+   * - DR-49
+     - major
+     - From the exit request, a 15 mV restore error and a 0.3 ns restart
+       phase of the worst relative sign need 3.9 to 4.3 us of loop settling
+       after the close, and the oscillator's settling and the restore need
+       at least 0.5 us more. The modulator's held excursion and an
+       asynchronous divider release each add to the restart phase.
+     - The restore runs until the recording comparator flips, so its offset
+       cancels, with 7 bits where needed. The first modulus after exit is
+       corrected for the held excursion, the release is centred, a standby
+       request during relock keeps the last locked record, the model sweeps
+       the restart phase, and a faster loop during relock is allowed where
+       the budget still does not close.
+     - Open, later work: the model's relock from the exit request with a
+       swept restart phase, and standby on transistors.
+   * - DR-50
+     - major
+     - A 1 ns phase step is only 8% corrected by the tenth transistor cycle,
+       so a model with its pump gain 25% off differs by 2 to 3% of the step
+       and would pass a 20% bound on the phase response.
+     - The settling run's oscillator carries the measured K(s) and is
+       compared with the model on the step response. The ten cycles compare
+       the pump's charge per cycle and the oscillator's frequency change with
+       the model's inputs.
+     - Open. Needs the loop bench's comparison and its known-answer case.
+
+This reading also found the noise of gate resistors near 10 kOhm sound:
+about 0.07 ps rms with the whole gain on one resistor at 125 C, against the
+oscillator's 0.4 ps budget.
