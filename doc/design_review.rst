@@ -595,8 +595,8 @@ table.
        and tap resistors are missing from the noise sources.
      - A second impulse-sensitivity run with kicks of both signs and half
        the size, and the tuning network's resistors in the noise.
-     - Open. The noise bench prints the rms and peak of the impulse
-       sensitivity (noise note, section 6).
+     - Open. The noise bench still gives an rms of 1.34 and a peak of 1.91
+       at the tt lock point on commit 67de038 (noise note, section 6).
    * - DR-51
      - major
      - The vco bench prints supply pushing of -290, -219 and -312 MHz/V at

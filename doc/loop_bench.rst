@@ -216,8 +216,9 @@ The figures below come from ``signoff sim signoff/olovar.toml loop --corner
 tt,ss_hot,ff_cold`` with three corners at once (schematic, no extraction),
 after the tank start, the pump's release and the calibration at the
 sequencer's DAC codes described above, and are given in the following table.
-The clean-clone run of ``make check`` on this revision gave the same figures,
-apart from the wall times.
+The table was recorded with commit 4c6cea2, and the clean-clone run of
+``make check`` recorded with commit cb2d610 gave the same figures apart from
+the wall times.
 
 .. list-table::
    :header-rows: 1

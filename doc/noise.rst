@@ -158,108 +158,68 @@ only.
 6. Results
 ==========
 
-The figures at each corner are given in the following table. They come from
-``python3 benches/noise_bench.py --band B --group G --vctrl V`` at the
-corner's lock point from the loop bench, with the header and netlist that
-``signoff sim signoff/olovar.toml pump`` wrote for the same corner, and the
-spectra are read at 10 kHz and 1 MHz.
+The figures at tt are given in the following table. They come from
+``python3 benches/noise_bench.py --band 5 --group 0 --vctrl 0.956`` on commit
+67de038 (schematic), at the lock point that ``signoff sim signoff/olovar.toml
+loop --corner tt`` gave on the same commit, with that run's header, netlist
+and ngspice start-up file. The spectra are read at 10 kHz and 1 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot
-     - ff_cold
    * - lock point: band, group, vctrl (V)
-     - 6, 0, 0.823
-     - 3, 1, 0.813
-     - 8, 1, 0.674
+     - 5, 0, 0.956
    * - f0 (GHz)
-     - 3.0508
-     - 3.0528
-     - 3.0469
+     - 3.0493
    * - differential peak (V)
-     - 1.330
-     - 1.145
-     - 1.501
+     - 1.067
    * - q_max (pC)
-     - 3.59
-     - 3.08
-     - 4.06
+     - 2.88
    * - gamma_rms
-     - 0.957
-     - 0.887
-     - 0.987
+     - 1.343
    * - gamma_dc
-     - -0.011
-     - -0.009
-     - -0.009
+     - -0.014
    * - largest gamma
-     - 1.43
-     - 1.31
-     - 1.47
+     - 1.91
    * - double kicks, times the single shift
-     - 2.00, 1.96
-     - 2.00, 1.96
-     - 1.99, 1.97
+     - 2.03, 1.97
    * - white, cycle mean, coil included (A^2/Hz)
-     - 4.24e-22
-     - 4.87e-22
-     - 3.91e-22
+     - 7.32e-22
    * - flicker, cycle mean (A^2)
-     - 1.17e-13
-     - 7.68e-14
-     - 1.90e-13
+     - 2.89e-13
    * - flicker misfit, worst factor
-     - 10.7
-     - 9.2
-     - 11.8
+     - 3.8
    * - phase noise at 1 MHz, white part (dBc/Hz)
-     - -124.1
-     - -122.9
-     - -125.3
+     - -116.7
    * - phase noise at 1 MHz, flicker part (dBc/Hz)
-     - -132.1
-     - -131.1
-     - -135.3
+     - -128.1
    * - phase noise at 1 MHz, free running (dBc/Hz)
-     - -123.5
-     - -122.3
-     - -124.9
+     - -116.4
    * - pump on, 10 kHz and 1 MHz (A^2/Hz)
-     - 1.60e-20, 7.79e-22
-     - 9.69e-21, 6.69e-22
-     - 2.58e-20, 9.63e-22
+     - 1.60e-20, 7.77e-22
    * - pump idle, 10 kHz and 1 MHz (A^2/Hz)
-     - 3.39e-22, 2.26e-23
-     - 1.99e-22, 1.89e-23
-     - 5.54e-22, 2.72e-23
+     - 3.41e-22, 2.27e-23
    * - filter, equivalent at vctrl, 10 kHz and 1 MHz (V^2/Hz)
-     - 6.05e-16, 3.65e-16
-     - 8.72e-16, 5.00e-16
-     - 3.54e-16, 2.24e-16
+     - 6.07e-16, 3.75e-16
    * - vctrl node alone, 10 kHz and 1 MHz (V^2/Hz)
-     - 3.56e-16, 2.36e-16
-     - 5.74e-16, 3.46e-16
-     - 2.34e-16, 1.67e-16
+     - 3.57e-16, 2.39e-16
    * - core wells' share of the gain
      - 1
-     - 0.837
-     - 0.823
    * - wall time: ISF, device, pump, filter (s)
-     - 107, 6.7, 1.4, 14.6
-     - 117, 5.6, 1.2, 21.7
-     - 125, 7.7, 1.6, 33.5
-   * - wall time, whole set on one core (s)
-     - 130
-     - 146
-     - 168
+     - 399, 17.2, 2.5, 34.1
 
-The free-running estimate at 1 MHz lies 8 dB or more below the
-specification's stretch row for phase noise (-114 dBc/Hz) at every corner.
-That row is judged by the model bench, not here. The wall times were taken
-on a shared machine with other simulations running.
+The model bench makes the same measurements at its own noise point at every
+corner and prints the free-running estimate at 1 MHz as ``pn_1mhz_dbc``. In
+the clean-clone run of ``make check`` on commit d57e167 it gave -116.7, -116.7
+and -117.0 dBc/Hz at tt, ss_hot and ff_cold (model, estimate), 2.7 dB or more
+below the specification's stretch row for phase noise (-114 dBc/Hz). That row
+is judged by the model bench, not here. The white part sets the estimate,
+and the impulse sensitivity's rms of 1.34 lies well above that of an ideal
+oscillator (about 0.71), a case that the design review takes up (design
+review findings, DR-45). The wall times were taken on a shared machine with
+other simulations running.
 
 7. Limits
 =========
@@ -269,8 +229,8 @@ mirror. At tt, with up steered to the output, about three quarters of it from
 100 kHz to 1 MHz comes from the mirror diode and the 1x copy that feeds
 ib_cp, whose current the pump multiplies by five.
 
-Gamma_dc is the small mean of large positive and negative shifts (at most
-0.011 against a peak near 1.4), so its relative error is far larger than
+Gamma_dc is the small mean of large positive and negative shifts (0.014
+against a peak of 1.91 at tt), so its relative error is far larger than
 that of gamma_rms. The flicker term of section 5 uses the weighted mean of
 gamma times the root of flicker rather than gamma_dc alone.
 
