@@ -477,8 +477,8 @@ table.
      - Open, later work.
    * - DR-32
      - major
-     - In lock at 30.25, a standby request, the reference lost once the gate
-       has closed and the request dropped during the loss: the logic
+     - In lock at 30.25 standby is requested, the reference stops once the
+       gate has closed, and the request drops during the loss. The logic
        relocks with valid codes but the gate stays closed, because only a
        cold or exit close opens it.
      - A close that relocks with valid codes and no standby request opens
@@ -578,7 +578,8 @@ table.
      - In progress: a reading of the records against their runs. The DR-04,
        DR-08, DR-12 and DR-19 rows above, the noise note's results, the loop
        bench and model notes' figures for those rows and the lock plot now
-       name the runs that made them.
+       name the runs that made them. The README, three failure notes and
+       signoff/pending still cite the branch.
    * - DR-44
      - minor
      - The gain at lock spans 51 to 110 MHz/V. The logic bench lists two
