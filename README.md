@@ -122,6 +122,10 @@ export PDK_ROOT=/path/to/the/kits
 make lock
 ```
 
+`make plots` also needs matplotlib, which make check does not use:
+`python3 -m pip install -r requirements-plots.txt` adds it to the same
+environment.
+
 The benches that `signoff` starts call `python3` from PATH, so the
 environment must stand first on PATH (activate does that). `.ci/run` does
 the same: it installs make, patch, Icarus and python3-venv from Debian's
