@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 from model.calibration import dac_voltage  # noqa: E402
-from spice_run import Corner, bits, simulate  # noqa: E402,F401
+from spice_run import Corner, bits, run_times, simulate  # noqa: E402,F401
 
 # ------------------------------------------------------------------------------
 # Operating point
@@ -187,13 +187,8 @@ def calibrate(corner):
     codes = straddle(codes, searched, F_TARGET)
     band = nearest(codes, searched, F_TARGET)
 
-    gains = sweep(corner, [(band, group, v) for group in range(GROUPS) for v in gain_volts],
-                  GAIN_WINDOW)
-    slope = {}
-    for group in range(GROUPS):
-        (f_low, _, v_low), (f_high, _, v_high) = (gains[(band, group, v)] for v in gain_volts)
-        slope[group] = (f_high - f_low) / (v_high - v_low)
-    group = nearest(range(GROUPS), slope.get, KVCO_TARGET)
+    slope = group_gains(corner, band, gain_volts)
+    group = nearest(sorted(slope), slope.get, KVCO_TARGET)
 
     # recount in the chosen group: a band code up is a step down in frequency
     here = frequencies(sweep(corner, [(band, group, search)], SEARCH_WINDOW))[(band, group, search)]
@@ -218,6 +213,30 @@ def calibrate(corner):
     volts = np.array([curve[(band, group, v)][2] for v in fit])
     hertz = np.array([curve[(band, group, v)][0] for v in fit])
     return band, group, slope, volts, hertz
+
+
+def group_gains(corner, band, gain_volts):
+    """Gain of each group from its two gain points. Every group switches one
+    more svar unit onto vctrl, so the gain rises with the group, and once a
+    gain reaches the target no higher group can lie nearer it. Groups 0 and
+    1 are measured, each further group only while the last gain is below the
+    target, and all four where the measured gains do not rise."""
+    slope = {}
+
+    def measure_groups(groups):
+        gains = sweep(corner, [(band, g, v) for g in groups for v in gain_volts], GAIN_WINDOW)
+        for g in groups:
+            (f_low, _, v_low), (f_high, _, v_high) = (gains[(band, g, v)] for v in gain_volts)
+            slope[g] = (f_high - f_low) / (v_high - v_low)
+
+    measure_groups([0, 1])
+    while len(slope) < GROUPS:
+        last = len(slope) - 1
+        rising = all(slope[g] > slope[g - 1] for g in range(1, last + 1))
+        if rising and slope[last] >= KVCO_TARGET:
+            break
+        measure_groups([last + 1] if rising else list(range(last + 1, GROUPS)))
+    return slope
 
 
 def static_run(corner, band, group, vctrl):
@@ -635,7 +654,7 @@ def loop(corner):
     vlock = lock_voltage(coefficients)
     figures["band"] = band
     figures["group"] = group
-    for g in range(GROUPS):
+    for g in sorted(slope):
         figures[f"kvco_g{g}_mhzv"] = slope[g] / 1e6
     for index, (v, f) in enumerate(zip(volts, hertz)):
         figures[f"fit{index}_ghz"] = f / 1e9
@@ -742,7 +761,7 @@ def loop(corner):
 def finish(figures, started, problem):
     """Print every figure that is a finite number; any other, or a problem,
     fails the bench."""
-    figures["wall_s"] = time.time() - started
+    figures.update(run_times(started))
     bad = []
     for name, value in figures.items():
         if isinstance(value, (bool, int, np.integer)):

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 from model import calibration, loop, mash, noise, relock, spurs, stepping  # noqa: E402
-from spice_run import bits, simulate  # noqa: E402
+from spice_run import bits, run_times, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -124,6 +124,37 @@ def missing_curve(tuning, pairs):
             if tuning.key(b, g, v) not in tuning.points]
 
 
+def calibrate_ratio(tuning, ratio):
+    """The logic's calibration of one ratio, with the group select cut short.
+
+    Every group switches one more svar unit onto vctrl, so the gain rises
+    with the group, and once a group's gain reaches the target no higher
+    group can lie nearer it. Groups 0 and 1 are measured, each further group
+    only while the last gain is still below the target. Where the measured
+    gains do not rise, all four groups are measured, as the logic does.
+    """
+    band = calibration.band_search(tuning, ratio)
+    band = calibration.bracketing(tuning, band, calibration.SEARCH_GROUP, ratio)
+    measured = 2
+    while True:
+        tuning.require([(band, g, v) for g in range(measured) for v in tuning.gain_volts])
+        gains = {g: calibration.gain(tuning, band, g, ratio) for g in range(measured)}
+        rising = all(gains[g] > gains[g - 1] for g in range(1, measured))
+        if measured == calibration.GROUPS:
+            break
+        if rising and gains[measured - 1] >= calibration.KVCO_TARGET:
+            break
+        measured = measured + 1 if rising else calibration.GROUPS
+    group = calibration.pick_group(gains)
+
+    # recount in the chosen group: a band code up is a step down in frequency
+    counted = calibration.count(tuning.frequency(band, group, tuning.preset), ratio,
+                                calibration.CYCLES_BRACKET)
+    start = band if counted > calibration.CYCLES_BRACKET else max(band - 1, 0)
+    band = calibration.bracketing(tuning, start, group, ratio)
+    return calibration.Calibration(ratio, band, group, gains)
+
+
 def calibrate_rounds(corner, tuning, pool, wanted, prefix):
     """Calibrate the wanted ratios, simulating the points they visit in
     rounds until none is missing."""
@@ -132,7 +163,7 @@ def calibrate_rounds(corner, tuning, pool, wanted, prefix):
         picks = {}
         for ratio in wanted:
             try:
-                picks[ratio] = calibration.calibrate(tuning, ratio)
+                picks[ratio] = calibrate_ratio(tuning, ratio)
             except calibration.MissingPoint:
                 pass
         if not tuning.missing:
@@ -147,8 +178,10 @@ def calibrate_all(corner, tuning, pool, early=None, sampled=False):
     The noise point is calibrated first, and early(pick, curve) is called
     with its curve, so that the noise runs overlap the other ratios' points.
     """
+    # The first three steps of every band search land on even codes; the odd
+    # codes of the last step and the bracketing bands come in rounds.
     first = [(band, calibration.SEARCH_GROUP, int(round(tuning.preset * 1000)))
-             for band in range(calibration.BANDS)]
+             for band in range(2, calibration.BANDS, 2)]
     fill(corner, tuning, first, pool, "0")
     if early is not None:
         pick = calibrate_rounds(corner, tuning, pool, [N_NOISE], "n")[N_NOISE]
@@ -315,8 +348,11 @@ def main_figures(corner, figures, notes, sampled, pool=None, noise_jobs=None):
     figures["band_high"] = max(b for b, _ in bands)
 
     # ---- filter with the varactor load of each chosen band and group
+    # A sample steps its spurs with the noise point's filter alone, so it
+    # measures no other.
     filters = {}
-    for band, group in bands:
+    pick = picks[N_NOISE]
+    for band, group in ([(pick.band, pick.group)] if sampled else bands):
         volts = [v for r, (p, v, k) in locks.items() if (p.band, p.group) == (band, group)]
         filters[(band, group)] = pool.submit(filter_block, corner, band, group, float(np.median(volts)))
     filters = {key: job.result() for key, job in filters.items()}
@@ -451,13 +487,14 @@ def run(corner):
         print(f"model_bench: {name} = {value}", file=sys.stderr, flush=True)
     if sampled:
         notes.append("mismatch sample: noise, relock, bandwidth and peaking are not run, "
-                     "only the fractional spur, and only the spur ratios are calibrated")
+                     "only the fractional spur, only the spur ratios are calibrated, and only "
+                     "the noise point's filter is measured")
     else:
         relock_figures(figures, state)
         print(f"model_bench: relock_us = {figures['relock_us']}", file=sys.stderr, flush=True)
         noise_figures(corner, figures, notes, state, pool, jobs)
     pool.shutdown()
-    figures["wall_s"] = time.time() - started
+    figures.update(run_times(started))
 
     for name, value in figures.items():
         if not np.isfinite(float(value)):

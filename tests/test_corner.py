@@ -379,3 +379,27 @@ def test_aligned_moduli_follow_the_counted_stretch():
 def test_aligned_moduli_refuse_a_count_off_the_sequence():
     with pytest.raises(RuntimeError, match="follow no stretch"):
         corner.aligned_moduli([31, 30, 31, 33, 29, 32, 30, 30, 31], 10)
+
+
+# ------------------------------------------------------------------------------
+# Group gains of the calibration
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slopes, measured, group", [
+    ((76e6, 89e6, 103e6, 116e6), [0, 1], 0),
+    ((55e6, 66e6, 78e6, 91e6), [0, 1, 2, 3], 2),
+    ((55e6, 66e6, 84e6, 99e6), [0, 1, 2], 2),
+    ((90e6, 84e6, 98e6, 112e6), [0, 1, 2, 3], 1),
+])
+def test_group_gains_stop_once_past_the_target(monkeypatch, slopes, measured, group):
+    asked = []
+
+    def sweep(corner_, points, window):
+        asked.extend(g for _, g, _ in points)
+        return {(b, g, v): (3.0e9 + slopes[g] * v, 0.0, v) for b, g, v in points}
+
+    monkeypatch.setattr(corner, "sweep", sweep)
+    slope = corner.group_gains(None, 5, (0.7, 1.1))
+    assert sorted(set(asked)) == measured and len(asked) == 2 * len(measured)
+    assert slope == pytest.approx({g: slopes[g] for g in measured}, rel=1e-9)
+    assert corner.nearest(sorted(slope), slope.get, corner.KVCO_TARGET) == group

@@ -107,3 +107,69 @@ def test_printed_value_missing_or_garbled(tmp_path):
     path.write_text("something else\n")
     with pytest.raises(RuntimeError):
         model_bench.read_printed(path, "leak")
+
+
+# ------------------------------------------------------------------------------
+# Group select and the points a sample measures
+# ------------------------------------------------------------------------------
+
+def table(slopes):
+    """Every band, group and fit voltage of the synthetic oscillator, with
+    the given gain of each group."""
+    from model import calibration
+    tuning = calibration.Tuning(vdd=1.8)
+    volts = model_bench.VCTRL_CURVE + tuning.gain_volts + (tuning.preset,)
+    for band in range(16):
+        for group, slope in enumerate(slopes):
+            for v in volts:
+                tuning.add(band, group, v, 3.25e9 - 30e6 * band + slope * (v - 0.85))
+    return tuning
+
+
+@pytest.mark.parametrize("slopes, measured", [
+    ((70e6, 84e6, 98e6, 112e6), 2),
+    ((60e6, 70e6, 85e6, 99e6), 3),
+    ((60e6, 65e6, 70e6, 76e6), 4),
+    ((90e6, 84e6, 98e6, 112e6), 4),
+])
+def test_group_select_picks_as_the_full_search(slopes, measured):
+    from model import calibration
+    for ratio in (29.4, 30.0, 30.5):
+        tuning = table(slopes)
+        full = calibration.calibrate(tuning, ratio)
+        short = model_bench.calibrate_ratio(tuning, ratio)
+        assert (short.band, short.group) == (full.band, full.group)
+        assert sorted(short.gains) == list(range(measured))
+
+
+def test_group_select_asks_only_for_the_groups_it_needs():
+    from model import calibration
+    full = table((70e6, 84e6, 98e6, 112e6))
+    tuning = calibration.Tuning(vdd=1.8)
+    for round_number in range(10):
+        tuning.missing.clear()
+        try:
+            model_bench.calibrate_ratio(tuning, 30.0)
+            break
+        except calibration.MissingPoint:
+            for key in tuning.missing:
+                tuning.add(key[0], key[1], key[2] / 1000, full.points[key])
+    assert {g for _, g, _ in tuning.points} == {0, 1}
+
+
+def test_sample_measures_the_noise_point_filter_alone(bench, monkeypatch):
+    asked = []
+    filt = loop.Filter(15.8e3, 120e-12, 1.0e-12, 7.9e3, 2.0e-12, 0.4e-12, ((32e3, 2.3e-12),))
+
+    def filter_block(corner, band, group, vctrl):
+        asked.append((band, group))
+        return filt, 0.004
+
+    monkeypatch.setattr(model_bench, "filter_block", filter_block)
+    figures = {}
+    model_bench.main_figures(bench, figures, [], sampled=True)
+    assert asked == [(figures["band"], figures["group"])]
+    assert "bw_min_mhz" not in figures and np.isfinite(figures["frac_spur_dbc"])
+    asked.clear()
+    model_bench.main_figures(bench, {}, [], sampled=False)
+    assert len(asked) > 1
