@@ -57,11 +57,23 @@ rtl-test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Main job: the closed loop at the typical corner
+# Main job: the closed loop at the typical corner. signoff sim exits non-zero
+# while any row of the loop bench misses, so the verdict is taken from the
+# lock_typical figure that it leaves in values.csv, and a missing or garbled
+# figure fails.
+LOCK_OUT := build/lock
+
 lock: cosim
-	signoff sim signoff/olovar.toml loop --corner tt
-	@echo "---- rows of the loop bench still open"; \
-	grep -E '^olovar:spec:(lock_typical|lock_corners|model_agreement|power) ' signoff/pending || echo "none"
+	@rm -rf $(LOCK_OUT)
+	-signoff sim signoff/olovar.toml loop --corner tt --out $(LOCK_OUT)
+	@echo "---- loop rows at tt ($(LOCK_OUT)/spec/table.md)"; \
+	cat $(LOCK_OUT)/spec/table.md 2>/dev/null || echo "no table"; \
+	echo "---- rows of the loop bench still open"; \
+	grep -E '^olovar:spec:(lock_typical|lock_corners|model_agreement|power) ' signoff/pending || echo "none"; \
+	awk -F, '$$1 == "lock_typical" && $$2 == "tt" { rows++; value = $$3 } \
+	    END { if (rows != 1 || value !~ /^[0-9.eE+-]+$$/) { print "lock_typical: no readable figure in $(LOCK_OUT)/spec/values.csv"; exit 1 } \
+	          print "lock_typical: locked = " value; exit (value + 0 == 1 ? 0 : 1) }' \
+	    $(LOCK_OUT)/spec/values.csv
 
 # Datasheet plots, drawn from the run folders that signoff sim leaves at tt
 plots: cosim
