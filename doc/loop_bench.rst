@@ -48,7 +48,11 @@ Calibration simulates bands 0 and 15 at vctrl 0.85 V. Because the tank
 capacitance grows by one step a code, 1/f^2 is close to linear in the band
 code, and the two codes that bracket the target are simulated and the nearer
 one kept. The gain of each group is measured from 0.7 and 1.1 V, and the
-group nearest 80 MHz/V is taken. Five points from 0.5 to 1.3 V give a
+group nearest 80 MHz/V is taken. Groups 0 and 1 are measured, and each
+further group only while the last gain is still below 80 MHz/V, because the
+gain rises with every svar unit that a group switches onto vctrl, so no
+higher group can lie nearer the target; all four are measured where the
+measured gains do not rise. The bench prints the gains it measured. Five points from 0.5 to 1.3 V give a
 quadratic f(vctrl), the phase-domain oscillator of the settling run, and the
 lock voltage. Each point of the fit lasts 37 ns and is measured from 24 ns,
 because the varactor bias nodes still move the frequency after start-up. A
@@ -346,10 +350,48 @@ of them, and that shortfall is the likely cause; it is on the open list.
 5. Cost
 =======
 
-The bench's wall time is given in the table above. The transistor run of
-about 115 ns (20,800 to 29,900 time steps at 11.9 to 14.3 ms a step) and the
-900-cycle settling run are made side by side. With the calibration's
-oscillator runs and the 37 ns free run before them, a corner took 10.5 to
-14.4 minutes in the runs above, three corners at once with two simulations
-each on 8 cores, against a budget of 12 minutes a corner for
-the loop bench.
+The bench prints its wall time (``wall_s``) and its CPU time (``cpu_s``,
+its own process and every ngspice run it waited for). It keeps at most two
+simulations going at a time. The share of each run in the bench's time at
+tt is given in the following table, from the run folders of ``make lock``
+at commit @@LOCK_COMMIT@@ (schematic), on a machine shared with five other
+sessions' runs (load average 7.6 to 9.5 on 8 cores). Each ngspice run is one
+thread that waits on nothing, so its wall time is close to its CPU time. The
+minutes are inflated by the load, which the shares should largely cancel:
+the transistor run took 38.2 ms a step there against 11.9 to 14.3 ms in the
+runs of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time (s)
+     - Share of the bench's run time
+   * - calibration (4 search, 4 gain, 2 recount and 5 fit points)
+     - 533
+     - 17%
+   * - static run
+     - 6
+     - 0.2%
+   * - free run, 37 ns
+     - 326
+     - 11%
+   * - model parameters (pump and filter runs)
+     - 68
+     - 2%
+   * - settling run, 900 cycles
+     - 1141
+     - 37%
+   * - transistor run, about 115 ns (25,552 steps)
+     - 996
+     - 32%
+
+The bench took 1786 s of wall time and 2535 s of CPU time in that run. The
+calibration measures the gains of groups 0 and 1 alone at tt, four 10 ns
+points fewer than before, which is 2.7% of the bench's run time, and every
+figure at tt was unchanged (band 5, group 0, lock at 0.956 V, locked = 1,
+model_error_pct 29.3, power 18.2 mW). The clean-clone run of d57e167 gave
+the loop bench 16.7 CPU-minutes at tt, so about 16.2 are left. The settling
+run, the transistor run and the free run alone hold 80% of that, about
+13 CPU-minutes at tt, so the three corners stay over the 40 CPU-minutes of
+the budget while those runs keep their definitions.

@@ -71,7 +71,12 @@ slowest band that still runs fast. The two bracketing bands are counted for
 2048 cycles and the one with the smaller error is kept, the lower code on a
 tie. The gain of each group is taken from two 4096-cycle counts at 0.7 and
 1.1 V, and the group nearest 80 MHz/V is chosen. The bracketing bands are
-counted again in that group. The lock voltage of a ratio is the root of the
+counted again in that group. Each group switches one more svar unit onto
+vctrl, so the gain rises with the group, and no group above the first whose
+gain reaches 80 MHz/V can lie nearer the target. The model therefore counts
+groups 0 and 1, and each further group only while the last gain is still
+below the target, which picks the group that the logic picks from all four.
+Where the counted gains do not rise, all four groups are counted. The lock voltage of a ratio is the root of the
 chosen curve inside 0.4 to 1.3 V. The curve is a cubic through six points
 (0.5, 0.7, 0.85, 0.9, 1.1 and 1.3 V), because the tuning curves bend too much
 for a quadratic. At tt a quadratic read the least gain at lock as 63 MHz/V,
@@ -200,16 +205,85 @@ Its runs are given in the following table.
 
 The bench keeps two ngspice runs going at a time. The noise point
 (N = 30.5 + 2^-12) is calibrated first, so that its noise runs overlap the
-oscillator points of the other ratios. At tt the bench reached the oscillator
-noise step 4.9 minutes after it started. Under a mismatch sample it skips
-the noise, relock, bandwidth and peaking work and prints the fractional spur.
-It then calibrates only the spur ratios (29.61 to 30.60) and the noise
-ratio. Each ratio's band search visits only its own points, so a spur
-ratio gets the band and group that the full calibration gives it. At tt the
-second of two samples took 71 oscillator points and 115 s with the shorter
-calibration, the first 113 points and 174 s with the full one (``signoff sim
-signoff/olovar.toml model --corner tt --samples 2 -j 2``, the bench changed
-between the two samples' starts).
+oscillator points of the other ratios. The first three steps of every band
+search land on even band codes, so the seven even codes from 2 to 14 at the
+search preset are simulated before any search. The odd codes, the bracketing
+bands, the group gains and the curves follow in rounds, each round holding
+the points that the ratios still lack, and a point is simulated once for
+every ratio that visits it. With the group select of section 2.2 and this
+start the bench simulates 70 oscillator points at tt in place of 102, and
+every figure it prints is unchanged (section 5).
+
+3.1 Mismatch samples
+--------------------
+
+Under a mismatch sample (``SIGNOFF_SEED`` set) every kit device draws its
+own mismatch in each ngspice run, and the bench prints the fractional spur
+alone. The inputs of that figure, and how a sample obtains each, are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Moved by mismatch through
+     - In a sample
+   * - pump up, down and bleed currents from 0.4 to 1.3 V
+     - the pump's mirrors and the bias
+     - measured (pump run)
+   * - detector reset overlap
+     - the detector's flip-flops and delay stage
+     - measured (pump run)
+   * - band, group, lock voltage and gain of each spur ratio
+     - the oscillator's transistors, varactors, MIM capacitors and bias
+       string
+     - calibrated on the sample's own oscillator points
+   * - filter and varactor load
+     - the kit resistors and capacitors and the varactors, slightly
+     - measured at the noise point's band and group
+
+Mismatch moves the oscillator by up to about 40% of a band step. At tt
+the points of sample 1 lie 4198 ppm below the nominal run's at the same
+codes (150 ppm spread over 71 common points), and those of sample 2 lie
+163 ppm below (12 ppm spread over 71), so sample 1 locks the spur ratios in
+bands 3 to 8 where the nominal run uses 4 to 8, and its lock voltage at the
+noise point is 0.902 V against 0.740 V. A sample therefore calibrates the
+spur ratios (29.61 to 30.60) and the noise ratio on points of its own, with
+the decks, windows and steps of the nominal run. It leaves out what no row
+reads from a sample: the noise, relock, bandwidth and peaking work, the
+ratios outside the spur set, and the filters of every band and group but
+the noise point's, which is the one filter that the spur stepping uses.
+
+The figures of the first two samples before and after these changes are
+given in the following table (``signoff sim signoff/olovar.toml model
+--corner tt --samples 2 -j 1`` at commit 67de038, and the same command with
+``--samples 5`` at commit 03dabff, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Oscillator points, before and after
+     - frac_spur_dbc before (at ratio)
+     - frac_spur_dbc after (at ratio)
+   * - 1
+     - 82, 52
+     - -40.84 (30.30)
+     - -40.84 (30.30)
+   * - 2
+     - 71, 46
+     - -40.93 (30.10)
+     - -40.93 (30.10)
+
+Each sample gives the same figure to the last printed digit
+(-40.8401 and -40.9337 dBc), with the same bands, lock voltages, pump
+currents and overlap. A sample draws the same mismatch as before, because
+signoff gives every run of a sample the same seed and the decks place their
+devices as before, and it picks the same band and group for every ratio,
+because no group above the first whose gain reaches 80 MHz/V is ever nearer
+the target. The filters it no longer measures are ones that its spur
+stepping never used. The three further samples of the same run gave
+-40.79 dBc (sample 3), -40.98 dBc (sample 4) and -41.30 dBc (sample 5).
 
 4. Results
 ==========
@@ -320,3 +394,66 @@ the tree), the pump gives 49.5, 40.7 and 60.1 uA and the least bandwidth
 falls to 0.422, 0.386 and 0.396 MHz at tt, ss_hot and ff_cold, so the fault
 fails bandwidth_low (the sign-off's fault check in the clean-clone run of
 ``make check``). The clean-clone run gave the same figures as the table above.
+
+The sign-off's fault check now judges the fault on bandwidth_low_tt, a row of
+the project's own with the figure of bandwidth_low at tt alone, so that its
+rerun is one model bench. On a clean tree the row repeats bandwidth_low at tt
+and costs no run of its own. On a copy of the tree at commit b18edeb with the
+patch applied (``signoff sim signoff/olovar.toml model --corner tt --samples
+0 -j 1``, schematic), the pump gave 49.5 uA and the least bandwidth fell to
+0.422 MHz, so bandwidth_low_tt missed, as did bandwidth_low and relock
+(5.33 us). The run of this revision at tt gave every figure of the table
+above unchanged (section 5).
+
+5. Cost
+=======
+
+The bench prints its wall time (``wall_s``) and its CPU time (``cpu_s``, its
+own process and every ngspice run it waited for), and keeps two ngspice runs
+going at a time. Its cost is set by the oscillator points (one 6 ns run at
+6.5 ps each), the charge-kick run of the noise bench and, in Python, the
+stepped loop of the spurs and relock. The CPU time of the runs of this
+revision is given in the following table (``signoff sim signoff/olovar.toml model --corner tt --samples 5 -j 1``
+and ``--corner ss_hot,ff_cold --samples 0``, both at commit 03dabff, schematic). The
+machine was shared with five other sessions' runs (load average 7 to 9.5 on
+8 cores), which inflates every CPU figure: the loop bench's transistor run
+took 38.2 ms a step in the same hour against 11.9 to 14.3 ms on a quieter
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Oscillator points
+     - Wall time (s)
+     - CPU time (s)
+   * - tt
+     - 70
+     - 476
+     - 885
+   * - ss_hot
+     - @@SS_PTS@@
+     - @@SS_WALL@@
+     - @@SS_CPU@@
+   * - ff_cold
+     - @@FF_PTS@@
+     - @@FF_WALL@@
+     - @@FF_CPU@@
+   * - tt, samples 1 to 5
+     - 52, 46, 52, 46, 46
+     - 210, 168, 173, 160, 158
+     - 379, 293, 316, 277, 272
+   * - all
+     -
+     - @@ALL_WALL@@
+     - @@ALL_CPU@@
+
+@@COST_SUM@@
+
+Before these changes the bench simulated 102 oscillator points at tt and 82
+and 71 in the first two samples (commit 67de038, same command with
+``--samples 2``), and the clean-clone run of d57e167 gave it 8.0
+CPU-minutes at tt without samples. The shortened group select and the
+even-code start take about 31% of the points out of the nominal run and
+37% (sample 1) and 35% (sample 2) out of a sample, and a sample measures one filter in
+place of five or six.
