@@ -354,7 +354,7 @@ The bench prints its wall time (``wall_s``) and its CPU time (``cpu_s``,
 its own process and every ngspice run it waited for). It keeps at most two
 simulations going at a time. The share of each run in the bench's time at
 tt is given in the following table, from the run folders of ``make lock``
-at commit @@LOCK_COMMIT@@ (schematic), on a machine shared with five other
+at commit 03dabff (schematic), on a machine shared with five other
 sessions' runs (load average 7.6 to 9.5 on 8 cores). Each ngspice run is one
 thread that waits on nothing, so its wall time is close to its CPU time. The
 minutes are inflated by the load, which the shares should largely cancel:

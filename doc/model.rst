@@ -403,7 +403,7 @@ patch applied (``signoff sim signoff/olovar.toml model --corner tt --samples
 0 -j 1``, schematic), the pump gave 49.5 uA and the least bandwidth fell to
 0.422 MHz, so bandwidth_low_tt missed, as did bandwidth_low and relock
 (5.33 us). The run of this revision at tt gave every figure of the table
-above unchanged (section 5).
+above unchanged at every corner (section 5).
 
 5. Cost
 =======
@@ -432,23 +432,32 @@ machine.
      - 476
      - 885
    * - ss_hot
-     - @@SS_PTS@@
-     - @@SS_WALL@@
-     - @@SS_CPU@@
+     - 65
+     - 537
+     - 975
    * - ff_cold
-     - @@FF_PTS@@
-     - @@FF_WALL@@
-     - @@FF_CPU@@
+     - 87
+     - 870
+     - 1612
    * - tt, samples 1 to 5
      - 52, 46, 52, 46, 46
      - 210, 168, 173, 160, 158
      - 379, 293, 316, 277, 272
    * - all
      -
-     - @@ALL_WALL@@
-     - @@ALL_CPU@@
+     - 2752
+     - 5009
 
-@@COST_SUM@@
+The eight runs took 5009 CPU-seconds (83.5 CPU-minutes) on the shared
+machine, against a budget of 30 CPU-minutes. The loop bench took 2.6 times
+its clean-clone CPU time at tt in the same session (42.3 CPU-minutes against
+16.7 less the 2.7% of its work removed), and scaled by that ratio the model
+bench comes to about 32 CPU-minutes. Scaled instead from the clean-clone
+figure of 8.0 CPU-minutes at tt by the points removed (about 2.1 CPU-seconds
+a point), it comes to about 33. Both are estimates, and both leave the bench
+about 10% over its budget. The planted pump-mirror fault reruns one nominal
+run at tt, which took 1042 CPU-seconds in the same session, about 7
+CPU-minutes on either scale.
 
 Before these changes the bench simulated 102 oscillator points at tt and 82
 and 71 in the first two samples (commit 67de038, same command with
