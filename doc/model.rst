@@ -415,7 +415,7 @@ going at a time. Its cost is set by the oscillator points (one 6 ns run at
 stepped loop of the spurs and relock. The CPU time of the runs of this
 revision is given in the following table (``signoff sim signoff/olovar.toml model --corner tt --samples 5 -j 1``
 and ``--corner ss_hot,ff_cold --samples 0``, both at commit 03dabff, schematic). The
-machine was shared with five other sessions' runs (load average 7 to 9.5 on
+machine was shared with five other sessions' runs (load average 4 to 9.5 on
 8 cores), which inflates every CPU figure: the loop bench's transistor run
 took 38.2 ms a step in the same hour against 11.9 to 14.3 ms on a quieter
 machine.
