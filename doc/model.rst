@@ -457,13 +457,13 @@ machine.
 
 The eight runs took 5009 CPU-seconds (83.5 CPU-minutes) on the shared
 machine, against a budget of 30 CPU-minutes. The loop bench took 2.6 times
-its clean-clone CPU time at tt in the same session (42.3 CPU-minutes against
+its clean-clone CPU time at tt in the same hour (42.3 CPU-minutes against
 16.7 less the 2.7% of its work removed), and scaled by that ratio the model
 bench comes to about 32 CPU-minutes. Scaled instead from the clean-clone
 figure of 8.0 CPU-minutes at tt by the points removed (about 2.1 CPU-seconds
 a point), it comes to about 33. Both are estimates, and both leave the bench
 about 10% over its budget. The planted pump-mirror fault reruns one nominal
-run at tt, which took 1042 CPU-seconds in the same session, about 7
+run at tt, which took 1042 CPU-seconds in the same hour, about 7
 CPU-minutes on either scale.
 
 Before these changes the bench simulated 102 oscillator points at tt and 82

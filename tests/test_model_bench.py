@@ -403,6 +403,13 @@ def test_group_select_asks_only_for_the_groups_it_needs():
     assert {g for _, g, _ in tuning.points} == {0, 1}
 
 
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    """A corner whose blocks are the synthetic ones of the flow fixture."""
+    patch_blocks(monkeypatch, flat_pump())
+    return SimpleNamespace(folder=tmp_path, vdd=1.8, name="tt")
+
+
 def test_sample_measures_the_noise_point_filter_alone(bench, monkeypatch):
     asked = []
     filt = loop.Filter(15.8e3, 120e-12, 1.0e-12, 7.9e3, 2.0e-12, 0.4e-12, ((32e3, 2.3e-12),))
