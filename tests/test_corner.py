@@ -414,5 +414,5 @@ def test_group_gains_stop_once_past_the_target(monkeypatch, slopes, measured, gr
     monkeypatch.setattr(corner, "sweep", sweep)
     slope = corner.group_gains(None, 5, (0.7, 1.1))
     assert sorted(set(asked)) == measured and len(asked) == 2 * len(measured)
-    assert slope == pytest.approx({g: slopes[g] for g in measured}, rel=1e-9)
+    assert slope == pytest.approx({g: slopes[g] for g in measured}, rel=1e-9, abs=0)
     assert corner.nearest(sorted(slope), slope.get, corner.KVCO_TARGET) == group
