@@ -181,6 +181,13 @@ where the first cut's was 2.07, 1.71, 2.71 and 0.35.
 In the moduli bench's modulator runs at tt the buffer draws 5.57 mW and the
 chain 0.79 mW (``buffer_mw`` and ``divider_mw``, section 5.4).
 
+The oscillator bench with this buffer on the tank gave the same figures at
+ff_cold as the project's summary gives for the first cut: range_low 2.8178
+GHz, range_high 3.1484 GHz and band_overlap 118.74% (``OLOVAR_JOBS=1
+signoff sim signoff/olovar.toml vco --corner ff_cold -j 1`` on commit
+``efa4b53``, schematic). The model bench was not run with this buffer, so
+its least bandwidth at ff_cold is not known for it.
+
 4. Speed margin
 ===============
 
@@ -195,7 +202,7 @@ own clock are right there, and -100 otherwise, so it is a checked lower
 bound and not the highest frequency. The figures are given in the following
 table (``signoff sim signoff/olovar.toml divider_speed --corner ss_hot --at
 temp=125`` and ``--at temp=-40``, on commit ``97cabb2`` with the bench of
-this note's commit, schematic).
+commit ``9b9d04c``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -405,9 +412,17 @@ where that second run was stopped unread. The CPU time is the bench's
      - 5.57, 0.79
      - 44.7
      - 23.8
+   * - ss_hot
+     - 0 of 64
+     - 0
+     - 4.56, 0.73
+     - 50.7
+     - 26.8
 
-The bench was run at ss_hot and ff_cold in this round as well, and their
-figures are not yet recorded here.
+The bench was also started at ff_cold in this round, and its figures are
+not recorded here. The tank's amplitude a side and common mode were 0.558
+and 0.514 V at tt (top band 3.189 GHz) and 0.487 and 0.487 V at ss_hot
+(3.157 GHz).
 
 The sweep runs take about three quarters of the CPU time, and the bench is
 over the 25 CPU minutes that the budget gives it for three corners by more
