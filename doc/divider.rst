@@ -418,16 +418,23 @@ where that second run was stopped unread. The CPU time is the bench's
      - 4.56, 0.73
      - 50.7
      - 26.8
+   * - ff_cold
+     - 0 of 64
+     - 0
+     - 6.83, 0.86
+     - 55.0
+     - 45.5, of which about 16 held
 
-The bench was also started at ff_cold in this round, and its figures are
-not recorded here. The tank's amplitude a side and common mode were 0.558
-and 0.514 V at tt (top band 3.189 GHz) and 0.487 and 0.487 V at ss_hot
-(3.157 GHz).
+The ff_cold run's two sweep simulations were held stopped for about 16
+minutes while the ss_hot run finished, to keep two simulations going, so
+its wall time is not the bench's own. The tank's amplitude a side and
+common mode were 0.558 and 0.514 V at tt (top band 3.189 GHz), 0.487 and
+0.487 V at ss_hot (3.157 GHz) and 0.620 and 0.540 V at ff_cold (3.150 GHz).
 
-The sweep runs take about three quarters of the CPU time, and the bench is
-over the 25 CPU minutes that the budget gives it for three corners by more
-than five times (failure note divider-bench-runtime). The speed check took
-7.1 and 7.6 CPU minutes at ss_hot and at the slow-cold crossing (section 4).
+Over the three corners the bench took 150.4 CPU minutes, six times the 25
+that the budget gives it (failure note divider-bench-runtime), and the
+sweep runs take about three quarters of that. The speed check took 7.1 and
+7.6 CPU minutes at ss_hot and at the slow-cold crossing (section 4).
 
 5.5 Planted fault
 -----------------
