@@ -32,4 +32,4 @@ The sign-off moduli bench must take at most a fiftieth of a period a step, and w
 
 Device evaluation took two thirds of the time (4.6 to 4.8 ms an iteration) and the sparse solver's factoring a fifth, which KLU cut from 33 to 12 s. The step is held by the 50-step limit once trtol is back to 7, so a looser tolerance only saves iterations, 6% at 1e-2, and was not kept. The bench now runs with KLU and `set xtrtol=7` at default tolerances, about 2.75 CPU seconds a nanosecond of circuit time at tt.
 
-The moduli runs need about 940 ns of circuit time a corner (every modulus once is 1896 input periods, the two modulator runs 4 and 8 judged cycles, and each of the four runs its start-up, the cycle in progress at release and the register's latency), and at 2.75 CPU seconds a nanosecond that is about 43 CPU minutes a corner. The bench took 44.7 CPU minutes at tt (23.8 minutes on two workers, Olovar divider chain, section 5.4), against about 8 a corner that the budget of 25 for three corners allows. The run's circuit time follows from what the bench must count, and the cost of a step from the devices that the loads bring, so no setting of the simulator closes the gap; it stays open with these attempts. The speed check is a bench of its own, so the moduli bench holds no speed run.
+The moduli runs need about 940 ns of circuit time a corner (every modulus once is 1896 input periods, the two modulator runs 4 and 8 judged cycles, and each of the four runs its start-up, the cycle in progress at release and the register's latency), and at 2.75 CPU seconds a nanosecond that is about 43 CPU minutes a corner. The bench took 44.7, 50.7 and 55.0 CPU minutes at tt, ss_hot and ff_cold (Olovar divider chain, section 5.4), against about 8 a corner that the budget of 25 for three corners allows. The run's circuit time follows from what the bench must count, and the cost of a step from the devices that the loads bring, so no setting of the simulator closes the gap; it stays open with these attempts. The speed check is a bench of its own, so the moduli bench holds no speed run.
