@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import vco_post
+from measure import divider_post, vco_post
 
 
 def write_pairs(path, t, *columns):
@@ -200,3 +200,141 @@ def test_vctrl_load_missing_file(tmp_path):
     with pytest.raises(OSError, match="vctrl_g3.txt"):
         vco_post.vctrl_load(tmp_path, "vctrl_g3.txt")
 
+
+# ------------------------------------------------------------------------------
+# Divider: modulus asked of each cycle
+# ------------------------------------------------------------------------------
+
+WORD = ("ext", "p4", "p3", "p2", "p1", "p0")
+
+
+def word(modulus):
+    if modulus < 32:
+        return {"ext": 0, "p4": 0, "p3": (modulus - 16) >> 3 & 1, "p2": (modulus - 16) >> 2 & 1,
+                "p1": (modulus - 16) >> 1 & 1, "p0": (modulus - 16) & 1}
+    rest = modulus - 32
+    return {"ext": 1, "p4": rest >> 4 & 1, "p3": rest >> 3 & 1, "p2": rest >> 2 & 1,
+            "p1": rest >> 1 & 1, "p0": rest & 1}
+
+
+@pytest.mark.parametrize("high, expected", [
+    ((), 16), (("p0",), 17), (("p1",), 18), (("p2",), 20), (("p3",), 24),
+    (("p4",), 16), (("ext",), 32), (("ext", "p4"), 48), (("ext", "p0"), 33),
+    (("ext", "p4", "p3", "p2", "p1", "p0"), 63), (("p3", "p2", "p1", "p0"), 31),
+])
+def test_asked_moduli_bit_weights(high, expected):
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = {"time": t}
+    for name in WORD:
+        wave[name] = np.array([0.0, 1.8, 1.8, 0.0]) if name in high else np.zeros(4)
+    moduli = divider_post.asked_moduli(wave, np.array([0.1, 1.5, 2.9]), 0.9)
+    assert list(moduli) == [16, expected, 16]
+
+
+def test_runs_of_consecutive_cycles():
+    assert divider_post.runs(np.array([], dtype=int)) == []
+    assert divider_post.runs(np.array([4])) == [(4, 4)]
+    assert divider_post.runs(np.array([0, 1, 2, 5, 6, 9])) == [(0, 2), (5, 6), (9, 9)]
+    assert divider_post.runs(np.array([0, 1, 3, 4])) == [(0, 1), (3, 4)]
+
+
+# ------------------------------------------------------------------------------
+# Divider: whole bench on a synthetic record
+# ------------------------------------------------------------------------------
+
+PERIOD = 1 / 3.2e9
+STEP = PERIOD / 4
+START_UP = [(16, 16, 0, 0)] * 5
+FIXED = [(m, m, 0, 0) for m in range(16, 64)]
+N306 = [(m, m, 1, 0) for m in (30, 31, 30, 31, 32, 30, 31, 30)]
+N305 = [(m, m, 1, 1) for m in (31, 30, 30, 31, 30, 30, 31, 30)]
+
+
+def divider_record(path, cycles):
+    """Clock sampled four times a period: rises at 0.5 steps, mod0 one step
+    after the clock edge that ends a cycle, fout two steps before it, and
+    the word moves a step after mod0. Each cycle is (asked, run, sel, wrd)."""
+    ends = 2 + np.concatenate([[0], np.cumsum([run for _, run, _, _ in cycles])])
+    samples = 4 * (ends[-1] + 3)
+    index = np.arange(samples)
+    wave = {"clk": np.where(np.isin(index % 4, (1, 2)), 1.8, 0.0)}
+    wave["mod0"] = np.where(np.isin(index, np.concatenate([4 * ends + k for k in (2, 3, 4)])),
+                            1.8, 0.0)
+    wave["fout"] = np.where(np.isin(index, np.concatenate([4 * ends + k for k in (0, 1)])),
+                            1.8, 0.0)
+    owner = np.minimum(np.searchsorted(4 * ends[:-1] + 2, index), len(cycles) - 1)
+    words = [word(asked) for asked, _, _, _ in cycles]
+    for name in WORD:
+        wave[name] = 1.8 * np.array([words[k][name] for k in owner])
+    wave["sel"] = 1.8 * np.array([cycles[k][2] for k in owner])
+    wave["wrd"] = 1.8 * np.array([cycles[k][3] for k in owner])
+
+    header = "time " + " ".join(f"v({name})" for name in divider_post.NAMES)
+    columns = [index * STEP] + [wave[name] for name in divider_post.NAMES]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e", header=header, comments="")
+
+
+def run_divider(folder, cycles, monkeypatch, capsys):
+    divider_record(folder / "divider.txt", cycles)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(divider_post, "MIN_CYCLES", 6)
+    divider_post.main()
+    return figures(capsys.readouterr().out)
+
+
+def test_divider_main_clean_record(tmp_path, monkeypatch, capsys):
+    result = run_divider(tmp_path, START_UP + FIXED + N306 + N305, monkeypatch, capsys)
+    assert result == pytest.approx({
+        "errors_fixed": 0, "cycles_fixed": 48,
+        "errors_n306": 0, "cycles_n306": 8, "crossings_n306": 2,
+        "errors_n305": 0, "cycles_n305": 8, "crossings_n305": 0,
+        "cycles_checked": 64, "count_errors": 0,
+        "mod0_delay_ps": STEP * 1e12, "fout_lead_ps": 2 * STEP * 1e12,
+    }, abs=0.06)
+
+
+@pytest.mark.parametrize("part, position", [("fixed", 30), ("n306", 3), ("n305", 6)])
+def test_divider_main_books_a_wrong_cycle_to_its_part(tmp_path, monkeypatch, capsys,
+                                                     part, position):
+    parts = {"fixed": list(FIXED), "n306": list(N306), "n305": list(N305)}
+    asked, run, sel, wrd = parts[part][position]
+    parts[part][position] = (asked, run - 1, sel, wrd)
+    result = run_divider(tmp_path, START_UP + parts["fixed"] + parts["n306"] + parts["n305"],
+                         monkeypatch, capsys)
+    for name in parts:
+        assert result[f"errors_{name}"] == (1 if name == part else 0)
+    assert result["count_errors"] == 1
+
+
+def test_divider_main_needs_every_fixed_modulus(tmp_path, monkeypatch, capsys):
+    fixed = [cycle for cycle in FIXED if cycle[0] != 47]
+    with pytest.raises(SystemExit) as stop:
+        run_divider(tmp_path, START_UP + fixed + N306 + N305, monkeypatch, capsys)
+    assert stop.value.code == 1
+    assert "moduli never asked in the sweep: [47]" in capsys.readouterr().err
+
+
+def test_divider_main_needs_enough_cycles(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit) as stop:
+        run_divider(tmp_path, START_UP + FIXED + N306 + N305[:5], monkeypatch, capsys)
+    assert stop.value.code == 1
+    assert "n305: 5 cycles, at least 6 needed" in capsys.readouterr().err
+
+
+def test_divider_main_missing_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(SystemExit) as stop:
+        divider_post.main()
+    assert stop.value.code == 1
+    assert "divider.txt not found" in capsys.readouterr().err
+
+
+def test_divider_main_needs_signoff_settings(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        divider_post.main()
+    assert stop.value.code == 1
+    assert "missing SIGNOFF_VDD" in capsys.readouterr().err
