@@ -58,4 +58,4 @@ The set without the ym keeper still gives the ff_cold deck an operating point th
 
 No fix is in the cells, which are as they were before this round. Keepers on the TSPC cell's dynamic nodes give the loop deck an operating point at ff_cold, tt and ss_hot and pass the loop bench at all three, but the set tried stops the divider at ss_hot. A set that holds the stopped chain without loading m, fo and q is still to be found, for example keepers driven from the existing mb and fo copies instead of from m and q, or a reset that holds q and m low while the oscillator starts. The divider bench was not run at tt or ff_cold in this round.
 
-Later the loop deck got the operating point at every corner from an initial charge on the seven TSPC nodes (both cells with q and m low, released at time zero), with no circuit element added, and the rework was committed with it. Its clean-clone run then missed bandwidth_low at ff_cold (0.658 MHz), because the reworked buffer loads the tank of the model's oscillator runs, so the rework was reverted and waits on branch divider-rework (open list, divider_bench).
+Later the loop deck got the operating point at every corner from an initial charge on the seven TSPC nodes (both cells with q and m low, released at time zero), with no circuit element added, and the rework was committed with it. Its clean-clone run then missed bandwidth_low at ff_cold (0.658 MHz), because the reworked buffer loads the tank of the model's oscillator runs, so the rework was reverted (83af856). Its cells came back in the merge 17f805c, whose loop deck does not carry this charge yet, and were taken out of sign-off again in fab7cdb (open list, divider_bench).

@@ -27,4 +27,4 @@ The model's calibration had measured each group's gain at fixed 0.7 and 1.1 V an
 
 ## With the reworked divider (open)
 
-The clean-clone run of commit 0c21184, which carried the reworked divider (now on branch divider-rework), gave 0.658 MHz at ff_cold, against 0.718 MHz before, with tt and ss_hot unchanged (0.778 and 0.723 MHz). The model's oscillator runs load the tank with the reworked cml2cmos, and the least gain at lock at ff_cold fell to 56.4 MHz/V. No attempt has yet been made against the new buffer's load, and the rework was reverted meanwhile.
+The clean-clone run of commit 0c21184, which carried the reworked divider of commit 680a64d (reverted in 83af856), gave 0.658 MHz at ff_cold, against 0.718 MHz before, with tt and ss_hot unchanged (0.778 and 0.723 MHz). The model's oscillator runs load the tank with the reworked cml2cmos, and the least gain at lock at ff_cold fell to 56.4 MHz/V. No attempt has yet been made against the new buffer's load, and the rework was reverted meanwhile.
