@@ -47,10 +47,10 @@ def write_point(folder, band, group, vctrl, **shape):
 def test_point_known_values(tmp_path):
     write_point(tmp_path, 5, 2, 0.9, frequency=3.05e9)
     result = vco_post.point(tmp_path, 5, 2, 0.9)
-    assert result["f"] == pytest.approx(3.05e9, rel=1e-5)
-    assert result["swing"] == pytest.approx(0.6, rel=0.02)
+    assert result["f"] == pytest.approx(3.05e9, rel=1e-5, abs=0)
+    assert result["swing"] == pytest.approx(0.6, rel=0.02, abs=0)
     assert result["vcm"] == pytest.approx(0.95, abs=1e-3)
-    assert result["idd"] == pytest.approx(6.2e-3, rel=1e-3)
+    assert result["idd"] == pytest.approx(6.2e-3, rel=1e-3, abs=0)
 
 
 # The halves of the window may differ by 0.2 %; the chirp moves them by chirp / 2.
@@ -59,7 +59,7 @@ def test_point_known_values(tmp_path):
 def test_point_settling_limit(tmp_path, chirp, settled):
     write_point(tmp_path, 0, 0, 0.4, frequency=3.05e9, chirp=chirp)
     if settled:
-        assert vco_post.point(tmp_path, 0, 0, 0.4)["f"] == pytest.approx(3.05e9, rel=1e-3)
+        assert vco_post.point(tmp_path, 0, 0, 0.4)["f"] == pytest.approx(3.05e9, rel=1e-3, abs=0)
     else:
         with pytest.raises(ValueError, match="inside the window"):
             vco_post.point(tmp_path, 0, 0, 0.4)
@@ -70,7 +70,7 @@ def test_point_rejects_a_dead_oscillator(tmp_path):
     with pytest.raises(ValueError, match="not oscillating"):
         vco_post.point(tmp_path, 0, 0, 0.4)
     write_point(tmp_path, 0, 0, 1.3, frequency=3.05e9, amplitude=0.12)
-    assert vco_post.point(tmp_path, 0, 0, 1.3)["swing"] == pytest.approx(0.24, rel=0.02)
+    assert vco_post.point(tmp_path, 0, 0, 1.3)["swing"] == pytest.approx(0.24, rel=0.02, abs=0)
 
 
 def test_point_missing_or_garbled_file(tmp_path):
@@ -94,7 +94,7 @@ def bands(centres, half_width=27e6):
 def test_covered_range_without_gaps():
     f_low, f_high = bands(3.4e9 - 30e6 * np.arange(16))
     bottom, top = vco_post.covered_range(f_low, f_high, 2.99e9)
-    assert (bottom, top) == (pytest.approx(2.923e9), pytest.approx(3.427e9))
+    assert (bottom, top) == (pytest.approx(2.923e9, rel=1e-6, abs=0), pytest.approx(3.427e9, rel=1e-6, abs=0))
     order = np.random.default_rng(5).permutation(16)
     assert vco_post.covered_range(f_low[order], f_high[order], 2.99e9) == (bottom, top)
 
@@ -112,8 +112,8 @@ GAPPED = np.concatenate([3.4e9 - 30e6 * np.arange(8), 3.12e9 - 30e6 * np.arange(
 ])
 def test_covered_range_picks_the_run_holding_target(target, expected):
     f_low, f_high = bands(GAPPED)
-    assert vco_post.covered_range(f_low, f_high, target) == pytest.approx(expected)
-    assert vco_post.covered_range(f_low[::-1], f_high[::-1], target) == pytest.approx(expected)
+    assert vco_post.covered_range(f_low, f_high, target) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert vco_post.covered_range(f_low[::-1], f_high[::-1], target) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 # The wider run lies above the gap in the first case and below it in the second.
@@ -126,8 +126,8 @@ def test_covered_range_picks_the_run_holding_target(target, expected):
 def test_covered_range_outside_every_run_takes_the_widest(centres, gap, expected):
     f_low, f_high = bands(centres)
     for target in (gap, 2.5e9, 3.6e9):
-        assert vco_post.covered_range(f_low, f_high, target) == pytest.approx(expected)
-        assert vco_post.covered_range(f_low[::-1], f_high[::-1], target) == pytest.approx(expected)
+        assert vco_post.covered_range(f_low, f_high, target) == pytest.approx(expected, rel=1e-6, abs=0)
+        assert vco_post.covered_range(f_low[::-1], f_high[::-1], target) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -155,8 +155,8 @@ def test_startup_gain_at_the_tank_peak(tmp_path, resonance):
     gain, found = vco_post.startup_gain(tmp_path)
     scale = resonance / 3e9
     expected = (8e-3 * scale ** 2 + 2.4e-2 * scale ** 3) / (8e-3 * scale ** 2)
-    assert found == pytest.approx(resonance)
-    assert gain == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(resonance, rel=1e-6, abs=0)
+    assert gain == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("resonance", [2.2e9, 3.9e9])
@@ -187,13 +187,13 @@ def write_admittance(path, capacitance, rows=1):
 
 def test_vctrl_load_known_capacitance(tmp_path):
     write_admittance(tmp_path / "vctrl_g0.txt", 2.6e-12)
-    assert vco_post.vctrl_load(tmp_path, "vctrl_g0.txt") == pytest.approx(2.6e-12, rel=1e-9)
+    assert vco_post.vctrl_load(tmp_path, "vctrl_g0.txt") == pytest.approx(2.6e-12, rel=1e-9, abs=0)
 
 
 def test_vctrl_load_reads_the_first_of_several_rows(tmp_path):
     write_admittance(tmp_path / "vctrl_g0.txt", 2.6e-12, rows=2)
     load = vco_post.vctrl_load(tmp_path, "vctrl_g0.txt")
-    assert np.ndim(load) == 0 and load == pytest.approx(2.6e-12, rel=1e-9)
+    assert np.ndim(load) == 0 and load == pytest.approx(2.6e-12, rel=1e-9, abs=0)
 
 
 def test_vctrl_load_missing_file(tmp_path):

@@ -105,7 +105,7 @@ def test_clean_record_counts_no_error(tmp_path):
     assert result["errors"] == 0
     assert result["register_errors"] == 0
     assert list(result["lengths"]) == asked
-    assert result["divider_w"] == pytest.approx(4e-4 * VDD)
+    assert result["divider_w"] == pytest.approx(4e-4 * VDD, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("position, length", [(3, 31), (3, 33), (4, 32), (2, 28)])
@@ -209,11 +209,11 @@ def test_summary_of_a_clean_bench():
     figures = post.summary(sweep_records() + modulator_records() + speed, 3.2e9, 3.2e9)
     assert figures["count_errors"] == 0
     assert figures["crossings_up_n306"] == 1 and figures["crossings_down_n306"] == 1
-    assert figures["fmax_ghz"] == pytest.approx(3.8)
-    assert figures["margin_pct"] == pytest.approx(18.75)
-    assert figures["cell1_fmax_ghz"] == pytest.approx(4.0)
-    assert figures["cell2_fmax_ghz"] == pytest.approx(3.8)
-    assert figures["divider_mw"] == pytest.approx(1.0)
+    assert figures["fmax_ghz"] == pytest.approx(3.8, rel=1e-6, abs=0)
+    assert figures["margin_pct"] == pytest.approx(18.75, rel=1e-6, abs=0)
+    assert figures["cell1_fmax_ghz"] == pytest.approx(4.0, rel=1e-6, abs=0)
+    assert figures["cell2_fmax_ghz"] == pytest.approx(3.8, rel=1e-6, abs=0)
+    assert figures["divider_mw"] == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_summary_adds_errors_of_every_judged_run():

@@ -37,9 +37,9 @@ def lock_wave(amplitude, start=pump_post.RIPPLE_START):
 
 def test_read_figures_known_answer():
     figures = pump_post.read_figures(CASES / "pump_log_case.txt")
-    assert figures["pfd_reset_ps"] == pytest.approx(289.306)
-    assert figures["lock_offset_ns"] == pytest.approx(1.0598)
-    assert figures["restore_error_0_mv"] == pytest.approx(-4.4258)
+    assert figures["pfd_reset_ps"] == pytest.approx(289.306, rel=1e-6, abs=0)
+    assert figures["lock_offset_ns"] == pytest.approx(1.0598, rel=1e-6, abs=0)
+    assert figures["restore_error_0_mv"] == pytest.approx(-4.4258, rel=1e-6, abs=0)
     # meas lines and simulator messages are not figures
     assert "va" not in figures and "wdn" not in figures
 
@@ -115,9 +115,9 @@ def test_lock_wave_file(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_worst_error_both_orders():
-    assert pump_post.worst_error([-9.5, 4.0]) == pytest.approx(9.5)
-    assert pump_post.worst_error([4.0, -9.5]) == pytest.approx(9.5)
-    assert pump_post.worst_error([3.0, 7.5, -2.0]) == pytest.approx(7.5)
+    assert pump_post.worst_error([-9.5, 4.0]) == pytest.approx(9.5, rel=1e-6, abs=0)
+    assert pump_post.worst_error([4.0, -9.5]) == pytest.approx(9.5, rel=1e-6, abs=0)
+    assert pump_post.worst_error([3.0, 7.5, -2.0]) == pytest.approx(7.5, rel=1e-6, abs=0)
 
 
 def test_worst_error_bad_input():
@@ -140,8 +140,8 @@ def test_figure_line():
 # ------------------------------------------------------------------------------
 
 def test_dac_levels():
-    assert pump_bench.dac_voltage(0, 1.8) == pytest.approx(1.8 * 24.5 / 114.5)
-    assert pump_bench.dac_voltage(63, 1.8) == pytest.approx(1.8 * 87.5 / 114.5)
+    assert pump_bench.dac_voltage(0, 1.8) == pytest.approx(1.8 * 24.5 / 114.5, rel=1e-6, abs=0)
+    assert pump_bench.dac_voltage(63, 1.8) == pytest.approx(1.8 * 87.5 / 114.5, rel=1e-6, abs=0)
     # 0.4 to 1.3 V over the supply range
     assert pump_bench.dac_voltage(0, 1.89) < 0.41 and pump_bench.dac_voltage(63, 1.71) > 1.3
     assert pump_bench.dac_code(pump_bench.dac_voltage(31, 1.8), 1.8) == 31
@@ -157,7 +157,7 @@ def test_held_voltage():
     step = 1.8 / 114.5
     held = pump_bench.held_voltage(1.8, 1.03, 0.35)
     code = pump_bench.dac_code(held, 1.8)
-    assert held - pump_bench.dac_voltage(code, 1.8) == pytest.approx(0.35 * step)
+    assert held - pump_bench.dac_voltage(code, 1.8) == pytest.approx(0.35 * step, rel=1e-6, abs=0)
     assert pump_bench.dac_voltage(code, 1.8) <= 1.03 < pump_bench.dac_voltage(code + 1, 1.8)
     assert pump_bench.held_voltage(1.71, 1.29, 0.6) < pump_bench.dac_voltage(63, 1.71)
     with pytest.raises(ValueError, match="outside"):
@@ -167,20 +167,20 @@ def test_held_voltage():
 
 
 def test_record_times():
-    assert pump_bench.record_start(0) == pytest.approx(100e-9)
+    assert pump_bench.record_start(0) == pytest.approx(100e-9, rel=1e-6, abs=0)
     # each record takes 1.5 us of decisions, 0.3 us for the DAC, 2 us of
     # preset and 0.4 us of settling, and the next is held for 4 us
-    assert pump_bench.RECORD == pytest.approx(4.2e-6)
-    assert pump_bench.record_start(1) == pytest.approx(8.3e-6)
-    assert pump_bench.read_time(0, 5) == pytest.approx(349.5e-9)
-    assert pump_bench.read_time(1, 0) == pytest.approx(8.3e-6 + 1.25e-6 + 249.5e-9)
+    assert pump_bench.RECORD == pytest.approx(4.2e-6, rel=1e-6, abs=0)
+    assert pump_bench.record_start(1) == pytest.approx(8.3e-6, rel=1e-6, abs=0)
+    assert pump_bench.read_time(0, 5) == pytest.approx(349.5e-9, rel=1e-6, abs=0)
+    assert pump_bench.read_time(1, 0) == pytest.approx(8.3e-6 + 1.25e-6 + 249.5e-9, rel=1e-6, abs=0)
 
 
 def test_pwl_steps():
     text = pump_bench.pwl([(0.0, 0.0), (1e-6, 1.8), (2e-6, 0.0)])
     values = [float(v) for v in text.split()]
-    assert values[0::2] == pytest.approx([0.0, 1e-6, 1.0001e-6, 2e-6, 2.0001e-6])
-    assert values[1::2] == pytest.approx([0.0, 0.0, 1.8, 1.8, 0.0])
+    assert values[0::2] == pytest.approx([0.0, 1e-6, 1.0001e-6, 2e-6, 2.0001e-6], rel=1e-6, abs=0)
+    assert values[1::2] == pytest.approx([0.0, 0.0, 1.8, 1.8, 0.0], rel=1e-6, abs=0)
     with pytest.raises(ValueError, match="not after"):
         pump_bench.pwl([(0.0, 0.0), (1e-6, 1.8), (1e-6, 0.0)])
 
@@ -208,32 +208,32 @@ def test_restore_stimulus():
         start = pump_bench.record_start(index)
         # C1 held at its voltage through the hold, then free
         if index:
-            assert level_at(hold_on, start - 3.99e-6) == pytest.approx(1.8)
-            assert level_at(hold, start - 3.99e-6) == pytest.approx(volts)
-        assert level_at(hold, start - 1e-9) == pytest.approx(volts)
-        assert level_at(hold_on, start - 1e-9) == pytest.approx(1.8)
+            assert level_at(hold_on, start - 3.99e-6) == pytest.approx(1.8, rel=1e-6, abs=0)
+            assert level_at(hold, start - 3.99e-6) == pytest.approx(volts, rel=1e-6, abs=0)
+        assert level_at(hold, start - 1e-9) == pytest.approx(volts, rel=1e-6, abs=0)
+        assert level_at(hold_on, start - 1e-9) == pytest.approx(1.8, rel=1e-6, abs=0)
         assert level_at(hold_on, start + 1e-9) == pytest.approx(0.0, abs=1e-6)
         assert level_at(hold_on, start + pump_bench.RECORD - 1e-9) == pytest.approx(0.0, abs=1e-6)
         # the DAC enabled as the record starts, as the logic does, and off
         # through the hold before the next
         enable = pwl_points(fields["DEN"])
         assert level_at(enable, start - 1e-9) == pytest.approx(0.0, abs=1e-6)
-        assert level_at(enable, start + 1e-9) == pytest.approx(1.8)
-        assert level_at(enable, start + pump_bench.RECORD - 1e-9) == pytest.approx(1.8)
+        assert level_at(enable, start + 1e-9) == pytest.approx(1.8, rel=1e-6, abs=0)
+        assert level_at(enable, start + pump_bench.RECORD - 1e-9) == pytest.approx(1.8, rel=1e-6, abs=0)
         if index + 1 < len(held):
             assert level_at(enable, start + pump_bench.RECORD + 1e-9) == pytest.approx(0.0, abs=1e-6)
         # dac_half high through the six decisions, preset closed after the DAC
         assert level_at(half, start - 1e-9) == pytest.approx(0.0, abs=1e-6)
-        assert level_at(half, start + 1e-9) == pytest.approx(1.8)
+        assert level_at(half, start + 1e-9) == pytest.approx(1.8, rel=1e-6, abs=0)
         assert level_at(half, start + 1.5e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
         assert level_at(preset, start + 1.8e-6 - 1e-9) == pytest.approx(0.0, abs=1e-6)
-        assert level_at(preset, start + 1.8e-6 + 1e-9) == pytest.approx(1.8)
+        assert level_at(preset, start + 1.8e-6 + 1e-9) == pytest.approx(1.8, rel=1e-6, abs=0)
         assert level_at(preset, start + 3.8e-6 + 1e-9) == pytest.approx(0.0, abs=1e-6)
         for bit in range(6):
             read = pump_bench.read_time(index, 5 - bit)
             # q is read while the clock is still high, after 9.5 ns of it
-            assert level_at(clock, read) == pytest.approx(1.8)
-            assert level_at(clock, read - 9.35e-9) == pytest.approx(1.8)
+            assert level_at(clock, read) == pytest.approx(1.8, rel=1e-6, abs=0)
+            assert level_at(clock, read - 9.35e-9) == pytest.approx(1.8, rel=1e-6, abs=0)
             assert level_at(clock, read - 9.6e-9) == pytest.approx(0.0, abs=1e-6)
             assert level_at(clock, read + 0.6e-9) == pytest.approx(0.0, abs=1e-6)
     rises = [t for (t, v), (_, w) in zip(clock, clock[1:]) if v == 0.0 and w > 0.0]
@@ -297,8 +297,8 @@ def test_probe_steps_after_the_last_restore():
     assert 'echo "dac_step_48_mv = $&short2"' in lines
     # dac_half stays high through the probe, as in a record
     half = pwl_points(pump_bench.restore_stimulus(1.8, held)["HALF"])
-    assert level_at(half, pump_bench.probe_step(4, 0) + 1e-9) == pytest.approx(1.8)
-    assert level_at(half, pump_bench.run_end(4)) == pytest.approx(1.8)
+    assert level_at(half, pump_bench.probe_step(4, 0) + 1e-9) == pytest.approx(1.8, rel=1e-6, abs=0)
+    assert level_at(half, pump_bench.run_end(4)) == pytest.approx(1.8, rel=1e-6, abs=0)
 
 
 def test_stops_fire_once_and_are_deleted():
@@ -388,12 +388,12 @@ def test_offset_stimulus():
         values = [float(v) for v in fields[key].split()]
         times = values[0::2]
         assert all(b > a for a, b in zip(times, times[1:])), key
-        assert times[-1] == pytest.approx(float(fields["STOP"]))
+        assert times[-1] == pytest.approx(float(fields["STOP"]), rel=1e-6, abs=0)
     ramp = [float(v) for v in fields["RAMP_PWL"].split()][1::2]
-    assert min(ramp) == pytest.approx(-15e-3) and max(ramp) == pytest.approx(15e-3)
+    assert min(ramp) == pytest.approx(-15e-3, rel=1e-6, abs=0) and max(ramp) == pytest.approx(15e-3, rel=1e-6, abs=0)
     # one decision every 20 ns moves the input by 0.25 mV
-    assert 2 * pump_bench.OFFSET_SPAN / (pump_bench.T_RAMP / 20e-9) == pytest.approx(0.25e-3)
-    assert float(fields["CLK_HIGH"]) + 100e-12 == pytest.approx(pump_bench.T_HIGH)
+    assert 2 * pump_bench.OFFSET_SPAN / (pump_bench.T_RAMP / 20e-9) == pytest.approx(0.25e-3, rel=1e-6, abs=0)
+    assert float(fields["CLK_HIGH"]) + 100e-12 == pytest.approx(pump_bench.T_HIGH, rel=1e-6, abs=0)
     lines = fields["MEASURES"].splitlines()
     for segment in range(len(pump_bench.OFFSET_LEVELS)):
         assert f'echo "offset_rise_{segment}_s = $&rise{segment}"' in lines
@@ -403,13 +403,13 @@ def test_ramp_decision_known_answer():
     args = (100e-9, 2.4e-6, 15e-3, 5e-9, 20e-9, 10e-9)
     # q rises 0.6 ns after the edge at 1305 ns, so the threshold lies at 1295 ns
     offset, delay = pump_post.ramp_decision(1305.6e-9, *args)
-    assert delay == pytest.approx(0.6e-9)
-    assert offset == pytest.approx(15e-3 * (2 * 1195 / 2400 - 1))
+    assert delay == pytest.approx(0.6e-9, rel=1e-6, abs=0)
+    assert offset == pytest.approx(15e-3 * (2 * 1195 / 2400 - 1), rel=1e-6, abs=0)
     # one period later is 0.25 mV more
     later, _ = pump_post.ramp_decision(1325.6e-9, *args)
-    assert later - offset == pytest.approx(0.25e-3)
+    assert later - offset == pytest.approx(0.25e-3, rel=1e-6, abs=0)
     # a rise late in the clock's high time is still that edge's decision
-    assert pump_post.ramp_decision(1314.0e-9, *args)[0] == pytest.approx(offset)
+    assert pump_post.ramp_decision(1314.0e-9, *args)[0] == pytest.approx(offset, rel=1e-6, abs=0)
 
 
 def test_ramp_decision_bad_input():
@@ -430,8 +430,8 @@ def test_offset_figures_from_rises():
     figures = pump_bench.offset_figures(printed)
     # the ramp's middle lies 1200 ns in; the edge before 1205.5 ns of it is at 1205 ns in
     # segment 0 (edges at 5 + 20k ns), so the threshold sits at 1195 ns, 0.0625 mV low
-    assert figures["comparator_offset_0_mv"] == pytest.approx(-0.0625)
-    assert figures["comparator_delay_0_ns"] == pytest.approx(0.5)
+    assert figures["comparator_offset_0_mv"] == pytest.approx(-0.0625, rel=1e-6, abs=0)
+    assert figures["comparator_delay_0_ns"] == pytest.approx(0.5, rel=1e-6, abs=0)
     assert set(figures) == {f"comparator_{kind}_{i}_{unit}" for i in range(3)
                             for kind, unit in (("offset", "mv"), ("delay", "ns"))}
 
@@ -460,9 +460,9 @@ def test_calibrate_known_answer(monkeypatch):
     assert band == 8
     assert group == 2
     # band 8, group 2 runs at 3.06 GHz + 84 MHz/V (vctrl - 0.85)
-    assert gain == pytest.approx(84e6)
-    assert vlock == pytest.approx(0.85 + (pump_bench.loop_bench.F_TARGET - 3.06e9) / 84e6)
-    assert halves == pytest.approx(100.0)
+    assert gain == pytest.approx(84e6, rel=1e-6, abs=0)
+    assert vlock == pytest.approx(0.85 + (pump_bench.loop_bench.F_TARGET - 3.06e9) / 84e6, rel=1e-6, abs=0)
+    assert halves == pytest.approx(100.0, rel=1e-6, abs=0)
     # ends, bracket and its move, the middle groups' gain points and one pair
     # at the lock; the recount in group 2 reuses the search points
     assert len(measured) == 2 + 2 + 1 + 4 + 2
@@ -498,11 +498,11 @@ def test_nearest_group_measures_from_the_middle():
 def test_lock_estimate():
     target = pump_bench.loop_bench.F_TARGET
     vlock, gain = pump_bench.lock_estimate((0.7, 0.8), (target - 4e6, target + 6e6))
-    assert gain == pytest.approx(100e6)
-    assert vlock == pytest.approx(0.74)
+    assert gain == pytest.approx(100e6, rel=1e-6, abs=0)
+    assert vlock == pytest.approx(0.74, rel=1e-6, abs=0)
     # beyond the two points the line is extended
     assert pump_bench.lock_estimate((0.7, 0.8), (target + 1e6, target + 9e6))[0] \
-        == pytest.approx(0.6875)
+        == pytest.approx(0.6875, rel=1e-6, abs=0)
     with pytest.raises(ValueError, match="not positive"):
         pump_bench.lock_estimate((0.7, 0.8), (target + 1e6, target - 1e6))
     with pytest.raises(ValueError, match="not in order"):
@@ -510,10 +510,10 @@ def test_lock_estimate():
 
 
 def test_lock_pair():
-    assert pump_bench.lock_pair(0.74) == pytest.approx((0.69, 0.79))
+    assert pump_bench.lock_pair(0.74) == pytest.approx((0.69, 0.79), rel=1e-6, abs=0)
     # kept inside 0.4 to 1.3 V
-    assert pump_bench.lock_pair(0.41) == pytest.approx((0.4, 0.5))
-    assert pump_bench.lock_pair(1.5) == pytest.approx((1.2, 1.3))
+    assert pump_bench.lock_pair(0.41) == pytest.approx((0.4, 0.5), rel=1e-6, abs=0)
+    assert pump_bench.lock_pair(1.5) == pytest.approx((1.2, 1.3), rel=1e-6, abs=0)
 
 
 def test_calibrate_recounts_bands_in_the_chosen_group(monkeypatch):
@@ -534,8 +534,8 @@ def test_calibrate_recounts_bands_in_the_chosen_group(monkeypatch):
     assert group == 3
     assert band == 7
     assert (7, 3, 0.85) in measured and (8, 3, 0.85) in measured
-    assert gain == pytest.approx(90e6)
-    assert vlock == pytest.approx(0.85 + (pump_bench.loop_bench.F_TARGET - 3.06e9) / 90e6)
+    assert gain == pytest.approx(90e6, rel=1e-6, abs=0)
+    assert vlock == pytest.approx(0.85 + (pump_bench.loop_bench.F_TARGET - 3.06e9) / 90e6, rel=1e-6, abs=0)
     # the lock pair lies in band 7, around the lock that its recount predicts
     assert (7, 3, 0.689) in measured and (7, 3, 0.789) in measured
     assert len(measured) == 2 + 2 + 1 + 6 + 2 + 2

@@ -103,8 +103,8 @@ def test_zero_swing_margins_missing_or_garbled(text):
 
 
 def test_pushing_known_answer_and_sign():
-    assert vco_post.pushing_mhz_per_v(3.00e9, 2.97e9, 1.71, 1.89) == pytest.approx(-166.667, rel=1e-5)
-    assert vco_post.pushing_mhz_per_v(2.97e9, 3.00e9, 1.71, 1.89) == pytest.approx(166.667, rel=1e-5)
+    assert vco_post.pushing_mhz_per_v(3.00e9, 2.97e9, 1.71, 1.89) == pytest.approx(-166.667, rel=1e-5, abs=0)
+    assert vco_post.pushing_mhz_per_v(2.97e9, 3.00e9, 1.71, 1.89) == pytest.approx(166.667, rel=1e-5, abs=0)
     with pytest.raises(ValueError):
         vco_post.pushing_mhz_per_v(3.00e9, 2.97e9, 1.89, 1.71)
 
@@ -193,29 +193,29 @@ def test_figures_known_answers(tmp_path, low_margin_at):
     assert result["lock_bands"] == 5
     for band in (11, 12, 13, 14, 15):
         for group in vco_post.GROUPS:
-            assert result[f"kvco_b{band:02d}_g{group}_mhzv"] == pytest.approx(SLOPES[group] / 1e6, rel=1e-4)
+            assert result[f"kvco_b{band:02d}_g{group}_mhzv"] == pytest.approx(SLOPES[group] / 1e6, rel=1e-4, abs=0)
     assert "kvco_b10_g0_mhzv" not in result
     for band in vco_post.GAIN_BANDS:
         for group in vco_post.GROUPS:
-            assert result[f"kvco_b{band:02d}_g{group}_v0913_mhzv"] == pytest.approx(SLOPES[group] / 1e6, rel=1e-4)
-    assert result["pushing_mhzv"] == pytest.approx(PUSH / 1e6, rel=1e-4)
+            assert result[f"kvco_b{band:02d}_g{group}_v0913_mhzv"] == pytest.approx(SLOPES[group] / 1e6, rel=1e-4, abs=0)
+    assert result["pushing_mhzv"] == pytest.approx(PUSH / 1e6, rel=1e-4, abs=0)
     assert result["tail_margin_swing_v"] == pytest.approx(0.1, abs=1e-9)
     assert result["tail_margin_zero_v"] == pytest.approx(0.15, abs=1e-9)
     assert result["tail_margin_v"] == pytest.approx(0.1, abs=1e-9)
-    assert result["startup_gain"] == pytest.approx(4.0, rel=1e-6)
-    assert result["startup_gain_b15"] == pytest.approx(3.2, rel=1e-6)
-    assert result["swing_min_v"] == pytest.approx(1.0, rel=0.02)
-    assert result["swing_max_v"] == pytest.approx(1.06, rel=0.02)
+    assert result["startup_gain"] == pytest.approx(4.0, rel=1e-6, abs=0)
+    assert result["startup_gain_b15"] == pytest.approx(3.2, rel=1e-6, abs=0)
+    assert result["swing_min_v"] == pytest.approx(1.0, rel=0.02, abs=0)
+    assert result["swing_max_v"] == pytest.approx(1.06, rel=0.02, abs=0)
     assert result["core_max_ma"] == pytest.approx(5.3, abs=1e-6)
-    assert result["vctrl_load_g3_pf"] == pytest.approx(3.1, rel=1e-6)
+    assert result["vctrl_load_g3_pf"] == pytest.approx(3.1, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("zero_swing, worst", [({8: 0.05, 15: 0.3}, 0.05), ({8: 0.3, 15: 0.05}, 0.05)])
 def test_figures_zero_swing_worst_in_both_orders(tmp_path, zero_swing, worst):
     write_bench(tmp_path, (15, 0, 0.4))
     result = vco_post.figures(tmp_path, VDD, zero_swing)
-    assert result["tail_margin_zero_v"] == pytest.approx(worst)
-    assert result["tail_margin_v"] == pytest.approx(worst)
+    assert result["tail_margin_zero_v"] == pytest.approx(worst, rel=1e-6, abs=0)
+    assert result["tail_margin_v"] == pytest.approx(worst, rel=1e-6, abs=0)
 
 
 def test_figures_stop_on_a_missing_lock_point(tmp_path):
@@ -274,7 +274,7 @@ def test_range_bench_reads_what_its_jobs_write(tmp_path):
     assert result["f_high_ghz"] == pytest.approx(3.427, abs=1e-4)
     assert result["overlap_min_pct"] == pytest.approx(35.0, abs=0.1)
     assert result["f_b15_v04_ghz"] == pytest.approx(2.913, abs=1e-4)
-    assert result["startup_gain_b15"] == pytest.approx(3.2, rel=1e-6)
+    assert result["startup_gain_b15"] == pytest.approx(3.2, rel=1e-6, abs=0)
     assert result["tail_margin_zero_v"] == pytest.approx(0.15, abs=1e-9)
     assert not [name for name in result if name.startswith("kvco") or "pushing" in name]
 
@@ -352,7 +352,7 @@ def test_table_known_answers():
     text = vco_post.table_text([("tt", first), ("ss_hot", second)])
     gains = vco_post.gain_table(first)
     assert sorted(gains) == [11, 12, 13, 14, 15]
-    assert gains[12] == pytest.approx([60.0, 80.0, 100.0, 120.0], rel=1e-4)
+    assert gains[12] == pytest.approx([60.0, 80.0, 100.0, 120.0], rel=1e-4, abs=0)
     # group 1 is exactly on target at tt; at 0.9 times the gain group 1 is 72
     # and group 2 is 90 MHz/V, so the nearest is 8 MHz/V or 10% away
     assert vco_post.nearest_error_pct(gains) == pytest.approx(0.0, abs=1e-3)
@@ -427,7 +427,7 @@ def test_tuning_points_of_the_full_sweep(tmp_path):
     write_bench(tmp_path, (15, 0, 0.4))
     points = draw.tuning_points(tmp_path)
     assert [v for v, _ in points[(7, 0)]] == [0.4, 0.7, 0.85, 1.1, 1.3]
-    assert points[(7, 0)][2][1] == pytest.approx(3.19e9, rel=1e-5)
+    assert points[(7, 0)][2][1] == pytest.approx(3.19e9, rel=1e-5, abs=0)
     assert (8, 0) in points and len(points[(12, 3)]) == 2
 
 
