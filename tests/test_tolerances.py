@@ -11,12 +11,7 @@ TESTS = Path(__file__).resolve().parent
 
 # pytest.approx keeps 1e-12 and numpy 1e-8 unless told otherwise, which
 # swallows a jitter in seconds or a noise density whole
-CHECKED = [
-    "test_corner.py", "test_measure.py", "test_model_bench.py", "test_model_loop.py",
-    "test_model_noise.py", "test_model_time.py", "test_noise_bench.py", "test_tolerances.py", "test_logic_plant.py",
-    "test_mash.py", "test_crossings.py", "test_logic_report.py", "test_spice_run.py",
-    "test_bench_posts.py", "test_divider.py", "test_pump.py", "test_vco.py",
-]
+CHECKED = sorted(path.name for path in TESTS.glob("test_*.py"))
 KEYWORD = {"approx": "abs", "allclose": "atol", "isclose": "atol", "assert_allclose": "atol"}
 
 
