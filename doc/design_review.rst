@@ -514,8 +514,12 @@ table.
        stage latches and there is no clock.
      - Low-threshold inverters after the CML stage, with the same input
        admittance.
-     - In progress: the divider or buffer bench at the slow-cold crossing,
-       kept as a row of the project's configuration.
+     - Open. Mended in the merge 17f805c (low-threshold inverters behind
+       low-threshold source followers, input admittance within 0.75% and
+       1.1%, first inverter's gain 2.56 at the slow-cold crossing), whose
+       speed check counts right there at 4.017 GHz. It was taken out of
+       sign-off again in fab7cdb, because its moduli bench costs 45 to 55
+       CPU-minutes a corner (open list, divider_bench).
    * - DR-37
      - major
      - At ss_hot the first cell's m arrives 171 ps late through a loaded
@@ -523,8 +527,9 @@ table.
        chain counts 33 for 31 at 3.4 GHz, 7% above the top band.
      - The modulus flop takes m from its own stage. The buffer's output
        stage then sets the limit, above 3.6 GHz.
-     - In progress: the divider's speed at ss_hot and the slow-cold
-       crossing, with 20% margin above the top band.
+     - Open. Mended in the merge 17f805c, whose speed check counts right
+       at 1.2 times the top band at ss_hot (3.788 GHz) and at the slow-cold
+       crossing (4.017 GHz), and taken out of sign-off with DR-36.
    * - DR-38
      - major
      - The record run's stop at 10.72 us fell in the past and ngspice
@@ -532,7 +537,11 @@ table.
        654.7 mV "stuck DAC" sample was this, and the 480 ns code timing was
        withdrawn for it.
      - The bench fails when a read instant differs from its plan.
-     - In progress: the pump bench's record run.
+     - The pump bench's record run echoes the instant of every stop and
+       fails where one lies more than 100 ps from its plan or ngspice
+       reports a stop set in the past; unit tests in tests/test_pump.py
+       (check_reads). The 654.7 mV sample was reproduced on the old tree
+       with the new check, which stops it (restore note).
    * - DR-39
      - major
      - At the slow-cold crossing the DAC's six series minimum transmission
@@ -540,7 +549,12 @@ table.
        240 ns.
      - One-level decode or low-threshold switches, and a single
        low-threshold input pair.
-     - In progress: the restore at the slow-cold crossing (pump bench).
+     - Low-threshold tree gates and a low-threshold nfet input half, so a
+       rising trial code settles within 2 mV in 240 ns at the slow-cold
+       crossing. Row restore_error_slow_cold of the project's configuration,
+       1.9 mV (pump bench at commit 77756dc). A single low-threshold pair
+       cannot cover the range at 1.71 V and -40 C, so a standard pfet pair
+       keeps the bottom of it (restore note).
    * - DR-40
      - major
      - The jitter and spur known-answer tests cannot fail. pytest's default
@@ -551,13 +565,21 @@ table.
      - Tolerances without an absolute floor, known answers in ps and dB,
        every worst-pick tested in both orders, and the spur search tested
        on a known tone.
-     - In progress: the same mutations rerun against the tests.
+     - 103 mutations of the model, the model bench and the measurements,
+       each on a copy of the tree (tests/mutations.py): 55 caught before,
+       100 after, and the 3 survivors are equivalent (unit tests note).
+       tests/test_tolerances.py fails any tolerance call that does not name
+       its absolute floor.
    * - DR-41
      - major
      - The CI script stops where python3 is the distribution's own, because
        pip refuses an externally managed interpreter.
      - The CI script makes a virtual environment and puts it first on PATH.
-     - In progress: CI with that interpreter first on PATH.
+     - The CI script makes ``.venv`` with ``python3 -m venv`` (installing
+       python3-venv where it is missing), installs the pinned
+       requirements.txt into it and puts it first on PATH. Run green with
+       an empty HOME, and with the distribution's python3 first on PATH
+       (README, section 2).
    * - DR-42
      - major
      - ``make check`` took 265 CPU-minutes and 54 minutes on 8 cores, so a
@@ -566,7 +588,12 @@ table.
      - A CPU budget for every bench, within 150 CPU-minutes for the parts
        built so far and 200 for the whole specification. Points that no row
        judges move to recorded make targets.
-     - In progress: ``make check`` prints its CPU time against the budget.
+     - Open. ``make check`` prints its CPU time, every bench prints its
+       own, records left ``make check``, the vco bench runs only the band
+       ends, a model-bench sample measures only what mismatch moves, and
+       each planted fault is judged on a one-corner row. The clean-clone
+       figure stands in the README, and the benches still over their lines
+       are on the open list (check_cpu_time).
    * - DR-43
      - minor
      - Several records are false for the tree: the figures of DR-04, DR-08,
@@ -575,11 +602,11 @@ table.
        branch cited that does not exist.
      - Every figure is rerun or removed, and every one that stays names its
        run.
-     - In progress: a reading of the records against their runs. The DR-04,
-       DR-08, DR-12 and DR-19 rows above, the noise note's results, the loop
-       bench and model notes' figures for those rows and the lock plot now
-       name the runs that made them. The README, three failure notes and
-       signoff/pending still cite the branch.
+     - A reading of the records against their runs. The DR-04, DR-08,
+       DR-12 and DR-19 rows above, the noise note's results, the loop bench
+       and model notes' figures for those rows and the lock plot name the
+       runs that made them, and the README, the failure notes and the open
+       list cite commits in place of the branch.
    * - DR-44
      - minor
      - The gain at lock spans 51 to 110 MHz/V. The logic bench lists two
