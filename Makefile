@@ -94,11 +94,10 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the open list is printed whatever the
-# verdict, so a failing run still shows what stands pending. The command
-# benches run two simulations at a time (OLOVAR_JOBS), so signoff gets half
-# the cores; more workers than that only slow every simulation down.
-CORES        := $(shell nproc)
-SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) / 2 > 0 ? $(CORES) / 2 : 1 )))
+# verdict, so a failing run still shows what stands pending. signoff uses
+# every core by default (SIGNOFF_JOBS); half of them doubled the wall time and
+# saved no CPU time.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: cosim
 	@status=0; \

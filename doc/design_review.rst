@@ -577,9 +577,10 @@ table.
      - The CI script makes a virtual environment and puts it first on PATH.
      - The CI script makes ``.venv`` with ``python3 -m venv`` (installing
        python3-venv where it is missing), installs the pinned
-       requirements.txt into it and puts it first on PATH. Run green with
-       an empty HOME, and with the distribution's python3 first on PATH
-       (README, section 2).
+       requirements.txt into it and puts it first on PATH. Open in part:
+       the whole CI script ran with an empty HOME (README, section 2); with
+       the distribution's python3 3.13 first on PATH its set-up and pytest
+       ran (575 passed), and its sign-off part was not run.
    * - DR-42
      - major
      - ``make check`` took 265 CPU-minutes and 54 minutes on 8 cores, so a

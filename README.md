@@ -141,7 +141,7 @@ The make targets are given in the following table.
 | `make rtl-test` | the modulator's RTL against its Python reference |
 | `make test` | pytest (measurement scripts, model, logic report, benches' plumbing) |
 | `make records` | the bias and behavioural loop reference benches at every corner, which no row judges (not in make check) |
-| `make signoff` | `signoff run` whole on every configuration in signoff/ with half the cores (SIGNOFF_JOBS), then the open list |
+| `make signoff` | `signoff run` whole on every configuration in signoff/ on every core (SIGNOFF_JOBS), then the open list |
 | `make check` | test and signoff, then the whole run's wall and CPU time: the test command that CI runs |
 | `make lock` | the closed loop at the typical corner (the loop bench through `signoff sim`); exits 0 when the loop locks and prints the rows still open |
 | `make plots` | the three datasheet plots, from fresh runs at tt |
