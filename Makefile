@@ -95,8 +95,8 @@ test: cosim
 
 # Every configuration runs whole, and the open list is printed whatever the
 # verdict, so a failing run still shows what stands pending. signoff uses
-# every core by default (SIGNOFF_JOBS); half of them doubled the wall time and
-# saved no CPU time.
+# every core by default (SIGNOFF_JOBS); with half of them make check was far
+# slower and no bench took less CPU time.
 SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: cosim
