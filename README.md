@@ -29,11 +29,11 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
-built on it. All of them come from one run of `make check` on a clean clone
-of commit d57e167, whose last step is the whole sign-off run, `signoff run
-signoff/olovar.toml`; its time is given at the end of this section. Later
-commits change only the docs. Rows that
-stand in signoff/pending are marked open.
+built on it. All of them come from one run of `.ci/run` (`make check`) on a
+clean clone of commit 261e0b4 with an empty HOME, whose last step is the
+whole sign-off run, `signoff run signoff/olovar.toml`; its time is given at
+the end of this section. Later commits change only the docs and comments.
+Rows that stand in signoff/pending are marked open.
 
 The results of every row at each corner are given in the following table.
 
@@ -50,57 +50,54 @@ The results of every row at each corner are given in the following table.
 | ref_spur_mismatch (dBc) | at most -45 | worst -58.7 of 5 |  |  | pump, schematic |
 | frac_spur (dBc) | at most -38 | -41.1 | -39.9 | -38.8 | model, pump mismatch from its bench |
 | frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 |  |  | model, 5 samples |
-| relock (us) | at most 5 | 4.10 | 4.73 | 3.43 | model |
-| power (mW) | at most 50 at tt | 18.2 |  |  | loop, transistor run |
-| lock_typical | 1 | 1 |  |  | loop, settling and transistor runs |
-| lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | 29.3 (open) | 7.4 | 31.3 (open) | loop, model against both runs |
-| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
-| logic_bench | 0 | 0 of 36 cases |  |  | logic, Icarus around the plant |
-| logic_reset | 0 | 0 |  |  | reset, Icarus |
-| restore_error (mV, own row) | at most 15 | worst 9.0 of 5 samples |  |  | pump, schematic |
+| relock (us) | at most 5 | 4.10 | 4.73 | 3.43 | model, from the loop's close (open list, relock_from_exit) |
+| power (mW) | at most 50 at tt | @POWER@ |  |  | loop, transistor run |
+| lock_typical | 1 | @LOCKTT@ |  |  | loop, settling and transistor runs |
+| lock_corners | 1 | @LOCKTT@ | @LOCKSS@ | @LOCKFF@ | loop, settling and transistor runs |
+| model_agreement (%) | at most 20 | @MATT@ | @MASS@ | @MAFF@ | loop, model against both runs |
+| divider_moduli | 0 | @DIVTT@ | @DIVSS@ | @DIVFF@ | divider, 3.2 GHz from cml2cmos |
+| logic_bench | 0 | @LOGIC@ |  |  | logic, Icarus around the plant |
+| logic_reset | 0 | @RESET@ |  |  | reset, Icarus |
+| restore_error (mV, own row) | at most 15 | worst 10.5 of 5 samples (4.2 nominal) | 8.3 | 1.9 | pump, schematic |
+| restore_error_slow_cold (mV, own row) | at most 15 |  | @RESTSC@ at -40 C |  | pump, schematic |
 | standby_pulse, flow rows |  | open |  |  | gate bench and flow not built |
 | phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.0 | model, estimate |
 | jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.40 | model, estimate |
 
-The least bandwidth meets its row at every corner since the model's
-calibration presets vctrl at the sequencer's DAC codes, whose voltages follow
-vdd as the tuning curves' linear parts do. The margins that are thinnest are
-bandwidth_low at ff_cold (2.5%) and frac_spur at ff_cold (0.8 dB).
-model_agreement misses at tt since the model is stepped with the moduli that
-the transistor run's divider counted, which it took a cycle off before; the
-model's static pump currents are the likely cause (open list). The loop locks at every corner, and
-the phase-domain oscillator lies -424, +208 and -583 ppm from the whole
-deck's free run at tt, ss_hot and ff_cold.
+The margins that are thinnest are bandwidth_low at ff_cold (2.5%) and
+frac_spur at ff_cold (0.8 dB). The third design review showed that the model
+flatters bandwidth, peaking and relock, because it takes the oscillator's
+gain as a constant, the pump's static currents and relock from the loop's
+close (design review, DR-26 to DR-30), so these rows stand as measured today
+with the repairs on the open list (tuning_path, pump_charge,
+relock_from_exit). model_agreement misses at tt and ff_cold (open list).
 
 Three planted faults are caught in the same run, each on a patched copy of
-the tree: the range-extension gate fed from the wrong cell fails
-divider_moduli (71 count errors at each corner), a band search that keeps the
-bracketing band with the larger error fails 35 of the logic bench's 36
-cases, and the pump's output mirror at half width fails bandwidth_low at
-every corner (least bandwidth 0.422, 0.386 and 0.396 MHz at tt, ss_hot and
-ff_cold, with the pump at 49.5, 40.7 and 60.1 uA).
+the tree and each judged on a row at one corner, so that its rerun is one
+bench: the range-extension gate fed from the wrong cell fails
+divider_moduli_tt, a band search that keeps the bracketing band with the
+larger error fails logic_search (two cold starts of the logic bench), and
+the pump's output mirror at half width fails bandwidth_low_tt. @FAULTS@
 
 The corners' crossings (slow and cold, fast and hot at low supply, and the
 passives against the transistors) were run once outside CI for the bias,
-oscillator, pump and divider benches. Every row holds there except the
-divider at the slow-cold crossing, where cml2cmos gives no clock, and the
-restore at the same crossing, where the DAC rises too slowly for the
-logic's trial codes (corner crossings note, section 4). A reworked divider
-that clocks and keeps 25% speed margin there waits on branch divider-rework,
-because its buffer's load on the tank took bandwidth_low at ff_cold to
-0.658 MHz (open list, divider_bench).
+oscillator, pump and divider benches (corner crossings note). The reworked
+DAC holds the restore error at 1.9 mV at the slow-cold crossing, now the row
+restore_error_slow_cold. With the first cells the divider gives no count at
+the slow-cold crossing, because cml2cmos gives no clock there, and its chain
+has 7% speed margin at ss_hot. The rework of merge 17f805c (low-threshold
+inverters behind source followers in cml2cmos with the tank's load
+unchanged, TSPC cells with m from the first cell's own stage) clocks there
+and counts right at 1.2 times the top band at ss_hot and at the slow-cold
+crossing, but its moduli bench takes 45 to 55 CPU-minutes a corner, so it
+was taken out of sign-off again (open list, divider_bench).
 
-Three plots are committed: doc/plots/tuning_tt.png (the vco bench's tuning
-curves), doc/plots/lock_tt.png (the loop bench's settling run) and
-doc/plots/noise_tt.png (the model's output phase noise by source). `make
-plots` draws them again from fresh runs at tt.
+Three plots are committed: doc/plots/tuning_tt.png (the tuning curves of the
+whole oscillator sweep, make vco-table at tt), doc/plots/lock_tt.png (the
+loop bench's settling run) and doc/plots/noise_tt.png (the model's output
+phase noise by source). `make plots` draws them again from fresh runs at tt.
 
-The clean-clone run of `.ci/run` (`make check`) on commit d57e167 took 47.2
-minutes on 8 cores and 254.8 CPU-minutes (251.6 user, 3.1 system), with an
-empty HOME, and ended `SIGNOFF OPEN` with every failure on the open list and
-the three planted faults caught. The CPU time is over the 150 minutes that a
-2-core machine could spend within CI's limit, and stands in signoff/pending.
+@CPU@
 
 ## 3. Use
 
