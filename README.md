@@ -29,11 +29,13 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
-built on it. All of them come from one run of `.ci/run` (`make check`) on a
-clean clone of commit 261e0b4 with an empty HOME, whose last step is the
-whole sign-off run, `signoff run signoff/olovar.toml`; its time is given at
-the end of this section. Later commits change only the docs and comments.
-Rows that stand in signoff/pending are marked open.
+built on it. The oscillator, pump and model rows come from the clean-clone
+run of `.ci/run` (`make check`, empty HOME) on commit 261e0b4, whose last
+step is the whole sign-off run, `signoff run signoff/olovar.toml`. That run
+had not reached the loop, divider and logic benches when this record was
+written, so their rows give the latest single-bench runs named after the
+table, and the earlier clean-clone run of commit d57e167 where no later run
+exists. Rows that stand in signoff/pending are marked open.
 
 The results of every row at each corner are given in the following table.
 
@@ -51,18 +53,28 @@ The results of every row at each corner are given in the following table.
 | frac_spur (dBc) | at most -38 | -41.1 | -39.9 | -38.8 | model, pump mismatch from its bench |
 | frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 |  |  | model, 5 samples |
 | relock (us) | at most 5 | 4.10 | 4.73 | 3.43 | model, from the loop's close (open list, relock_from_exit) |
-| power (mW) | at most 50 at tt | @POWER@ |  |  | loop, transistor run |
-| lock_typical | 1 | @LOCKTT@ |  |  | loop, settling and transistor runs |
-| lock_corners | 1 | @LOCKTT@ | @LOCKSS@ | @LOCKFF@ | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | @MATT@ | @MASS@ | @MAFF@ | loop, model against both runs |
-| divider_moduli | 0 | @DIVTT@ | @DIVSS@ | @DIVFF@ | divider, 3.2 GHz from cml2cmos |
-| logic_bench | 0 | @LOGIC@ |  |  | logic, Icarus around the plant |
-| logic_reset | 0 | @RESET@ |  |  | reset, Icarus |
+| power (mW) | at most 50 at tt | 18.2 |  |  | loop, transistor run |
+| lock_typical | 1 | 1 |  |  | loop, settling and transistor runs |
+| lock_corners | 1 | 1 | 1 (d57e167) | 1 (d57e167) | loop, settling and transistor runs |
+| model_agreement (%) | at most 20 | 29.3 (open) | 7.4 (d57e167) | 31.3 (d57e167, open) | loop, model against both runs |
+| divider_moduli | 0 | 0 | 0 (d57e167) | 0 (d57e167) | divider, 3.2 GHz from cml2cmos |
+| logic_bench | 0 | 0 of 36 cases |  |  | logic, Icarus around the plant |
+| logic_reset | 0 | 0 |  |  | reset, Icarus |
 | restore_error (mV, own row) | at most 15 | worst 10.5 of 5 samples (4.2 nominal) | 8.3 | 1.9 | pump, schematic |
-| restore_error_slow_cold (mV, own row) | at most 15 |  | @RESTSC@ at -40 C |  | pump, schematic |
+| restore_error_slow_cold (mV, own row) | at most 15 |  | 1.9 at -40 C |  | pump, schematic |
 | standby_pulse, flow rows |  | open |  |  | gate bench and flow not built |
 | phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.0 | model, estimate |
 | jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.40 | model, estimate |
+
+The loop rows at tt come from `make lock` at commit 03dabff (`signoff sim
+signoff/olovar.toml loop --corner tt`), which gave locked 1, 18.22 mW and a
+model error of 29.33%, the divider row at tt from `signoff sim
+signoff/olovar.toml divider --corner tt` on the tree of fab7cdb (0 count
+errors over 111 cycles), the logic rows from `signoff sim
+signoff/olovar.toml logic logic_search reset` at 8c76e65, and the slow-cold
+restore row from `signoff sim signoff/olovar.toml pump --corner ss_hot --at
+temp=-40` at 77756dc. None of the benches behind them changed after those
+runs except in their printed time.
 
 The margins that are thinnest are bandwidth_low at ff_cold (2.5%) and
 frac_spur at ff_cold (0.8 dB). The third design review showed that the model
@@ -77,7 +89,12 @@ the tree and each judged on a row at one corner, so that its rerun is one
 bench: the range-extension gate fed from the wrong cell fails
 divider_moduli_tt, a band search that keeps the bracketing band with the
 larger error fails logic_search (two cold starts of the logic bench), and
-the pump's output mirror at half width fails bandwidth_low_tt. @FAULTS@
+the pump's output mirror at half width fails bandwidth_low_tt. The extension fault was last seen caught at every corner in the run of
+d57e167 (71 count errors); on the one-corner row it has not yet been run.
+The band-search fault made all five tt cold starts fail on a patched copy
+(`tb/logic_bench.py --cases` with the five tt ratios, 8c76e65), and the
+pump-mirror fault gave a least bandwidth of 0.422 MHz at tt on a patched
+copy of b18edeb.
 
 The corners' crossings (slow and cold, fast and hot at low supply, and the
 passives against the transistors) were run once outside CI for the bias,
@@ -97,7 +114,16 @@ whole oscillator sweep, make vco-table at tt), doc/plots/lock_tt.png (the
 loop bench's settling run) and doc/plots/noise_tt.png (the model's output
 phase noise by source). `make plots` draws them again from fresh runs at tt.
 
-@CPU@
+The CPU time of `make check` on the clean clone of 261e0b4 is not yet
+known, because the run had not finished. Its benches printed their own CPU
+time, in CPU-minutes: vco 4.9 at tt, 4.5 at ss_hot and 8.4 at ff_cold; pump
+7.6, 6.7 and 10.3, and 7.5, 7.2 and 7.1 for the first three samples; model
+21.8 at tt and 20.8 at ss_hot. These are well over their lines of the budget
+table (architecture section 9), and so is the whole, which the earlier run
+of d57e167 put at 254.8 CPU-minutes in 47.2 minutes on 8 cores. The open
+list carries the attempts (check_cpu_time, pump_bench_cpu, divider_bench).
+The sign-off's bench time-outs were raised after that run started (commit
+c893114), which changes no figure.
 
 ## 3. Use
 
