@@ -116,7 +116,7 @@ phase noise by source). `make plots` draws them again from fresh runs at tt.
 
 The CPU time of `make check` on the clean clone of 261e0b4 is not yet
 known, because the run had not finished. Its benches printed their own CPU
-time, in CPU-minutes: vco 4.9 at tt, 4.5 at ss_hot and 8.4 at ff_cold; pump
+time, in CPU-minutes: vco 5.0 at tt, 4.5 at ss_hot and 8.4 at ff_cold; pump
 7.6, 6.7 and 10.3, and 7.5, 7.2 and 7.1 for the first three samples; model
 21.8 at tt and 20.8 at ss_hot. These are well over their lines of the budget
 table (architecture section 9), and so is the whole, which the earlier run
