@@ -29,13 +29,12 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
-built on it. The oscillator, pump and model rows come from the clean-clone
-run of `.ci/run` (`make check`, empty HOME) on commit 261e0b4, whose last
-step is the whole sign-off run, `signoff run signoff/olovar.toml`. That run
-had not reached the loop, divider and logic benches when this record was
-written, so their rows give the latest single-bench runs named after the
-table, and the earlier clean-clone run of commit d57e167 where no later run
-exists. Rows that stand in signoff/pending are marked open.
+built on it. All of them come from one run of `.ci/run` (`make check`) on a
+clean clone of commit 261e0b4 with an empty HOME, whose last step is the
+whole sign-off run, `signoff run signoff/olovar.toml`; it exited 0 and ended
+`SIGNOFF OPEN` with every failure on the open list. Later commits change only
+the bench time-outs (c893114), the docs and comments. Rows that stand in
+signoff/pending are marked open.
 
 The results of every row at each corner are given in the following table.
 
@@ -55,9 +54,9 @@ The results of every row at each corner are given in the following table.
 | relock (us) | at most 5 | 4.10 | 4.73 | 3.43 | model, from the loop's close (open list, relock_from_exit) |
 | power (mW) | at most 50 at tt | 18.2 |  |  | loop, transistor run |
 | lock_typical | 1 | 1 |  |  | loop, settling and transistor runs |
-| lock_corners | 1 | 1 | 1 (d57e167) | 1 (d57e167) | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | 29.3 (open) | 7.4 (d57e167) | 31.3 (d57e167, open) | loop, model against both runs |
-| divider_moduli | 0 | 0 | 0 (d57e167) | 0 (d57e167) | divider, 3.2 GHz from cml2cmos |
+| lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
+| model_agreement (%) | at most 20 | 32.0 (open) | 7.4 | 31.3 (open) | loop, model against both runs |
+| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
 | logic_bench | 0 | 0 of 36 cases |  |  | logic, Icarus around the plant |
 | logic_reset | 0 | 0 |  |  | reset, Icarus |
 | restore_error (mV, own row) | at most 15 | worst 10.5 of 5 samples (4.2 nominal) | 8.3 | 1.9 | pump, schematic |
@@ -66,15 +65,10 @@ The results of every row at each corner are given in the following table.
 | phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.0 | model, estimate |
 | jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.40 | model, estimate |
 
-The loop rows at tt come from `make lock` at commit 03dabff (`signoff sim
-signoff/olovar.toml loop --corner tt`), which gave locked 1, 18.22 mW and a
-model error of 29.33%, the divider row at tt from `signoff sim
-signoff/olovar.toml divider --corner tt` on the tree of fab7cdb (0 count
-errors over 111 cycles), the logic rows from `signoff sim
-signoff/olovar.toml logic logic_search reset` at 8c76e65, and the slow-cold
-restore row from `signoff sim signoff/olovar.toml pump --corner ss_hot --at
-temp=-40` at 77756dc. None of the benches behind them changed after those
-runs except in their printed time.
+The loop locks at every corner, drawing 18.2 mW at tt, and the phase-domain
+oscillator lies -412, +208 and -583 ppm from the whole deck's free run at
+tt, ss_hot and ff_cold. The slow-cold restore row reads 1.9 mV with a
+reference spur of -60.6 dBc there.
 
 The margins that are thinnest are bandwidth_low at ff_cold (2.5%) and
 frac_spur at ff_cold (0.8 dB). The third design review showed that the model
@@ -89,12 +83,9 @@ the tree and each judged on a row at one corner, so that its rerun is one
 bench: the range-extension gate fed from the wrong cell fails
 divider_moduli_tt, a band search that keeps the bracketing band with the
 larger error fails logic_search (two cold starts of the logic bench), and
-the pump's output mirror at half width fails bandwidth_low_tt. The extension fault was last seen caught at every corner in the run of
-d57e167 (71 count errors); on the one-corner row it has not yet been run.
-The band-search fault made all five tt cold starts fail on a patched copy
-(`tb/logic_bench.py --cases` with the five tt ratios, 8c76e65), and the
-pump-mirror fault gave a least bandwidth of 0.422 MHz at tt on a patched
-copy of b18edeb.
+the pump's output mirror at half width fails bandwidth_low_tt. The run printed each catch: the extension fault gave 71 count errors at
+tt, the band-search fault failed both cold starts of logic_search, and the
+pump-mirror fault gave a least bandwidth of 0.422 MHz at tt.
 
 The corners' crossings (slow and cold, fast and hot at low supply, and the
 passives against the transistors) were run once outside CI for the bias,
@@ -114,16 +105,28 @@ whole oscillator sweep, make vco-table at tt), doc/plots/lock_tt.png (the
 loop bench's settling run) and doc/plots/noise_tt.png (the model's output
 phase noise by source). `make plots` draws them again from fresh runs at tt.
 
-The CPU time of `make check` on the clean clone of 261e0b4 is not yet
-known, because the run had not finished. Its benches printed their own CPU
-time, in CPU-minutes: vco 5.0 at tt, 4.5 at ss_hot and 8.4 at ff_cold; pump
-7.6, 6.7 and 10.3, and 7.5, 7.2 and 7.1 for the first three samples; model
-21.8 at tt and 20.8 at ss_hot. These are well over their lines of the budget
-table (architecture section 9), and so is the whole, which the earlier run
-of d57e167 put at 254.8 CPU-minutes in 47.2 minutes on 8 cores. The open
-list carries the attempts (check_cpu_time, pump_bench_cpu, divider_bench).
-The sign-off's bench time-outs were raised after that run started (commit
-c893114), which changes no figure.
+That run of `make check` took 91.6 minutes on 8 cores and 504.3 CPU-minutes
+(499.6 user, 4.7 system), against the 150 CPU-minutes of architecture
+section 9 and the 254.8 CPU-minutes and 47.2 minutes of the run of d57e167.
+The CPU time that each bench printed is given in the following table, in
+CPU-minutes for all of its runs, against its line of the budget table.
+
+| Bench | Runs | CPU-minutes | Budget |
+|---|---|---|---|
+| vco | 3 corners | 17.9 | 12 |
+| pump | 3 corners, 5 samples, slow-cold row | 67.1 | 20 |
+| model | 3 corners, 5 samples | 116.9 | 30 |
+| loop | 3 corners | 161.1 | 40 |
+| divider | 3 corners (one thread, wall time) | 96.1 | 25 |
+| logic, logic_search, reset | 1 each | 7.3 | 8 |
+| planted faults | 3, one corner each | 25.4 (wall time of the reruns) | 15 |
+
+Every bench ran two simulations at a time on 8 cores with signoff's 8
+workers, so each ran well slower a step than alone (the pump bench at 0.65 of
+a core), and the same benches took far less in earlier single runs (loop
+16.7 CPU-minutes at tt in the run of d57e167). The whole stands over its
+budget on the open list (check_cpu_time), and a 2-core machine would not fit
+it in CI's 120 minutes.
 
 ## 3. Use
 
