@@ -94,11 +94,14 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the open list is printed whatever the
-# verdict, so a failing run still shows what stands pending. signoff uses
-# every core by default (SIGNOFF_JOBS); with half of them make check was far
-# slower and no bench took less CPU time.
+# verdict, so a failing run still shows what stands pending. signoff runs a
+# bench on each core, and each bench keeps one simulation going (OLOVAR_JOBS),
+# so no more simulations run than there are cores. With two a bench, sixteen
+# full-chip runs shared 8 cores and each step took two to three times the CPU
+# time that it takes alone.
 SIGNOFF_JOBS ?= $(shell nproc)
 
+signoff: export OLOVAR_JOBS ?= 1
 signoff: cosim
 	@status=0; \
 	for config in $(CONFIGS); do \

@@ -164,6 +164,12 @@ cw_p0   p0 0 5f ; est. wire
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* The XSPICE bridges cut trtol to 1 for the whole circuit. The 12 ps step
+* bound sets the accuracy here, so the default is restored (at tt the counts
+* and delays were unchanged, and the run took 445 in place of 582 CPU-s).
+set xtrtol=7
+save v(clk) v(fout) v(mod0) v(ext) v(p4) v(p3) v(p2) v(p1) v(p0) v(sel_v) v(wrd_v)
++ v(vddb) v(vddd) i(vbuf) i(vdiv)
 set wr_singlescale
 set wr_vecnames
 let wall_start = `cut -d' ' -f1 /proc/uptime`

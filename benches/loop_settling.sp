@@ -60,6 +60,11 @@ xcml  vdd 0 tank tank ib_cml vdd clk cml2cmos
 
 .control
 set num_threads=1
+* The XSPICE bridges cut trtol to 1 for the whole circuit, which doubled the
+* steps. With the default restored the tt run moved by less than the run's own
+* spread (loop bench note, section 5), at about half the CPU time.
+set xtrtol=7
+save v(ref) v(div) v(vctrl) v(eps) v(modulus)
 tran 20p @TSTOP@ 0 200p
 wrdata settle.txt v(ref) v(div) v(vctrl) v(eps) v(modulus)
 .endc

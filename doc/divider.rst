@@ -149,7 +149,15 @@ runs.
 The full divider bench is the command ``python3 benches/divider_bench.py``
 (bench ``divider_full``, ``make divider-full``). At about 65 CPU-minutes a
 corner it is a recorded sweep, not a sign-off bench yet: sign-off still runs
-the earlier deck, benches/divider.sp, for divider_moduli. It splits its transients into the runs of the
+the earlier deck, benches/divider.sp, for divider_moduli. That deck steps at
+most 12 ps, and because its XSPICE bridges cut trtol to 1 for the whole
+circuit, it sets ``xtrtol=7``, ngspice's default for analog circuits. On a
+copy of the tt run folder of be877f8 (three variants run side by side), the counts (0 errors in 111
+judged cycles), the delays (173.8 and 456.1 to 456.2 ps) and the powers
+(within 0.06%) stayed the same, and the run took 445 CPU-seconds in place of
+582 (420 with only the written vectors saved, as the deck now does).
+
+The full bench splits its transients into the runs of the
 following table and makes at most three at a time (``OLOVAR_JOBS``, default
 3). Every transient steps at most a fiftieth of an input period.
 

@@ -404,3 +404,55 @@ the loop bench 16.7 CPU-minutes at tt, so about 16.2 are left. The settling
 run, the transistor run and the free run alone hold 80% of that, about
 13 CPU-minutes at tt, so the three corners stay over the 40 CPU-minutes of
 the budget while those runs keep their definitions.
+
+The settling run's co-simulated modulator and bridges make ngspice cut
+trtol to 1 for the whole circuit, so the deck sets ``xtrtol=7``, ngspice's
+default for analog circuits. The tt deck of be877f8 was run three ways, side
+by side on an otherwise lightly loaded machine, with the figures of the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Steps
+     - CPU (s)
+     - Settled phase (ns)
+     - Peak (ns at us)
+     - 5% settling (us)
+     - vctrl (V)
+   * - trtol 1, 200 ps at most (before)
+     - 168,582
+     - 440
+     - 1.0560
+     - -2.094 at 0.185
+     - 4.28
+     - 0.9555
+   * - trtol 1, 100 ps at most (reference)
+     - 198,729
+     - 476
+     - 1.0555
+     - -2.103 at 0.185
+     - 4.27
+     - 0.9551
+   * - trtol 7, 200 ps at most (now)
+     - 83,604
+     - 247
+     - 1.0489
+     - -2.100 at 0.205
+     - 4.43
+     - 0.9537
+
+A run with trtol 3 gave 1.0663 ns, -2.122 ns, 4.24 us and 0.9589 V, further
+from the reference than trtol 7 in phase and vctrl, so the spread between
+these runs is the trajectory's own (the modulator's excursion is 0.33 ns)
+rather than a truncation error that falls with trtol. The lock verdict was
+the same in all four. The transistor run steps at most 6 ps, and there
+trtol 7 moved the C1 step over the ten cycles by 0.85% and the phases by up
+to 22 ps for 18% less CPU time, so it keeps trtol 1.
+
+Under ``make check`` each bench keeps one simulation going (``OLOVAR_JOBS``
+set to 1 by the Makefile), so that signoff's one bench a core never runs more
+simulations than there are cores. With two a bench the transistor run took
+38.2 ms a step in the run of 03dabff against 11.9 to 14.3 ms in the runs of
+section 4.
