@@ -39,6 +39,7 @@ rctl  vctrl_set vctrl 1k
 ikick outn outp pulse(0 12m 0.1n 20p 20p 0.25n 1)
 
 .options method=trap klu reltol=2e-3
+.save v(outp) v(outn)
 
 * Each point runs 6 ns at 6.5 ps and keeps the last 3 ns.
 .control

@@ -58,6 +58,12 @@ cw_dn  dn  0 4f ; est. wire
 cw_dnb dnb 0 4f ; est. wire
 cw_pump_out pump_out 0 10f ; est. wire
 
+* With the pump disabled the filter floats at DC, and every point of the
+* static sweeps then needed gmin stepping. The hold is opened before the
+* transient.
+rhold c1 hold 1meg
+vhold hold 0 0.85
+
 .ic v(pump_out)=0.85 v(c1)=0.85 v(vctrl)=0.85
 .option method=trap klu
 
@@ -92,7 +98,9 @@ print leak > leak.txt
 * ---- detector pulses in a locked pattern
 alterparam men = 1
 reset
-tran 5p 62n 0 10p
+alter rhold = 1e15
+save v(up) v(dn)
+tran 5p 45n 0 20p
 wrdata pfd.txt v(up) v(dn)
 .endc
 .end

@@ -24,6 +24,7 @@ xref  vdd outp_ref  outn_ref  vctrl_ref  c1_ref  noise_rig
 .control
 set num_threads=1
 set wr_singlescale
+save @VECTORS@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 wrdata isf.txt @VECTORS@
 .endc

@@ -24,6 +24,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 set wr_singlescale
+save @VECTORS@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 wrdata wells.txt @VECTORS@
 .endc

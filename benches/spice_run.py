@@ -54,13 +54,17 @@ def simulate(corner, name, template, fields):
             "KITCELLS": corner.kit}
     (folder / "deck.sp").write_text(render(template, {**base, **fields}))
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        # wait4 rather than wait, for this run's own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
     text = (folder / "run.log").read_text(errors="replace")
     failed = re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
                        text, re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit code {result.returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit code {process.returncode}"
         raise RuntimeError(f"{name}: ngspice failed ({reason}), see {folder / 'run.log'}")
     return folder
 

@@ -193,7 +193,9 @@ Its runs are given in the following table.
    * - pump
      - ``benches/model_pump.sp``
      - up, down and bleed currents from 0.4 to 1.3 V, disabled leakage, and
-       the detector's reset overlap with the divider 1 ns after the reference
+       the detector's reset overlap with the divider 1 ns after the reference,
+       from the three pulses after 20 ns of a 45 ns run at steps of at most
+       20 ps
    * - filter and load
      - ``benches/model_filter.sp``
      - R1, C1, C2, R3 and C3 from the filter's admittance matrix at 100 kHz,
@@ -473,3 +475,57 @@ CPU-minutes at tt without samples. The shortened group select and the
 even-code start take about 31% of the points out of the nominal run and
 37% (sample 1) and 35% (sample 2) out of a sample, and a sample measures one filter in
 place of five or six.
+
+Each ngspice run now leaves its own CPU time in ``cpu_s.txt`` beside its
+log. At tt (``signoff sim signoff/olovar.toml model --corner tt --samples
+0`` at commit be877f8, schematic, on a machine shared with other runs) the
+oscillator points took about 160 CPU-seconds (2.1 s a point, of which the
+6 ns transient is about 2 s), the charge-kick run 132, the pump run 21, the
+well run 17 and the Python model about 28 of the bench's 396. The point
+runs and the charge-kick run take three Newton iterations a step with no
+rejected step, and a looser tolerance or device bypass saved nothing, so
+their cost is the devices' evaluation at the steps that the tool notes ask
+for.
+
+The static sweeps of the pump run once needed gmin stepping at every
+point, because the disabled pump left the filter floating at DC. C1 is now
+held at 0.85 V through 1 MOhm for the sweeps and the leakage point, and
+the hold is opened (1e15 Ohm) before the transient. The transient runs
+45 ns at steps of at most 20 ps in place of 62 ns at 10 ps. Its four reset
+pulses after 20 ns agreed within 1 fs, so three suffice. The pump run then
+took 11 CPU-seconds in place of 21, with the same currents and leakage, and
+an overlap of 279.54 ps in place of 279.58. The transient decks keep only
+the vectors that they write, which halves the charge-kick run's memory
+(525 MB in place of 1095 MB), and the spur search takes the median floor of
+every clear peak at once (1.0 s in place of 3.0 s for the 126 spectra of a
+run, with the same tones).
+
+The figures of this revision against the run before it are given in the
+following table (``signoff sim signoff/olovar.toml model --corner tt
+--samples 2 -j 1``, schematic, against the run of commit be877f8 at tt and
+its samples 1 and 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - bw_min_mhz, bw_max_mhz
+     - 0.778846, 0.980357
+     - 0.778846, 0.980357
+   * - peaking_db
+     - 1.26004
+     - 1.26004
+   * - frac_spur_dbc (tt, sample 1, sample 2)
+     - -41.0848, -40.8401, -40.9337
+     - -41.0848, -40.8401, -40.9337
+   * - jitter_ps
+     - 1.19644
+     - 1.19643
+   * - relock_us
+     - 4.1
+     - 4.1
+   * - pn_1mhz_dbc
+     - -116.728
+     - -116.728

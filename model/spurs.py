@@ -44,6 +44,24 @@ def _spectrum(phase):
     return amplitude ** 2, enbw
 
 
+def _floors(power, peaks, skip):
+    """Median of each peak's neighbours, FLOOR_SPAN bins each side less the
+    main lobe, or NaN where fewer than FLOOR_SPAN bins remain. Peaks clear
+    of both ends are taken together."""
+    floors = np.full(peaks.size, np.nan)
+    offsets = np.concatenate([np.arange(-FLOOR_SPAN, -4), np.arange(5, FLOOR_SPAN + 1)])
+    clear = (peaks - FLOOR_SPAN >= skip) & (peaks + FLOOR_SPAN < power.size)
+    if np.any(clear):
+        floors[clear] = np.median(power[peaks[clear, None] + offsets[None, :]], axis=1)
+    for index in np.flatnonzero(~clear):
+        k = peaks[index]
+        low, high = max(skip, k - FLOOR_SPAN), min(power.size, k + FLOOR_SPAN + 1)
+        neighbours = np.concatenate([power[low:max(low, k - 4)], power[k + 5:high]])
+        if neighbours.size >= FLOOR_SPAN:
+            floors[index] = np.median(neighbours)
+    return floors
+
+
 def _tone_power(power, k, enbw):
     # the main lobe's power over the noise bandwidth is immune to scalloping
     return np.sum(power[max(k - 3, 0):k + 4]) / enbw
@@ -70,12 +88,10 @@ def tone_dbc(phase, rate=F_REF):
     halves = [_spectrum(phase[:half]), _spectrum(phase[half:2 * half])]
     skip = 8
     best = None
-    for k in range(skip, power.size - 4):
-        if not (power[k] >= power[k - 1] and power[k] >= power[k + 1]):
-            continue
-        low, high = max(skip, k - FLOOR_SPAN), min(power.size, k + FLOOR_SPAN + 1)
-        neighbours = np.concatenate([power[low:max(low, k - 4)], power[k + 5:high]])
-        if neighbours.size < FLOOR_SPAN or power[k] < np.median(neighbours) * 10 ** (TONE_MARGIN / 10):
+    peaks = [k for k in range(skip, power.size - 4)
+             if power[k] >= power[k - 1] and power[k] >= power[k + 1]]
+    for k, floor in zip(peaks, _floors(power, np.array(peaks, dtype=int), skip)):
+        if not np.isfinite(floor) or power[k] < floor * 10 ** (TONE_MARGIN / 10):
             continue
         level = _tone_power(power, k, enbw)
         centre = int(round(k * half / phase.size))

@@ -2,8 +2,10 @@
 # test_spice_run.py              tests of the benches' ngspice plumbing
 # ==============================================================================
 
+import os
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -100,3 +102,39 @@ def test_corner_needs_the_header_and_netlist(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
     with pytest.raises(ValueError, match="1.8V"):
         spice_run.Corner()
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def fake_ngspice(templates, monkeypatch):
+    """An ngspice on PATH that spins for a while, then exits with $FAKE_EXIT."""
+    tools = templates / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "i=0; while [ $i -lt 200000 ]; do i=$((i + 1)); done\n"
+                      "echo done\nexit ${FAKE_EXIT:-0}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    fields = {"HEADER": "h.spice", "NETLIST": "n.spice", "KITCELLS": "k.spice"}
+    corner = SimpleNamespace(folder=templates / "run", **{k.lower(): v for k, v in fields.items()},
+                             kit=fields["KITCELLS"])
+    return corner
+
+
+def test_simulate_records_the_run_cpu_time(fake_ngspice):
+    folder = spice_run.simulate(fake_ngspice, "point", "render_case.sp",
+                                {"BAND": "0 0 0 0", "GROUP": "0 0 0", "VCTRL": "0.8500"})
+    seconds = float((folder / "cpu_s.txt").read_text())
+    assert 0 < seconds < 60
+    assert (folder / "run.log").read_text() == "done\n"
+
+
+def test_simulate_fails_on_the_exit_code(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_EXIT", "3")
+    with pytest.raises(RuntimeError, match="exit code 3"):
+        spice_run.simulate(fake_ngspice, "point", "render_case.sp",
+                           {"BAND": "0 0 0 0", "GROUP": "0 0 0", "VCTRL": "0.8500"})
