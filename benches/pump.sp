@@ -238,6 +238,7 @@ end
 * ---- lock run
 * C1 is held at vhold until 40 ns and the pump is enabled at 45 ns.
 if run eq 1
+  save v(c1) v(up) v(dn) v(vctrl) v(vdd)
   tran 5p 185n 0 50p
   let va = -1
   let vb = -1

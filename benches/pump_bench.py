@@ -16,7 +16,7 @@ import corner as loop_bench  # noqa: E402
 import measure
 from measure import pump_post  # noqa: E402
 from model.calibration import DAC_FIRST, DAC_UNITS, dac_code, dac_voltage  # noqa: E402
-from spice_run import Corner, bits, run_times, simulate  # noqa: E402
+from spice_run import Corner, Session, bits, run_times, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Calibration
@@ -29,19 +29,19 @@ SEARCH_WINDOW = (3e-9, 7e-9)   # within 0.02% of the longer window, enough for a
 LOCK_SPAN     = 0.1            # the gain at lock is the slope over this span
 
 
-def oscillator_point(corner, band, group, vctrl, window=OSC_WINDOW):
+def oscillator_point(runs, band, group, vctrl, window=OSC_WINDOW):
     """Frequency at one band, group and vctrl, and the difference of its
     window's halves in ppm."""
     start, stop = window
     name = f"osc_b{band:02d}_g{group}_v{int(round(vctrl * 1000)):04d}_{stop * 1e9:.0f}ns"
-    folder = simulate(corner, name, "pump_osc.sp", {
-        "BAND": " ".join(bits(band, 4)),
-        "GROUP": " ".join(bits((1 << group) - 1, 3)),
-        "VCTRL": f"{vctrl:.4f}",
-        "STEP": f"{OSC_STEP:.4e}",
-        "STOP": f"{stop:.4e}",
-    })
-    wave = measure.load_wrdata(folder / "osc.txt", ["outp", "outn"])
+    folder = runs.run(band, group, [
+        f"alter vctrl dc = {vctrl:.4f}",
+        f"alter vout dc = {vctrl:.4f}",
+        f"tran {OSC_STEP:.4e} {stop:.4e} 0 {OSC_STEP:.4e}",
+        f"wrdata {name}.txt v(outp) v(outn)",
+        "destroy all",
+    ])
+    wave = measure.load_wrdata(folder / f"{name}.txt", ["outp", "outn"])
     edges = measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
     edges = edges[edges > start]
     if edges.size < 9:
@@ -96,12 +96,49 @@ def calibrate(corner):
     window still settling by a few hundred ppm does not move, so the halves'
     difference is reported rather than judged.
     """
+    runs = OscillatorRuns(corner)
+    try:
+        return search_and_fit(runs)
+    finally:
+        runs.close()
+
+
+class OscillatorRuns:
+    """One ngspice session for each band and group in turn, in which the
+    points at each vctrl are altered in, so the kit loads once a session.
+    A session closes when the search moves to another band or group."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.session = None
+        self.code = None
+        self.count = 0
+
+    def run(self, band, group, lines):
+        if (band, group) != self.code:
+            self.close()
+            self.count += 1
+            self.code = (band, group)
+            self.session = Session(self.corner, f"osc_{self.count:02d}_b{band:02d}_g{group}",
+                                   "pump_osc.sp", {
+                                       "BAND": " ".join(bits(band, 4)),
+                                       "GROUP": " ".join(bits((1 << group) - 1, 3))})
+        return self.session.run(lines)
+
+    def close(self):
+        if self.session is not None:
+            session, self.session, self.code = self.session, None, None
+            session.close()
+
+
+def search_and_fit(runs):
+    """The calibration's steps, each point run in its band and group's session."""
     points = {}
-    search_volts, gain_volts = loop_bench.preset_volts(corner.vdd)
+    search_volts, gain_volts = loop_bench.preset_volts(runs.corner.vdd)
 
     def frequency(band, group, vctrl, window=OSC_WINDOW):
         if (band, group, vctrl, window) not in points:
-            points[(band, group, vctrl, window)] = oscillator_point(corner, band, group, vctrl,
+            points[(band, group, vctrl, window)] = oscillator_point(runs, band, group, vctrl,
                                                                     window)
         return points[(band, group, vctrl, window)][0]
 
@@ -258,6 +295,7 @@ def restore_control(vdd, held):
     stop = run_end(len(held))
     lines = [
         f"* held at {', '.join(f'{volts:.4f}' for volts in held)} V",
+        "save v(cmp_q) v(vctrl) v(vset)",
         f"stop when time = {read_time(0, BITS - 1):.6e}",
         f"tran 1n {stop:.6e} 0 50n",
     ]
@@ -320,11 +358,14 @@ def restore_control(vdd, held):
 def one_shot_stops(lines):
     """Each stop as 'time ge', deleted once it has fired. An equality stop
     can be stepped over without firing, and a 'ge' stop that is kept fires
-    again at every later point. ngspice numbers its stops from 1 in the order
-    given, and the run pauses at the last one set."""
+    again at every later point. ngspice numbers each saved vector and each
+    stop together from 1 in the order given, and the run pauses at the last
+    stop set."""
     out, given, pending = [], 0, None
     for line in lines:
-        if line.startswith("stop when time = "):
+        if line.startswith("save "):
+            given += len(line.split()) - 1
+        elif line.startswith("stop when time = "):
             line = line.replace(" = ", " ge ", 1)
             given += 1
             pending = given

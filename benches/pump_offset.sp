@@ -31,6 +31,7 @@ cw_q  q 0 5f ; est. wire, the logic's input
 
 .control
 set num_threads=1
+save v(q) i(vddc)
 tran 0.1n @STOP@ 0 2n
 * a supply's current is negative, so a failed measure keeps the positive start
 let isup = 1

@@ -60,13 +60,87 @@ def simulate(corner, name, template, fields):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "cpu_s.txt").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
-    text = (folder / "run.log").read_text(errors="replace")
-    failed = re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
-                       text, re.IGNORECASE | re.MULTILINE)
+    failed = failure((folder / "run.log").read_text(errors="replace"))
     if process.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit code {process.returncode}"
+        reason = failed or f"exit code {process.returncode}"
         raise RuntimeError(f"{name}: ngspice failed ({reason}), see {folder / 'run.log'}")
     return folder
+
+
+def failure(text):
+    """The first line of ngspice output that marks a failed run, or None."""
+    found = re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
+                      text, re.IGNORECASE | re.MULTILINE)
+    return found.group(0).strip() if found else None
+
+
+class Session:
+    """One ngspice process in pipe mode that runs control steps as the
+    caller decides them, so a sequential search loads the kit once.
+
+    The process starts at the first step. Each step ends with an echoed
+    marker, and its output up to the marker is checked as a run's log is.
+    """
+
+    def __init__(self, corner, name, template, fields):
+        self.corner, self.name = corner, name
+        self.template, self.fields = template, fields
+        self.folder = None
+        self.process = None
+        self.log = None
+        self.steps = 0
+
+    def start(self):
+        self.folder = self.corner.folder / self.name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        base = {"HEADER": self.corner.header, "NETLIST": self.corner.netlist, "ROOT": ROOT,
+                "KITCELLS": self.corner.kit}
+        (self.folder / "deck.sp").write_text(render(self.template, {**base, **self.fields}))
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, lines):
+        """Run control lines and return the session's folder."""
+        if self.process is None:
+            self.start()
+        self.steps += 1
+        marker = f"end_of_step_{self.steps}"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            self.close(check=False)
+            raise RuntimeError(f"{self.name}: ngspice ended during step {self.steps}, "
+                               f"see {self.folder / 'run.log'}")
+        failed = failure("".join(output))
+        if failed:
+            self.close(check=False)
+            raise RuntimeError(f"{self.name}: ngspice failed at step {self.steps} ({failed}), "
+                               f"see {self.folder / 'run.log'}")
+        return self.folder
+
+    def close(self, check=True):
+        """Quit the process, if it started, and refuse a failed exit."""
+        if self.process is None:
+            return
+        process, self.process = self.process, None
+        try:
+            rest, _ = process.communicate("quit\n")
+        except BrokenPipeError:
+            rest = process.stdout.read()
+            process.wait()
+        self.log.write(rest or "")
+        self.log.close()
+        if check and process.returncode != 0:
+            raise RuntimeError(f"{self.name}: ngspice exit code {process.returncode}, "
+                               f"see {self.folder / 'run.log'}")
 
 
 KIT_CELLS_PATH = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

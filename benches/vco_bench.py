@@ -39,17 +39,31 @@ def codes(band, group, vctrl):
     return [f"alterparam {name} = {value}" for name, value in bits.items()]
 
 
-def transient(band, group, vctrl, supply=None, nominal=None):
-    name = vco_post.point_name(band, group, vctrl, supply)
+def live_codes(band, group, vctrl, vdd):
+    """The codes altered in the running circuit at the nominal supply, and
+    kept as parameters for the next reset. A reset expands the whole netlist
+    again, which costs about as much as a fifth of a point."""
     lines = codes(band, group, vctrl)
-    if supply is not None:
-        lines.append(f"alterparam vsup = {supply}")
-    lines += ["reset", TRAN,
+    lines += [f"alter vb{k} dc = {((band >> k) & 1) * vdd}" for k in range(4)]
+    lines += [f"alter vg{k} dc = {int(group > k) * vdd}" for k in range(3)]
+    lines.append(f"alter vctl dc = {vctrl}")
+    return lines
+
+
+def transient(band, group, vctrl, vdd, supply=None):
+    """One point. A supply point resets the circuit at its supply and again
+    at the nominal one after it, so the points that follow need none."""
+    name = vco_post.point_name(band, group, vctrl, supply)
+    if supply is None:
+        lines = live_codes(band, group, vctrl, vdd)
+    else:
+        lines = codes(band, group, vctrl) + [f"alterparam vsup = {supply}", "reset"]
+    lines += [TRAN,
               f"wrdata pt_{name}.txt v(outp) v(outn) i(vcore)",
               f"wrdata tl_{name}.txt v(vdd) v(xosc.xcore.ptail) {TAIL}[vdsat]",
               "destroy all"]
     if supply is not None:
-        lines.append(f"alterparam vsup = {nominal}")
+        lines += [f"alterparam vsup = {vdd}", "reset"]
     return lines
 
 
@@ -78,35 +92,36 @@ def vctrl_load():
         lines += [f"alterparam g{k} = {int(group > k)}" for k in range(3)]
         lines += ["reset", "ac lin 1 1meg 1meg", "let yv = 1/v(vctrl)",
                   f"wrdata vctrl_g{group}.txt real(yv) imag(yv)", "destroy all"]
-    lines += ["alterparam acd = 1", "alterparam acv = 0"]
+    lines += ["alterparam acd = 1", "alterparam acv = 0", "reset"]
     return lines
 
 
-def range_jobs():
+def range_jobs(vdd):
     """Group 0 at both ends of the control range in every band."""
-    return [startup()] + [transient(b, 0, v) for b in vco_post.RANGE_BANDS
+    return [startup()] + [transient(b, 0, v, vdd) for b in vco_post.RANGE_BANDS
                           for v in vco_post.RANGE_POINTS]
 
 
 def sweep_jobs(vdd):
     """Five points a band, the gain bands and the supply points."""
     jobs = [startup() + vctrl_load()]
-    jobs += [transient(b, 0, v) for b in vco_post.RANGE_BANDS for v in vco_post.CURVE_POINTS]
-    jobs += [transient(b, g, v) for b in vco_post.GAIN_BANDS for g in vco_post.GROUPS
+    jobs += [transient(b, 0, v, vdd) for b in vco_post.RANGE_BANDS
+             for v in vco_post.CURVE_POINTS]
+    jobs += [transient(b, g, v, vdd) for b in vco_post.GAIN_BANDS for g in vco_post.GROUPS
              for v in vco_post.GAIN_POINTS if not (g == 0 and v in vco_post.CURVE_POINTS)]
     band, group, vctrl = vco_post.PUSH_POINT
     for sign in (-1, 1):
         supply = round(vdd * (1 + sign * vco_post.PUSH_STEP), 4)
-        jobs.append(transient(band, group, vctrl, supply, vdd))
+        jobs.append(transient(band, group, vctrl, vdd, supply))
     return jobs
 
 
-def lock_jobs(folder):
+def lock_jobs(folder, vdd):
     """Groups 1 to 3 at 0.7 and 1.1 V in the bands that reach the lock range."""
     f_low = [vco_post.point(folder, b, 0, vco_post.VCTRL_LOW)["f"] for b in vco_post.RANGE_BANDS]
     f_high = [vco_post.point(folder, b, 0, vco_post.VCTRL_HIGH)["f"] for b in vco_post.RANGE_BANDS]
     bands = vco_post.lock_bands(f_low, f_high)
-    return [transient(b, g, v) for b in bands for g in vco_post.GROUPS if g > 0
+    return [transient(b, g, v, vdd) for b in bands for g in vco_post.GROUPS if g > 0
             for v in vco_post.LOCK_POINTS]
 
 
@@ -151,11 +166,11 @@ def main(argv):
     if argv == ["full"]:
         first = run_workers(corner, "sweep", sweep_jobs(corner.vdd))
         gather(first, folder)
-        jobs = lock_jobs(folder)
+        jobs = lock_jobs(folder, corner.vdd)
         gather(run_workers(corner, "lock", jobs) if jobs else [], folder)
         figures = vco_post.figures(folder, corner.vdd, zero_swing(first))
     else:
-        first = run_workers(corner, "ends", range_jobs())
+        first = run_workers(corner, "ends", range_jobs(corner.vdd))
         gather(first, folder)
         figures = vco_post.range_bench_figures(folder, zero_swing(first))
 

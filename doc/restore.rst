@@ -242,6 +242,15 @@ gain at lock come from two more points 0.1 V apart around the lock voltage
 that the chosen band's points predict. Each oscillator run starts from a
 current kick and is measured from 4 to 10 ns at a 6 ps step.
 
+The points of one band and group share an ngspice session in pipe mode,
+and each vctrl is altered into the running circuit, so the kit loads once
+for each band and group that the search visits (eight sessions for twelve
+points at tt) and each point's frequency is the same to the last digit as
+that of a run of its own. The codes stay wired to vdd and ground, because
+driving them from sources (which would let one session hold the whole
+search) moved the points by -5 to +20 ppm. The pump decks save only the
+vectors that they read.
+
 The DAC is enabled as each record starts, as the logic does, so the first
 trial code rises from a disabled DAC, and it stays enabled through the
 restore that follows. The logic instead disables it through standby and

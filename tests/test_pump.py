@@ -305,15 +305,16 @@ def test_stops_fire_once_and_are_deleted():
     lines = pump_bench.restore_control(1.8, [0.5, 0.77, 1.03, 1.29]).splitlines()
     assert not [line for line in lines if line.startswith("stop when time = ")]
     # every stop is deleted by its number as the run pauses there, the last
-    # resume runs to the end
-    numbers, given = [], 0
+    # resume runs to the end; the three saved vectors come first
+    assert lines[1] == "save v(cmp_q) v(vctrl) v(vset)"
+    numbers, given = [], 3
     for number, line in enumerate(lines):
         if line.startswith("stop when time ge "):
             given += 1
         if line.startswith("delete "):
             assert lines[number - 1] == "resume" or lines[number - 1].startswith("tran ")
             numbers.append(int(line.split()[1]))
-    assert numbers == list(range(1, given + 1)) and given == 6 * 4 + 3 + 3
+    assert numbers == list(range(4, given + 1)) and given == 3 + 6 * 4 + 3 + 3
     last = max(i for i, line in enumerate(lines) if line == "resume")
     assert not lines[last + 1].startswith("delete ")
 
@@ -324,6 +325,10 @@ def test_one_shot_stops_known_answer():
     assert pump_bench.one_shot_stops(lines) == [
         "stop when time ge 1e-6", "tran 1n 3e-6", "delete 1", "let a = 1",
         "stop when time ge 2e-6", "resume", "delete 2", "resume"]
+    # each saved vector takes a number of its own
+    assert pump_bench.one_shot_stops(["save v(a) v(b)"] + lines)[1:] == [
+        "stop when time ge 1e-6", "tran 1n 3e-6", "delete 3", "let a = 1",
+        "stop when time ge 2e-6", "resume", "delete 4", "resume"]
 
 
 def planned_printed(count):

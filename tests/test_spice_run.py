@@ -138,3 +138,53 @@ def test_simulate_fails_on_the_exit_code(fake_ngspice, monkeypatch):
     with pytest.raises(RuntimeError, match="exit code 3"):
         spice_run.simulate(fake_ngspice, "point", "render_case.sp",
                            {"BAND": "0 0 0 0", "GROUP": "0 0 0", "VCTRL": "0.8500"})
+
+
+# ------------------------------------------------------------------------------
+# Pipe-mode session
+# ------------------------------------------------------------------------------
+
+FAKE_NGSPICE = """#!/bin/sh
+# echoes each command, and fails where a command asks it to
+while read line; do
+  case "$line" in
+    quit) exit 0 ;;
+    "echo "*) echo "${line#echo }" ;;
+    fail*) echo "doAnalyses: timestep too small" ;;
+    *) echo "ngspice 1 -> $line" ;;
+  esac
+done
+"""
+
+
+@pytest.fixture
+def session(tmp_path, monkeypatch):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(FAKE_NGSPICE)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    (tmp_path / "benches").symlink_to(CASES)
+    monkeypatch.setattr(spice_run, "ROOT", tmp_path)
+    corner = SimpleNamespace(folder=tmp_path / "run", header="h.spice", netlist="n.spice",
+                             kit="k.spice")
+    return spice_run.Session(corner, "points", "render_case.sp", {
+        "BAND": "vdd 0 0 vdd", "GROUP": "0 vdd vdd", "VCTRL": "0.8500"})
+
+
+def test_session_starts_at_its_first_step_and_logs_each(session):
+    assert session.folder is None
+    folder = session.run(["tran 1p 1n", "wrdata a.txt v(a)"])
+    assert folder.name == "points" and (folder / "deck.sp").is_file()
+    session.run(["tran 1p 2n"])
+    session.close()
+    log = (folder / "run.log").read_text()
+    assert log.index("tran 1p 1n") < log.index("end_of_step_1") < log.index("tran 1p 2n")
+    assert "end_of_step_2" in log
+
+
+def test_session_refuses_a_failed_step(session):
+    session.run(["tran 1p 1n"])
+    with pytest.raises(RuntimeError, match=r"failed at step 2 \(timestep too small\)"):
+        session.run(["fail here"])
+    assert session.process is None

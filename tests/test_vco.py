@@ -121,10 +121,40 @@ def test_codes_band_bits_and_group_thermometer():
 
 
 def test_supply_point_restores_the_supply():
-    steps = vco_bench.transient(8, 0, 0.85, 1.71, 1.8)
-    assert steps.index("alterparam vsup = 1.71") < steps.index("reset")
-    assert steps[-1] == "alterparam vsup = 1.8"
+    steps = vco_bench.transient(8, 0, 0.85, 1.8, 1.71)
+    assert steps.index("alterparam vsup = 1.71") < steps.index("reset") < steps.index(vco_bench.TRAN)
+    assert steps[-2:] == ["alterparam vsup = 1.8", "reset"]
     assert "wrdata pt_b8_g0_v0.85_s1.71.txt v(outp) v(outn) i(vcore)" in steps
+
+
+def test_point_alters_the_codes_without_a_reset():
+    steps = vco_bench.transient(13, 2, 0.7, 1.8)
+    assert "reset" not in steps
+    altered = dict(line.replace("alter ", "").split(" dc = ") for line in steps
+                   if line.startswith("alter "))
+    assert {name: float(value) for name, value in altered.items()} == {
+        "vb0": 1.8, "vb1": 0.0, "vb2": 1.8, "vb3": 1.8,
+        "vg0": 1.8, "vg1": 1.8, "vg2": 0.0, "vctl": 0.7}
+    # the parameters follow, for a later reset
+    assert vco_bench.codes(13, 2, 0.7) == steps[:8]
+    assert steps.index("alter vctl dc = 0.7") < steps.index(vco_bench.TRAN)
+
+
+def test_every_reset_leaves_the_nominal_circuit():
+    # the points after a job alter only their codes, so each job that
+    # resets ends at the nominal supply with the small-signal probes as
+    # the deck has them
+    for job in vco_bench.sweep_jobs(VDD) + vco_bench.range_jobs(VDD):
+        if "reset" in job:
+            assert job[-1] in ("reset", "destroy all")
+            params = [line for line in job if line.startswith("alterparam ")]
+            last = {}
+            for line in params:
+                name, value = line.replace("alterparam ", "").split(" = ")
+                last[name] = value
+            assert last.get("vsup", str(VDD)) == str(VDD)
+            assert last.get("on", "1") == "1"
+            assert last.get("acd", "1") == "1" and last.get("acv", "0") == "0"
 
 
 # ------------------------------------------------------------------------------
@@ -236,7 +266,7 @@ def written(jobs, prefix):
 
 
 def test_range_jobs_hold_only_the_band_ends():
-    jobs = vco_bench.range_jobs()
+    jobs = vco_bench.range_jobs(VDD)
     expected = sorted(f"pt_{vco_post.point_name(b, 0, v)}.txt"
                       for b in range(16) for v in (0.4, 1.3))
     assert written(jobs, "pt_") == expected
@@ -268,7 +298,7 @@ def write_written(folder, jobs):
 
 
 def test_range_bench_reads_what_its_jobs_write(tmp_path):
-    write_written(tmp_path, vco_bench.range_jobs())
+    write_written(tmp_path, vco_bench.range_jobs(VDD))
     result = vco_post.range_bench_figures(tmp_path, {8: 0.35, 15: 0.15})
     assert result["f_low_ghz"] == pytest.approx(2.913, abs=1e-4)
     assert result["f_high_ghz"] == pytest.approx(3.427, abs=1e-4)
@@ -290,7 +320,7 @@ def test_range_bench_matches_the_full_sweep_on_the_same_points(tmp_path):
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "unsettled", "dead"])
 def test_range_bench_stops_on_a_bad_band_end(tmp_path, damage):
-    write_written(tmp_path, vco_bench.range_jobs())
+    write_written(tmp_path, vco_bench.range_jobs(VDD))
     path = tmp_path / "pt_b11_g0_v1.3.txt"
     if damage == "missing":
         path.unlink()
@@ -313,7 +343,7 @@ def test_range_bench_stops_on_a_bad_band_end(tmp_path, damage):
 
 
 def test_range_bench_stops_on_a_missing_ac_run(tmp_path):
-    write_written(tmp_path, vco_bench.range_jobs())
+    write_written(tmp_path, vco_bench.range_jobs(VDD))
     (tmp_path / "ac15_on.txt").unlink()
     with pytest.raises(OSError, match="ac15_on.txt"):
         vco_post.range_bench_figures(tmp_path, {8: 0.35, 15: 0.15})
@@ -432,7 +462,7 @@ def test_tuning_points_of_the_full_sweep(tmp_path):
 
 
 def test_tuning_points_reject_the_sign_off_folder(tmp_path):
-    write_written(tmp_path, vco_bench.range_jobs())
+    write_written(tmp_path, vco_bench.range_jobs(VDD))
     with pytest.raises(ValueError, match="not the full sweep"):
         draw.tuning_points(tmp_path)
     for path in tmp_path.glob("pt_*"):
