@@ -30,12 +30,15 @@ FRAC_WORD      = (1 << 23) + (1 << 12)
 N_NOISE        = N_INT + FRAC_WORD / mash.FULL_SCALE        # 30.5 + 2^-12
 VCTRL_CURVE    = (0.5, 0.9, 1.3)                             # with the gain points and preset
 HALVES_TOL     = 1e-3                                       # kept window's halves, relative
-WORKERS        = 2
 CURVE_ORDER    = 3                                         # f(vctrl) through six points
 LOAD_BRANCHES  = 3
 LOAD_FIT_BAND  = 30e6                                        # Hz, top of the load fit
 LOAD_FIT_TOL   = 0.03                                        # on the filter's Z(s)
 SPUR_CYCLES    = spurs.SPECTRUM_BINS
+
+WORKERS = int(os.environ.get("OLOVAR_JOBS", "2"))
+if WORKERS < 1:
+    raise SystemExit("model_bench.py: OLOVAR_JOBS must be a whole number of at least 1")
 
 
 def fail(message):
