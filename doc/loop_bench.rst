@@ -443,10 +443,16 @@ following table.
      - 4.43
      - 0.9537
 
-A run with trtol 3 gave 1.0663 ns, -2.122 ns, 4.24 us and 0.9589 V, further
-from the reference than trtol 7 in phase and vctrl, so the spread between
-these runs is the trajectory's own (the modulator's excursion is 0.33 ns)
-rather than a truncation error that falls with trtol. The lock verdict was
+A run with trtol 3 gave 1.0663 ns, -2.122 ns, 4.24 us and 0.9589 V, and one
+with trtol 7 and steps of at most 100 ps gave 1.0372 ns, -2.069 ns at
+0.185 us, 4.53 us and 0.9556 V (297 CPU-s). Neither lies nearer the
+reference than trtol 7 at 200 ps, so the spread between these runs, a few
+percent in the settling time and two reference cycles in the time of the
+peak, is the trajectory's own (the modulator's excursion is 0.33 ns) rather
+than a truncation error that falls with trtol. In the bench at tt the
+model's error on the time of the peak moved from 5.4 to 14.6%, on the
+settling time from 0.5 to 3.8%, and on the peak from 2.9 to 3.1%, while the
+worst, the C1 step, stayed 31.98%. The lock verdict was
 the same in all four. The transistor run steps at most 6 ps, and there
 trtol 7 moved the C1 step over the ten cycles by 0.85% and the phases by up
 to 22 ps for 18% less CPU time, so it keeps trtol 1.
