@@ -30,11 +30,11 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
 built on it. All of them come from one run of `.ci/run` (`make check`) on a
-clean clone of commit 261e0b4 with an empty HOME, whose last step is the
-whole sign-off run, `signoff run signoff/olovar.toml`; it exited 0 and ended
-`SIGNOFF OPEN` with every failure on the open list. Later commits change only
-the bench time-outs (c893114), the docs and comments. Rows that stand in
-signoff/pending are marked open.
+clean clone of commit b4c9733 with an empty HOME and the distribution's own
+python3 (3.13.5) first on PATH, whose last step is the whole sign-off run,
+`signoff run signoff/olovar.toml`. It exited 0 and ended `SIGNOFF OPEN`
+with every failure on the open list. Later commits change only the docs and
+the open list. Rows that stand in signoff/pending are marked open.
 
 The results of every row at each corner are given in the following table.
 
@@ -55,7 +55,7 @@ The results of every row at each corner are given in the following table.
 | power (mW) | at most 50 at tt | 18.2 |  |  | loop, transistor run |
 | lock_typical | 1 | 1 |  |  | loop, settling and transistor runs |
 | lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | 32.0 (open) | 7.4 | 31.3 (open) | loop, model against both runs |
+| model_agreement (%) | at most 20 | 32.0 (open) | 10.2 | 31.3 (open) | loop, model against both runs |
 | divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
 | logic_bench | 0 | 0 of 36 cases |  |  | logic, Icarus around the plant |
 | logic_reset | 0 | 0 |  |  | reset, Icarus |
@@ -105,28 +105,29 @@ whole oscillator sweep, make vco-table at tt), doc/plots/lock_tt.png (the
 loop bench's settling run) and doc/plots/noise_tt.png (the model's output
 phase noise by source). `make plots` draws them again from fresh runs at tt.
 
-That run of `make check` took 91.6 minutes on 8 cores and 504.3 CPU-minutes
-(499.6 user, 4.7 system), against the 150 CPU-minutes of architecture
-section 9 and the 254.8 CPU-minutes and 47.2 minutes of the run of d57e167.
-The CPU time that each bench printed is given in the following table, in
-CPU-minutes for all of its runs, against its line of the budget table.
+That run of `make check` took 32.0 minutes on 8 cores and 132.8 CPU-minutes
+(131.1 user, 1.7 system), within the 150 CPU-minutes of architecture
+section 9, against 504.3 CPU-minutes and 91.6 minutes for the run of
+261e0b4. Each bench now keeps one simulation going, so signoff's 8 workers
+never run more simulations than there are cores (failure note
+check-cpu-oversubscribed). The CPU time of each bench, from the cpu_s that
+each run printed (the divider's from its single ngspice thread's wall_s), is
+given in the following table in CPU-minutes for all of its runs, against its
+line of the budget table.
 
 | Bench | Runs | CPU-minutes | Budget |
 |---|---|---|---|
-| vco | 3 corners | 17.9 | 12 |
-| pump | 3 corners, 5 samples, slow-cold row | 67.1 | 20 |
-| model | 3 corners, 5 samples | 116.9 | 30 |
-| loop | 3 corners | 161.1 | 40 |
-| divider | 3 corners (one thread, wall time) | 96.1 | 25 |
-| logic, logic_search, reset | 1 each | 7.3 | 8 |
-| planted faults | 3, one corner each | 25.4 (wall time of the reruns) | 15 |
+| vco | 3 corners | 5.3 | 12 |
+| pump | 3 corners, 5 samples, slow-cold row | 16.4 | 20 |
+| model | 3 corners, 5 samples | 30.0 | 30 |
+| loop | 3 corners | 45.7 | 40 |
+| divider | 3 corners | 18.7 | 25 |
+| logic, logic_search, reset | 1 each | 3.4 | 8 |
+| planted faults | 3, one corner each | 12.5 | 15 |
 
-Every bench ran two simulations at a time on 8 cores with signoff's 8
-workers, so each ran well slower a step than alone (the pump bench at 0.65 of
-a core), and the same benches took far less in earlier single runs (loop
-16.7 CPU-minutes at tt in the run of d57e167). The whole stands over its
-budget on the open list (check_cpu_time), and a 2-core machine would not fit
-it in CI's 120 minutes.
+The loop bench stands 5.7 CPU-minutes over its line, on the open list
+(check_cpu_time). Its transistor runs (300 to 406 CPU-seconds a corner) and
+settling runs (187 to 417) are most of it.
 
 ## 3. Use
 
