@@ -46,13 +46,19 @@ def render(template, fields):
     return text
 
 
-def simulate(corner, name, template, fields):
-    """Run one deck in its own folder and return that folder."""
+def write_deck(corner, name, template, fields):
+    """The rendered deck in its own folder, which is returned."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     base = {"HEADER": corner.header, "NETLIST": corner.netlist, "ROOT": ROOT,
             "KITCELLS": corner.kit}
     (folder / "deck.sp").write_text(render(template, {**base, **fields}))
+    return folder
+
+
+def simulate(corner, name, template, fields):
+    """Run one deck in its own folder and return that folder."""
+    folder = write_deck(corner, name, template, fields)
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
@@ -91,11 +97,7 @@ class Session:
         self.steps = 0
 
     def start(self):
-        self.folder = self.corner.folder / self.name
-        self.folder.mkdir(parents=True, exist_ok=True)
-        base = {"HEADER": self.corner.header, "NETLIST": self.corner.netlist, "ROOT": ROOT,
-                "KITCELLS": self.corner.kit}
-        (self.folder / "deck.sp").write_text(render(self.template, {**base, **self.fields}))
+        self.folder = write_deck(self.corner, self.name, self.template, self.fields)
         self.log = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,

@@ -396,18 +396,20 @@ low-threshold pfet pair's capacitance follows the amplitude. The range has
 15 MHz of margin at its top at ff, 125 C and 1.71 V and 35 MHz at its bottom
 at the slow-cold crossing.
 
-The sign-off bench takes 3.5 to 6.1 CPU-minutes a corner on the shared
-machine (section 4.1), 13.8 for the three corners. That is over the 12
-CPU-minutes that the architecture (section 9) gives the vco bench, which
-must later also hold the step response and the start-up settling. The 6 ns
-transient of each point is most of the cost (of a point's 6.4 s at tt
-on that machine, about 0.5 s was the reset and 1.2 s the operating point),
-and a shorter window or a coarser step would change the figures that the
-rows judge. Each point now alters its code and vctrl sources in the running
-circuit in place of a reset, which took a tt run from 101.1 to 80.2
-CPU-seconds (one worker, a quiet machine) with every printed figure the
-same and every band-end frequency within 1e-5 ppm. Only the supply points
-of the full sweep still reset.
+The sign-off bench took 3.5 to 6.1 CPU-minutes a corner on the shared
+machine (section 4.1), 13.8 for the three corners, over the 12 CPU-minutes
+that the architecture (section 9) gives the vco bench, which must later also
+hold the step response and the start-up settling. The 6 ns transient of each
+point is most of the cost (of a point's 6.4 s at tt on that machine, about
+0.5 s was the reset and 1.2 s the operating point), and a shorter window or
+a coarser step would change the figures that the rows judge. Each point now
+alters its code and vctrl sources in the running circuit in place of a
+reset. At tt (``signoff sim signoff/olovar.toml vco --corner tt -j 1`` with
+OLOVAR_JOBS=1, be877f8 against the change of 4e5fcd5) that took the run from
+101.1 to 80.2 CPU-seconds with every printed figure the same and every
+band-end frequency within 1e-5 ppm. Only the supply points of the full sweep
+still reset. In the clean-clone run of b4c9733, with one simulation a bench,
+the three corners took 5.3 CPU-minutes.
 
 The varactor gate nodes (64 kOhm behind 4.8 pF) and wells (32 kOhm) move
 when the swing builds up and settle over hundreds of nanoseconds, longer than

@@ -400,13 +400,13 @@ the slow-cold row 4.5 more. About 55 to 60% of a run's simulation time is
 the calibration's twelve or thirteen oscillator points (9 to 33 s each), and
 the rest the lock run, the record run and the comparator deck. The
 oscillator points now use KLU, which took one point from 21.95 to 18.83
-CPU-seconds with its frequency unchanged to 2e-11. The points of each band
-and group now run in one ngspice session, and in the clean-clone run of
-b4c9733, with one simulation a bench, the three corners, five samples and
-the slow-cold row took 16.4 CPU-minutes, within the budget. The bench as it stood before this rework took 5.3
-CPU-minutes at tt on the same day and machine (``signoff sim
-signoff/olovar.toml pump --corner tt --samples 0 -j 1`` on commit
-``67de038``), against 4.6 now.
+CPU-seconds with its frequency unchanged to 2e-11. The bench as it stood
+before the DAC rework took 5.3 CPU-minutes at tt on the same day and machine
+(``signoff sim signoff/olovar.toml pump --corner tt --samples 0 -j 1`` on
+commit ``67de038``), against 4.6 after it. The points of each band and group
+now run in one ngspice session, and in the clean-clone run of b4c9733, with
+one simulation a bench, the three corners, five samples and the slow-cold
+row took 16.4 CPU-minutes, within the budget.
 
 The calibration compares the bracketing bands again in the chosen group, as
 the logic does, and takes the gain at lock from two points around the lock

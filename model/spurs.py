@@ -46,19 +46,16 @@ def _spectrum(phase):
 
 def _floors(power, peaks, skip):
     """Median of each peak's neighbours, FLOOR_SPAN bins each side less the
-    main lobe, or NaN where fewer than FLOOR_SPAN bins remain. Peaks clear
-    of both ends are taken together."""
-    floors = np.full(peaks.size, np.nan)
+    main lobe and the bins below skip, or NaN where fewer than FLOOR_SPAN
+    remain."""
+    padded = np.concatenate([np.full(FLOOR_SPAN, np.nan), power, np.full(FLOOR_SPAN, np.nan)])
+    padded[FLOOR_SPAN:FLOOR_SPAN + skip] = np.nan
     offsets = np.concatenate([np.arange(-FLOOR_SPAN, -4), np.arange(5, FLOOR_SPAN + 1)])
-    clear = (peaks - FLOOR_SPAN >= skip) & (peaks + FLOOR_SPAN < power.size)
-    if np.any(clear):
-        floors[clear] = np.median(power[peaks[clear, None] + offsets[None, :]], axis=1)
-    for index in np.flatnonzero(~clear):
-        k = peaks[index]
-        low, high = max(skip, k - FLOOR_SPAN), min(power.size, k + FLOOR_SPAN + 1)
-        neighbours = np.concatenate([power[low:max(low, k - 4)], power[k + 5:high]])
-        if neighbours.size >= FLOOR_SPAN:
-            floors[index] = np.median(neighbours)
+    neighbours = padded[peaks[:, None] + FLOOR_SPAN + offsets[None, :]]
+    floors = np.full(peaks.size, np.nan)
+    enough = np.sum(np.isfinite(neighbours), axis=1) >= FLOOR_SPAN
+    if np.any(enough):
+        floors[enough] = np.nanmedian(neighbours[enough], axis=1)
     return floors
 
 

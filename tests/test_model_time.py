@@ -204,6 +204,28 @@ def test_relock_cases_start_where_their_names_say(monkeypatch):
 # Spurs
 # ------------------------------------------------------------------------------
 
+def test_spur_floors_are_each_peaks_own_median():
+    # peaks near both ends and below skip keep only the bins that exist
+    span = spurs.FLOOR_SPAN
+    rng = np.random.default_rng(3)
+    power = rng.random(4 * span) ** 3
+    skip = 8
+    peaks = np.array([skip, skip + 3, 2 * span, power.size - 6, power.size - 5])
+    floors = spurs._floors(power, peaks, skip)
+    sizes = []
+    for k, floor in zip(peaks, floors):
+        left = power[max(skip, k - span):max(skip, k - 4)]
+        right = power[k + 5:min(power.size, k + span + 1)]
+        neighbours = np.concatenate([left, right])
+        sizes.append(neighbours.size)
+        if neighbours.size >= span:
+            assert floor == np.median(neighbours)
+        else:
+            assert np.isnan(floor)
+    # both kinds of peak are in the case
+    assert min(sizes) < span <= max(sizes)
+
+
 @pytest.mark.parametrize("amplitude", [0.02, 0.002])
 def test_spur_of_a_known_modulation(amplitude):
     k = np.arange(8192)
