@@ -594,8 +594,10 @@ table.
        ends, a model-bench sample measures only what mismatch moves, and
        each planted fault is judged on a one-corner row. The clean-clone
        figure stands in the README: 132.8 CPU-minutes on a clean clone of
-       b4c9733, with one simulation a bench. The loop bench, 45.7 against
-       its 40, is on the open list (check_cpu_time).
+       b4c9733, with one simulation a bench, and 213.5 for 4ef1705 in a
+       slower hour of the same machine. The loop bench, 45.7 against its 40
+       in the first run, and the budget as a whole are on the open list
+       (check_cpu_time).
    * - DR-43
      - minor
      - Several records are false for the tree: the figures of DR-04, DR-08,

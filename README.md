@@ -33,8 +33,9 @@ built on it. All of them come from one run of `.ci/run` (`make check`) on a
 clean clone of commit b4c9733 with an empty HOME and the distribution's own
 python3 (3.13.5) first on PATH, whose last step is the whole sign-off run,
 `signoff run signoff/olovar.toml`. It exited 0 and ended `SIGNOFF OPEN`
-with every failure on the open list. Later commits change only the docs and
-the open list. Rows that stand in signoff/pending are marked open.
+with every failure on the open list. A second clean-clone run, of 4ef1705
+with the default python3 (3.11.7) and an empty HOME, gave every row and
+fault the same figure. Later commits change only the docs and the open list. Rows that stand in signoff/pending are marked open.
 
 The results of every row at each corner are given in the following table.
 
@@ -126,7 +127,13 @@ line of the budget table.
 | planted faults | 3, one corner each | 12.5 | 15 |
 
 The loop bench stands 5.7 CPU-minutes over its line, on the open list
-(check_cpu_time). Its transistor runs (300 to 406 CPU-seconds a corner) and
+(check_cpu_time). The figure is not steady on this shared machine. The
+second run, of 4ef1705 with the same benches, took 213.5 CPU-minutes and
+50.8 minutes (loop 74.0, model 50.2, pump 27.4, vco 7.6, divider 30.4),
+and the same 7 ns oscillator point took 5.2 CPU-seconds at 15:00 UTC
+and 7.7 at 18:50 on the same machine at a load of two. So the budget is
+met only where the machine runs as fast as in the first run, and
+check_cpu_time stays open. Its transistor runs (300 to 406 CPU-seconds a corner) and
 settling runs (187 to 417) are most of it.
 
 ## 3. Use
