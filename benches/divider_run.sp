@@ -1,4 +1,4 @@
-olovar divider bench: the chain from the CML buffer with its real loads
+olovar divider bench: the chain from the CML buffer with its real loads, one run
 * ==============================================================================
 * divider_run.sp                 one run of the divider bench
 * ==============================================================================
@@ -6,7 +6,7 @@ olovar divider bench: the chain from the CML buffer with its real loads
 .include @NETLIST@
 .include @KITCELLS@
 .include @ROOT@/cells/top/divider.spice
-.option method=trap
+@OPTIONS@
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -19,9 +19,9 @@ vdiv   vddd   0  {vdd}
 * ------------------------------------------------------------------------------
 * Tank, bias and enables
 * ------------------------------------------------------------------------------
-* Tank swing of 0.55 V a side at 0.62 V, through its 300 Ohm parallel resistance
-vtp    tankp  0  sin(0.62  0.55 @FIN@)
-vtn    tankn  0  sin(0.62 -0.55 @FIN@)
+* The tank stands in as a differential source of the oscillator's amplitude
+* and common mode at this corner, through its 300 Ohm parallel resistance.
+@DRIVE@
 rtp    tankp  inp  300
 rtn    tankn  inn  300
 
@@ -49,7 +49,9 @@ cw_ib_cml  ib_cml  0 10f ; est. wire
 * Buffer, chain and their next stages
 * ------------------------------------------------------------------------------
 xbuf   vddb 0 inp inn ib_cml en clk cml2cmos
-xgate  vdd 0 clk en clk_out clk_gate
+* The gate is open in the judged runs and held shut in the sign-off sweep,
+* where its clock input loads clk the same and its driver stays quiet.
+xgate  vdd 0 clk @GATE@ clk_out clk_gate
 cload  clk_out 0 200f ; clock-tree root and wire
 cw_clk clk 0 10f ; est. wire, buffer to divider and gate
 xdiv   vddd 0 clk p4 p3 p2 p1 p0 ext fout mod0 divider
@@ -61,21 +63,11 @@ xpfd   fout vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1 ; the detector's 
 * Modulus register of six kit flops, the root of the modulator's clock tree
 * and the loss-of-reference detector's clock buffer. mod0 is high for about
 * one input period, too short for one clkbuf_4 to charge all 78 of the
-* modulator's clock pins, so the tree has four leaves.
+* modulator's clock pins, so the tree has four leaves. The sign-off sweep
+* gives the root the leaves' input pins only and clocks the source from it.
 xmclk  mod0 0 0 vdd vdd mroot sky130_fd_sc_hd__clkbuf_4
 cw_mroot mroot 0 10f ; est. wire, root to leaves
-xleaf0 mroot 0 0 vdd vdd mclk sky130_fd_sc_hd__clkbuf_4
-xleaf1 mroot 0 0 vdd vdd mclk1 sky130_fd_sc_hd__clkbuf_4
-xleaf2 mroot 0 0 vdd vdd mclk2 sky130_fd_sc_hd__clkbuf_4
-xleaf3 mroot 0 0 vdd vdd mclk3 sky130_fd_sc_hd__clkbuf_4
-cmclk0 mclk  0 36f ; 20 dfxtp_1 clock pins of 1.8 fF
-cmclk1 mclk1 0 36f ; 20 pins
-cmclk2 mclk2 0 36f ; 20 pins
-cmclk3 mclk3 0 32f ; 18 pins, 78 in all
-cw_mclk0 mclk  0 5f ; est. wire
-cw_mclk1 mclk1 0 5f ; est. wire
-cw_mclk2 mclk2 0 5f ; est. wire
-cw_mclk3 mclk3 0 5f ; est. wire
+@TREE@
 xlclk  mod0 0 0 vdd vdd lclk sky130_fd_sc_hd__clkbuf_4
 clclk  lclk 0 18f ; 10 dfxtp_1 clock pins, the detector's counter and toggle sampler
 cw_lclk lclk 0 10f ; est. wire
@@ -137,7 +129,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let wall_start = `cut -d' ' -f1 /proc/uptime`
-* 50 steps an input period at most
+* The bridges would cut trtol from 7 to 1 for the whole circuit. The step is
+* held to a fiftieth of a period anyway, and trtol 1 only added rejected steps.
+set xtrtol=7
 tran @TSTEP@p @TSTOP@n 0 @TSTEP@p
 let i_div = -i(vdiv)
 let i_buf = -i(vbuf)

@@ -57,6 +57,12 @@ cload clk_out 0 200f            ; clock-tree root and wire
 * ---- start-up, as in the oscillator points: a differential kick across the tank
 ikick xdut.outn xdut.outp pwl(0 0 10p 1m 110p 1m 120p 0)
 .ic v(vctrl)=@VLOCK@ v(xdut.xcore.c1)=@VLOCK@ v(xdut.xcore.xloop.pump_out)=@VLOCK@
+* The TSPC cells' dynamic nodes have no DC path with the clock at a rail, so
+* the operating point could not place them at ff_cold. Both cells start
+* stopped with q and m low (the second cell's fo0 high) and are released at
+* time zero.
+.ic v(xdut.xdiv.x0.q)=0 v(xdut.xdiv.x0.qf)=0 v(xdut.xdiv.mod0i)=0
++ v(xdut.xdiv.x1.xq)=0 v(xdut.xdiv.x1.yq)={vdd} v(xdut.xdiv.x1.ym)={vdd} v(xdut.xdiv.mod1)=0
 .options method=trap reltol=1e-3 klu
 
 * The pump's output current is the sum of the currents of the kit devices on
@@ -65,7 +71,13 @@ ikick xdut.outn xdut.outp pwl(0 0 10p 1m 110p 1m 120p 0)
 * the netlist.
 .control
 set num_threads=1
-save all @c.xdut.xcore.xloop.xlf.xc2.c1[i] @c.xdut.xcore.xloop.xlf.cw_in[i]
+* The bridges would cut trtol to 1 for the whole circuit. Back at 7 the step
+* still stays at or below 6 ps, 54 a period at 3.05 GHz.
+set xtrtol=7
+save v(ref) v(div) v(xdut.clk) v(mod0) v(vctrl) v(xdut.xcore.c1)
++ v(ext) v(p4) v(p3) v(p2) v(p1) v(p0) i(vdd) v(clk_out)
++ v(xdut.xcore.xloop.pump_out) v(xdut.xosc.xvar.wellp) v(xdut.xosc.xvar.welln)
++ @c.xdut.xcore.xloop.xlf.xc2.c1[i] @c.xdut.xcore.xloop.xlf.cw_in[i]
 + @r.xdut.xcore.xloop.xlf.xr1a.x0.rhead[i] @c.xdut.xcore.xloop.xlf.xr1a.x0.xc0.c0[i]
 + @r.xdut.xcore.xloop.xlf.xr3.x0.rhead[i] @c.xdut.xcore.xloop.xlf.xr3.x0.xc0.c0[i]
 + @c.xdut.xcore.xloop.cw_pump_out[i]

@@ -52,42 +52,60 @@ xrln    vdd    op     vss    sky130_fd_pr__res_high_po_2p85 l=3.2 ; as xrlp
 * -----------------------------------------------------------------------------
 * Converter
 * -----------------------------------------------------------------------------
-* Each side is an AC-coupled inverter held at its own threshold by a
-* feedback resistor, which centres the duty cycle at every corner. The
-* cross-coupled pair after it pulls the two sides into antiphase.
-xhd     vdc    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; header, 30 mV drop at 2 mA
+* Each CML output drives its side through a low-threshold source follower, so
+* the CML stage carries the follower's small gate where it carried the first
+* cut's inverter, and the tank sees the same admittance. Behind the follower
+* each side is an AC-coupled inverter held at its own threshold by a feedback
+* resistor, which centres the duty cycle at every corner. Both inverters of a
+* side are low-threshold devices of the same sizes, so the second slices the
+* first one's output at its centre. Standard devices there have no gain at ss
+* and -40 C, where their two thresholds add up to nearly the supply, and the
+* buffer gave no clock. The cross-coupled pair pulls the two sides into
+* antiphase.
+xsfa    vdd    op     sa     vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; small gate, the CML output's only load of the converter
+xsfb    vdd    on     sb     vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as xsfa
+xsia    sa     nb     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 uA from the tail's mirror, slews 72 fF at 4 GHz
+xsib    sb     nb     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xsia
+xhd     vdc    enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; header, 30 mV drop at 1 mA
 xcvdc   vdc    vss    sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 800 fF local supply
-xcca    op     ga     sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF, six times the inverter gate
+xcca    sa     ga     sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF, three times the inverter gate
 xrfa1   ga     fa1    vss    sky130_fd_pr__res_high_po_0p35 l=7 ; 24 kOhm feedback in three units
 xrfa2   fa1    fa2    vss    sky130_fd_pr__res_high_po_0p35 l=7 ; unit
 xrfa3   fa2    a1     vss    sky130_fd_pr__res_high_po_0p35 l=7 ; unit
-xi1ap   a1     ga     vdc    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; self-biased, 20 uA at threshold
-xi1an   a1     ga     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the pfet, threshold near vdd/2
-xi2ap   a2     a1     vdc    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; gain stage, drives the nand and the pair
-xi2an   a2     a1     vss    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; half the pfet
-xccb    on     gb     sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF, six times the inverter gate
+xi1ap   a1     ga     vdc    vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; shortest lvt pfet, gain of 3 at 3.2 GHz at ss and -40 C
+xi1an   a1     ga     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; threshold near 0.85 V
+xi2ap   a2     a1     vdc    vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as xi1ap, same threshold
+xi2an   a2     a1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xi1an
+xccb    sb     gb     sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 72 fF, three times the inverter gate
 xrfb1   gb     fb1    vss    sky130_fd_pr__res_high_po_0p35 l=7 ; 24 kOhm feedback in three units
 xrfb2   fb1    fb2    vss    sky130_fd_pr__res_high_po_0p35 l=7 ; unit
 xrfb3   fb2    b1     vss    sky130_fd_pr__res_high_po_0p35 l=7 ; unit
-xi1bp   b1     gb     vdc    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; self-biased, 20 uA at threshold
-xi1bn   b1     gb     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half the pfet, threshold near vdd/2
-xi2bp   b2     b1     vdc    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; gain stage, drives the nand and the pair
-xi2bn   b2     b1     vss    vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; half the pfet
+xi1bp   b1     gb     vdc    vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as xi1ap
+xi1bn   b1     gb     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xi1an
+xi2bp   b2     b1     vdc    vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as xi1ap, same threshold
+xi2bn   b2     b1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xi1an
 xcrabp  b2     a2     vdc    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; weak cross-coupling
 xcrabn  b2     a2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, weak
 xcrbap  a2     b2     vdc    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xcrabp
 xcrban  a2     b2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, weak
+xsa     a2     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds a2 low in standby, matches xsb
+xsb     b2     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds b2 low in standby, so clk rests low
 
 * -----------------------------------------------------------------------------
 * Output
 * -----------------------------------------------------------------------------
-* nand2 with en, so clk rests low in standby
-xonp1   c1     b2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the output inverter, 30 fF
-xonp2   c1     en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xonp1
-xonn1   c1     b2     c1s    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two in series
-xonn2   c1s    en     vss    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as xonn1
-xodp    clk    c1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; TSPC cell and gate input, about 40 fF
-xodn    clk    c1     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; half the pfet, equal edges
+* Four inverters from b2 to clk, an even number, so every edge meets two slow
+* pfet pull-ups on either path and the duty cycle holds within 0.42 to 0.5
+* from ss_hot to ff_cold. Each stage drives about two and a half times its own
+* gate.
+xc1p    c1     b2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; light load on b2
+xc1n    c1     b2     vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under half the pfet, weak pfets at ss
+xc2p    c2     c1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; second stage of the taper
+xc2n    c2     c1     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xc1n
+xc3p    c3     c2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; drives the output inverter
+xc3n    c3     c2     vss    vss  sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; as xc1n
+xodp    clk    c3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; two TSPC cells' clock, gate and wire, about 70 fF
+xodn    clk    c3     vss    vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36 ; as xc1n
 
 * -----------------------------------------------------------------------------
 * Wiring
@@ -96,7 +114,9 @@ cw_op       op       vss 3f ; est. wire
 cw_on       on       vss 3f ; est. wire
 cw_a2       a2       vss 1f ; est. wire
 cw_b2       b2       vss 1f ; est. wire
-cw_c1       c1       vss 2f ; est. wire
+cw_c1       c1       vss 1f ; est. wire
+cw_c2       c2       vss 1f ; est. wire
+cw_c3       c3       vss 2f ; est. wire
 cw_clk      clk      vss 5f ; est. wire
 
 .ends cml2cmos

@@ -95,7 +95,7 @@ with ``--samples 0`` and into its own folder under ``build/crossings``.
        -j 1``, with ``--at temp=-40`` for ss_low_rc and ``--at temp=125``
        for ff_high_rc, two runs at a time
 
-The pump and divider benches were run on the tree as it stood after
+The pump benches were run on the tree as it stood after
 01:45 UTC on 22 December 2026, with the work tree ahead of commit
 ``5b30cab`` (pump runs at ss_cold and ff_hot_low, started 01:46) and of
 commit ``5b10471`` (pump runs at ss_low_rc and ff_high_rc, started 01:51).
@@ -581,63 +581,70 @@ of margin to its row.
 3.4 Divider
 -----------
 
-The divider's sign-off bench (``benches/divider.sp`` with
-``measure/divider_post.py``) clocks the chain through the CML-to-CMOS buffer at
-3.2 GHz over every modulus and the modulator's sequences, and prints
-``count_errors``. It was run from 01:56 on the work tree ahead of commit
-``5b10471`` (ss_cold, ff_hot_low) and from 02:06 ahead of ``8dfb564``
-(ss_low_rc and ff_high_rc, both at 125 C, where the buffer's
-resistor-referenced tail current and the chain's gates are weakest). Its
-figures are given in the following table.
+The divider's cells and benches changed after the crossings above were run:
+TSPC first and second cells, a buffer with low-threshold inverters behind
+source followers, and the moduli bench at 50 steps a period with the real
+loads on ``mod0`` (Olovar divider chain, sections 3 and 5). The moduli bench
+was run again at the four crossings with these cells by ``make crossings``'
+divider entries (``OLOVAR_JOBS=1 signoff sim
+build/crossings/olovar_crossings.toml divider --corner C --at temp=T -j 1
+--samples 0``, all four at once on a work tree of main with the rework,
+schematic). Its figures are given in the following table, with the tank's
+amplitude a side and common mode at the corner's top band.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - ss_cold
-     - ff_hot_low
-     - ss_low_rc, 125 C
-     - ff_high_rc, 125 C
-     - Row
-   * - count_errors
-     - none, no clock *
-     - 0 of 110 cycles
-     - 0 of 111 cycles
-     - not finished
-     - at most 0 (divider_moduli)
-   * - mod0_delay_ps, fout_lead_ps
-     - none
-     - 164.6, 461.6
-     - 219.3, 444.5
-     - none
-     -
-   * - buffer_mw, divider_mw
-     - 1.78, 0.000003
-     - 3.12, 0.70
-     - 3.24, 0.74
-     - none
-     -
+   * - Crossing
+     - count_errors
+     - Top band (GHz)
+     - Tank (V)
+     - buffer_mw, divider_mw
+   * - ss_cold
+     - 0 of 62
+     - 3.347
+     - 0.584, 0.533
+     - 4.40, 0.68
+   * - ff_hot_low
+     - 0 of 62
+     - 3.064
+     - 0.461, 0.455
+     - 5.50, 0.76
+   * - ss_low_rc, 125 C
+     - 0 of 62
+     - 3.118
+     - 0.594, 0.549
+     - 5.66, 0.82
+   * - ff_high_rc, 125 C
+     - 0 of 62
+     - 3.057
+     - 0.394, 0.424
+     - 5.77, 0.85
 
-At ss_cold the chain is never clocked. The buffer's output stays at vdd
-(1.71 V) from 30 ns to the end of the run, so the chain draws 3 nW and the
-post script stops on a run with no ``mod0`` edge. The divider_moduli row
-therefore cannot hold at the slow-cold crossing, which is the case that the
-divider chain's own document gives for the buffer at that crossing.
+The chain counts every modulus and both modulator sequences right at all
+four, including ff_high_rc at 125 C, where the tank swings least (0.394 V a
+side). Each run took 20 to 21 CPU minutes while ten simulations shared the
+machine's 8 cores.
 
-The speed margin figures (``fmax_ghz``, ``margin_pct`` and each cell's)
-come from the full divider bench, which takes about 65 CPU minutes a corner
-and was not run at any crossing.
+The slow-cold crossing (ss, 1.71 V, -40 C, high resistors and capacitors)
+is ss_hot's process, supply and passives at -40 C, so the one-corner rows of
+the project's configuration at ``corners = ["ss_hot"]`` and
+``at = {temp = -40}`` are that crossing. Its speed check, row
+divider_speed_margin_slow_cold, counts right at 1.2 times the top band
+there (4.017 GHz, Olovar divider chain, section 4), which the first cut's
+buffer could not clock at all (failure note divider-slow-cold-clock).
 
 4. Cases listed
 ===============
 
-One row of the locked limits fails at the slow-cold crossing: divider_moduli
-cannot be judged, because the buffer gives the chain no clock at ss_cold. It
-belongs in the project's configuration as a row with ``corners =
-["ss_hot"]`` and ``at = {temp = -40}``, which is the slow-cold crossing,
-once it is mended. restore_error, which the DAC missed there until its
-rework, is now such a row (restore_error_slow_cold, section 3.3.1). The
-row and the design targets missed at a crossing are listed in the following
+The slow-cold crossing was where the first cells failed two rows of the
+locked limits: divider_moduli could not be judged, because the buffer gave
+the chain no clock at ss_cold, and restore_error missed, because the DAC rose
+too slowly for the logic's trial codes. Both cases are now rows of the
+project's configuration with ``corners = ["ss_hot"]`` and ``at = {temp =
+-40}``, which is the slow-cold crossing (divider_speed_margin_slow_cold
+and restore_error_slow_cold, section 3.3.1).
+The design targets missed at a crossing are listed in the following
 table.
 
 .. list-table::
@@ -647,10 +654,6 @@ table.
      - Crossing
      - Figure
      - Row or target
-   * - buffer and divider
-     - ss_cold
-     - no clock from the buffer, no count_errors figure
-     - divider_moduli, at most 0
    * - oscillator
      - ff_high_rc, 125 C (and at 1.71 V)
      - startup_gain_b15 of 2.51 (2.39)
@@ -680,10 +683,7 @@ The following were not run at the crossings.
      - both ends of the temperature range were run in its place
    * - pump at ss_low_rc, 125 C and ff_high_rc, -40 C
      - one end was run, as given in section 3.3
-   * - divider at ff_high_rc, 125 C
-     - started at 02:09 and stopped unfinished at 02:18, as the runs had to
-       end by 02:20
-   * - full divider bench (speed margin)
+   * - full divider bench (speed sweep)
      - about 65 CPU minutes a crossing
    * - loop bench at ss_cold
      - about 15 minutes on two cores, which did not fit after the block

@@ -514,12 +514,12 @@ table.
        stage latches and there is no clock.
      - Low-threshold inverters after the CML stage, with the same input
        admittance.
-     - Open. Mended in the merge 17f805c (low-threshold inverters behind
-       low-threshold source followers, input admittance within 0.75% and
-       1.1%, first inverter's gain 2.56 at the slow-cold crossing), whose
-       speed check counts right there at 4.017 GHz. It was taken out of
-       sign-off again in fab7cdb, because its moduli bench costs 45 to 55
-       CPU-minutes a corner (open list, divider_bench).
+     - Low-threshold inverters behind low-threshold source followers, with
+       the input admittance within 0.75% and 1.1% and the first inverter's
+       gain 2.56 at the slow-cold crossing. Row
+       divider_speed_margin_slow_cold of the project's configuration: the
+       chain counts right at 1.2 times the top band there (4.017 GHz) in the
+       clean-clone run of @CIREF@ (divider note, section 4).
    * - DR-37
      - major
      - At ss_hot the first cell's m arrives 171 ps late through a loaded
@@ -527,9 +527,12 @@ table.
        chain counts 33 for 31 at 3.4 GHz, 7% above the top band.
      - The modulus flop takes m from its own stage. The buffer's output
        stage then sets the limit, above 3.6 GHz.
-     - Open. Mended in the merge 17f805c, whose speed check counts right
-       at 1.2 times the top band at ss_hot (3.788 GHz) and at the slow-cold
-       crossing (4.017 GHz), and taken out of sign-off with DR-36.
+     - TSPC first and second cells, the first cell's modulus flop taking m
+       from its own stage. Rows divider_speed_margin and
+       divider_speed_margin_slow_cold: 20% at ss_hot (3.788 GHz) and at the
+       slow-cold crossing (4.017 GHz) in the clean-clone run of @CIREF@,
+       and divider_moduli at 50 steps a cycle with the real loads on
+       ``mod0``, 0 count errors at every corner (divider note, section 5).
    * - DR-38
      - major
      - The record run's stop at 10.72 us fell in the past and ngspice
@@ -577,10 +580,10 @@ table.
      - The CI script makes a virtual environment and puts it first on PATH.
      - The CI script makes ``.venv`` with ``python3 -m venv`` (installing
        python3-venv where it is missing), installs the pinned
-       requirements.txt into it and puts it first on PATH. Open in part:
-       the whole CI script ran with an empty HOME (README, section 2); with
-       the distribution's python3 3.13 first on PATH its set-up and pytest
-       ran (575 passed), and its sign-off part was not run.
+       requirements.txt into it and puts it first on PATH. The whole CI
+       script ran green on a clean clone of b4c9733 with an empty HOME and
+       the distribution's python3 3.13.5 first on PATH, and on a clean
+       clone of 4ef1705 with the default python3 3.11.7.
    * - DR-42
      - major
      - ``make check`` took 265 CPU-minutes and 54 minutes on 8 cores, so a

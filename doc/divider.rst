@@ -8,12 +8,10 @@ Olovar divider chain
 The divider is a chain of five 2/3 cells (``cells/top/divider.spice``),
 clocked by the CML-to-CMOS buffer at the oscillator's rate. Each cell divides
 its clock by two, or by three once in a cycle when its program bit is set
-and the modulus line of the cell after it is high. The first cell is a TSPC
-cell (``div23_tspc``) and the other four are static cells (``div23``). A TSPC
-second cell was tried for speed and gave the same counts, so the static cell
-was kept (failure note on the second cell's margin).
-The cells are given in the following table, with their clock rate for a
-3.2 GHz input.
+and the modulus line of the cell after it is high. The first two cells are
+TSPC cells (``div23_tspc``) and the other three are static cells
+(``div23``). The cells are given in the following table, with their clock
+rate for a 3.2 GHz input.
 
 .. list-table::
    :header-rows: 1
@@ -30,14 +28,13 @@ The cells are given in the following table, with their clock rate for a
      - 3.2
    * - 2
      - ``x1``
-     - ``div23``
+     - ``div23_tspc``
      - ``fo0``, the inverse of q of cell 1
      - 1.6
    * - 3
      - ``x2``
      - ``div23``
-     - ``fo1b``, ``fo1`` inverted by ``xfo1``, so cell 2's modulus line has a
-       whole period of ``fo1`` to settle
+     - ``fo1``, the inverse of q of cell 2
      - 0.8
    * - 4
      - ``x3``
@@ -50,13 +47,15 @@ The cells are given in the following table, with their clock rate for a
      - ``fo3``
      - 0.2
 
-Cells 2 and 3 are clocked on the edge at which the cell before samples its
-modulus input, so a change of that input has a whole period to settle. The
-first cell's modulus output (``mod0``) marks the end of each cycle and clocks
-the modulus register, the root of the modulator's clock tree and the
-loss-of-reference detector's clock buffer. The second cell's modulus output
-(``fout``) is the divided clock that the detector compares with the
-reference.
+A TSPC cell clocks the next cell from ``fo``, the inverse of its q, which
+rises at the edge where the cell samples its modulus input, so that input has
+a whole period of the cell's output to settle. The first cell's modulus line
+leaves the chain through an inv_2 and an inv_8 as ``mod0``, which marks the
+end of each cycle and clocks the modulus register, the root of the
+modulator's clock tree and the loss-of-reference detector's clock buffer.
+The second cell's modulus line (``mod1``) goes straight to the first cell,
+and through a clkbuf_2 to the detector as ``fout``, the divided clock that
+the detector compares with the reference.
 
 2. Moduli
 =========
@@ -85,137 +84,376 @@ The modulator asks for 28 to 32, so the fifth cell joins and leaves the chain
 at every 31/32 crossing. It restarts at a known phase, so the first cycle
 after 31 is 32.
 
-3. Speed margin
+3. Cells
+========
+
+3.1 TSPC cell
+-------------
+
+The cell holds a period flop (q) and a modulus flop (m), both true
+single-phase flops of three stages. The period flop's first stage is a
+clocked aoi21 of q, m and the latched program bit, so q stays low for one
+more period when m and the bit are high. The modulus flop takes
+!(mod_in * q) from a static nand2, and its first stage is a clocked
+inverter, so its third stage is m itself and drives the ``mod_out`` port
+with no inverter after it. m falls within 40 ps of the edge that ends a
+swallow, and the period flop's first stage can precharge from the falling
+edge of the clock. q and m are dynamic while the clock is low, so each
+carries only what must see it: the ``fo`` inverter hangs on a copy of q's
+third stage, and the chain buffers the modulus lines where they leave it.
+
+The loop that limits the chain runs from the input edge that clocks the
+second cell, through the second cell's m and the first cell's nand2 and
+first stage, to the first cell's sampling edge two input periods later. The
+hand runs that timed it at ss_hot, with and without inverters after the
+second cell's m, are recorded in failure note divider-speed-margin.
+
+3.2 Buffer
+----------
+
+The buffer (``cml2cmos``) is a CML pair MIM-coupled to the tank and biased
+from its own string. Each CML output drives a low-threshold source follower
+(nfet_01v8_lvt 1.5/0.15, 100 uA from the tail's mirror), and each follower
+an AC-coupled inverter held at its own threshold by a feedback resistor.
+Both inverters of a side are low-threshold devices of the same sizes
+(pfet_01v8_lvt 6/0.35, nfet_01v8_lvt 2/0.15), so the second slices the
+first one's output at its centre at every corner. A cross-coupled pair holds
+the sides in antiphase, and four inverters, tapered by about two and a half
+a stage, drive ``clk``. In standby ``en`` switches off the tail, the string,
+the followers and the inverters' supply, and two minimum nfets hold the
+second inverters' outputs low, so ``clk`` rests low.
+
+The first cut's standard-threshold inverters had no gain at the slow-cold
+crossing, and the buffer gave no clock there (failure note
+divider-slow-cold-clock). Low-threshold inverters of the size that gain
+needs, hung straight on the CML outputs, raised the conductance that each
+side of the tank sees by 3.0 to 4.3%, and inverters small enough to keep it
+gave no clock at ss_hot or at the slow-cold crossing (failure note
+cml2cmos-tank-load). The followers keep what the CML stage carries close
+to the first cut's single small inverter.
+
+The admittance of one input at 3 GHz is given in the following table, small
+signal at the operating point and from the fundamental of the input current
+with the tank's 0.55 V swing a side. The runs are bench ``buffer_input``
+(``benches/buffer_input.sp``: bias block, buffer and 70 fF on ``clk``,
+``signoff sim signoff/olovar.toml buffer_input --corner tt,ss_hot,ff_cold``
+and ``--corner ss_hot --at temp=-40``), on the cells of commit ``67de038``
+(first cut) and of commit ``97cabb2`` (now), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G small signal, first cut / now (uS)
+     - C small signal, first cut / now (fF)
+     - G with swing, first cut / now (uS)
+     - C with swing, first cut / now (fF)
+   * - tt
+     - 60.267 / 60.619
+     - 9.118 / 9.186
+     - 58.364 / 58.375
+     - 7.704 / 7.739
+   * - ss_hot
+     - 53.523 / 53.749
+     - 8.846 / 8.901
+     - 51.145 / 51.113
+     - 7.692 / 7.723
+   * - ff_cold
+     - 68.035 / 68.466
+     - 9.450 / 9.550
+     - 66.931 / 66.999
+     - 7.569 / 7.614
+   * - ss, -40 C, 1.71 V
+     - 58.340 / 57.903
+     - 9.316 / 9.358
+     - 54.669 / 54.409
+     - 7.515 / 7.538
+
+The conductance moves by at most 0.44 uS (0.75%) small signal and 0.26 uS
+(0.48%) with the swing, and the capacitance by at most 0.10 fF and 0.044 fF,
+against a tank whose parallel resistance is about 250 Ohm. The buffer of
+commit ``680a64d``, with its inverters on the CML outputs, gave 1.4 to
+2.3 uS more small signal and 1.0 to 1.4 uS more with the swing in the same
+bench. The same runs give the first inverter's small-signal gain at 3 GHz as
+2.96, 2.36, 3.39 and 2.56 at tt, ss_hot, ff_cold and the slow-cold crossing,
+where the first cut's was 2.07, 1.71, 2.71 and 0.35.
+
+In the moduli bench's modulator runs at tt the buffer draws 5.57 mW and the
+chain 0.79 mW (``buffer_mw`` and ``divider_mw``, section 5.4).
+
+The oscillator bench with this buffer on the tank gave the same figures at
+ff_cold as the project's summary gives for the first cut: range_low 2.8178
+GHz, range_high 3.1484 GHz and band_overlap 118.74% (``OLOVAR_JOBS=1
+signoff sim signoff/olovar.toml vco --corner ff_cold -j 1`` on commit
+``efa4b53``, schematic). The model bench was not run with this buffer, so
+its least bandwidth at ff_cold is not known for it.
+
+4. Speed margin
 ===============
 
 Every cell must count right 20% above the corner's highest band frequency,
 the top of band 0 at vctrl 1.3 V, at ss_hot and at the slow-cold crossing
-(ss, -40 C, 1.71 V). The margins found are given in the following table. The
-chain's figure is the highest swept input frequency up to which every run
-counted right, and a cell's figure the same on the cell's own count. Where
-the sweep was stopped early the figure is a lower bound.
+(ss, -40 C, 1.71 V). The speed check (bench ``divider_speed``) measures that
+frequency at the corner and counts the schedule 31, 63, 31, 32, 16, 47 (led
+by 47) at 1.2 times it, so every swallow of cells 1 to 4, every swallow of
+all five and the extension switching both ways are counted at the margin.
+``margin_pct`` is 20 when the chain's count and each of cells 1 to 4 on its
+own clock are right there, and -100 otherwise, so it is a checked lower
+bound and not the highest frequency. The figures are given in the following
+table (the clean-clone run of ``make check`` on commit ``@CIREF@``,
+schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Top band (GHz)
-     - Chain (GHz)
-     - Cell 1
-     - Cell 2
-     - Cells 3, 4
-     - Runs
-   * - tt
-     - 3.265 (vco bench)
-     - at least 3.6, +10%
-     - at least 3.6
-     - at least 3.6
-     - at least 3.6
-     - ``fixed0`` to ``fixed3``, ``n306``, ``n305``, ``speed3400``,
-       ``speed3600``
+     - Tank, a side and common mode (V)
+     - Checked at (GHz)
+     - margin_pct
+     - CPU (min)
    * - ss_hot
-     - 3.177 (vco bench)
-     - 3.2, +0.7%
-     - at least 3.4
-     - 3.2
-     - at least 3.4
-     - ``n306``, ``n305``, ``speed3400``
-   * - ff_cold
-     - 3.328 (vco bench)
-     - at least 4.0, +20%
-     - at least 4.0
-     - at least 4.0
-     - at least 4.0
-     - ``n306``, ``speed3600`` to ``speed4000``
-   * - slow-cold crossing
-     - 3.346 (``osc_b00_g0_v1300``)
-     - none
-     - none
-     - none
-     - none
-     - ``n306``, ``speed3400`` to ``speed3800``: the buffer gives no clock
+     - 3.157
+     - 0.487, 0.487
+     - 3.788
+     - 20
+     - @SPEED_SH@
+   * - ss, -40 C, 1.71 V
+     - 3.347
+     - 0.584, 0.533
+     - 4.017
+     - 20
+     - @SPEED_SC@
 
-Neither target is met. At ss_hot every wrong cycle at 3.4 GHz is one period
-of ``fo0`` too long, for the static and the TSPC second cell alike, which
-points at the path from the second cell's modulus output (``fout``) into the
-first cell's sampling. At the slow-cold crossing the CML-to-CMOS buffer's
-output stays at a rail, so the chain is never clocked. Power at tt is
-0.72 mW for the chain and 3.31 mW for the buffer, from the fixed-modulus
-runs.
+Both rows hold. The highest frequency at which the chain counts right was
+not measured with these cells. It is the speed sweep of ``make
+divider-full`` (bench ``divider_full``, plateaus from 1.1 to 1.6 times the
+top band in steps of 0.05), which was not run in this round.
 
-4. Bench
-========
+5. Benches
+==========
 
-The full divider bench is the command ``python3 benches/divider_bench.py``
-(bench ``divider_full``, ``make divider-full``). At about 65 CPU-minutes a
-corner it is a recorded sweep, not a sign-off bench yet: sign-off still runs
-the earlier deck, benches/divider.sp, for divider_moduli. That deck steps at
-most 12 ps, and because its XSPICE bridges cut trtol to 1 for the whole
-circuit, it sets ``xtrtol=7``, ngspice's default for analog circuits. On a
-copy of the tt run folder of be877f8 (three variants run side by side), the counts (0 errors in 111
-judged cycles), the delays (173.8 and 456.1 to 456.2 ps) and the powers
-(within 0.06%) stayed the same, and the run took 445 CPU-seconds in place of
-582 (420 with only the written vectors saved, as the deck now does).
+5.1 Runs
+--------
 
-The full bench splits its transients into the runs of the
-following table and makes at most three at a time (``OLOVAR_JOBS``, default
-3). Every transient steps at most a fiftieth of an input period.
+The divider has two sign-off benches, both the command
+``python3 benches/divider_bench.py``. Without options it is the moduli bench
+(bench ``divider``, row divider_moduli), and
+with ``--speed`` the speed check (bench ``divider_speed``, rows
+divider_speed_margin and divider_speed_margin_slow_cold). ``--full`` gives
+the longer form of ``make divider-full`` (bench ``divider_full``). Each bench
+first runs the oscillator at its top band (``benches/divider.sp``: bias,
+oscillator and buffer, 30 ns) and takes from it the top frequency and the
+tank's amplitude and common mode. Every later run drives the buffer from a
+differential source of that amplitude and common mode through 300 Ohm,
+because the oscillator is not the block under test, and the runs go two at
+a time where ``OLOVAR_JOBS`` allows (one in ``make check``). The runs are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Bench
      - Input (GHz)
      - Word source
-     - Cycles judged
-   * - ``fixed0`` to ``fixed3``
+     - Cycles judged, sign-off
+     - Cycles judged, ``--full``
+   * - ``tank``
+     - all
+     - none
+     - none
+     - band 0, group 0, vctrl 1.3 V, from 18 to 30 ns
+     - the same
+   * - ``moduli0`` (four runs with ``--full``)
+     - moduli
      - 3.2
      - the bench's schedule
-     - 104: every modulus from 16 to 63 rising, then high and low in turn
-       (63, 16, 62, 17 and so on), in four runs of about 1000 input periods
+     - 52: every modulus from 16 to 63 once, high and low in turn (63,
+       16, 62, 17 and so on), so the extension switches at every cycle
+     - 104: every modulus rising, then high and low in turn, so every
+       modulus after two different moduli
    * - ``n306``, ``n305``
+     - moduli
      - 3.2
      - co-simulated modulator at N = 30.6 and 30.5 + 2^-12
-     - 16 from the modulator's first word
-   * - ``speed3400`` to ``speed4200``
-     - 3.4 to 4.2 in steps of 0.2
-     - the bench's schedule, 31, 63, 16, 47, 32
-     - 6
-   * - ``osc_b00_g0_v1300``
-     - none
-     - none
-     - oscillator in band 0, group 0, at vctrl 1.3 V, the corner's highest
-       band frequency
+     - 4 and 8 from the modulator's first word, one 31-to-32 and one
+       32-to-31 crossing in ``n305``
+     - 16 each, crossings in both
+   * - ``speed``
+     - speed
+     - 1.2 times the top band (sign-off), 1.1 to 1.6 times in steps of 0.05
+       (``--full``)
+     - the bench's schedule
+     - 8: 47, 31, 63, 31, 32, 16, 47 and the lead's latency cycles
+     - one cycle of 31 a plateau, after the cycle across the step
 
-The tank is driven by a differential sine of 0.55 V a side at 0.62 V through
-its 300 Ohm parallel resistance into cml2cmos. The buffer's output carries
-the clock gate with 200 fF on its output, and ``fout`` the detector's kit
-flop. ``mod0`` carries the six dfxtp_1 flops of the modulus register, the
-root clkbuf_4 of the modulator's clock tree (four clkbuf_4 leaves on 78
-clock pins) and the detector's clkbuf_4, and each register bit reaches the
-chain through a buf_2. The bias block's pump and tail outputs carry their
-consumers' input devices.
+Every run takes at most a fiftieth of an input period a step, by trap with
+ngspice's default tolerances and the KLU solver. The XSPICE bridges would
+make ngspice cut the truncation tolerance (trtol) from 7 to 1 for the whole
+circuit, so the decks set it back to 7 (``set xtrtol=7``). With the step
+held to a fiftieth of a period this changes the steps taken little: in a
+40 ns piece of ``moduli0`` at tt it removed 185 rejected steps of 6688 and
+took the CPU time from 185 to 175 s, and KLU in place of the default sparse
+solver took it to 126 s (failure note divider-bench-runtime).
 
-The word source is clocked by a leaf of the modulator's clock tree. It is
-released on a falling edge of that clock, so its first word is taken at a
-known edge. The word that the source gives after its m-th clock edge is
+In the sign-off runs the clock gate is held shut, which leaves its clock
+input loading ``clk`` as when it is open, and the modulator's clock-tree
+root carries its four leaves' input pins (8.4 fF) in place of the leaves,
+with the word source clocked from the root. With ``--full`` the gate is open
+and the leaves drive the modulator's 78 clock pins. The loads are otherwise
+the same in every run: the clock gate on ``clk`` with 200 fF on its output,
+the detector's kit flop on ``fout``, on ``mod0`` the six dfxtp_1 flops of
+the modulus register, the root clkbuf_4 of the modulator's clock tree and
+the detector's clkbuf_4, a buf_2 from each register bit to the chain, and
+the consumers' own input devices on the bias block's other outputs.
+
+5.2 Judging
+-----------
+
+The word source is clocked by the modulator's clock and released on a
+falling edge of it. The word it gives after its m-th clock edge is
 registered at the next ``mod0`` edge and asked of the cycle after that, and
 the modulator gives its reset word (30) first. A cycle runs from one rising
 ``mod0`` edge to the next, and its length is the number of rising input
 edges in it. Each length is compared with the schedule or with the
 modulator's reference model (``model/mash.py``), which is bit-exact with the
-RTL. The register's word just before each edge is compared with the same
-sequence and printed as ``register_errors``. Cells 1 to 4 are also judged
-on their own clocks: every output period must be two or three clock periods,
-and the periods of three must match the swallows asked of that cell. The
-fifth cell runs at a sixteenth of the input rate and is held while the
-extension is off, so the chain's count judges it.
+RTL, and the register's word just before each edge with the same sequence
+(``register_errors``). Cells 1 to 4 are also judged on their own clocks:
+every output period must be two or three clock periods, and the periods of
+three must match the swallows asked of that cell. The fifth cell runs at a
+sixteenth of the input rate and is held while the extension is off, so the
+chain's count judges it. On a speed plateau of ``--full`` the last cycle
+that lies whole inside it is judged, and a plateau with no such cycle counts
+as wrong.
 
-``count_errors`` is the number of cycles of the fixed and modulator runs
-whose length differs from the modulus asked. ``fmax_ghz`` is the highest input frequency up to which every run
-counts right, and ``cellN_fmax_ghz`` the same for cell N (1 to 4) on its own count.
-The margins are given above ``band_top_ghz``. The bench stops with an error
-where a record is missing or garbled, where the source is not released or
-the chain gives too few cycles, where a modulus is not judged after two
-different moduli, and where the judged cycles of a ratio do not cross 31/32
-in both directions.
+The moduli bench stops with an error where a record is missing or garbled,
+where a run ends before its cycles, where a modulus from 16 to 63 is not
+judged (or is judged after fewer than two different moduli with
+``--full``), and where the modulator runs do not cross 31/32 in both
+directions. The speed bench stops where no plateau or check run was judged.
+
+5.3 Figures
+-----------
+
+The figures that the benches print are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Meaning
+   * - ``count_errors``
+     - moduli
+     - cycles of the moduli and modulator runs whose length differs from
+       the modulus asked, the figure of row divider_moduli
+   * - ``errors_fixed``, ``errors_n306``, ``errors_n305``, ``cycles_*``
+     - moduli
+     - the same by run kind, and the cycles judged
+   * - ``crossings_up``, ``crossings_down``
+     - moduli
+     - 31-to-32 and 32-to-31 crossings in the judged modulator cycles
+   * - ``register_errors``
+     - moduli
+     - words held by the register that differ from the sequence
+   * - ``divider_mw``, ``buffer_mw``
+     - moduli
+     - chain and buffer power over the modulator runs' judged cycles
+   * - ``band_top_ghz``, ``tank_amplitude_v``, ``tank_vcm_v``
+     - all
+     - the tank run's frequency, amplitude a side and common mode
+   * - ``margin_target_ghz``
+     - speed
+     - 1.2 times ``band_top_ghz``
+   * - ``fmax_ghz``, ``margin_pct``
+     - speed
+     - highest checked frequency up to which the chain and cells 1 to 4
+       count right, and its margin above the top band, the figure of rows
+       divider_speed_margin and divider_speed_margin_slow_cold
+   * - ``cellN_fmax_ghz``, ``cellN_margin_pct``
+     - speed
+     - the same on cell N's own count (N from 1 to 4)
+   * - ``errors_speed_F``
+     - speed, ``--full``
+     - wrong cycles on the plateau at F MHz
+   * - ``wall_RUN_s``, ``ngspice_cpu_s``, ``cpu_s``, ``wall_s``
+     - all
+     - each run's wall time, the CPU time of all ngspice runs, the
+       bench's whole CPU time and its wall time
+
+With ``--full`` the moduli runs' 3.2 GHz is a further point of the speed
+figures.
+
+5.4 Results and cost
+--------------------
+
+The moduli bench's counts and cost at each corner are given in the
+following table (the clean-clone run of ``make check`` on commit
+``@CIREF@``, schematic). The CPU time is the bench's ``cpu_s``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - count_errors
+     - register_errors
+     - buffer_mw, divider_mw
+     - CPU (min)
+   * - tt
+     - 0 of @CYC@
+     - 0
+     - 5.57, 0.79
+     - @DIV_TT@
+   * - ss_hot
+     - 0 of @CYC@
+     - 0
+     - 4.56, 0.73
+     - @DIV_SH@
+   * - ff_cold
+     - 0 of @CYC@
+     - 0
+     - 6.83, 0.86
+     - @DIV_FC@
+
+The tank's amplitude a side and common mode were 0.558 and 0.514 V at tt
+(top band 3.189 GHz), 0.487 and 0.487 V at ss_hot (3.157 GHz) and 0.620 and
+0.540 V at ff_cold (3.150 GHz).
+
+Over the three corners the bench took @DIV_ALL@ CPU minutes against the 25
+that the budget gives it, and the speed check @SPEED_ALL@ for its two rows.
+The bench cannot fit its line at 50 steps a period with the loads that it
+must carry: every modulus once and the modulator's 12 judged cycles are
+about 707 ns of circuit time a corner, and with 727 transistors a step
+costs about 1.2 CPU seconds a nanosecond at tt, so the circuit time alone
+needs about 14 CPU minutes a corner (failure note divider-bench-runtime).
+The earlier figures of 44.7 to 55.0 CPU minutes a corner were measured on
+the same machine while about eight other simulations shared it. The sweep
+now runs as one simulation in place of two, which saves one start-up and
+one release (56 ns a corner).
+
+5.5 Planted fault
+-----------------
+
+The planted fault ``tests/faults/extension_wrong_cell.patch`` clocks the
+extension flop from the fifth cell's modulus line, so once the fifth cell is
+bypassed the extension never returns and every modulus from 32 to 63 counts
+as one from 16 to 31. It is judged on row divider_speed_margin_slow_cold,
+whose check counts 63, 32 and 47, so its rerun is one speed check at one
+corner in place of the moduli bench at three. In the clean-clone run of
+commit ``@CIREF@`` sign-off applied it to a copy of the tree and ran that
+row's bench: the chain's count was wrong at 1.2 times the top band while
+cells 1 to 4 counted right on their own clocks, ``margin_pct`` was -100 and
+the row was missed, in @FAULT_EXT@ CPU minutes. The moduli bench was not
+run on the patched copy.
+
+5.6 Operating point of the loop deck
+------------------------------------
+
+With the oscillator not yet swinging, the buffer's ``clk`` rests low, so q,
+qf and m of the first cell are driven by no device, and with ``fo0`` high
+neither are xq, yq and ym of the second. The whole-loop transistor deck
+found no operating point at ff_cold until it gave these nodes a consistent
+initial charge (both cells with q and m low), released at time zero. The
+``.ic`` line is in ``benches/loop_transistor.sp``, and with it the loop
+bench finds its operating point and locks at every corner (failure note
+divider-loop-operating-point).

@@ -455,7 +455,16 @@ settling time from 0.5 to 3.8%, and on the peak from 2.9 to 3.1%, while the
 worst, the C1 step, stayed 31.98%. The lock verdict was
 the same in all four. The transistor run steps at most 6 ps, and there
 trtol 7 moved the C1 step over the ten cycles by 0.85% and the phases by up
-to 22 ps for 18% less CPU time, so it keeps trtol 1.
+to 22 ps for 18% less CPU time. It first kept trtol 1, but with the TSPC
+cells and the buffer of the divider rework its transistor and free runs
+took 35 to 60% more CPU time, so it now sets ``xtrtol=7`` as the settling
+and divider decks do. The step then still stays at or below 6 ps, 54 a
+period at 3.05 GHz, above the 50 a cycle that frequency needs. The deck
+also saves only the vectors that it writes in place of every node, which
+gave the same output file byte for byte in a 20 ns piece of the tt run and
+took 9% off its CPU time; with trtol 7 the piece took 21.5% less again
+(69.8 and 54.8 CPU-s against 76.9, ``ngspice -b`` on copies of the
+tran_late deck cut to 20 ns).
 
 Under ``make check`` each bench keeps one simulation going (``OLOVAR_JOBS``
 set to 1 by the Makefile), so that signoff's one bench a core never runs more

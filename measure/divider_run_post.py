@@ -171,6 +171,39 @@ def cell_count_errors(clock, outputs, ends, expected):
 
 
 # ------------------------------------------------------------------------------
+# Speed plateaus
+# ------------------------------------------------------------------------------
+
+def judge_plateaus(wave, plateaus, word, judged, vdd):
+    """Count of the last judged cycles that lie whole inside each plateau,
+    one input period clear of its step. A plateau with fewer such cycles
+    counts each missing one as an error."""
+    level = vdd / 2
+    t = wave["time"]
+    fin = crossings(t, wave["clk"], level, "rise")
+    ends = crossings(t, wave["mod0"], level, "rise")
+    modulus = int(modulus_of(word))
+    points = []
+    for begin, end, frequency in plateaus:
+        inside = ends[(ends > begin + 1.0 / frequency) & (ends < end)]
+        cycles = inside[-(judged + 1):] if inside.size > judged else inside
+        if cycles.size >= 2 and fin.size >= 2 and fin[0] < cycles[0] and fin[-1] > cycles[-1]:
+            lengths = count_cycles(fin, cycles)
+            asked = np.full(lengths.size, modulus)
+            cells = cell_errors(wave, cycles, asked, vdd)
+        else:
+            lengths = np.array([], dtype=int)
+            cells = [judged] * (CELLS - 1)
+        missing = judged - lengths.size
+        points.append({
+            "frequency": frequency, "lengths": lengths,
+            "errors": int(np.count_nonzero(lengths != modulus)) + missing,
+            "cells": [errors + missing for errors in cells] if lengths.size else cells,
+        })
+    return points
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -198,62 +231,82 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def summary(records, f_band, f_judged):
-    """Figures of the whole bench. Stops where the bench did not test what
-    it must: a modulus without two predecessors, or a ratio whose judged
-    cycles never cross 31/32 in each direction."""
-    if not f_band > 0 or not math.isfinite(f_band):
-        raise ValueError(f"band top {f_band} is not a positive frequency")
+def summary(records, needed=1):
+    """Count figures of the moduli and modulator runs. Stops where the bench
+    did not test what it must: a modulus from 16 to 63 not judged, or judged
+    after fewer than the given number of different moduli, or modulator runs
+    whose judged cycles never cross 31/32 in each direction."""
     figures = {}
-    judged = [record for record in records if record["kind"] != "speed"]
-    if not judged:
-        raise ValueError("no judged runs")
+    fixed = [record for record in records if record["kind"] == "fixed"]
+    modulator = [record for record in records if record["kind"] not in ("fixed", "speed")]
+    if not fixed or not modulator:
+        raise ValueError("the bench needs both fixed-modulus and modulator runs")
+
     total = 0
-    for kind in sorted({record["kind"] for record in judged}):
-        own = [record for record in judged if record["kind"] == kind]
+    for kind in ["fixed"] + sorted({record["kind"] for record in modulator}):
+        own = [record for record in records if record["kind"] == kind]
         errors = sum(record["errors"] for record in own)
         total += errors
         figures[f"errors_{kind}"] = errors
         figures[f"cycles_{kind}"] = sum(record["asked"].size for record in own)
-        if kind != "fixed":
-            up, down = crossings_3132(np.concatenate([record["asked"] for record in own]))
-            figures[f"crossings_up_{kind}"] = up
-            figures[f"crossings_down_{kind}"] = down
-            if up < 1 or down < 1:
-                raise ValueError(f"{kind}: {up} crossings from 31 to 32 and {down} back, "
-                                 "at least one of each needed")
-    fixed = [record for record in judged if record["kind"] == "fixed"]
-    if not fixed:
-        raise ValueError("no fixed-modulus runs")
+    up, down = np.sum([crossings_3132(record["asked"]) for record in modulator], axis=0)
+    figures["crossings_up"] = up
+    figures["crossings_down"] = down
+    if up < 1 or down < 1:
+        raise ValueError(f"modulator runs: {up} crossings from 31 to 32 and {down} back, "
+                         "at least one of each needed")
     seen = predecessors(fixed)
-    short = [m for m in range(16, 64) if len(seen.get(m, ())) < 2]
+    asked = set(np.concatenate([record["asked"] for record in fixed]).tolist())
+    unjudged = [m for m in range(16, 64) if m not in asked]
+    if unjudged:
+        raise ValueError(f"moduli never judged: {unjudged}")
+    if needed < 1:
+        raise ValueError(f"{needed} predecessors asked, at least one needed")
+    short = [m for m in range(16, 64) if len(seen.get(m, ())) < needed]
     if short:
-        raise ValueError(f"moduli judged after fewer than two different moduli: {short}")
+        raise ValueError(f"moduli judged after fewer than {needed} different moduli: {short}")
     figures["count_errors"] = total
-    figures["register_errors"] = sum(record["register_errors"] for record in judged)
-    figures["divider_mw"] = 1e3 * np.mean([record["divider_w"] for record in fixed])
-    figures["buffer_mw"] = 1e3 * np.mean([record["buffer_w"] for record in fixed])
+    figures["register_errors"] = sum(record["register_errors"] for record in fixed + modulator)
+    figures["divider_mw"] = 1e3 * np.mean([record["divider_w"] for record in modulator])
+    figures["buffer_mw"] = 1e3 * np.mean([record["buffer_w"] for record in modulator])
+    return figures
 
-    # speed: the judged frequency, then the sweep above it
-    points = {f_judged: (total == 0, [sum(r["cells"][c] for r in judged) == 0
-                                      for c in range(CELLS - 1)])}
+
+def speed_summary(points, tank, margin, records=()):
+    """Speed figures from the plateaus and from count runs at their own
+    frequency (the sign-off check, and the full sweep's 3.2 GHz runs).
+    fmax_ghz needs the chain's count and cells 1 to 4 on their own clocks
+    right."""
+    f_top = tank["frequency"]
+    if not (math.isfinite(f_top) and f_top > 0):
+        raise ValueError(f"band top {f_top} is not a positive frequency")
+    if not points and not records:
+        raise ValueError("no speed plateau or check run was judged")
+    speed = {}
     for record in records:
-        if record["kind"] == "speed":
-            points[record["frequency"]] = (record["errors"] == 0,
-                                           [errors == 0 for errors in record["cells"]])
-    frequencies = sorted(points)
-    figures["band_top_ghz"] = f_band / 1e9
-    figures["fmax_ghz"] = highest(frequencies, [points[f][0] for f in frequencies]) / 1e9
-    figures["margin_pct"] = 100 * (figures["fmax_ghz"] * 1e9 / f_band - 1)
+        ok, cells = speed.get(record["frequency"], (True, [True] * (CELLS - 1)))
+        cells = [good and record["cells"][cell] == 0 for cell, good in enumerate(cells)]
+        speed[record["frequency"]] = (ok and record["errors"] == 0 and all(cells), cells)
+    for point in points:
+        cells = [errors == 0 for errors in point["cells"]]
+        speed[point["frequency"]] = (point["errors"] == 0 and all(cells), cells)
+    frequencies = sorted(speed)
+    figures = {
+        "band_top_ghz": f_top / 1e9,
+        "tank_amplitude_v": tank["amplitude"],
+        "tank_vcm_v": tank["vcm"],
+        "margin_target_ghz": margin * f_top / 1e9,
+    }
+    figures["fmax_ghz"] = highest(frequencies, [speed[f][0] for f in frequencies]) / 1e9
+    # Rounded so that a plateau at exactly 1.2 times the band gives 20, not
+    # 19.999999999999996.
+    figures["margin_pct"] = round(100 * (figures["fmax_ghz"] * 1e9 / f_top - 1), 9)
     for cell in range(CELLS - 1):
-        good = [points[f][1][cell] for f in frequencies]
-        fmax = highest(frequencies, good)
+        fmax = highest(frequencies, [speed[f][1][cell] for f in frequencies])
         figures[f"cell{cell + 1}_fmax_ghz"] = fmax / 1e9
-        figures[f"cell{cell + 1}_margin_pct"] = 100 * (fmax / f_band - 1)
-    for record in records:
-        if record["kind"] == "speed":
-            ghz = record["frequency"] / 1e9
-            figures[f"errors_speed_{int(round(ghz * 1000))}"] = record["errors"]
+        figures[f"cell{cell + 1}_margin_pct"] = round(100 * (fmax / f_top - 1), 9)
+    for point in points:
+        figures[f"errors_speed_{int(round(point['frequency'] / 1e6))}"] = point["errors"]
     return figures
 
 

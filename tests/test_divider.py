@@ -126,6 +126,20 @@ def test_register_holding_another_word_is_counted(tmp_path):
     assert result["errors"] == 0
 
 
+def test_extra_mod0_edge_is_counted(tmp_path):
+    asked = [31, 30, 29, 32, 30, 31, 32, 31]
+    counted = [31, 30, 12, 17, 32, 30, 31, 32]    # cycle 3 split in two by an extra edge
+    result = judge(record(tmp_path / "divider.txt", asked, counted), asked)
+    assert result["errors"] >= 2
+
+
+def test_stalled_divider_fails(tmp_path):
+    asked = [31, 30, 29, 32, 30, 31, 32, 31]
+    path = record(tmp_path / "divider.txt", asked, asked[:3])    # mod0 stops after three cycles
+    with pytest.raises(ValueError, match="cycles after the release"):
+        judge(path, asked)
+
+
 def test_record_too_short_fails(tmp_path):
     asked = [31, 30, 29, 32]
     path = record(tmp_path / "divider.txt", asked)
@@ -184,13 +198,88 @@ def test_cell_count_without_outputs_fails():
 
 
 # ------------------------------------------------------------------------------
+# Speed plateaus
+# ------------------------------------------------------------------------------
+
+def stepped_record(path, plateaus, counted):
+    """A record whose input runs at each plateau's frequency in turn and
+    whose chain counts counted[k] input periods in cycle k; mod0 rises a
+    quarter period after the clock edge that starts a cycle. A cycle of 0
+    ends the record's cycles there, as a stalled chain would."""
+    edges, t = [], 0.0
+    for begin, end, frequency in plateaus:
+        period = 1 / frequency
+        t = max(t, begin)
+        while t < end:
+            edges.append(t)
+            t += period
+    edges = np.array(edges)
+    starts, index = [], 4
+    for length in counted:
+        if length == 0:
+            break
+        starts.append(index)
+        index += length
+        if index >= edges.size:
+            break
+    step = 0.25 * (edges[1] - edges[0])
+    time = np.arange(0.0, edges[-1] + 4 * step, step / 4)
+    wave = {name: np.zeros(time.size) for name in post.NAMES}
+    for edge in edges:
+        wave["clk"][(time >= edge) & (time < edge + 2 * step)] = VDD
+    for start in starts:
+        edge = edges[start] + step
+        wave["mod0"][(time >= edge) & (time < edge + 4 * step)] = VDD
+    for name in ("fo0", "fo1", "fo2", "fo3"):
+        wave[name][:] = 0.0
+    header = "time " + " ".join(f"v({name})" for name in post.NAMES)
+    columns = [time] + [wave[name] for name in post.NAMES]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e", header=header, comments="")
+    return path
+
+
+PLATEAUS = [(0.0, 40e-9, 3.5e9), (40e-9, 60e-9, 3.8e9), (60e-9, 80e-9, 4.2e9)]
+
+
+def plateau_errors(tmp_path, counted):
+    wave = post.load(stepped_record(tmp_path / "divider.txt", PLATEAUS, counted))
+    return [point["errors"] for point in post.judge_plateaus(wave, PLATEAUS, 31, 1, VDD)]
+
+
+def test_plateaus_of_a_clean_chain(tmp_path):
+    assert plateau_errors(tmp_path, [31] * 20) == [0, 0, 0]
+
+
+def test_plateau_with_a_wrong_count_fails(tmp_path):
+    counted = [31] * 20
+    counted[5] = 33                          # the one whole cycle of the second plateau
+    errors = plateau_errors(tmp_path, counted)
+    assert errors[1] == 1 and errors[0] == 0
+
+
+def test_plateau_with_a_stalled_chain_fails(tmp_path):
+    counted = [31] * 5 + [0]                 # the chain stops counting on the second plateau
+    errors = plateau_errors(tmp_path, counted)
+    assert errors[0] == 0
+    assert errors[1] >= 1 and errors[2] == 1
+
+
+# ------------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------------
 
-def fake(kind, asked, errors=0, frequency=3.2e9, cells=(0, 0, 0, 0, 0)):
+TANK = {"frequency": 3.2e9, "amplitude": 0.5, "vcm": 0.5}
+
+
+def fake(kind, asked, errors=0, frequency=3.2e9, cells=(0, 0, 0, 0)):
     return {"name": kind, "kind": kind, "frequency": frequency, "asked": np.array(asked),
             "lengths": np.array(asked), "errors": errors, "register_errors": 0,
             "cells": list(cells), "divider_w": 1e-3, "buffer_w": 3e-3}
+
+
+def point(frequency, errors=0, cells=(0, 0, 0, 0)):
+    return {"frequency": frequency, "errors": errors, "cells": list(cells),
+            "lengths": np.array([31])}
 
 
 def sweep_records():
@@ -200,47 +289,124 @@ def sweep_records():
 
 
 def modulator_records(errors=0):
-    return [fake("n306", [31, 29, 32, 30, 31], errors), fake("n305", [30, 31, 32, 31, 30])]
+    return [fake("n306", [31, 29, 32, 30, 31], errors), fake("n305", [30, 31, 30, 31, 30])]
 
 
 def test_summary_of_a_clean_bench():
-    speed = [fake("speed", [31, 32], 0, 3.8e9), fake("speed", [31, 32], 1, 4.0e9,
-                                                     (0, 1, 0, 0, 0))]
-    figures = post.summary(sweep_records() + modulator_records() + speed, 3.2e9, 3.2e9)
+    figures = post.summary(sweep_records() + modulator_records(), needed=2)
     assert figures["count_errors"] == 0
-    assert figures["crossings_up_n306"] == 1 and figures["crossings_down_n306"] == 1
-    assert figures["fmax_ghz"] == pytest.approx(3.8, rel=1e-6, abs=0)
-    assert figures["margin_pct"] == pytest.approx(18.75, rel=1e-6, abs=0)
-    assert figures["cell1_fmax_ghz"] == pytest.approx(4.0, rel=1e-6, abs=0)
-    assert figures["cell2_fmax_ghz"] == pytest.approx(3.8, rel=1e-6, abs=0)
+    assert figures["crossings_up"] == 1 and figures["crossings_down"] == 1
     assert figures["divider_mw"] == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert "fmax_ghz" not in figures
 
 
 def test_summary_adds_errors_of_every_judged_run():
-    figures = post.summary(sweep_records() + modulator_records(errors=2), 3.2e9, 3.2e9)
+    records = sweep_records() + modulator_records(errors=2)
+    figures = post.summary(records, needed=2)
     assert figures["count_errors"] == 2
     assert figures["errors_n306"] == 2
-    assert figures["fmax_ghz"] == 0.0
+
+
+def test_summary_counts_wrong_fixed_cycles():
+    records = sweep_records()
+    records[0]["errors"] = 1
+    figures = post.summary(records + modulator_records(), needed=2)
+    assert figures["count_errors"] == 1 and figures["errors_fixed"] == 1
 
 
 def test_summary_fails_without_a_crossing():
     records = sweep_records() + [fake("n306", [31, 30, 31, 29, 30]),
-                                 fake("n305", [30, 31, 32, 31, 30])]
-    with pytest.raises(ValueError, match="n306: 0 crossings"):
-        post.summary(records, 3.2e9, 3.2e9)
+                                 fake("n305", [30, 31, 30, 31, 30])]
+    with pytest.raises(ValueError, match="0 crossings from 31 to 32 and 0 back"):
+        post.summary(records, needed=2)
 
 
 def test_summary_fails_with_one_direction_only():
     records = sweep_records() + [fake("n306", [31, 30, 32, 32]),
-                                 fake("n305", [30, 31, 32, 31, 30])]
-    with pytest.raises(ValueError, match="n306: 1 crossings from 31 to 32 and 0 back"):
-        post.summary(records, 3.2e9, 3.2e9)
+                                 fake("n305", [30, 31, 30, 31, 30])]
+    with pytest.raises(ValueError, match="1 crossings from 31 to 32 and 0 back"):
+        post.summary(records, needed=2)
 
 
-def test_summary_needs_two_predecessors():
-    records = [fake("fixed", list(range(16, 64))), fake("fixed", [20, 21])]
-    with pytest.raises(ValueError, match="fewer than two different moduli"):
-        post.summary(records + modulator_records(), 3.2e9, 3.2e9)
+def test_summary_needs_two_predecessors_in_the_full_sweep():
+    records = [fake("fixed", [63] + list(range(16, 64))), fake("fixed", [20, 21])]
+    with pytest.raises(ValueError, match="fewer than 2 different moduli"):
+        post.summary(records + modulator_records(), needed=2)
+    figures = post.summary(records + modulator_records(), needed=1)
+    assert figures["count_errors"] == 0
+
+
+def test_summary_needs_every_modulus():
+    records = [fake("fixed", list(range(16, 63)))]
+    with pytest.raises(ValueError, match=r"moduli never judged: \[63\]"):
+        post.summary(records + modulator_records(), needed=1)
+
+
+def test_summary_needs_at_least_one_predecessor():
+    with pytest.raises(ValueError, match="at least one needed"):
+        post.summary(sweep_records() + modulator_records(), needed=0)
+
+
+def test_summary_needs_modulator_runs():
+    with pytest.raises(ValueError, match="both fixed-modulus and modulator runs"):
+        post.summary(sweep_records(), needed=1)
+
+
+# ------------------------------------------------------------------------------
+# Speed figures
+# ------------------------------------------------------------------------------
+
+def test_speed_of_a_clean_sweep():
+    speed = [point(3.8e9), point(4.0e9, 0, (0, 1, 0, 0)), point(4.2e9)]
+    figures = post.speed_summary(speed, TANK, 1.2)
+    assert figures["fmax_ghz"] == pytest.approx(3.8, rel=1e-6, abs=0)
+    assert figures["margin_pct"] == pytest.approx(18.75, rel=1e-6, abs=0)
+    assert figures["margin_target_ghz"] == pytest.approx(3.84, rel=1e-6, abs=0)
+    assert figures["cell1_fmax_ghz"] == pytest.approx(4.2, rel=1e-6, abs=0)
+    assert figures["cell2_fmax_ghz"] == pytest.approx(3.8, rel=1e-6, abs=0)
+    assert figures["errors_speed_4000"] == 0
+
+
+def test_speed_stops_at_a_wrong_chain_count():
+    speed = [point(3.8e9), point(4.0e9, 1), point(4.2e9)]
+    figures = post.speed_summary(speed, TANK, 1.2)
+    assert figures["fmax_ghz"] == pytest.approx(3.8, rel=1e-6, abs=0)
+    assert figures["errors_speed_4000"] == 1
+
+
+def test_speed_with_a_failing_first_plateau_is_zero():
+    figures = post.speed_summary([point(3.5e9, 1), point(3.8e9)], TANK, 1.2)
+    assert figures["fmax_ghz"] == 0.0
+    assert figures["margin_pct"] == pytest.approx(-100, rel=1e-6, abs=0)
+
+
+def test_speed_of_the_full_sweep_takes_the_count_runs():
+    records = sweep_records() + modulator_records(errors=2)
+    figures = post.speed_summary([point(3.8e9)], TANK, 1.2, records)
+    assert figures["fmax_ghz"] == 0.0
+    figures = post.speed_summary([point(3.8e9)], TANK, 1.2, sweep_records())
+    assert figures["fmax_ghz"] == pytest.approx(3.8, rel=1e-6, abs=0)
+
+
+def test_speed_check_at_the_margin_gives_the_margin_exactly():
+    top = 3.157e9
+    tank = {"frequency": top, "amplitude": 0.5, "vcm": 0.55}
+    figures = post.speed_summary([point(1.2 * top)], tank, 1.2)
+    assert figures["margin_pct"] >= 20
+    assert figures["margin_pct"] == pytest.approx(20, rel=0, abs=1e-6)
+    figures = post.speed_summary([point(1.2 * top, 1)], tank, 1.2)
+    assert figures["margin_pct"] == -100
+
+
+def test_speed_needs_a_plateau():
+    with pytest.raises(ValueError, match="no speed plateau or check run"):
+        post.speed_summary([], TANK, 1.2)
+
+
+def test_speed_needs_a_tank_frequency():
+    with pytest.raises(ValueError, match="band top"):
+        post.speed_summary([point(3.8e9)], {"frequency": float("nan"), "amplitude": 0.5,
+                                            "vcm": 0.5}, 1.2)
 
 
 def test_highest_frequency_stops_at_the_first_failure():
@@ -249,25 +415,63 @@ def test_highest_frequency_stops_at_the_first_failure():
 
 
 # ------------------------------------------------------------------------------
-# The bench's plan
+# The bench's plans
 # ------------------------------------------------------------------------------
 
-def test_sweep_plan_asks_every_modulus_after_two_others():
+def bench():
     import sys
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-    import divider_bench as bench
+    import divider_bench
+    return divider_bench
 
+
+@pytest.mark.parametrize("mode, needed", [("full", 2), ("moduli", 1)])
+def test_sweep_plan_asks_every_modulus(mode, needed):
+    divider_bench = bench()
     records = []
-    for job in bench.plan():
-        kind, _, _, words, first, count = job
+    modulator = []
+    for kind, _, words, first, count in divider_bench.Plan(mode).jobs():
         if kind == "fixed":
             asked = post.schedule_asked(words, first + count)[first - 1:]
             records.append(fake("fixed", asked))
+        else:
+            n_int, frac = mash.fraction_word(words)
+            modulator.append(post.modulator_asked(n_int, frac, first + count)[first - 1:])
     seen = post.predecessors(records)
-    assert all(len(seen[m]) >= 2 for m in range(16, 64))
-    modulator = [job for job in bench.plan() if job[0] in bench.RATIOS]
-    for kind, _, _, ratio, first, count in modulator:
-        n_int, frac = mash.fraction_word(ratio)
-        asked = post.modulator_asked(n_int, frac, first + count)[first - 1:]
-        up, down = post.crossings_3132(asked)
-        assert up >= 1 and down >= 1, kind
+    assert all(len(seen[m]) >= needed for m in range(16, 64))
+    up, down = post.crossings_3132(np.concatenate(modulator))
+    assert up >= 1 and down >= 1
+
+
+def test_moduli_and_speed_plans_are_apart():
+    divider_bench = bench()
+    assert divider_bench.Plan("moduli").plateaus == ()
+    assert divider_bench.Plan("speed").jobs() == []
+    check = divider_bench.Plan("speed")
+    assert check.plateaus == () and check.check[1:] == list(divider_bench.CHECK_WORDS)
+    assert 31 in check.check and 63 in check.check
+    assert post.crossings_3132(check.check) == (3, 3)
+    job = divider_bench.check_job(check, {"frequency": 3.157e9})
+    assert job[5] == pytest.approx(1.2 * 3.157e9, rel=1e-6, abs=0)
+    full = divider_bench.Plan("full")
+    assert full.jobs() and divider_bench.MARGIN in full.plateaus
+    assert not full.quiet and divider_bench.Plan("moduli").quiet
+
+
+def test_plateaus_follow_one_another():
+    divider_bench = bench()
+    plateaus = divider_bench.plateau_plan(3.2e9, (1.1, 1.2, 1.3))
+    assert plateaus[0][0] == 0.0
+    for (_, end, _), (begin, _, _) in zip(plateaus[:-1], plateaus[1:]):
+        assert begin == pytest.approx(end, rel=1e-6, abs=0)
+    assert [p[2] for p in plateaus] == pytest.approx([3.52e9, 3.84e9, 4.16e9], rel=1e-6, abs=0)
+    assert plateaus[1][1] - plateaus[1][0] == pytest.approx(2.5 * 31 / 3.84e9, rel=1e-6, abs=0)
+
+
+def test_chunks_keep_each_predecessor():
+    divider_bench = bench()
+    words = divider_bench.turns()
+    pieces = divider_bench.chunks(words, 2)
+    assert pieces[0][1:] + pieces[1][1:] == words
+    assert pieces[1][0] == pieces[0][-1]
+    assert sorted(words) == list(range(16, 64))

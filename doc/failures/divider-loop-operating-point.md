@@ -1,14 +1,12 @@
-# Loop deck lost its operating point at ff_cold (open)
+# Loop deck lost its operating point at ff_cold (open in the loop deck)
 
-The reworked buffer and TSPC cells described here are not in the tree: the committed cells converge at every corner, and the rework waits on this fault (open list, divider bench).
-
-With the low-threshold buffer and the two TSPC cells, the whole-loop transistor deck finds no operating point at ff_cold. Plain Newton, gmin stepping and source stepping all fail, ngspice falls back to a transient operating point that drops the initial conditions, and vctrl starts at 0.4064 V against the 0.921 V set, so the loop bench stops at its initial-condition check (`signoff sim signoff/olovar.toml loop --corner ff_cold --out build/try/loop_ff`). The committed cells give an operating point at the same corner through source stepping.
+With the low-threshold buffer and the two TSPC cells, the whole-loop transistor deck found no operating point at ff_cold. Plain Newton, gmin stepping and source stepping all failed, ngspice fell back to a transient operating point that drops the initial conditions, and vctrl started at 0.4064 V against the 0.921 V set, so the loop bench stopped at its initial-condition check (`OLOVAR_JOBS=2 signoff sim signoff/olovar.toml loop --corner ff_cold --samples 0 -j 1 --out build/try/loop_ff_base`). The previous cells gave an operating point at the same corner through source stepping.
 
 ## Cause
 
-At the operating point the oscillator does not swing. Each side of the buffer is an inverter held at its own threshold by its feedback resistor, and the second inverter of each side, with the same threshold, sits at its switching point too, so a2 and b2 rest at 0.858 V and clk is set by the offsets of the four output inverters (0 V at ff_cold). In the TSPC cells q, qf and m float while the clock is low, and xq, yq, xm and ym float while it is high and their pull-down is off. In the transient operating point the first cell's m rests at 0.54 V and q of the second cell at 0.62 V.
+At the operating point the oscillator does not swing. Each side of the buffer is an inverter held at its own threshold by its feedback resistor, and the second inverter of each side, with the same threshold, sits at its switching point too, so a2 and b2 rest at 0.858 V and clk is set by the offsets of the four output inverters (0 V at ff_cold). With the clock low, q, qf and m of the first TSPC cell are driven by no device, and with fo0 high so are xq, yq and ym of the second. In the transient operating point the first cell's m rested at 0.54 V and its q at 0.42 V.
 
-Neither half fails alone. Hand runs of the ff_cold deck, with the transient cut to 30 ps, showed the following (`ngspice -b deck.sp` in a copy of the tran_free folder, SPICE_USERINIT_DIR set to the run's spice folder, about 40 s a run).
+Hand runs of the ff_cold deck, with the transient cut to 30 ps, showed the following (`ngspice -b deck.sp` in a copy of the tran_free folder, SPICE_USERINIT_DIR set to the run's spice folder, about 40 s a run).
 
 | Case | Operating point |
 |---|---|
@@ -17,45 +15,47 @@ Neither half fails alone. Hand runs of the ff_cold deck, with the transient cut 
 | divider removed (div and mod0 on 1 MOhm) | fails |
 | divider removed, b2 or gb pulled low by an always-on nfet | source stepping passes |
 | divider clocked from a 0 V source, buffer driving only the gate | fails |
-| as above, with b2 pulled to 0.17 V by a 0.42/0.15 nfet | fails, although buffer and divider share no node |
-| b2 pulled by an always-on nfet of 0.42/2 (b2 at 0.42 V) or 0.42/0.15 (0.17 V) | fails |
-| gb pulled toward ground by a 0.42/8 nfet gated by en (b1 230 mV above gb, b2 at 0.06 V) | source stepping passes |
-| gb pulled by a res_xhigh_po_0p35 of 50, 100 or 200 um to vdc, or of 100 um to ground | fails |
-| the buffer's four first inverters in standard devices, or its cross-coupled pair removed | fails |
-| keepers on all seven dynamic nodes of the TSPC cell, buffer unchanged | source stepping passes |
-| the same keepers with b2 pulled by a 0.42/0.15 nfet | source stepping passes |
-| the same keepers with gb pulled by a 100 um res_xhigh_po_0p35 to vdc | fails |
+| gb pulled toward ground by a 0.42/8 nfet gated by en | source stepping passes |
+| keepers on all seven dynamic nodes of the TSPC cell | source stepping passes |
+| `.nodeset` on the buffer's a2, b2, c1 to c3 and clk and on the seven TSPC nodes | fails, transient operating point, vctrl 0.4064 V |
+| `.nodeset` on the seven TSPC nodes only | fails, as above |
+| `.ic` on the buffer's nodes and on the seven TSPC nodes | source stepping passes, vctrl 0.921 V |
+| `.ic` on the seven TSPC nodes only, buffer free | source stepping passes, vctrl 0.921 V, a2 and b2 at 0.858 V |
 
-With `set ngdebug`, the case with b2 pulled and the divider on a 0 V source reports a singular KLU matrix at the start of every stepping method, and its source stepping folds at 26.1% of the supply (0.49 V). Buffer and divider fail together there although they share no node but the supply, which points to the deck's total of nodes with no defined level rather than to one loop of the circuit.
+With the TSPC nodes given, the buffer's idle point needs no help, so the dynamic nodes were what the solver could not place.
 
-## Buffer idle offset
+## Circuit fixes tried
 
-The idle offset that gives an operating point (the 0.42/8 nfet on gb) costs the duty cycle, because the feedback resistor sets the mean of b1 equal to gb plus the offset, and any offset at idle is also there while the buffer runs. In a run of the bench's tank deck at ss_hot and the top band (3.157 GHz), clk's duty cycle fell from 0.468 to 0.377, and the divider bench at ss_hot (`signoff sim signoff/olovar.toml divider --corner ss_hot --out build/try/div_sh`) gave no count error at the top band but an fmax of 3.2 GHz, a margin of 1.4% against the 30% of the cells as they stand (Olovar divider chain, section 4), with errors at 3.788, 4.104 and 4.420 GHz. The loop bench with the offset found the operating point at ff_cold and was stopped during its later runs (`--out build/try/loop_ff2`). The offset was removed.
+An idle offset on the buffer (a 0.42/8 nfet on gb) gave the operating point but cut clk's duty cycle at ss_hot and 3.157 GHz from 0.468 to 0.377, and the divider bench at ss_hot gave an fmax of 3.2 GHz, a margin of 1.4% (`signoff sim signoff/olovar.toml divider --corner ss_hot --out build/try/div_sh`). It was removed.
 
-## Keepers
-
-The keepers tried were the clock gate's (pfet 0.42/1, nfet 0.42/2): inverters from fo onto q and qf, from mb onto m, from q onto yq and from m onto ym, and pfets from yq onto xq and from ym onto xm. With them the loop bench passed at all three corners. The results are given in the following table (`signoff sim signoff/olovar.toml loop --corner ff_cold --out build/try/loop_ff3` and `signoff sim signoff/olovar.toml loop --corner tt,ss_hot -j 2 --out build/try/loop_ts`, OLOVAR_JOBS=1).
-
-| Corner | Operating point of tran_free | vlock (V) | Free run (GHz) | Locked | Count errors | Power (mW) | Model agreement (%) |
-|---|---|---|---|---|---|---|---|
-| ff_cold | source stepping | 0.921 | 3.0504 | 1 | 0 | 25.22 | 3.074 |
-| tt | gmin stepping | 0.954 | 3.0505 | 1 | 0 | 20.46 | 11.293 |
-| ss_hot | gmin stepping | 0.704 | 3.0480 | 1 | 0 | 16.90 | 11.285 |
-
-The same cells broke the divider at ss_hot. The divider bench (`signoff sim signoff/olovar.toml divider --corner ss_hot --out build/try/div_sh2`) gave no value, because mod0 never left the chain ("0 source releases found"). A hand run of its first moduli deck, cut to 40 ns, showed why: the first cell's m rose to only 1.21 V in its one-period pulse, so mb and the kit buffers never switched. The keeper gates add an estimated 10 fF each to m (the ym keeper), fo and q, and m's rise was already the critical path (failure note "First cell added two input periods after a swallow at 3.4 GHz"). The peak of m at 3.157 GHz and ss_hot in the same hand run is given in the following table.
+Keepers of the clock gate's size (pfet 0.42/1, nfet 0.42/2) were tried: inverters from fo onto q and qf, from mb onto m, from q onto yq and from m onto ym, and pfets from yq onto xq and from ym onto xm. The loop bench then passed at all three corners (ff_cold: source stepping, locked, 0 count errors, model agreement 3.074%; tt and ss_hot: gmin stepping, locked, 0 count errors, 11.3%; `signoff sim signoff/olovar.toml loop --corner ff_cold --out build/try/loop_ff3` and `--corner tt,ss_hot -j 2 --out build/try/loop_ts`, OLOVAR_JOBS=1). The same keepers stopped the divider at ss_hot: in a hand run at 3.157 GHz the first cell's m rose to only 1.21 V in its one-period pulse, so mb and the kit buffers never switched and mod0 stayed low. The peak of m in that run is given in the following table.
 
 | Keepers | Peak of m (V) | mod0 |
 |---|---|---|
-| none (cells as they stand) | 1.72 | toggles |
+| none | 1.72 | toggles |
 | all | 1.21 | stuck low |
 | ym keeper 0.42/0.5 pfet and 0.42/1 nfet | 1.36 | toggles |
 | ym keeper 0.42/0.5 pfet only | 1.46 | toggles |
 | no ym keeper | 1.52 | toggles |
 
-The set without the ym keeper still gives the ff_cold deck an operating point through source stepping (vctrl 0.921 V, hand run as above). Every variant keeps m well below its swing without keepers, so each would cost speed margin at ss_hot, and none was run through the divider bench. The keepers were taken out of the cell.
+Every keeper set left m well below its swing without keepers, which is the chain's critical path (failure note "First cell added two input periods after a swallow at 3.4 GHz"), so none was kept.
+
+## Fix
+
+The loop deck gives the seven dynamic nodes an initial charge by `.ic`: q, qf and m of the first cell at 0 V, and of the second cell xq at 0 V, yq and ym at the supply and m at 0 V. This is a consistent stopped state (both cells with q and m low, fo0 high) and is released at time zero. No circuit element changes, and the cells and the divider bench are as before. The operating point is now found by source stepping at ff_cold. The loop bench's figures with this fix are given in the following table (`OLOVAR_JOBS=2 signoff sim signoff/olovar.toml loop --corner ff_cold --samples 0 -j 1 --out build/try/loop_ff_ic`, and `OLOVAR_JOBS=1 signoff sim signoff/olovar.toml loop --corner tt,ss_hot --samples 0 -j 2 --out build/try/loop_ts_ic`).
+
+| Corner | Operating point of tran_free | vlock (V) | Free run (GHz) | Locked | Count errors | Power (mW) | Model agreement (%) |
+|---|---|---|---|---|---|---|---|
+| ff_cold | source stepping | 0.921 | 3.0504 | 1 | 0 of 10 | 24.85 | 19.32 |
+| tt | dynamic gmin stepping | 0.954 | 3.0505 | 1 | 0 of 10 | 20.17 | 24.68 |
+| ss_hot | dynamic gmin stepping | 0.704 | 3.0480 | 1 | 0 of 10 | 16.67 | 7.41 |
+
+The operating point is fixed at every corner, and the loop locks with no count error at all three. The loop bench's model agreement misses its row (at most 20%) at tt, in this run and again in a run of tt alone (`OLOVAR_JOBS=1 signoff sim signoff/olovar.toml loop --corner tt --samples 0 -j 1 --out build/try/loop_tt_ic2`, 24.68%). The error is in the C1 step, which the transistor run gives as 3.69 mV against 4.17 mV with the committed cells. The cause is not the initial charge: the same deck with the second cell started with m high and ym low (`OLOVAR_JOBS=2 signoff sim signoff/olovar.toml loop --corner tt --samples 0 -j 1 --out build/try/loop_tt_alt`, in a copy of the tree with that `.ic` line) gave 24.6845% against 24.6838%, and the committed cells with the same bench gave 16.21% at tt (`OLOVAR_JOBS=1 signoff sim signoff/olovar.toml loop --corner tt --samples 0 -j 1 --out build/try/loop_tt_head`, in a copy of the committed tree). With the reworked cells the divider's edge falls 287 ps after the last clock edge at tt against 14 ps, the buffer draws 2 mW more, and the varactor wells start at 0.944 V against 0.981 V, and which of these moves the comparison was not found. That row stays open with the reworked cells.
+
+In silicon the dynamic nodes take a level from leakage while the oscillator starts, and the first clock edges set them, so the charge given only stands in for that.
+
+The model agreement at tt was later traced to the model's moduli, which were a cycle off for the earlier cells and right for these (failure note "Model stepped the transistor run with its moduli a cycle off"). With the moduli aligned the earlier cells give 29.3% and these 24.7%, so the miss is the model's, not the divider's.
 
 ## State
 
-No fix is in the cells, which are as they were before this round. Keepers on the TSPC cell's dynamic nodes give the loop deck an operating point at ff_cold, tt and ss_hot and pass the loop bench at all three, but the set tried stops the divider at ss_hot. A set that holds the stopped chain without loading m, fo and q is still to be found, for example keepers driven from the existing mb and fo copies instead of from m and q, or a reset that holds q and m low while the oscillator starts. The divider bench was not run at tt or ff_cold in this round.
-
-Later the loop deck got the operating point at every corner from an initial charge on the seven TSPC nodes (both cells with q and m low, released at time zero), with no circuit element added, and the rework was committed with it. Its clean-clone run then missed bandwidth_low at ff_cold (0.658 MHz), because the reworked buffer loads the tank of the model's oscillator runs, so the rework was reverted (83af856). Its cells came back in the merge 17f805c, whose loop deck does not carry this charge yet, and were taken out of sign-off again in fab7cdb (open list, divider_bench).
+The `.ic` line is in the loop bench's transistor deck (`benches/loop_transistor.sp`) with the buffer behind source followers (failure note cml2cmos-tank-load). In `make check` on a work tree of main with these cells the loop bench found its operating point at every corner (dynamic gmin stepping at tt and ss_hot, source stepping after gmin stepping failed at ff_cold), locked with 0 count errors at all three, and drew 20.29 mW at tt (18.20 with the first cells). Its model agreement was 32.5, 14.8 and 36.3% at tt, ss_hot and ff_cold, against 32.0, 10.2 and 31.3% with the first cells in the clean-clone run of b4c9733, and stays on the open list.
