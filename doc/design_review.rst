@@ -519,7 +519,7 @@ table.
        gain 2.56 at the slow-cold crossing. Row
        divider_speed_margin_slow_cold of the project's configuration: the
        chain counts right at 1.2 times the top band there (4.017 GHz) in the
-       clean-clone run of @CIREF@ (divider note, section 4).
+       clean-clone run of ad7ecfa (divider note, section 4).
    * - DR-37
      - major
      - At ss_hot the first cell's m arrives 171 ps late through a loaded
@@ -530,7 +530,7 @@ table.
      - TSPC first and second cells, the first cell's modulus flop taking m
        from its own stage. Rows divider_speed_margin and
        divider_speed_margin_slow_cold: 20% at ss_hot (3.788 GHz) and at the
-       slow-cold crossing (4.017 GHz) in the clean-clone run of @CIREF@,
+       slow-cold crossing (4.017 GHz) in the clean-clone run of ad7ecfa,
        and divider_moduli at 50 steps a cycle with the real loads on
        ``mod0``, 0 count errors at every corner (divider note, section 5).
    * - DR-38
@@ -595,12 +595,13 @@ table.
      - Open. ``make check`` prints its CPU time, every bench prints its
        own, records left ``make check``, the vco bench runs only the band
        ends, a model-bench sample measures only what mismatch moves, and
-       each planted fault is judged on a one-corner row. The clean-clone
-       figure stands in the README: 132.8 CPU-minutes on a clean clone of
-       b4c9733, with one simulation a bench, and 213.5 for 4ef1705 in a
-       slower hour of the same machine. The loop bench, 45.7 against its 40
-       in the first run, and the budget as a whole are on the open list
-       (check_cpu_time).
+       each planted fault is judged on a one-corner row. With the first
+       divider cells a clean clone of b4c9733 took 132.8 CPU-minutes. With
+       the divider rework of DR-36 and DR-37 in sign-off a clean clone of
+       ad7ecfa took 187.2, because the divider bench at 50 steps a period
+       with the loads that this review asks for needs about 42 CPU-minutes
+       for its circuit time alone against its line of 25 (divider runtime
+       note). The budget stays on the open list (check_cpu_time).
    * - DR-43
      - minor
      - Several records are false for the tree: the figures of DR-04, DR-08,

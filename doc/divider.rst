@@ -200,7 +200,7 @@ all five and the extension switching both ways are counted at the margin.
 ``margin_pct`` is 20 when the chain's count and each of cells 1 to 4 on its
 own clock are right there, and -100 otherwise, so it is a checked lower
 bound and not the highest frequency. The figures are given in the following
-table (the clean-clone run of ``make check`` on commit ``@CIREF@``,
+table (the clean-clone run of ``make check`` on commit ``ad7ecfa``,
 schematic).
 
 .. list-table::
@@ -217,13 +217,13 @@ schematic).
      - 0.487, 0.487
      - 3.788
      - 20
-     - @SPEED_SH@
+     - 3.7
    * - ss, -40 C, 1.71 V
      - 3.347
      - 0.584, 0.533
      - 4.017
      - 20
-     - @SPEED_SC@
+     - 3.1
 
 Both rows hold. The highest frequency at which the chain counts right was
 not measured with these cells. It is the speed sweep of ``make
@@ -389,7 +389,7 @@ figures.
 
 The moduli bench's counts and cost at each corner are given in the
 following table (the clean-clone run of ``make check`` on commit
-``@CIREF@``, schematic). The CPU time is the bench's ``cpu_s``.
+``ad7ecfa``, schematic). The CPU time is the bench's ``cpu_s``.
 
 .. list-table::
    :header-rows: 1
@@ -400,27 +400,27 @@ following table (the clean-clone run of ``make check`` on commit
      - buffer_mw, divider_mw
      - CPU (min)
    * - tt
-     - 0 of @CYC@
+     - 0 of 62
      - 0
      - 5.57, 0.79
-     - @DIV_TT@
+     - 19.4
    * - ss_hot
-     - 0 of @CYC@
+     - 0 of 62
      - 0
      - 4.56, 0.73
-     - @DIV_SH@
+     - 18.7
    * - ff_cold
-     - 0 of @CYC@
+     - 0 of 62
      - 0
      - 6.83, 0.86
-     - @DIV_FC@
+     - 20.0
 
 The tank's amplitude a side and common mode were 0.558 and 0.514 V at tt
 (top band 3.189 GHz), 0.487 and 0.487 V at ss_hot (3.157 GHz) and 0.620 and
 0.540 V at ff_cold (3.150 GHz).
 
-Over the three corners the bench took @DIV_ALL@ CPU minutes against the 25
-that the budget gives it, and the speed check @SPEED_ALL@ for its two rows.
+Over the three corners the bench took 58.1 CPU minutes against the 25
+that the budget gives it, and the speed check 6.8 for its two rows.
 The bench cannot fit its line at 50 steps a period with the loads that it
 must carry: every modulus once and the modulator's 12 judged cycles are
 about 707 ns of circuit time a corner, and with 727 transistors a step
@@ -440,10 +440,10 @@ bypassed the extension never returns and every modulus from 32 to 63 counts
 as one from 16 to 31. It is judged on row divider_speed_margin_slow_cold,
 whose check counts 63, 32 and 47, so its rerun is one speed check at one
 corner in place of the moduli bench at three. In the clean-clone run of
-commit ``@CIREF@`` sign-off applied it to a copy of the tree and ran that
+commit ``ad7ecfa`` sign-off applied it to a copy of the tree and ran that
 row's bench: the chain's count was wrong at 1.2 times the top band while
 cells 1 to 4 counted right on their own clocks, ``margin_pct`` was -100 and
-the row was missed, in @FAULT_EXT@ CPU minutes. The moduli bench was not
+the row was missed, in 2.2 CPU minutes. The moduli bench was not
 run on the patched copy.
 
 5.6 Operating point of the loop deck

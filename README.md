@@ -30,12 +30,11 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
 built on it. All of them come from one run of `.ci/run` (`make check`) on a
-clean clone of commit b4c9733 with an empty HOME and the distribution's own
+clean clone of commit ad7ecfa with an empty HOME and the distribution's own
 python3 (3.13.5) first on PATH, whose last step is the whole sign-off run,
 `signoff run signoff/olovar.toml`. It exited 0 and ended `SIGNOFF OPEN`
-with every failure on the open list. A second clean-clone run, of 4ef1705
-with the default python3 (3.11.7) and an empty HOME, gave every row and
-fault the same figure. Later commits change only the docs and the open list. Rows that stand in signoff/pending are marked open.
+with every failure on the open list. Later commits change only the docs and
+the open list. Rows that stand in signoff/pending are marked open.
 
 The results of every row at each corner are given in the following table.
 
@@ -43,36 +42,42 @@ The results of every row at each corner are given in the following table.
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 2.92 | 2.809 | 2.747 | 2.818 | vco, schematic |
 | range_high (GHz) | at least 3.06 | 3.190 | 3.162 | 3.148 | vco, schematic |
-| band_overlap (%) | at least 25 | 136.1 | 108.1 | 118.7 | vco, schematic |
-| bandwidth_low (MHz) | at least 0.7 | 0.779 | 0.722 | 0.718 | model |
-| bandwidth_high (MHz) | at most 1.4 | 0.980 | 1.034 | 1.012 | model |
-| peaking (dB) | at most 2 | 1.26 | 1.17 | 1.56 | model |
-| jitter (ps) | at most 2 | 1.20 | 1.31 | 1.40 | model, estimate |
-| ref_spur (dBc) | at most -45 | -59.1 | -63.2 | -56.0 | pump, schematic |
+| band_overlap (%) | at least 25 | 136.0 | 108.1 | 118.7 | vco, schematic |
+| bandwidth_low (MHz) | at least 0.7 | 0.779 | 0.721 | 0.716 | model |
+| bandwidth_high (MHz) | at most 1.4 | 0.981 | 1.033 | 1.013 | model |
+| peaking (dB) | at most 2 | 1.26 | 1.17 | 1.57 | model |
+| jitter (ps) | at most 2 | 1.20 | 1.31 | 1.22 | model, estimate |
+| ref_spur (dBc) | at most -45 | -59.2 | -63.2 | -56.1 | pump, schematic |
 | ref_spur_mismatch (dBc) | at most -45 | worst -58.7 of 5 |  |  | pump, schematic |
-| frac_spur (dBc) | at most -38 | -41.1 | -39.9 | -38.8 | model, pump mismatch from its bench |
+| frac_spur (dBc) | at most -38 | -41.1 | -39.9 | -38.7 | model, pump mismatch from its bench |
 | frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 |  |  | model, 5 samples |
-| relock (us) | at most 5 | 4.10 | 4.73 | 3.43 | model, from the loop's close (open list, relock_from_exit) |
-| power (mW) | at most 50 at tt | 18.2 |  |  | loop, transistor run |
+| relock (us) | at most 5 | 4.10 | 4.73 | 3.61 | model, from the loop's close (open list, relock_from_exit) |
+| power (mW) | at most 50 at tt | 20.4 |  |  | loop, transistor run |
 | lock_typical | 1 | 1 |  |  | loop, settling and transistor runs |
 | lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
-| model_agreement (%) | at most 20 | 32.0 (open) | 10.2 | 31.3 (open) | loop, model against both runs |
-| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos |
+| model_agreement (%) | at most 20 | 31.8 (open) | 14.8 | 34.7 (open) | loop, model against both runs |
+| divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos, 50 steps a period |
+| divider_speed_margin (%, own row) | at least 20 |  | 20 |  | divider_speed, counts right at 3.788 GHz |
+| divider_speed_margin_slow_cold (%, own row) | at least 20 |  | 20 at -40 C |  | divider_speed, counts right at 4.017 GHz |
 | logic_bench | 0 | 0 of 36 cases |  |  | logic, Icarus around the plant |
 | logic_reset | 0 | 0 |  |  | reset, Icarus |
-| restore_error (mV, own row) | at most 15 | worst 10.5 of 5 samples (4.2 nominal) | 8.3 | 1.9 | pump, schematic |
+| restore_error (mV, own row) | at most 15 | worst 10.5 of 5 samples |  |  | pump, schematic |
 | restore_error_slow_cold (mV, own row) | at most 15 |  | 1.9 at -40 C |  | pump, schematic |
 | standby_pulse, flow rows |  | open |  |  | gate bench and flow not built |
 | phase_noise_stretch (dBc/Hz) | stretch, -114 | -116.7 | -116.7 | -117.0 | model, estimate |
-| jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.40 | model, estimate |
+| jitter_stretch (ps) | stretch, 1.5 | 1.20 | 1.31 | 1.22 | model, estimate |
 
-The loop locks at every corner, drawing 18.2 mW at tt, and the phase-domain
-oscillator lies -412, +208 and -583 ppm from the whole deck's free run at
-tt, ss_hot and ff_cold. The slow-cold restore row reads 1.9 mV with a
-reference spur of -60.6 dBc there.
+The loop locks at every corner with no count error, drawing 20.4 mW at tt.
+The divider is the reworked chain: TSPC first and second cells whose first
+modulus flop takes m from its own stage, and a CML-to-CMOS buffer whose
+low-threshold inverters sit behind source followers, so the tank's load is
+unchanged (Olovar divider chain, sections 3 and 4). It clocks at the
+slow-cold crossing (ss, -40 C, 1.71 V), where the first buffer gave no
+clock, and counts right at 1.2 times the top band there and at ss_hot. Its
+buffer draws about 2 mW more than the first one.
 
-The margins that are thinnest are bandwidth_low at ff_cold (2.5%) and
-frac_spur at ff_cold (0.8 dB). The third design review showed that the model
+The margins that are thinnest are bandwidth_low at ff_cold (2.3%) and
+frac_spur at ff_cold (0.7 dB). The third design review showed that the model
 flatters bandwidth, peaking and relock, because it takes the oscillator's
 gain as a constant, the pump's static currents and relock from the loop's
 close (design review, DR-26 to DR-30), so these rows stand as measured today
@@ -82,59 +87,52 @@ relock_from_exit). model_agreement misses at tt and ff_cold (open list).
 Three planted faults are caught in the same run, each on a patched copy of
 the tree and each judged on a row at one corner, so that its rerun is one
 bench: the range-extension gate fed from the wrong cell fails
-divider_moduli_tt, a band search that keeps the bracketing band with the
-larger error fails logic_search (two cold starts of the logic bench), and
-the pump's output mirror at half width fails bandwidth_low_tt. The run printed each catch: the extension fault gave 71 count errors at
-tt, the band-search fault failed both cold starts of logic_search, and the
-pump-mirror fault gave a least bandwidth of 0.422 MHz at tt.
+divider_speed_margin_slow_cold (the chain's count wrong at 4.017 GHz,
+margin -100%), a band search that keeps the bracketing band with the larger
+error fails logic_search (both cold starts), and the pump's output mirror
+at half width fails bandwidth_low_tt (0.422 MHz).
 
 The corners' crossings (slow and cold, fast and hot at low supply, and the
 passives against the transistors) were run once outside CI for the bias,
-oscillator, pump and divider benches (corner crossings note). The reworked
-DAC holds the restore error at 1.9 mV at the slow-cold crossing, now the row
-restore_error_slow_cold. With the first cells the divider gives no count at
-the slow-cold crossing, because cml2cmos gives no clock there, and its chain
-has 7% speed margin at ss_hot. The rework of merge 17f805c (low-threshold
-inverters behind source followers in cml2cmos with the tank's load
-unchanged, TSPC cells with m from the first cell's own stage) clocks there
-and counts right at 1.2 times the top band at ss_hot and at the slow-cold
-crossing, but its moduli bench takes 45 to 55 CPU-minutes a corner, so it
-was taken out of sign-off again (open list, divider_bench).
+oscillator, pump and divider benches (corner crossings note), the divider
+again with the reworked cells, which count every modulus right at all four.
+The reworked DAC holds the restore error at 1.9 mV at the slow-cold
+crossing, the row restore_error_slow_cold.
 
 Three plots are committed: doc/plots/tuning_tt.png (the tuning curves of the
 whole oscillator sweep, make vco-table at tt), doc/plots/lock_tt.png (the
 loop bench's settling run) and doc/plots/noise_tt.png (the model's output
 phase noise by source). `make plots` draws them again from fresh runs at tt.
 
-That run of `make check` took 32.0 minutes on 8 cores and 132.8 CPU-minutes
-(131.1 user, 1.7 system), within the 150 CPU-minutes of architecture
-section 9, against 504.3 CPU-minutes and 91.6 minutes for the run of
-261e0b4. Each bench now keeps one simulation going, so signoff's 8 workers
-never run more simulations than there are cores (failure note
+That run of `make check` took 33.0 minutes on 8 cores and 187.2 CPU-minutes
+(185.3 user, 1.9 system), over the 150 CPU-minutes of architecture section
+9. Each bench keeps one simulation going, so signoff's 8 workers never run
+more simulations than there are cores (failure note
 check-cpu-oversubscribed). The CPU time of each bench, from the cpu_s that
-each run printed (the divider's from its single ngspice thread's wall_s), is
-given in the following table in CPU-minutes for all of its runs, against its
-line of the budget table.
+each run printed, is given in the following table in CPU-minutes for all of
+its runs, against its line of the budget table.
 
 | Bench | Runs | CPU-minutes | Budget |
 |---|---|---|---|
 | vco | 3 corners | 5.3 | 12 |
-| pump | 3 corners, 5 samples, slow-cold row | 16.4 | 20 |
-| model | 3 corners, 5 samples | 30.0 | 30 |
-| loop | 3 corners | 45.7 | 40 |
-| divider | 3 corners | 18.7 | 25 |
-| logic, logic_search, reset | 1 each | 3.4 | 8 |
-| planted faults | 3, one corner each | 12.5 | 15 |
+| pump | 3 corners, 5 samples, slow-cold row | 21.9 | 20 |
+| model | 3 corners, 5 samples | 35.1 | 30 |
+| loop | 3 corners | 49.7 | 40 |
+| divider, divider_speed | 3 corners, speed rows at ss_hot and the slow-cold crossing | 64.9 | 25 |
+| logic, logic_search, reset | 1 each | 2.3 | 8 |
+| planted faults | 3, one corner each | 7.2 | 15 |
 
-The loop bench stands 5.7 CPU-minutes over its line, on the open list
-(check_cpu_time). The figure is not steady on this shared machine. The
-second run, of 4ef1705 with the same benches, took 213.5 CPU-minutes and
-50.8 minutes (loop 74.0, model 50.2, pump 27.4, vco 7.6, divider 30.4),
-and the same 7 ns oscillator point took 5.2 CPU-seconds at 15:00 UTC
-and 7.7 at 18:50 on the same machine at a load of two. So the budget is
-met only where the machine runs as fast as in the first run, and
-check_cpu_time stays open. Its transistor runs (300 to 406 CPU-seconds a corner) and
-settling runs (187 to 417) are most of it.
+The divider bench cannot fit its line at 50 steps a period with the loads
+on its outputs: every modulus from 16 to 63 once and the modulator's judged
+cycles are about 707 ns of circuit time a corner, about 42 CPU-minutes for
+the three corners before any start-up (failure note divider-bench-runtime).
+With the first divider cells the same benches took 132.8 CPU-minutes in a
+clean-clone run of b4c9733. The figure also moves with the load that other
+work puts on this shared machine: the benches of b4c9733 took 213.5
+CPU-minutes in a later run of 4ef1705, and the pump and model benches took
+19.0 and 31.9 CPU-minutes in a make check an hour earlier on a work tree
+whose pump and model benches were the same as in this run.
+The budget stands open (check_cpu_time).
 
 ## 3. Use
 

@@ -36,7 +36,7 @@ The moduli runs need about 940 ns of circuit time a corner (every modulus once i
 
 ## Floor of the sign-off bench (open)
 
-The 44.7 to 55.0 CPU minutes above were measured while the machine was shared with about eight other simulations. The same bench on the same host with only the project's own runs took 18.8, 17.4 and 19.0 CPU minutes at tt, ss_hot and ff_cold (`make check` on a work tree of main with the rework, 180.8 CPU minutes in all), and the speed check 3.1 minutes a corner against 7.1 and 7.6 before. Over its whole runs the bench at tt took 1119 CPU seconds for 939 ns of circuit time, about 1.2 a nanosecond. A 12 ns piece of `moduli0` at tt, run by hand beside the bench with `rusage all`, gave the split: 727 MOSFETs and 4085 equations, 1937 time points of 6.2 ps (the step bound), 3.87 Newton iterations a point and 2.3 ms of device evaluation an iteration.
+The 44.7 to 55.0 CPU minutes above were measured while the machine was shared with about eight other simulations. The same bench on the same host with only the project's own runs took 18.8, 17.4 and 19.0 CPU minutes at tt, ss_hot and ff_cold (`make check` on a work tree of main with the rework, 180.8 CPU minutes in all), and 19.4, 18.7 and 20.0 with the sweep as one run in the clean-clone run of ad7ecfa, and the speed check 3.1 to 3.7 minutes a corner against 7.1 and 7.6 before. Over its whole runs the bench at tt took 1119 CPU seconds for 939 ns of circuit time, about 1.2 a nanosecond. A 12 ns piece of `moduli0` at tt, run by hand beside the bench with `rusage all`, gave the split: 727 MOSFETs and 4085 equations, 1937 time points of 6.2 ps (the step bound), 3.87 Newton iterations a point and 2.3 ms of device evaluation an iteration.
 
 The chain and buffer hold 386 of the 727 MOSFETs. The loads that the design review asks for hold the rest: the six register flops and their buffers (204), the clock gate (57), the detector's flop (28), the two clock buffers (20) and the bias block (26). Looser tolerances cut the iterations by at most 16% (vntol 1e-4, abstol 1e-9 and reltol 1e-2 together, 7498 to 6288) and move the edges, so they were not taken.
 
