@@ -58,4 +58,4 @@ The model agreement at tt was later traced to the model's moduli, which were a c
 
 ## State
 
-The `.ic` line is in the loop bench's transistor deck (`benches/loop_transistor.sp`) with the buffer behind source followers (failure note cml2cmos-tank-load). In `make check` on a work tree of main with these cells the loop bench found its operating point at every corner (dynamic gmin stepping at tt and ss_hot, source stepping after gmin stepping failed at ff_cold), locked with 0 count errors at all three, and drew 20.29 mW at tt (18.20 with the first cells). Its model agreement was 32.5, 14.8 and 36.3% at tt, ss_hot and ff_cold, against 32.0, 10.2 and 31.3% with the first cells in the clean-clone run of b4c9733, and stays on the open list.
+The `.ic` line is in the loop bench's transistor deck (`benches/loop_transistor.sp`) with the buffer behind source followers (failure note cml2cmos-tank-load). In the clean-clone run of `make check` on ad7ecfa the loop bench found its operating point at every corner (dynamic gmin stepping at tt and ss_hot, source stepping after gmin stepping failed at ff_cold), locked with 0 count errors at all three, and drew 20.43 mW at tt (18.20 with the first cells). Its model agreement was 31.8, 14.8 and 34.7% at tt, ss_hot and ff_cold, against 32.0, 10.2 and 31.3% with the first cells in the clean-clone run of b4c9733, and stays on the open list.
