@@ -14,7 +14,7 @@ NGSPICE  ?= ngspice
 
 COSIM    := build/cosim
 
-.PHONY: all cosim cosim-example rtl-test lock check test records signoff plots divider-full vco-table clean crossings
+.PHONY: all cosim cosim-example rtl-test lock check test records signoff plots divider-full vco-table group-table clean crossings
 
 all: cosim
 
@@ -147,6 +147,21 @@ vco-table:
 	    $(foreach corner,$(VCO_CORNERS),$(corner)=$(VCO_TABLE)/$(corner)/spec/vco_full/$(corner)/figures.txt) \
 	    > $(VCO_TABLE)/table.txt || { rm -f $(VCO_TABLE)/table.txt; exit 1; }
 	cat $(VCO_TABLE)/table.txt
+
+# The logic bench's oscillator (tests/cases/logic_group_curves.toml): every
+# band and group at the calibration's DAC voltages and a grid from 0.4 to
+# 1.3 V, at each corner, about 25 CPU-minutes a corner. A recorded sweep,
+# not part of make check; the table is committed with this target as its
+# generator.
+GROUP_TABLE := build/group-table
+GROUP_CASES := tests/cases/logic_group_curves.toml
+group-table:
+	for corner in $(CORNERS); do \
+	    OLOVAR_JOBS=$${OLOVAR_JOBS:-2} signoff sim signoff/olovar.toml vco_groups --corner $$corner -j 1 \
+	        --out $(GROUP_TABLE)/$$corner || exit 1; \
+	done
+	$(PYTHON) tb/group_table.py $(GROUP_CASES) \
+	    $(foreach corner,$(CORNERS),$(corner)=$(GROUP_TABLE)/$(corner)/spec/vco_groups/$(corner)/figures.txt)
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# vco_bench.py                   oscillator band ends and the full sweep
+# vco_bench.py                   oscillator band ends, full sweep, group table
 # ==============================================================================
 
 import os
@@ -125,6 +125,12 @@ def lock_jobs(folder, vdd):
             for v in vco_post.LOCK_POINTS]
 
 
+def group_jobs(vdd):
+    """Every band and group at the group-table points of this supply."""
+    return [transient(b, g, v, vdd) for b in vco_post.RANGE_BANDS for g in vco_post.GROUPS
+            for v in vco_post.group_points(vdd)]
+
+
 def run_workers(corner, stage, jobs):
     """Run the jobs (lists of steps) split evenly over the workers."""
     chunks = [jobs[k::WORKERS] for k in range(WORKERS)]
@@ -157,8 +163,8 @@ def zero_swing(folders):
 
 def main(argv):
     started = time.time()
-    if argv not in ([], ["full"]):
-        raise ValueError("usage: vco_bench.py [full]")
+    if argv not in ([], ["full"], ["groups"]):
+        raise ValueError("usage: vco_bench.py [full | groups]")
     corner = Corner()
     folder = corner.folder / "points"
     folder.mkdir(parents=True, exist_ok=True)
@@ -169,6 +175,9 @@ def main(argv):
         jobs = lock_jobs(folder, corner.vdd)
         gather(run_workers(corner, "lock", jobs) if jobs else [], folder)
         figures = vco_post.figures(folder, corner.vdd, zero_swing(first))
+    elif argv == ["groups"]:
+        gather(run_workers(corner, "groups", group_jobs(corner.vdd)), folder)
+        figures = vco_post.group_figures(folder, corner.vdd, float(os.environ["SIGNOFF_TEMP"]))
     else:
         first = run_workers(corner, "ends", range_jobs(corner.vdd))
         gather(first, folder)

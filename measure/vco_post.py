@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from measure import band_overlap_pct, frequency, load_wrdata  # noqa: E402
+from model.calibration import CODE_GAIN, CODE_PRESET, dac_voltage  # noqa: E402
 
 RANGE_BANDS = range(16)
 GAIN_BANDS = (3, 6, 9)
@@ -24,6 +25,11 @@ LOCK_LOW, LOCK_HIGH = 2.92e9, 3.06e9
 PUSH_POINT = (8, 0, 0.85)
 PUSH_STEP = 0.05
 SETTLED = 0.002
+
+# Group table: a fixed grid and the calibration's three DAC voltages, which
+# follow vdd; a grid point within GROUP_CLEARANCE of one of those is dropped.
+GROUP_GRID = (0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3)
+GROUP_CLEARANCE = 0.025
 
 
 # ------------------------------------------------------------------------------
@@ -253,6 +259,32 @@ def figures(folder, vdd, zero_swing):
     figures["startup_gain_b15"] = small["startup_gain_b15"]
     figures["vctrl_load_g0_pf"] = vctrl_load(folder, "vctrl_g0.txt") * 1e12
     figures["vctrl_load_g3_pf"] = vctrl_load(folder, "vctrl_g3.txt") * 1e12
+    return checked(figures)
+
+
+# ------------------------------------------------------------------------------
+# Group table
+# ------------------------------------------------------------------------------
+
+def group_points(vdd):
+    """vctrl points of the group table at this supply, in volts to the mV."""
+    dac = {round(dac_voltage(code, vdd), 3) for code in (CODE_PRESET, *CODE_GAIN)}
+    grid = {v for v in GROUP_GRID if all(abs(v - d) >= GROUP_CLEARANCE for d in dac)}
+    return sorted(grid | dac)
+
+
+def group_name(band, group, vctrl):
+    return f"f_b{band:02d}_g{group}_m{int(round(vctrl * 1000)):04d}_ghz"
+
+
+def group_figures(folder, vdd, temp):
+    """Every band and group at the group-table points, with the supply and
+    temperature of the run."""
+    figures = {"vdd_v": vdd, "temp_c": temp}
+    for band in RANGE_BANDS:
+        for group in GROUPS:
+            for v in group_points(vdd):
+                figures[group_name(band, group, v)] = point(folder, band, group, v)["f"] / 1e9
     return checked(figures)
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tb.logic.report import load_results, summarise  # noqa: E402
+from tb.logic.report import load_results, summarise, uncalibrated  # noqa: E402
 
 
 def cpu_seconds():
@@ -71,6 +71,9 @@ def main():
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"listed_misses = {misses}")
     print(f"failures = {failures}")
+    cold = [name for name in expected if name.startswith("cold_")]
+    if cold:
+        print(f"cold_uncalibrated = {uncalibrated(load_results(results_path), cold)}")
     print(f"cases = {cases}")
 
 

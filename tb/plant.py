@@ -14,16 +14,10 @@ F_REF = 100e6
 T_REF = 1.0 / F_REF
 
 VCTRL_LOW, VCTRL_HIGH = 0.4, 1.3
-GAIN_BANDS = (3, 6, 9)
 BANDS, GROUPS = 16, 4
 
-# Breakpoints of the tuning curve. The bench gives every band at 0.4 and
-# 1.3 V and the gain bands' slopes over 0.5 to 0.9 and 0.9 to 1.3 V.
-BREAKPOINTS = np.array([0.4, 0.5, 0.9, 1.3])
-
-# Groups are taken to tune about this vctrl: a unit off vctrl sits at the
-# fixed bias where its capacitance equals that of a unit at 0.9 V.
-GROUP_PIVOT = 0.9
+# Grid of the synthetic tables
+SYNTHETIC_VOLTS = (0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3)
 
 
 # ------------------------------------------------------------------------------
@@ -31,71 +25,50 @@ GROUP_PIVOT = 0.9
 # ------------------------------------------------------------------------------
 
 class BandTable:
-    """Frequency of every band and group against vctrl, piecewise linear."""
+    """Frequency of every band and group against vctrl, piecewise linear
+    between the measured points and held flat past the table's ends."""
 
-    def __init__(self, points):
+    def __init__(self, points, volts):
         points = np.asarray(points, dtype=float)
-        if points.shape != (BANDS, GROUPS, BREAKPOINTS.size):
+        volts = np.asarray(volts, dtype=float)
+        if volts.ndim != 1 or volts.size < 2 or np.any(np.diff(volts) <= 0):
+            raise ValueError("table voltages must rise from point to point")
+        if volts[0] > VCTRL_LOW or volts[-1] < VCTRL_HIGH:
+            raise ValueError(f"table spans {volts[0]} to {volts[-1]} V, "
+                             f"not {VCTRL_LOW} to {VCTRL_HIGH} V")
+        if points.shape != (BANDS, GROUPS, volts.size):
             raise ValueError(f"band table has shape {points.shape}, "
-                             f"{(BANDS, GROUPS, BREAKPOINTS.size)} needed")
+                             f"{(BANDS, GROUPS, volts.size)} needed")
         if not np.all(np.isfinite(points)) or np.any(points <= 0):
             raise ValueError("band table holds a frequency that is not a positive number")
+        if np.any(np.diff(points, axis=2) <= 0):
+            band, group, _ = np.argwhere(np.diff(points, axis=2) <= 0)[0]
+            raise ValueError(f"band {band} group {group} does not rise with vctrl")
         self.points = points
+        self.volts = volts
         self._curves = points.tolist()
-        self._breaks = BREAKPOINTS.tolist()
+        self._breaks = volts.tolist()
 
     @classmethod
-    def from_figures(cls, f_low, f_high, gains):
-        """From the oscillator bench's figures (Hz, Hz, {band: {group: (k1, k2)}} in Hz/V)."""
-        f_low = np.asarray(f_low, dtype=float)
-        f_high = np.asarray(f_high, dtype=float)
-        if f_low.shape != (BANDS,) or f_high.shape != (BANDS,):
-            raise ValueError(f"{BANDS} bands needed at 0.4 and 1.3 V")
-        if np.any(f_high <= f_low):
-            raise ValueError("a band runs slower at 1.3 V than at 0.4 V")
-        for band in GAIN_BANDS:
-            if band not in gains or any(g not in gains[band] for g in range(GROUPS)):
-                raise ValueError(f"gains of band {band} are missing")
-
-        points = np.empty((BANDS, GROUPS, BREAKPOINTS.size))
-        for band in range(BANDS):
-            source = min(GAIN_BANDS, key=lambda b: (abs(b - band), b))
-            shape = cls._shape(f_low[source], f_high[source], gains[source][0])
-            span = f_high[band] - f_low[band]
-            base = f_low[band] + shape * span
-            base_pivot = np.interp(GROUP_PIVOT, BREAKPOINTS, base)
-            for group in range(GROUPS):
-                k1 = gains[source][group][0] / gains[source][0][0]
-                k2 = gains[source][group][1] / gains[source][0][1]
-                ratio = np.array([k1, k1, k1, k2])
-                points[band, group] = base_pivot + (base - base_pivot) * ratio
-        return cls(points)
-
-    @staticmethod
-    def _shape(f_low, f_high, gain0):
-        # tuning curve from 0.4 to 1.3 V, normalised to 0 and 1
-        f09 = f_high - 0.4 * gain0[1]
-        f05 = f09 - 0.4 * gain0[0]
-        curve = np.array([f_low, f05, f09, f_high])
-        return (curve - f_low) / (f_high - f_low)
-
-    @classmethod
-    def linear(cls, f_top, step, gain0, group_step, pivot):
+    def linear(cls, f_top, step, gain0, group_step, pivot, group_offset=0.0):
         """Synthetic table: band b at f_top - b * step at the pivot, gain g
-        times (1 + group_step * g) per group, every group tuning about pivot."""
-        points = np.empty((BANDS, GROUPS, BREAKPOINTS.size))
+        times (1 + group_step * g) per group, group g group_offset * g hertz
+        below group 0 at the pivot."""
+        volts = np.array(SYNTHETIC_VOLTS)
+        points = np.empty((BANDS, GROUPS, volts.size))
         for band in range(BANDS):
             for group in range(GROUPS):
                 gain = gain0 * (1 + group_step * group)
-                points[band, group] = f_top - band * step + gain * (BREAKPOINTS - pivot)
-        return cls(points)
+                points[band, group] = (f_top - band * step - group_offset * group
+                                       + gain * (volts - pivot))
+        return cls(points, volts)
 
     def shifted(self, offsets):
         """Copy with each band moved by offsets[band] hertz."""
         offsets = np.asarray(offsets, dtype=float)
         if offsets.shape != (BANDS,):
             raise ValueError(f"{BANDS} band offsets needed")
-        return BandTable(self.points + offsets[:, None, None])
+        return BandTable(self.points + offsets[:, None, None], self.volts)
 
     def frequency(self, band, group, vctrl):
         if not (0 <= band < BANDS and 0 <= group < GROUPS):
@@ -118,32 +91,33 @@ class BandTable:
 
     def lock_point(self, band, group, target):
         """vctrl at which the band runs at target, or None outside 0.4 to 1.3 V."""
-        curve = self.points[band, group]
-        if not curve[0] <= target <= curve[-1]:
+        low = self.frequency(band, group, VCTRL_LOW)
+        high = self.frequency(band, group, VCTRL_HIGH)
+        if not low <= target <= high:
             return None
-        return float(np.interp(target, curve, BREAKPOINTS))
+        return float(np.interp(target, self.points[band, group], self.volts))
 
 
 def load_band_tables(path):
-    """{corner: (BandTable, vdd)} from the oscillator bench's typed figures."""
+    """{corner: (BandTable, vdd)} from the oscillator's group table, every
+    band and group at the table's vctrl points (make group-table)."""
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     tables = {}
     for corner, entry in data.items():
         try:
-            gains = {}
-            for key, groups in entry["gain_mhz_per_v"].items():
-                band = int(key.lstrip("b"))
-                gains[band] = {int(g.lstrip("g")): tuple(1e6 * float(k) for k in pair)
-                               for g, pair in groups.items()}
-            table = BandTable.from_figures(
-                [1e9 * float(f) for f in entry["f_low_ghz"]],
-                [1e9 * float(f) for f in entry["f_high_ghz"]],
-                gains)
-            vdd = float(entry["vdd"])
-            if not entry["run"]:
+            if not isinstance(entry.get("run"), str) or not entry["run"]:
                 raise ValueError("the run that printed the figures is not named")
-        except (KeyError, TypeError, ValueError) as error:
+            volts = [float(v) for v in entry["vctrl_v"]]
+            curves = entry["f_ghz"]
+            names = [f"b{band:02d}" for band in range(BANDS)]
+            if sorted(curves) != names:
+                raise ValueError(f"bands {sorted(curves)} given, b00 to b{BANDS - 1} needed")
+            points = [[[1e9 * float(f) for f in curve] for curve in curves[name]]
+                      for name in names]
+            table = BandTable(points, volts)
+            vdd = float(entry["vdd"])
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise ValueError(f"{path}: corner {corner}: {error}") from error
         tables[corner] = (table, vdd)
     if not tables:

@@ -12,7 +12,7 @@ from tb.plant import (T_REF, BandTable, LoopParameters, Plant, dac_voltage, grou
                          load_band_tables)
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLES = ROOT / "tests" / "cases" / "logic_band_tables.toml"
+TABLES = ROOT / "tests" / "cases" / "logic_group_curves.toml"
 
 
 @pytest.fixture(scope="module")
@@ -47,16 +47,17 @@ def test_group_thermometer():
 def test_table_holds_the_bench_figures(tt):
     table, vdd = tt
     assert vdd == 1.8
-    assert table.frequency(6, 0, 0.4) == pytest.approx(3.01956e9, rel=1e-6, abs=0)
-    assert table.frequency(6, 0, 1.3) == pytest.approx(3.07978e9, rel=1e-6, abs=0)
-    assert table.frequency(6, 0, 0.9) == pytest.approx(3.07978e9 - 0.4 * 67.712e6, rel=1e-6, abs=0)
-    # groups tune about 0.9 V with their own slopes
-    assert table.frequency(6, 2, 0.9) == pytest.approx(table.frequency(6, 0, 0.9), rel=1e-6, abs=0)
-    slope = (table.frequency(6, 1, 1.3) - table.frequency(6, 1, 0.9)) / 0.4
-    assert slope == pytest.approx(80.0e6, rel=1e-6, abs=0)
-    # a band without gain figures keeps its own ends
-    assert table.frequency(12, 0, 0.4) == pytest.approx(2.87296e9, rel=1e-6, abs=0)
-    assert table.frequency(12, 0, 1.3) == pytest.approx(2.92546e9, rel=1e-6, abs=0)
+    # figures of the tt run typed from the table, band 0 and band 6
+    assert table.frequency(0, 0, 0.4) == pytest.approx(3.12755e9, rel=1e-6, abs=0)
+    assert table.frequency(0, 3, 0.841) == pytest.approx(3.13287e9, rel=1e-6, abs=0)
+    assert table.frequency(0, 0, 1.3) == pytest.approx(3.18999e9, rel=1e-6, abs=0)
+    # between two points the curve is a straight line, flat past the ends
+    middle = 0.5 * (table.frequency(0, 1, 0.7) + table.frequency(0, 1, 0.841))
+    assert table.frequency(0, 1, 0.7705) == pytest.approx(middle, rel=1e-9, abs=0)
+    assert table.frequency(0, 1, 1.5) == table.frequency(0, 1, 1.3)
+    # each group keeps its own frequency at the preset, below the last
+    at_preset = [table.frequency(6, g, 0.841) for g in range(4)]
+    assert all(high - low > 5e6 for high, low in zip(at_preset, at_preset[1:]))
 
 
 def test_lock_point_inverts_frequency(tt):
@@ -71,16 +72,25 @@ def test_table_rejects_bad_figures(tmp_path):
     with pytest.raises(OSError):
         load_band_tables(tmp_path / "missing.toml")
     text = TABLES.read_text()
-    broken = tmp_path / "broken.toml"
-    broken.write_text(text.replace("f_low_ghz  = [\n    3.19367,", "f_low_ghz  = [\n", 1))
+    cases = {
+        "short": text.replace("vctrl_v = [0.400, ", "vctrl_v = [", 1),
+        "garbled": text.replace("3.127550", '"x"', 1),
+        "band": text.replace("b15 = [", "b16 = [", 1),
+        "falling": text.replace("3.127550, 3.132140", "3.127550, 3.127550", 1),
+        "unnamed": text.replace('run     = "signoff sim signoff/olovar.toml vco_groups --corner tt"',
+                                'run     = ""', 1),
+    }
+    for name, changed in cases.items():
+        assert changed != text, name
+        broken = tmp_path / f"{name}.toml"
+        broken.write_text(changed)
+        with pytest.raises(ValueError):
+            load_band_tables(broken)
+    volts = np.linspace(0.5, 1.3, 5)
     with pytest.raises(ValueError):
-        load_band_tables(broken)
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text(text.replace("g2 = [ 102.354", "g2 = [ \"x\"", 1))
+        BandTable(np.ones((16, 4, 5)) * (1 + volts), volts)
     with pytest.raises(ValueError):
-        load_band_tables(garbled)
-    with pytest.raises(ValueError):
-        BandTable(np.ones((16, 4, 3)))
+        BandTable(np.ones((16, 4, 3)), np.array([0.4, 0.9, 1.3]))
 
 
 # ------------------------------------------------------------------------------
@@ -143,10 +153,10 @@ def test_loop_locks_on_the_bleed_side(tt, bleed, side):
 def test_loop_follows_the_modulator(tt):
     table, _ = tt
     plant = plant_at(tt, vctrl=0.90)
-    plant.set_controls(True, False, 31, False, False, 6, 1, True)
+    plant.set_controls(True, False, 31, False, False, 3, 1, True)
     moduli = mash.moduli(30, 0x99999A, 5000)
     closed_loop(plant, moduli, 3000)
-    assert plant.v_c1 == pytest.approx(table.lock_point(6, 1, 30.6e8), abs=0.005)
+    assert plant.v_c1 == pytest.approx(table.lock_point(3, 1, 30.6e8), abs=0.005)
 
 
 def test_loop_rails_outside_its_range(tt):
@@ -177,3 +187,46 @@ def test_comparator_and_droop(tt):
     assert plant.compare() == 0                  # C1 0.80 V below 0.814 V
     plant.update_loop(1e-3)
     assert plant.v_c1 == pytest.approx(0.80 - 42.0 * 1e-3, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Table generator
+# ------------------------------------------------------------------------------
+
+def figures_file(tmp_path, vdd, temp, drop=None):
+    from measure import vco_post
+    lines = [f"vdd_v = {vdd}", f"temp_c = {temp}"]
+    for band in range(16):
+        for group in range(4):
+            for v in vco_post.group_points(vdd):
+                name = vco_post.group_name(band, group, v)
+                if name != drop:
+                    lines.append(f"{name} = {3.2 - 0.02 * band - 0.01 * group + 0.07 * v:.6f}")
+    path = tmp_path / f"figures_{vdd}_{temp}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_generator_writes_what_the_plant_reads(tmp_path):
+    from tb import group_table
+    out = tmp_path / "curves.toml"
+    group_table.main([str(out), f"tt={figures_file(tmp_path, 1.8, 27)}",
+                      f"tt@-40={figures_file(tmp_path, 1.8, -40)}"])
+    tables = load_band_tables(out)
+    assert sorted(tables) == ["tt", "tt_m40"]
+    table, vdd = tables["tt_m40"]
+    assert vdd == 1.8
+    assert table.frequency(5, 2, 0.55) == pytest.approx((3.2 - 0.1 - 0.02 + 0.07 * 0.55) * 1e9,
+                                                        rel=1e-9, abs=0)
+    assert 'vco_groups --corner tt --at temp=-40"' in out.read_text()
+
+
+def test_generator_refuses_a_short_or_wrong_run(tmp_path):
+    from tb import group_table
+    out = tmp_path / "curves.toml"
+    with pytest.raises(ValueError, match="lacks f_b03_g1_m0841_ghz"):
+        group_table.main([str(out), f"tt={figures_file(tmp_path, 1.8, 27, 'f_b03_g1_m0841_ghz')}"])
+    with pytest.raises(ValueError, match="not -40 C"):
+        group_table.main([str(out), f"tt@-40={figures_file(tmp_path, 1.8, 27)}"])
+    with pytest.raises(ValueError):
+        group_table.main([str(out), "tt"])

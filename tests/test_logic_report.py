@@ -6,7 +6,7 @@ import json
 
 import pytest
 
-from tb.logic.report import load_results, summarise
+from tb.logic.report import load_results, summarise, uncalibrated
 from tb.reset_test import count_unknown
 
 
@@ -67,6 +67,20 @@ def test_garbled_results_fail(tmp_path):
         load_results(path)
     with pytest.raises(OSError):
         load_results(tmp_path / "missing.json")
+
+
+def test_uncalibrated_counts_cold_starts_without_the_note(tmp_path):
+    results = [
+        {"name": "cold_a", "checks": [[True, "x"]], "notes": {"calibrated": True}},
+        {"name": "cold_b", "checks": [[False, "cal_fail"]], "notes": {"calibrated": False}},
+        {"name": "cold_c", "checks": [[True, "x"]], "notes": {}},
+        {"name": "cold_d", "checks": [[True, "x"]], "notes": {"calibrated": 1}},
+    ]
+    loaded = load_results(write(tmp_path, results))
+    assert uncalibrated(loaded, ["cold_a"]) == 0
+    assert uncalibrated(loaded, ["cold_b", "cold_a"]) == 1
+    # no note, a note that is not true and a case that never ran all count
+    assert uncalibrated(loaded, ["cold_a", "cold_b", "cold_c", "cold_d", "cold_e"]) == 4
 
 
 # ------------------------------------------------------------------------------

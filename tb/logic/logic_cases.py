@@ -20,7 +20,11 @@ from tb.plant import (F_REF, T_REF, BandTable, LoopParameters, Plant,  # noqa: E
 from tb.logic.engine import (CODES, CTRL, HOP, LOCK, RATIO, STATUS,  # noqa: E402
                              Engine, status_bits)
 
-TABLES = ROOT / "tests" / "cases" / "logic_band_tables.toml"
+TABLES = ROOT / "tests" / "cases" / "logic_group_curves.toml"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# Cold starts over the whole ratio range
+COLD_RATIOS = tuple(round(29.2 + 0.1 * k, 1) for k in range(15))
 
 # ------------------------------------------------------------------------------
 # Limits
@@ -132,16 +136,17 @@ def judge_lock(case, word, since):
     target = target_of(word)
     band, group = eng.get("band"), group_of(eng.get("grp"))
     point = case.table.lock_point(band, group, target)
-    case.check(point is not None and LOCK_RANGE[0] <= point <= LOCK_RANGE[1],
-               f"band {band} group {group}: lock point {point} outside 0.5 to 1.3 V")
+    point_ok = case.check(point is not None and LOCK_RANGE[0] <= point <= LOCK_RANGE[1],
+                          f"band {band} group {group}: lock point {point} outside 0.5 to 1.3 V")
 
     # the kept band is the one nearer the target, within two counts
     count_hz = F_REF * word_ratio(word) / 2048
     errors = {b: abs(band_error(case, b, group, target)) for b in range(16)}
     best = min(errors, key=errors.get)
-    case.check(errors[band] <= errors[best] + 2 * count_hz,
-               f"kept band {band} is {errors[band] / 1e6:.1f} MHz off, band {best} "
-               f"{errors[best] / 1e6:.1f} MHz")
+    band_ok = case.check(errors[band] <= errors[best] + 2 * count_hz,
+                         f"kept band {band} is {errors[band] / 1e6:.1f} MHz off, band {best} "
+                         f"{errors[best] / 1e6:.1f} MHz")
+    case.notes["calibrated"] = point_ok and band_ok
 
     # group nearest 80 MHz/V as the logic measures it: counts at DAC codes
     # 20 and 46, which are 0.70 and 1.11 V at 1.8 V and taken as that far apart
@@ -212,13 +217,25 @@ def status(case):
 # ------------------------------------------------------------------------------
 
 def case_cold_start(case, ratio):
+    """Cold start that must lock on the band nearest the target with its lock
+    point inside 0.5 to 1.3 V; notes["calibrated"] records that outcome."""
     word = ratio_word(ratio)
+    case.notes["calibrated"] = False
     point = yield from locked_session(case, word)
     if point is None:
         return
     bits = yield from status(case)
     case.check(bits["codes_valid"] == 1 and bits["cal_fail"] == 0,
                f"status after lock {bits}")
+
+
+def case_recount_walk(case, ratio, band, group):
+    """Cold start whose chosen group moves the target two bands from the
+    search's pair, so the recount must walk to it."""
+    yield from case_cold_start(case, ratio)
+    case.check((case.eng.get("band"), group_of(case.eng.get("grp"))) == (band, group),
+               f"band {case.eng.get('band')} group {group_of(case.eng.get('grp'))} kept, "
+               f"band {band} group {group} expected")
 
 
 def case_cal_fail(case, ratio):
@@ -583,9 +600,25 @@ def case_range_writes(case, ratio):
 # Tables
 # ------------------------------------------------------------------------------
 
+def gap_table(table, target, gap=45e6):
+    """Copy of table with no band or group within gap / 2 of target between
+    0.4 and 1.3 V: the bands above the target at group 0 and the preset are
+    moved up and the rest down."""
+    preset = dac_voltage(PRESET_CODE, 1.8)
+    above = [b for b in range(16) if table.frequency(b, 0, preset) >= target]
+    below = [b for b in range(16) if b not in above]
+    if not above or not below:
+        raise ValueError("the gap's target lies outside the table")
+    lowest = min(table.frequency(b, g, 0.4) for b in above for g in range(4))
+    highest = max(table.frequency(b, g, 1.3) for b in below for g in range(4))
+    up = max(target + gap / 2 - lowest, 0.0)
+    down = min(target - gap / 2 - highest, 0.0)
+    return table.shifted([up if b in above else down for b in range(16)])
+
+
 def synthetic_tables(tt_table):
-    # bands 0 to 7 up and 8 to 15 down by 40 MHz: no band reaches 2.99 to 3.03 GHz
-    gap = tt_table.shifted([40e6 if band < 8 else -40e6 for band in range(16)])
+    # no band reaches 2.9875 to 3.0325 GHz, so a ratio of 30.10 cannot lock
+    gap = gap_table(tt_table, 30.10 * F_REF)
     # every band 300 MHz fast: the target lies below band 15
     fast = tt_table.shifted([300e6] * 16)
     # 72 MHz/V at group 3, band 8 locking 29.60 at 0.565 V
@@ -593,22 +626,31 @@ def synthetic_tables(tt_table):
     f8 = 29.60 * F_REF + 72e6 * (preset - 0.565)
     low_gain = BandTable.linear(f_top=f8 + 8 * 44e6, step=44e6, gain0=72e6 / (1 + 3 * 3 / 16),
                                 group_step=3 / 16, pivot=preset)
-    return gap, fast, low_gain
+    # group 3 chosen and 36 MHz below group 0 at the preset, 1.44 band steps:
+    # 30.10 is kept on band 8 in group 0 and lies on band 6 in group 3
+    walk = BandTable.linear(f_top=3.2e9, step=25e6, gain0=80e6 / (1 + 3 * 3 / 16),
+                            group_step=3 / 16, pivot=preset, group_offset=12e6)
+    return gap, fast, low_gain, walk
 
 
 def case_list():
     tables = load_band_tables(TABLES)
     tt, vdd_tt = tables["tt"]
-    gap, fast, low_gain = synthetic_tables(tt)
+    gap, fast, low_gain, walk = synthetic_tables(tt)
     cases = []
 
     def add(name, table, vdd, builder, loop=None):
         cases.append((name, table, vdd, builder, loop))
 
-    for corner, (table, vdd) in tables.items():
-        for ratio in (29.20, 29.55, 29.90, 30.25, 30.60):
+    missing = [corner for corner in CORNERS if corner not in tables]
+    if missing:
+        raise ValueError(f"{TABLES} lacks {', '.join(missing)}")
+    for corner in CORNERS:
+        table, vdd = tables[corner]
+        for ratio in COLD_RATIOS:
             add(f"cold_{corner}_{ratio:.2f}", table, vdd,
                 lambda c, r=ratio: case_cold_start(c, r))
+    add("recount_walk", walk, 1.8, lambda c: case_recount_walk(c, 30.10, 6, 3))
     add("cal_fail_gap", gap, vdd_tt, lambda c: case_cal_fail(c, 30.10))
     add("cal_fail_range", fast, vdd_tt, lambda c: case_cal_fail(c, 29.60))
     add("steady_error_0.3pct", tt, vdd_tt, lambda c: case_steady_error(c, 29.90, -0.003))

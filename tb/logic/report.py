@@ -55,3 +55,16 @@ def summarise(results, expected):
     if not math.isfinite(failures):
         raise ValueError("failure count is not finite")
     return lines, failures, len(expected), misses
+
+
+def uncalibrated(results, names):
+    """Cases among names whose notes do not hold calibrated = true: no lock,
+    cal_fail, a band off the nearest or a lock point outside its range. A case
+    that never ran or wrote no such note counts."""
+    by_name = {entry["name"]: entry for entry in results}
+    count = 0
+    for name in names:
+        notes = by_name.get(name, {}).get("notes")
+        if not isinstance(notes, dict) or notes.get("calibrated") is not True:
+            count += 1
+    return count
