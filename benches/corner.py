@@ -192,12 +192,17 @@ def calibrate(corner):
 
     # recount in the chosen group: a band code up is a step down in frequency
     here = frequencies(sweep(corner, [(band, group, search)], SEARCH_WINDOW))[(band, group, search)]
+    # and the pair walks a code at a time until it straddles the target
+    recount = {(band, group, search): here}
+
+    def recounted(b):
+        if (b, group, search) not in recount:
+            recount.update(frequencies(sweep(corner, [(b, group, search)], SEARCH_WINDOW)))
+        return recount[(b, group, search)]
+
     start = band if here > F_TARGET else max(band - 1, 0)
-    pair = [b for b in (start, start + 1) if b < BANDS]
-    recount = frequencies(sweep(corner, [(b, group, search) for b in pair if b != band],
-                                SEARCH_WINDOW))
-    recount[(band, group, search)] = here
-    band = nearest(pair, lambda b: recount[(b, group, search)], F_TARGET)
+    pair = straddle([b for b in (start, start + 1) if b < BANDS], recounted, F_TARGET)
+    band = nearest(pair, recounted, F_TARGET)
 
     # A band step is about 1% and the group gains lie 15% apart, so the
     # search and gain points read short windows that the varactor bias still

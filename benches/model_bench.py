@@ -150,11 +150,7 @@ def calibrate_ratio(tuning, ratio):
         measured = measured + 1 if rising else calibration.GROUPS
     group = calibration.pick_group(gains)
 
-    # recount in the chosen group: a band code up is a step down in frequency
-    counted = calibration.count(tuning.frequency(band, group, tuning.preset), ratio,
-                                calibration.CYCLES_BRACKET)
-    start = band if counted > calibration.CYCLES_BRACKET else max(band - 1, 0)
-    band = calibration.bracketing(tuning, start, group, ratio)
+    band = calibration.recount(tuning, band, group, ratio)
     return calibration.Calibration(ratio, band, group, gains)
 
 

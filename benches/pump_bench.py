@@ -155,12 +155,14 @@ def search_and_fit(runs):
 
     # As the logic does, the searched band and its neighbour on the target's
     # side are compared again in the chosen group, whose curve can leave the
-    # searched band short of the target.
+    # searched band short of the target, and the pair walks a code at a time
+    # until it straddles the target.
     def recount(band):
         return frequency(band, group, search_volts, SEARCH_WINDOW)
 
     start = searched if recount(searched) > loop_bench.F_TARGET else max(searched - 1, 0)
-    pair = [b for b in (start, start + 1) if b < loop_bench.BANDS]
+    pair = loop_bench.straddle([b for b in (start, start + 1) if b < loop_bench.BANDS], recount,
+                               loop_bench.F_TARGET)
     band = loop_bench.nearest(pair, recount, loop_bench.F_TARGET)
 
     # The curve bends between the gain points, so the gain at lock comes

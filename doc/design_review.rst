@@ -372,6 +372,10 @@ through to its cause. They are given in the following table.
        chain counts wrong from 3.4 GHz at ss_hot.
      - None yet.
      - Full divider bench and crossings note; listed in signoff/pending.
+   * - A group moves the preset's frequency by up to a band step, so the
+       recount's pair missed the target in 3 of 45 cold starts.
+     - The recount walks until two counts straddle the target.
+     - Row logic_cold_starts.
 
 4. Third round
 ==============

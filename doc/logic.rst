@@ -173,10 +173,12 @@ their lengths are given in the following table, with the default waits.
      - group g's gain taken as group 0's times (16 + 3 g) / 16, the one
        nearest the target kept
    * - recount
-     - 384 + 2 x 2048 + 16
-     - both bracketing bands counted again in the new group, the smaller
-       error kept; cal_fail if it is above half the two bands' difference
-       plus one count
+     - 384 + 2048 + n x (16 + 2048)
+     - the kept band counted again in the new group, then its neighbours one
+       at a time towards the target until two counts straddle it or band 0
+       or 15 is reached (n is 1 unless the group moves the tank by more than
+       half a step), the smaller error of the last two kept; cal_fail if it
+       is above half their difference plus one count
    * - close
      - 3
      - divider held, then preset and divider released on one rising edge,
@@ -278,19 +280,20 @@ crossing goes through a two-flop synchroniser.
 The testbench (tb/logic_bench.py) runs the RTL in Icarus under cocotb and
 closes the loop around the plant model in tb/plant.py. The plant's
 oscillator is a piecewise-linear table of every band and group against
-vctrl, built from the oscillator bench's figures at each corner
-(tests/cases/logic_band_tables.toml). The divider edges come from the
-oscillator's phase and the modulus that the RTL asks. A tri-state detector
-drives a pump of 100 uA with a 10% bleed into R1 of 15 kOhm and C1 of
-120 pF (the first cut of the loop filter), averaged over each reference
-period. Its divider phase settles to 5% in about 5 us from a frequency error
-of 0.6%, and vctrl rails at 0.4 and 1.3 V. The preset moves C1 at most 0.6 V/us with a
-0.3 us time constant, the DAC tap settles with 35 ns, the comparator has no
-offset, and C1 droops by 42 V/s (5 nA) with the pump off. Groups are taken
-to tune about 0.9 V, because the oscillator bench gives each group's slopes
-but not its offset. The reference can be stopped at either level, paused
-and shifted in phase. Seeds are fixed, and each cold start
-begins at a random reference cycle.
+vctrl at each corner (tests/cases/logic_group_curves.toml), measured on the
+schematic by the oscillator bench vco_groups (make group-table) at the
+calibration's three DAC voltages and a grid from 0.4 to 1.3 V, so each
+group carries its own frequency at the preset as well as its own slope. The
+divider edges come from the oscillator's phase and the modulus that the RTL
+asks. A tri-state detector drives a pump of 100 uA with a 10% bleed into R1
+of 15 kOhm and C1 of 120 pF (the first cut of the loop filter), averaged
+over each reference period. Its divider phase settles to 5% in about 5 us
+from a frequency error of 0.6%, and vctrl rails at 0.4 and 1.3 V. The
+preset moves C1 at most 0.6 V/us with a 0.3 us time constant, the DAC tap
+settles with 35 ns, the comparator has no offset, and C1 droops by 42 V/s
+(5 nA) with the pump off. The reference can be stopped at either level,
+paused and shifted in phase. Seeds are fixed, and each cold start begins at
+a random reference cycle.
 
 The cases and their results, from one run of the bench, are given in the
 following table.
@@ -301,16 +304,25 @@ following table.
    * - Case
      - What is checked
      - Result
-   * - cold_CORNER_RATIO (15)
-     - cold start at 29.20, 29.55, 29.90, 30.25 and 30.60 with the tt, ss_hot
-       and ff_cold tables: lock, lock point within 0.5 to 1.3 V, the nearer
-       band kept, the group nearest the target, record to the nearest code,
-       C1 within 30 mV of the lock point, no false ref_lost
-     - pass, lock points 0.72 to 0.99 V
+   * - cold_CORNER_RATIO (45)
+     - cold start at every ratio from 29.2 to 30.6 in steps of 0.1 with the
+       tt, ss_hot and ff_cold tables: lock, lock point within 0.5 to 1.3 V,
+       the nearer band kept, the group nearest the target, record to the
+       nearest code, C1 within 30 mV of the lock point, no false ref_lost
+     - every one locks on the nearer band, lock points 0.70 to 0.99 V
+       (``cold_uncalibrated = 0``); ss_hot at 29.6 to 29.8 and ff_cold at
+       29.3 fail the group check (section 6)
+   * - recount_walk
+     - a linear table whose group 3 runs 1.44 band steps below group 0 at
+       the preset, cold start at 30.10: group 3 chosen, and the recount walks
+       from band 8 (kept in group 0) to band 6, which lies 4 MHz from the
+       target in group 3
+     - pass
    * - cal_fail_gap, cal_fail_range
-     - a 45 MHz gap at the target (no lock within 16 windows) and every band
-       300 MHz fast (error above half a step): cal_fail, no lock, gate closed,
-       loop open
+     - a 45 MHz gap at the target, the tt table's bands moved apart until no
+       band or group comes within 22.5 MHz of it (no lock within 16 windows),
+       and every band 300 MHz fast (error above half a step): cal_fail, no
+       lock, gate closed, loop open
      - pass
    * - steady_error_0.3pct, steady_error_0.05pct
      - oscillator held 0.3% and 0.05% slow after the close: lock never
@@ -365,16 +377,18 @@ following table.
      - pass
 
 The bench, run by ``signoff sim signoff/olovar.toml logic``, printed
-``failures = 0`` over 36 cases in 285 s. It runs the RTL without gate
-delays, so the timing of the crossings is left to the flow.
-The reset test (tb/reset_test.py) holds reset with every input driven and
-both clocks running, and reads every output on four cycles of reset and
+``failures = 4`` and ``cold_uncalibrated = 0`` over 66 cases in 360 s. The
+row logic_cold_starts judges the second figure: the cold starts that do not
+lock on the band nearest the target with vctrl inside 0.5 to 1.3 V. It runs
+the RTL without gate delays, so the timing of the crossings is left to the
+flow. The reset test (tb/reset_test.py) holds reset with every input driven
+and both clocks running, and reads every output on four cycles of reset and
 sixteen cycles after it, with every register address read back. It printed
-``unknown_outputs = 0``. With the planted fault that keeps the bracketing
-band with the larger error (tests/faults/band_search_larger_error.patch)
-applied to a copy, the bench printed ``failures = 36``: every cold start
-either raised cal_fail or kept the farther band, and only the three cases
-that expect cal_fail passed.
+``unknown_outputs = 0``. With the planted fault that keeps the band with the
+larger error (tests/faults/band_search_larger_error.patch) applied to a
+copy, 13 of the 15 cold starts with the tt table either raised cal_fail or
+kept the farther band, among them the two at 29.20 and 30.30 that sign-off
+reruns for the fault (bench logic_search).
 
 6. Open points
 ==============
@@ -382,10 +396,14 @@ that expect cal_fail passed.
 The analog top has no divider reset, so ``div_run`` has no pin to drive
 there yet. The divider release and the standby hold rely on it.
 
-The group is chosen from the secant over codes 20 and 46, whose voltages
-follow the supply (0.735 and 1.164 V at ff_cold's 1.89 V), and the tuning
-curve bends with temperature. With the plant's tuning curves the gain at the
-lock point of the group kept ranges from 54 to 111 MHz/V over the cold-start
-cases (for example 54 MHz/V at ss_hot and 30.60, where group 3 would give
-69 MHz/V), so the 80 MHz/V within 10% is not met at the corners. The bench
-judges the choice against the logic's own measurement.
+The group is chosen from group 0's secant over codes 20 and 46, whose
+voltages follow the supply (0.735 and 1.164 V at ff_cold's 1.89 V), with
+each further svar unit taken to add GAIN's group step (3/16) of that gain.
+The oscillator's measured step is 3.0/16 at tt, 3.5/16 at ss_hot and
+2.75/16 at ff_cold. Four cold starts (ss_hot at 29.6 to 29.8, ff_cold at
+29.3) therefore keep a group 7 to 10 MHz/V farther from 80 MHz/V than
+counting each group would give, which the bench counts as failures. With
+the plant's tuning curves the gain at the lock point of the group kept
+ranges from 59 to 112 MHz/V over the cold starts (for example 112 MHz/V in
+band 6, group 2 at ss_hot and 29.60), so the 80 MHz/V within 10% is not met
+at the corners.

@@ -70,8 +70,10 @@ The calibration follows the logic. A binary search from band 8 at vctrl
 slowest band that still runs fast. The two bracketing bands are counted for
 2048 cycles and the one with the smaller error is kept, the lower code on a
 tie. The gain of each group is taken from two 4096-cycle counts at 0.7 and
-1.1 V, and the group nearest 80 MHz/V is chosen. The bracketing bands are
-counted again in that group. Each group switches one more svar unit onto
+1.1 V, and the group nearest 80 MHz/V is chosen. The kept band is counted
+again in that group, then its neighbours one at a time towards the target
+until two counts straddle it, and the smaller error of the last two is kept,
+because a group also moves the frequency at the preset. Each group switches one more svar unit onto
 vctrl, so the gain rises with the group, and no group above the first whose
 gain reaches 80 MHz/V can lie nearer the target. The model therefore counts
 groups 0 and 1, and each further group only while the last gain is still

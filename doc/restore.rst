@@ -408,8 +408,8 @@ now run in one ngspice session, and in the clean-clone run of b4c9733, with
 one simulation a bench, the three corners, five samples and the slow-cold
 row took 16.4 CPU-minutes, within the budget.
 
-The calibration compares the bracketing bands again in the chosen group, as
-the logic does, and takes the gain at lock from two points around the lock
+The calibration counts the kept band again in the chosen group and walks to
+the pair that straddles the target, as the logic does, and takes the gain at lock from two points around the lock
 voltage rather than from a parabola fitted from 0.5 to 1.3 V, which misses
 the local slope by up to a third where the curve bends. At ff_cold it picks
 band 3 in group 0 and locks at 0.848 V with 75.0 MHz/V, where the reference

@@ -146,15 +146,35 @@ class Calibration:
     gains: dict
 
 
+def recount(tuning, band, group, ratio):
+    """The kept band counted again in the chosen group, then its neighbours
+    one at a time towards the target until two counts lie either side of
+    it or the bands run out; the smaller error of the last two is kept, the
+    lower code on a tie. A group moves the tank's frequency at the preset
+    as well as its gain, by up to about a band step."""
+    counts = {band: count(tuning.frequency(band, group, tuning.preset), ratio, CYCLES_BRACKET)}
+    current = band
+    while counts[current] != CYCLES_BRACKET:
+        fast = counts[current] > CYCLES_BRACKET
+        following = current + 1 if fast else current - 1
+        if not 0 <= following < BANDS:
+            break
+        counts[following] = count(tuning.frequency(following, group, tuning.preset), ratio,
+                                  CYCLES_BRACKET)
+        current = following
+        if (counts[current] > CYCLES_BRACKET) != fast or counts[current] == CYCLES_BRACKET:
+            break
+    last = sorted(counts)[-2:] if current > band else sorted(counts)[:2]
+    return min(last, key=lambda b: (abs(counts[b] - CYCLES_BRACKET), b))
+
+
 def calibrate(tuning, ratio):
     band = band_search(tuning, ratio)
     band = bracketing(tuning, band, SEARCH_GROUP, ratio)
     tuning.require([(band, g, v) for g in range(GROUPS) for v in tuning.gain_volts])
     gains = {g: gain(tuning, band, g, ratio) for g in range(GROUPS)}
     group = pick_group(gains)
-    fast = count(tuning.frequency(band, group, tuning.preset), ratio, CYCLES_BRACKET) > CYCLES_BRACKET
-    start = band if fast else max(band - 1, 0)
-    band = bracketing(tuning, start, group, ratio)
+    band = recount(tuning, band, group, ratio)
     return Calibration(ratio, band, group, gains)
 
 

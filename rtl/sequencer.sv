@@ -169,7 +169,14 @@ module sequencer (
     logic        [16:0] magnitude_b;
     logic        [16:0] step_counts;
     logic               keep_a;
-    logic        [16:0] kept_magnitude;
+    logic               fast_a;
+    logic               fast_b;
+    logic               at_end;
+    logic               straddled;
+    logic               recount_done;
+    logic               judged_keep_a;
+    logic        [16:0] judged_magnitude;
+    logic        [16:0] judged_step;
     logic        [25:0] group_gain;
     logic signed [27:0] group_error;
     logic        [26:0] group_distance;
@@ -183,9 +190,19 @@ module sequencer (
     assign magnitude_b = error_b < 0 ? -error_b : error_b;
     assign step_counts = count_a > count ? {1'b0, count_a - count} : {1'b0, count - count_a};
 
-    // Keep the bracketing band with the smaller error
-    assign keep_a         = magnitude_a <= magnitude_b;
-    assign kept_magnitude = keep_a ? magnitude_a : magnitude_b;
+    // A recount walks on while both counts lie on one side of the target
+    // and a band is left beyond; its first count is judged alone
+    assign fast_a           = count_a > BRACKET_CYCLES;
+    assign fast_b           = count > BRACKET_CYCLES;
+    assign at_end           = fast_b ? band == 4'd15 : band == 4'd0;
+    assign straddled        = fast_a != fast_b || count == BRACKET_CYCLES;
+    assign recount_done     = at_end || (second ? straddled : count == BRACKET_CYCLES);
+    assign judged_keep_a    = second && keep_a;
+    assign judged_magnitude = judged_keep_a ? magnitude_a : magnitude_b;
+    assign judged_step      = second ? step_counts : 17'd0;
+
+    // Keep the band with the smaller error, the lower code on a tie
+    assign keep_a = magnitude_a < magnitude_b || (magnitude_a == magnitude_b && band_a < band);
 
     // gain of group g, scaled by 256: counts over the gain codes times the ratio,
     // times (16 + step * g) / 16
@@ -336,28 +353,44 @@ module sequencer (
                     end
                 end
 
-                BRACKET_COUNT, RECOUNT_COUNT: begin
+                BRACKET_COUNT: begin
                     if (timer == BRACKET_CYCLES) begin
                         timer <= '0;
                         if (!second) begin
                             count_a <= count;
                             band    <= band_b;
                             second  <= 1'b1;
-                            if (state == RECOUNT_COUNT) state <= RECOUNT_SETTLE;
-                            else                        state <= BRACKET_SETTLE;
+                            state   <= BRACKET_SETTLE;
                         end else begin
-                            band      <= keep_a ? band_a : band_b;
-                            cal_error <= keep_a ? error_a[15:0] : error_b[15:0];
-                            if (state == BRACKET_COUNT) begin
-                                preset_code <= CODE_GAIN_LOW;
-                                second      <= 1'b0;
-                                state       <= GAIN_SETTLE;
-                            end else if ({kept_magnitude, 1'b0} > step_counts + 17'd2) begin
+                            band        <= keep_a ? band_a : band_b;
+                            cal_error   <= keep_a ? error_a[15:0] : error_b[15:0];
+                            preset_code <= CODE_GAIN_LOW;
+                            second      <= 1'b0;
+                            state       <= GAIN_SETTLE;
+                        end
+                    end
+                end
+
+                // ---- recount in the chosen group: the kept band, then one
+                //      band at a time towards the target until two counts
+                //      straddle it, because a group also moves the frequency
+                RECOUNT_COUNT: begin
+                    if (timer == BRACKET_CYCLES) begin
+                        timer   <= '0;
+                        count_a <= count;
+                        band_a  <= band;
+                        second  <= 1'b1;
+                        if (recount_done) begin
+                            band      <= judged_keep_a ? band_a : band;
+                            cal_error <= judged_keep_a ? error_a[15:0] : error_b[15:0];
+                            if ({judged_magnitude, 1'b0} > judged_step + 17'd2)
                                 // above half a step plus one count
                                 state <= FAILED;
-                            end else begin
+                            else
                                 state <= CLOSE_HOLD;
-                            end
+                        end else begin
+                            band  <= fast_b ? band + 4'd1 : band - 4'd1;
+                            state <= RECOUNT_SETTLE;
                         end
                     end
                 end
@@ -398,7 +431,6 @@ module sequencer (
                         group       <= best_group;
                         cal_gain    <= best_gain;
                         preset_code <= CODE_START;
-                        band        <= band_a;
                         second      <= 1'b0;
                         timer       <= '0;
                         state       <= RECOUNT_SETTLE;

@@ -134,6 +134,31 @@ def test_bracket_keeps_the_smaller_error_in_both_orders():
     assert calibration.bracketing(tuning, 4, 0, 30.5) == 4
 
 
+def shifted_groups(shift):
+    """Bands 25 MHz apart at the preset, each group shift hertz from the last."""
+    tuning = calibration.Tuning()
+    for band in range(16):
+        for group in range(4):
+            tuning.add(band, group, 0.85, 3.25e9 - 25e6 * band + shift * group)
+    return tuning
+
+
+@pytest.mark.parametrize("shift, band", [(-22e6, 3), (22e6, 9)])
+def test_recount_walks_to_the_target_in_the_chosen_group(shift, band):
+    # target 3.1 GHz lies on band 6 in group 0; group 3 moves it by 66 MHz,
+    # over two and a half steps, so the pair counted after the search never
+    # straddles it there
+    tuning = shifted_groups(shift)
+    assert calibration.recount(tuning, 6, 0, 31.0) == 6
+    assert calibration.recount(tuning, 6, 3, 31.0) == band
+
+
+def test_recount_stops_at_the_last_band():
+    tuning = shifted_groups(0.0)
+    assert calibration.recount(tuning, 14, 0, 20.0) == 15
+    assert calibration.recount(tuning, 1, 0, 40.0) == 0
+
+
 @pytest.mark.parametrize("gains, group", [({0: 70e6, 1: 84e6, 2: 98e6, 3: 112e6}, 1),
                                           ({0: 112e6, 1: 98e6, 2: 84e6, 3: 70e6}, 2),
                                           ({0: 60e6, 1: 78e6, 2: 81e6, 3: 99e6}, 2)])
