@@ -30,7 +30,7 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
 built on it. All of them come from one run of `.ci/run` (`make check`) on a
-clean clone of commit ad7ecfa with an empty HOME and the distribution's own
+clean clone of commit 5eddee2 with an empty HOME and the distribution's own
 python3 (3.13.5) first on PATH, whose last step is the whole sign-off run,
 `signoff run signoff/olovar.toml`. It exited 0 and ended `SIGNOFF OPEN`
 with every failure on the open list. Later commits change only the docs and
@@ -59,7 +59,8 @@ The results of every row at each corner are given in the following table.
 | divider_moduli | 0 | 0 | 0 | 0 | divider, 3.2 GHz from cml2cmos, 50 steps a period |
 | divider_speed_margin (%, own row) | at least 20 |  | 20 |  | divider_speed, counts right at 3.788 GHz |
 | divider_speed_margin_slow_cold (%, own row) | at least 20 |  | 20 at -40 C |  | divider_speed, counts right at 4.017 GHz |
-| logic_bench | 0 | 0 of 36 cases |  |  | logic, Icarus around the plant |
+| logic_bench | 0 | 4 of 67 cases (open) |  |  | logic, Icarus around the plant |
+| logic_cold_starts (own row) | 0 | 0 of 45 cold starts |  |  | logic, tables of tt, ss_hot and ff_cold |
 | logic_reset | 0 | 0 |  |  | reset, Icarus |
 | restore_error (mV, own row) | at most 15 | worst 10.5 of 5 samples |  |  | pump, schematic |
 | restore_error_slow_cold (mV, own row) | at most 15 |  | 1.9 at -40 C |  | pump, schematic |
@@ -83,13 +84,18 @@ gain as a constant, the pump's static currents and relock from the loop's
 close (design review, DR-26 to DR-30), so these rows stand as measured today
 with the repairs on the open list (tuning_path, pump_charge,
 relock_from_exit). model_agreement misses at tt and ff_cold (open list).
+The logic bench's plant carries each group's measured curve at each corner
+(make group-table). Every cold start from 29.2 to 30.6 in steps of 0.1 locks
+on the band nearest its target at tt, ss_hot and ff_cold, and four miss the
+group check at ss_hot and ff_cold, because the group select takes a fixed
+gain step a unit (open list, logic_bench and gain_at_lock).
 
 Three planted faults are caught in the same run, each on a patched copy of
 the tree and each judged on a row at one corner, so that its rerun is one
 bench: the range-extension gate fed from the wrong cell fails
 divider_speed_margin_slow_cold (the chain's count wrong at 4.017 GHz,
-margin -100%), a band search that keeps the bracketing band with the larger
-error fails logic_search (both cold starts), and the pump's output mirror
+margin -100%), a calibration that keeps the band with the larger error,
+after the search and in the recount, fails logic_search (both cold starts), and the pump's output mirror
 at half width fails bandwidth_low_tt (0.422 MHz).
 
 The corners' crossings (slow and cold, fast and hot at low supply, and the
@@ -104,35 +110,36 @@ whole oscillator sweep, make vco-table at tt), doc/plots/lock_tt.png (the
 loop bench's settling run) and doc/plots/noise_tt.png (the model's output
 phase noise by source). `make plots` draws them again from fresh runs at tt.
 
-That run of `make check` took 33.0 minutes on 8 cores and 187.2 CPU-minutes
-(185.3 user, 1.9 system), over the 150 CPU-minutes of architecture section
-9. Each bench keeps one simulation going, so signoff's 8 workers never run
-more simulations than there are cores (failure note
-check-cpu-oversubscribed). The CPU time of each bench, from the cpu_s that
-each run printed, is given in the following table in CPU-minutes for all of
-its runs, against its line of the budget table.
+That run of `make check` took 48.4 minutes on 8 cores and 281.7 CPU-minutes
+(278.7 user, 3.0 system), over the 192 CPU-minutes that architecture section
+9 allows the parts built so far. Each bench keeps one simulation going, so
+signoff's 8 workers never run more simulations than there are cores (failure
+note check-cpu-oversubscribed). The CPU time of each bench, from the cpu_s
+that each run printed, is given in the following table in CPU-minutes for
+all of its runs, against its line of the budget table.
 
 | Bench | Runs | CPU-minutes | Budget |
 |---|---|---|---|
-| vco | 3 corners | 5.3 | 12 |
-| pump | 3 corners, 5 samples, slow-cold row | 21.9 | 20 |
-| model | 3 corners, 5 samples | 35.1 | 30 |
-| loop | 3 corners | 49.7 | 40 |
-| divider, divider_speed | 3 corners, speed rows at ss_hot and the slow-cold crossing | 64.9 | 25 |
-| logic, logic_search, reset | 1 each | 2.3 | 8 |
-| planted faults | 3, one corner each | 7.2 | 15 |
+| vco | 3 corners | 8.3 | 14 |
+| pump | 3 corners, 5 samples, slow-cold row | 31.8 | 20 |
+| model | 3 corners, 5 samples | 53.4 | 22 |
+| loop | 3 corners | 71.1 | 42 |
+| divider, divider_speed | 3 corners, speed rows at ss_hot and the slow-cold crossing | 96.4 | 78 |
+| logic, logic_search, reset | 1 each | 8.2 | 4 |
+| planted faults | 3, one corner each | 11.2 | 10 |
 
-The divider bench cannot fit its line at 50 steps a period with the loads
-on its outputs: every modulus from 16 to 63 once and the modulator's judged
-cycles are about 707 ns of circuit time a corner, about 42 CPU-minutes for
-the three corners before any start-up (failure note divider-bench-runtime).
-With the first divider cells the same benches took 132.8 CPU-minutes in a
-clean-clone run of b4c9733. The figure also moves with the load that other
-work puts on this shared machine: the benches of b4c9733 took 213.5
-CPU-minutes in a later run of 4ef1705, and the pump and model benches took
-19.0 and 31.9 CPU-minutes in a make check an hour earlier on a work tree
-whose pump and model benches were the same as in this run.
-The budget stands open (check_cpu_time).
+Most of the rise over the 187.2 CPU-minutes of the clean-clone run of
+ad7ecfa is the machine's: the divider and vco benches, unchanged since then,
+took 86.1 and 8.3 CPU-minutes against 58.1 and 5.3, and the vco bench at tt
+took 155.9 CPU-seconds in this run and 92.8 when run alone right after it
+(`signoff sim signoff/olovar.toml vco --corner tt` with OLOVAR_JOBS=1). The
+logic bench's cold starts over the whole ratio range added about 2 of its 8
+CPU-minutes. The divider bench cannot fit its line at 50 steps a period with
+the loads on its outputs: every modulus from 16 to 63 once and the
+modulator's judged cycles are about 707 ns of circuit time a corner, about
+42 CPU-minutes for the three corners before any start-up on a quiet machine
+(failure note divider-bench-runtime). The budget stands open
+(check_cpu_time).
 
 ## 3. Use
 
