@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# vco_bench.py                   oscillator band ends, full sweep, group table
+# vco_bench.py                   oscillator band ends, sweeps, held codes
 # ==============================================================================
 
 import os
@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import vco_post  # noqa: E402
+from model import calibration  # noqa: E402
 from spice_run import Corner, run_times, simulate  # noqa: E402
 
 WORKERS = os.environ.get("OLOVAR_JOBS", "2")
@@ -131,18 +132,70 @@ def group_jobs(vdd):
             for v in vco_post.group_points(vdd)]
 
 
-def run_workers(corner, stage, jobs):
-    """Run the jobs (lists of steps) split evenly over the workers."""
-    chunks = [jobs[k::WORKERS] for k in range(WORKERS)]
-    names = [f"{stage}{k}" for k in range(WORKERS)]
+def calibrated_codes(corner, folder, ratios):
+    """{ratio: Calibration} by the logic's calibration at the corner, its
+    points simulated in rounds until none is missing. The even bands at the
+    preset, which the first search steps visit, come first."""
+    tuning = calibration.Tuning(vdd=corner.vdd)
+    wanted = {(band, calibration.SEARCH_GROUP, int(round(tuning.preset * 1000)))
+              for band in range(0, calibration.BANDS, 2)}
+    for round_number in range(12):
+        if wanted:
+            jobs = [transient(b, g, mv / 1000, corner.vdd) for b, g, mv in sorted(wanted)]
+            gather(run_workers(corner, f"cal{round_number}_", jobs), folder)
+            for b, g, mv in wanted:
+                tuning.add(b, g, mv / 1000, vco_post.point(folder, b, g, mv / 1000)["f"])
+        tuning.missing.clear()
+        picks = {}
+        for ratio in ratios:
+            try:
+                picks[ratio] = calibration.calibrate(tuning, ratio)
+            except calibration.MissingPoint:
+                pass
+        if not tuning.missing:
+            return picks
+        wanted = set(tuning.missing)
+    raise RuntimeError("the calibration still needs points after twelve rounds")
+
+
+def held_codes_figures(corner, folder, picks):
+    """Both ends of each held band and group's control range at the corner's
+    temperature and at both ends of the temperature range, and the drift of
+    band 8 at 0.85 V."""
+    home = float(os.environ["SIGNOFF_TEMP"])
+    temperatures = sorted({home, *vco_post.DRIFT_TEMPERATURES})
+    held = sorted({(p.band, p.group) for p in picks.values()})
+    ends = {}
+    for temperature in temperatures:
+        place = folder / f"t{temperature:g}"
+        place.mkdir(exist_ok=True)
+        jobs = [transient(b, g, v, corner.vdd) for b, g in held for v in vco_post.RANGE_POINTS]
+        band, group, vctrl = vco_post.PUSH_POINT
+        jobs.append(transient(band, group, vctrl, corner.vdd))
+        stage = f"drift{'m' if temperature < 0 else ''}{abs(temperature):g}_"
+        gather(run_workers(corner, stage, jobs, None if temperature == home else temperature),
+               place)
+        for b, g in held:
+            ends[(temperature, b, g)] = tuple(vco_post.point(place, b, g, v)["f"]
+                                              for v in vco_post.RANGE_POINTS)
+        ends[(temperature, "tc")] = vco_post.point(place, band, group, vctrl)["f"]
+    return vco_post.drift_figures(picks, ends, temperatures, home)
+
+
+def run_workers(corner, stage, jobs, temperature=None):
+    """Run the jobs (lists of steps) split evenly over the workers, at the
+    corner's temperature or at the one given, which a later .temp sets."""
+    chunks = [chunk for chunk in (jobs[k::WORKERS] for k in range(WORKERS)) if chunk]
+    names = [f"{stage}{k}" for k in range(len(chunks))]
+    line = "" if temperature is None else f".temp {temperature:g}"
 
     def one(k):
-        steps = [line for job in chunks[k] for line in job]
+        steps = [step for job in chunks[k] for step in job]
         return simulate(corner, names[k], "vco_points.sp", {
-            "VDD": corner.vdd, "TAIL": TAIL, "STEPS": "\n".join(steps)})
+            "VDD": corner.vdd, "TAIL": TAIL, "STEPS": "\n".join(steps), "TEMPERATURE": line})
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(one, range(WORKERS)))
+        return list(pool.map(one, range(len(chunks))))
 
 
 def gather(folders, target):
@@ -163,8 +216,8 @@ def zero_swing(folders):
 
 def main(argv):
     started = time.time()
-    if argv not in ([], ["full"], ["groups"]):
-        raise ValueError("usage: vco_bench.py [full | groups]")
+    if argv not in ([], ["full"], ["groups"], ["drift"]):
+        raise ValueError("usage: vco_bench.py [full | groups | drift]")
     corner = Corner()
     folder = corner.folder / "points"
     folder.mkdir(parents=True, exist_ok=True)
@@ -175,6 +228,9 @@ def main(argv):
         jobs = lock_jobs(folder, corner.vdd)
         gather(run_workers(corner, "lock", jobs) if jobs else [], folder)
         figures = vco_post.figures(folder, corner.vdd, zero_swing(first))
+    elif argv == ["drift"]:
+        picks = calibrated_codes(corner, folder, vco_post.DRIFT_RATIOS)
+        figures = held_codes_figures(corner, folder, picks)
     elif argv == ["groups"]:
         gather(run_workers(corner, "groups", group_jobs(corner.vdd)), folder)
         figures = vco_post.group_figures(folder, corner.vdd, float(os.environ["SIGNOFF_TEMP"]))

@@ -3,6 +3,7 @@ olovar vco bench: oscillator points
 * vco_points.sp                  oscillator points for one worker
 * ==============================================================================
 .include @HEADER@
+@TEMPERATURE@
 .include @NETLIST@
 .include @ROOT@/cells/top/oscillator.spice
 

@@ -289,6 +289,51 @@ def group_figures(folder, vdd, temp):
 
 
 # ------------------------------------------------------------------------------
+# Held codes against temperature
+# ------------------------------------------------------------------------------
+
+DRIFT_RATIOS = (29.2, 29.9, 30.6)
+DRIFT_TEMPERATURES = (-40.0, 125.0)
+
+
+def temperature_name(temperature):
+    return f"{'m' if temperature < 0 else ''}{abs(temperature):g}c"
+
+
+def drift_figures(picks, ends, temperatures, home, f_ref=100e6):
+    """Reach of each ratio's held band and group at each temperature.
+
+    picks is {ratio: calibration with band and group}, ends is
+    {(temperature, band, group): (f at 0.4 V, f at 1.3 V)} and
+    {(temperature, "tc"): f of the drift point}. A margin is how far the
+    target lies inside the held span, negative outside it."""
+    figures = {}
+    worst, unreached = math.inf, 0
+    for ratio in sorted(picks):
+        pick = picks[ratio]
+        tag = f"r{int(round(ratio * 100))}"
+        figures[f"{tag}_band"] = pick.band
+        figures[f"{tag}_group"] = pick.group
+        target = ratio * f_ref
+        for temperature in temperatures:
+            low, high = ends[(temperature, pick.band, pick.group)]
+            if not high > low:
+                raise ValueError(f"band {pick.band} group {pick.group} at {temperature:g} C "
+                                 "runs no faster at 1.3 V than at 0.4 V")
+            margin = min(target - low, high - target) / 1e6
+            figures[f"{tag}_{temperature_name(temperature)}_margin_mhz"] = margin
+            if temperature != home:
+                worst = min(worst, margin)
+                unreached += margin < 0
+    figures["held_margin_mhz"] = worst
+    figures["held_unreached"] = unreached
+    cold, hot = ends[(min(temperatures), "tc")], ends[(max(temperatures), "tc")]
+    middle = ends[(home, "tc")]
+    figures["tc_ppm_per_c"] = (hot - cold) / (max(temperatures) - min(temperatures)) / middle * 1e6
+    return checked(figures)
+
+
+# ------------------------------------------------------------------------------
 # Table of the full sweep
 # ------------------------------------------------------------------------------
 

@@ -469,3 +469,57 @@ def test_tuning_points_reject_the_sign_off_folder(tmp_path):
         path.unlink()
     with pytest.raises(ValueError, match="no oscillator points"):
         draw.tuning_points(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Held codes against temperature
+# ------------------------------------------------------------------------------
+
+def held_case(cold_shift, hot_shift):
+    """Ratio 30.0 held on band 6 group 1, spanning 2.97 to 3.03 GHz at 27 C,
+    the whole span moved by the shifts at -40 and 125 C."""
+    from model.calibration import Calibration
+    picks = {30.0: Calibration(30.0, 6, 1, {}), 29.5: Calibration(29.5, 9, 0, {})}
+    ends = {}
+    for temperature, shift in ((-40.0, cold_shift), (27.0, 0.0), (125.0, hot_shift)):
+        ends[(temperature, 6, 1)] = (2.97e9 + shift, 3.03e9 + shift)
+        ends[(temperature, 9, 0)] = (2.92e9 + shift, 2.98e9 + shift)
+        ends[(temperature, "tc")] = 3.0e9 + shift
+    return picks, ends
+
+
+def test_held_codes_margin_and_count():
+    picks, ends = held_case(10e6, -25e6)
+    figures = vco_post.drift_figures(picks, ends, [-40.0, 27.0, 125.0], 27.0)
+    # 30.0 GHz in 2.98 to 3.04 at -40 C: 20 MHz in; 2.945 to 3.005 at 125 C: 5 MHz in
+    assert figures["r3000_m40c_margin_mhz"] == pytest.approx(20.0, abs=1e-9)
+    assert figures["r3000_125c_margin_mhz"] == pytest.approx(5.0, abs=1e-9)
+    # 29.5 at 125 C: 2.895 to 2.955 GHz, 5 MHz in; at 27 C 30 MHz in
+    assert figures["r2950_27c_margin_mhz"] == pytest.approx(30.0, abs=1e-9)
+    assert figures["held_margin_mhz"] == pytest.approx(5.0, abs=1e-9)
+    assert figures["held_unreached"] == 0
+    assert figures["tc_ppm_per_c"] == pytest.approx(-35e6 / 165 / 3.0e9 * 1e6, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(40e6, -10e6, -10.0), (-10e6, 40e6, -10.0)])
+def test_held_codes_worst_in_both_orders(cold, hot, worst):
+    picks, ends = held_case(cold, hot)
+    figures = vco_post.drift_figures(picks, ends, [-40.0, 27.0, 125.0], 27.0)
+    # 40 MHz up puts 30.0 GHz 10 MHz below the held span, and 29.5 GHz as well
+    assert figures["held_margin_mhz"] == pytest.approx(worst, abs=1e-9)
+    assert figures["held_unreached"] == 2
+
+
+def test_held_codes_refuse_a_missing_or_garbled_point():
+    picks, ends = held_case(0.0, 0.0)
+    del ends[(125.0, 9, 0)]
+    with pytest.raises(KeyError):
+        vco_post.drift_figures(picks, ends, [-40.0, 27.0, 125.0], 27.0)
+    picks, ends = held_case(0.0, 0.0)
+    ends[(-40.0, 6, 1)] = (3.03e9, 2.97e9)
+    with pytest.raises(ValueError):
+        vco_post.drift_figures(picks, ends, [-40.0, 27.0, 125.0], 27.0)
+    picks, ends = held_case(0.0, 0.0)
+    ends[(125.0, "tc")] = float("nan")
+    with pytest.raises(ValueError):
+        vco_post.drift_figures(picks, ends, [-40.0, 27.0, 125.0], 27.0)
