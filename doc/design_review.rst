@@ -40,8 +40,8 @@ signoff/pending.
      - Both bracketing bands are counted for 2048 cycles and the smaller
        error is kept. cal_fail is raised for a final error above half a step
        plus one count.
-     - Logic bench cold starts at five ratios from 29.2 to 30.6 on each
-       corner's band table (lock points 0.72 to 0.99 V) and cases
+     - Logic bench cold starts from 29.2 to 30.6 in steps of 0.1 on each
+       corner's measured group curves (lock points 0.70 to 0.99 V) and cases
        cal_fail_gap and cal_fail_range.
    * - DR-03
      - blocker
