@@ -376,6 +376,10 @@ through to its cause. They are given in the following table.
        recount's pair missed the target in 3 of 45 cold starts.
      - The recount walks until two counts straddle the target.
      - Row logic_cold_starts.
+   * - Codes held after calibration lose the ratio after about 30 C, since
+       the tank drifts 127 MHz over the range against a band's 55 to 61 MHz.
+     - None yet; two attempts recorded.
+     - Row held_codes_drift, open.
 
 4. Third round
 ==============

@@ -153,6 +153,34 @@ and those of the following table.
 The table adds nearest_gain_err_pct, the largest distance from 80 MHz/V of
 the nearest group over the bands that can lock.
 
+3.3 Held codes against temperature
+----------------------------------
+
+The bench vco_drift (``python3 benches/vco_bench.py drift``) holds the row
+held_codes_drift at tt. It runs the logic's calibration (model.calibration)
+for 29.2, 29.9 and 30.6 from oscillator points at the corner's own
+temperature, and then runs each kept band and group at vctrl 0.4 and 1.3 V
+at -40 and 125 C, in decks whose own ``.temp`` follows the corner's header,
+with band 8 at 0.85 V at all three temperatures. Its figures are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - rRRRR_band, rRRRR_group
+     - band and group kept for ratio RR.RR
+   * - rRRRR_TEMP_margin_mhz
+     - how far the target lies inside the kept band and group's span over
+       vctrl 0.4 to 1.3 V at TEMP (m40c, 27c, 125c), negative outside it
+   * - held_margin_mhz, held_unreached
+     - the least margin away from the calibration's temperature, and the
+       number of ratios and temperatures whose margin is negative
+   * - tc_ppm_per_c
+     - frequency change of band 8, group 0 at 0.85 V from -40 to 125 C,
+       per degree, against its value at the corner's temperature
+
 4. Results
 ==========
 
@@ -384,6 +412,55 @@ band and the group 0 tuning curves of each corner are in the table that
      - 95.1 to 109.6
      - 118.2 to 132.2
      - 93.9 to 105.1
+
+4.3 Held codes against temperature
+----------------------------------
+
+The bench was run by ``signoff sim signoff/olovar.toml vco_drift --corner
+tt -j 1`` with OLOVAR_JOBS=8 on commit 6441371, on the schematic. Its
+margins are given in the following table in MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Band, group
+     - -40 C
+     - 27 C
+     - 125 C
+   * - 29.2
+     - 10, 1
+     - -32.7
+     - 25.1
+     - -43.0
+   * - 29.9
+     - 7, 0
+     - -36.0
+     - 25.1
+     - -54.4
+   * - 30.6
+     - 4, 0
+     - -36.5
+     - 27.6
+     - -57.5
+
+The tank moves by -257.9 ppm per degree at fixed codes, 0.81 to 0.96 MHz a
+degree in these bands, while a band tunes 55 to 61 MHz over vctrl 0.4 to
+1.3 V. Taking the band ends as straight between the calibration's
+temperature and each end of the range, the kept codes reach their ratio
+for 27.5 to 29.1 C of cooling and 33.6 to 44.8 C of warming at tt. The same
+bench at ss_hot (calibrated at 125 C) and ff_cold (calibrated at -40 C) on
+the same commit gave 32.1 to 52.6 C of cooling and 33.8 to 72.6 C of
+warming. The loop therefore holds lock while the die stays within about
+27 C below and 33 C above the temperature at which it calibrated, and a
+larger move rails vctrl and drops lock (open list, held_codes_drift).
+
+A standby exit restores vctrl from its record, so a temperature change
+during standby adds to the restore error: at about 80 MHz/V and 0.8 to
+0.96 MHz a degree it is 10 to 12 mV a degree. The model's relock allows
+15 mV, so relock within 5 us from the loop's close holds for a change of
+at most about 1.3 C during standby. From the exit request relock misses
+5 us even with no change (open list, relock_from_exit).
 
 5. Limitations
 ==============
