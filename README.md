@@ -30,7 +30,7 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
 built on it. All of them come from one run of `.ci/run` (`make check`) on a
-clean clone of commit 5eddee2 with an empty HOME and the distribution's own
+clean clone of commit 80cd10c with an empty HOME and the distribution's own
 python3 (3.13.5) first on PATH, whose last step is the whole sign-off run,
 `signoff run signoff/olovar.toml`. It exited 0 and ended `SIGNOFF OPEN`
 with every failure on the open list. Later commits change only the docs and
@@ -62,6 +62,7 @@ The results of every row at each corner are given in the following table.
 | logic_bench | 0 | 4 of 67 cases (open) |  |  | logic, Icarus around the plant |
 | logic_cold_starts (own row) | 0 | 0 of 45 cold starts |  |  | logic, tables of tt, ss_hot and ff_cold |
 | logic_reset | 0 | 0 |  |  | reset, Icarus |
+| held_codes_drift (own row) | 0 | 6 of 6 (open) |  |  | vco_drift, codes kept at 27 C, held at -40 and 125 C, schematic |
 | restore_error (mV, own row) | at most 15 | worst 10.5 of 5 samples |  |  | pump, schematic |
 | restore_error_slow_cold (mV, own row) | at most 15 |  | 1.9 at -40 C |  | pump, schematic |
 | standby_pulse, flow rows |  | open |  |  | gate bench and flow not built |
@@ -90,6 +91,15 @@ on the band nearest its target at tt, ss_hot and ff_cold, and four miss the
 group check at ss_hot and ff_cold, because the group select takes a fixed
 gain step a unit (open list, logic_bench and gain_at_lock).
 
+Band and group are calibrated once and then held, while the tank moves by
+-258 ppm per degree at fixed codes at tt, so the loop holds lock while the
+die stays within about 27 C below and 33 C above the temperature at which
+it calibrated (worst over tt, ss_hot and ff_cold; oscillator note, section
+4.3). A temperature change during standby adds 10 to 12 mV a degree to the
+restore error, so relock within 5 us from the loop's close holds for a
+change of at most about 1.3 C, and from the exit request relock misses 5 us
+even with no change. Both are open (held_codes_drift, relock_from_exit).
+
 Three planted faults are caught in the same run, each on a patched copy of
 the tree and each judged on a row at one corner, so that its rerun is one
 bench: the range-extension gate fed from the wrong cell fails
@@ -110,29 +120,31 @@ whole oscillator sweep, make vco-table at tt), doc/plots/lock_tt.png (the
 loop bench's settling run) and doc/plots/noise_tt.png (the model's output
 phase noise by source). `make plots` draws them again from fresh runs at tt.
 
-That run of `make check` took 48.4 minutes on 8 cores and 281.7 CPU-minutes
-(278.7 user, 3.0 system), over the 192 CPU-minutes that architecture section
-9 allows the parts built so far. Each bench keeps one simulation going, so
-signoff's 8 workers never run more simulations than there are cores (failure
-note check-cpu-oversubscribed). The CPU time of each bench, from the cpu_s
-that each run printed, is given in the following table in CPU-minutes for
-all of its runs, against its line of the budget table.
+That run of `make check` took 53.1 minutes on 8 cores and 275.3 CPU-minutes
+(272.6 user, 2.7 system), over the 192 CPU-minutes that architecture section
+9 allows the parts built so far. In its second half the machine also ran
+vco benches of other work, two to three simulations at a time. Each bench
+keeps one simulation going, so signoff's 8 workers never run more
+simulations than there are cores (failure note check-cpu-oversubscribed).
+The CPU time of each bench, from the cpu_s that each run printed, is given
+in the following table in CPU-minutes for all of its runs, against its line
+of the budget table.
 
 | Bench | Runs | CPU-minutes | Budget |
 |---|---|---|---|
-| vco | 3 corners | 8.3 | 14 |
-| pump | 3 corners, 5 samples, slow-cold row | 31.8 | 20 |
-| model | 3 corners, 5 samples | 53.4 | 22 |
-| loop | 3 corners | 71.1 | 42 |
-| divider, divider_speed | 3 corners, speed rows at ss_hot and the slow-cold crossing | 96.4 | 78 |
-| logic, logic_search, reset | 1 each | 8.2 | 4 |
-| planted faults | 3, one corner each | 11.2 | 10 |
+| vco, vco_drift | 3 corners, and the held codes at tt | 10.8 | 14 |
+| pump | 3 corners, 5 samples, slow-cold row | 34.4 | 20 |
+| model | 3 corners, 5 samples | 55.7 | 22 |
+| loop | 3 corners | 67.6 | 42 |
+| divider, divider_speed | 3 corners, speed rows at ss_hot and the slow-cold crossing | 87.6 | 78 |
+| logic, logic_search, reset | 1 each | 7.4 | 4 |
+| planted faults | 3, one corner each | 10.8 | 10 |
 
 Most of the rise over the 187.2 CPU-minutes of the clean-clone run of
-ad7ecfa is the machine's: the divider and vco benches, unchanged since then,
-took 86.1 and 8.3 CPU-minutes against 58.1 and 5.3, and the vco bench at tt
-took 155.9 CPU-seconds in this run and 92.8 when run alone right after it
-(`signoff sim signoff/olovar.toml vco --corner tt` with OLOVAR_JOBS=1). The
+ad7ecfa is the machine's: the divider bench, unchanged since then, took 77.8
+CPU-minutes against 58.1, and in the clean-clone run of 5eddee2 the vco
+bench at tt took 155.9 CPU-seconds against 92.8 when run alone right after
+it (`signoff sim signoff/olovar.toml vco --corner tt` with OLOVAR_JOBS=1). The
 logic bench's cold starts over the whole ratio range added about 2 of its 8
 CPU-minutes. The divider bench cannot fit its line at 50 steps a period with
 the loads on its outputs: every modulus from 16 to 63 once and the
