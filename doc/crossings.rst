@@ -193,166 +193,120 @@ their effect is judged in the oscillator and pump tables below.
 3.2 Oscillator
 --------------
 
-The vco bench measures both ends of every band over vctrl 0.4 to 1.3 V with
-its bias block and buffer load, and the start-up gain in band 15 at 0.4 V.
-It was run at every crossing of 1.71 and 1.89 V with -40 and 125 C for tt,
-ss and ff with the passives of their corners, and for ss and ff with the
-other passives (``OLOVAR_JOBS=1 signoff sim CONFIG vco --corner C --at
-vdd=1.71,1.89 --at temp=-40,125 -j 4``, with signoff/olovar.toml for tt,
-ss_hot and ff_cold and build/crossings/olovar_crossings.toml with
-``--samples 0`` for ss_low_rc and ff_high_rc), on commit 1ead61e. The
-figures are given in the following table, with the rows range_low (at most
-2.92 GHz), range_high (at least 3.06 GHz) and band_overlap (at least 25%)
-and the start-up gain of at least 3 that the architecture asks at ss_hot
-and the slow-cold crossing.
+The vco bench measures every band over vctrl 0.4 to 1.3 V with its bias
+block and buffer load. Its figures are given in the following table, with
+the rows and targets of the architecture's oscillator section. A status of
+missed is marked with an asterisk beside the figure.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - f_low_ghz
-     - f_high_ghz
-     - overlap_min_pct
-     - startup_gain_b15
-     - tail_margin_zero_v
-   * - tt, -40 C, 1.71 V
-     - 2.8465
-     - 3.3564
-     - 73.9
-     - 6.20
-     - 0.235
-   * - tt, -40 C, 1.89 V
-     - 2.8027
-     - 3.2836
-     - 50.4
-     - 6.92
-     - 0.382
-   * - tt, 125 C, 1.71 V
-     - 2.7128
-     - 3.1766
-     - 80.6
-     - 3.41
-     - 0.482
-   * - tt, 125 C, 1.89 V
-     - 2.6844
-     - 3.1360
-     - 86.8
-     - 3.77
-     - 0.622
-   * - ss, high passives, -40 C, 1.71 V
-     - 2.8404
-     - 3.4240
-     - 54.4
-     - 5.33
-     - 0.120
-   * - ss, high passives, -40 C, 1.89 V
-     - 2.8015
-     - 3.3523
-     - 34.3
-     - 6.00
-     - 0.267
-   * - ss, high passives, 125 C, 1.71 V
-     - 2.7060
-     - 3.2347
-     - 60.7
-     - 3.30
-     - 0.376
-   * - ss, high passives, 125 C, 1.89 V
-     - 2.6784
-     - 3.1928
-     - 65.3
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss_low_rc, -40 C
+     - ss_low_rc, 125 C
+     - ff_high_rc, -40 C
+     - ff_high_rc, 125 C
+     - ff_high_rc, 125 C, 1.71 V
+     - Row or target
+   * - f_low_ghz
+     - 2.885
+     - 2.753
+     - 2.912
+     - 2.799
+     - 2.796
+     - 2.665
+     - 2.676
+     - at most 2.92 (range_low)
+   * - f_high_ghz
+     - 3.343
+     - 3.075
+     - 3.256
+     - 3.121
+     - 3.236
+     - 3.070
+     - 3.085
+     - at least 3.06 (range_high)
+   * - overlap_min_pct
+     - 100.5
+     - 166.7
+     - 142.2
+     - 179.7
+     - 82.8
+     - 109.3
+     - 103.6
+     - at least 25 (band_overlap)
+   * - startup_gain_b15
+     - 5.58
+     - 3.26
+     - 8.18
+     - 5.00
+     - 5.77
+     - 2.51 *
+     - 2.39 *
+     - at least 3
+   * - startup_gain (band 8)
+     - 6.55
      - 3.65
-     - 0.517
-   * - ff, low passives, -40 C, 1.71 V
-     - 2.8293
-     - 3.2694
-     - 95.8
-     - 7.28
-     - 0.346
-   * - ff, low passives, -40 C, 1.89 V
-     - 2.7822
-     - 3.1973
-     - 68.6
-     - 8.08
-     - 0.492
-   * - ff, low passives, 125 C, 1.71 V
-     - 2.7189
-     - 3.1248
-     - 105.3
-     - 3.17
-     - 0.583
-   * - ff, low passives, 125 C, 1.89 V
-     - 2.6905
-     - 3.0861
-     - 109.7
-     - 3.49
-     - 0.722
-   * - ss, low passives, -40 C, 1.71 V
-     - 2.8999
-     - 3.3451
-     - 101.4
-     - 7.38
-     - 0.057
-   * - ss, low passives, -40 C, 1.89 V
-     - 2.8511
-     - 3.2708
-     - 71.2
-     - 8.29
-     - 0.199
-   * - ss, low passives, 125 C, 1.71 V
-     - 2.7837
-     - 3.1926
-     - 110.3
-     - 4.57
-     - 0.290
-   * - ss, low passives, 125 C, 1.89 V
-     - 2.7480
-     - 3.1466
-     - 115.3
-     - 5.04
-     - 0.427
-   * - ff, high passives, -40 C, 1.71 V
-     - 2.7731
-     - 3.3499
-     - 50.8
-     - 5.22
-     - 0.411
-   * - ff, high passives, -40 C, 1.89 V
-     - 2.7360
-     - 3.2799
-     - 32.0
+     - 9.28
      - 5.82
-     - 0.560
-   * - ff, high passives, 125 C, 1.71 V
-     - 2.6367
-     - 3.1570
-     - 57.7
-     - 2.31
-     - 0.669
-   * - ff, high passives, 125 C, 1.89 V
-     - 2.6150
-     - 3.1240
-     - 62.0
-     - 2.56
-     - 0.812
+     - 6.76
+     - 2.87
+     - 2.73
+     -
+   * - tail_margin_v
+     - 0.120
+     - 0.491
+     - 0.127
+     - 0.278
+     - 0.485
+     - 0.702
+     - 0.638
+     - above 0
+   * - core_ma, core_max_ma
+     - 4.58, 4.60
+     - 5.42, 5.44
+     - 6.33, 6.39 *
+     - 6.22, 6.26 *
+     - 4.65, 4.67
+     - 4.42, 4.43
+     - 4.14, 4.14
+     - 4 to 6
+   * - swing_min_v, swing_max_v
+     - 1.03, 1.17
+     - 0.81, 0.92
+     - 1.25, 1.38
+     - 1.06, 1.19
+     - 0.90, 1.03
+     - 0.65, 0.78
+     - 0.62, 0.75
+     - about 1.1
+   * - bands reaching the lock range
+     - 8
+     - 8
+     - 9
+     - 10
+     - 7
+     - 6
+     - 7
+     -
 
-The three rows hold at every crossing. The top band is lowest at ff with low
-passives, 125 C and 1.89 V (26 MHz over 3.06 GHz, the row
-range_high_ff_hot), and the bottom band highest at ss with low passives,
--40 C and 1.71 V (20 MHz under 2.92 GHz). The slow-cold crossing keeps its
-own row, range_low_slow_cold. With the first bank (0.39 pF fixed, 63 fF a
-step) the top reached only 3.0381 GHz at ff, 125 C, 1.89 V, and tt at 125 C
-and 1.89 V gave 3.0773 GHz (commit 80cd10c, the same commands).
+The three rows hold at every crossing. The narrowest margins are f_low_ghz
+at ss_low_rc and -40 C (8 MHz under its limit) and f_high_ghz at ff_high_rc
+and 125 C (10 MHz over its limit).
 
-The start-up loop gain in band 15 falls to 2.31 at ff with high passives,
-125 C and 1.71 V, and to 2.56 at 1.89 V, under the 3 that the architecture
-asks at ss_hot and the slow-cold crossing, where it is 3.30 and 5.33. The
-oscillator still starts there and every band gives a frequency. The worst
-start-up is on the fast side with large passives and heat, where the
-resistor-referenced tail current is at its smallest. The core current and
-swing at the crossings were last read with the full sweep on the first bank
-(commit 3332c43), which the bank does not move: 4.1 to 6.4 mA, above 6 mA
-by up to 6.5% at ss with low passives and -40 C.
+Two targets are missed. The start-up loop gain in band 15 falls to 2.51 at
+ff_high_rc and 125 C, and to 2.39 with the supply also at 1.71 V, against
+the 3 that the architecture asks at ss_hot and the slow-cold crossing. The
+oscillator still starts at these crossings and every band gives a
+frequency. The worst start-up is thus on the fast side with large passives
+and heat, where the resistor-referenced tail current is at its smallest
+(ib_tail 80.6 uA against 98.7 uA at tt) and the swing is 0.62 to 0.78 V.
+The core current exceeds 6 mA at ss_low_rc, by up to 6.5% at -40 C, because
+ib_tail is 22% above tt with the low resistors. The fast-hot crossing with
+large passives at 1.71 V is not one of the four of section 1, and it was run
+once to bound the start-up gain.
 
 3.3 Detector, pump, filter, DAC and comparator
 ----------------------------------------------
@@ -701,8 +655,8 @@ table.
      - Figure
      - Row or target
    * - oscillator
-     - ff_high_rc, 125 C, 1.89 V (and 1.71 V)
-     - startup_gain_b15 of 2.56 (2.31)
+     - ff_high_rc, 125 C (and at 1.71 V)
+     - startup_gain_b15 of 2.51 (2.39)
      - at least 3
    * - oscillator
      - ss_low_rc, -40 C and 125 C

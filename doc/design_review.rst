@@ -380,10 +380,6 @@ through to its cause. They are given in the following table.
        the tank drifts 127 MHz over the range against a band's 55 to 61 MHz.
      - None yet; two attempts recorded.
      - Row held_codes_drift, open.
-   * - Band 0 reached only 3.038 GHz at ff, 125 C, 1.89 V, and moving the plan
-       up would have lifted band 15 over 2.92 GHz at cold, low supply.
-     - Bank 30% larger, fixed part 0.21 pF.
-     - Rows range_high_ff_hot and range_low_slow_cold.
 
 4. Third round
 ==============

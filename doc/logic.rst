@@ -309,9 +309,9 @@ following table.
        tt, ss_hot and ff_cold tables: lock, lock point within 0.5 to 1.3 V,
        the nearer band kept, the group nearest the target, record to the
        nearest code, C1 within 30 mV of the lock point, no false ref_lost
-     - every one locks on the nearer band, lock points 0.68 to 1.03 V
-       (``cold_uncalibrated = 0``); ss_hot at 29.5 to 29.7 fail the group
-       check (section 6)
+     - every one locks on the nearer band, lock points 0.70 to 0.99 V
+       (``cold_uncalibrated = 0``); ss_hot at 29.6 to 29.8 and ff_cold at
+       29.3 fail the group check (section 6)
    * - recount_walk
      - a linear table whose group 3 runs 1.44 band steps below group 0 at
        the preset, cold start at 30.10: group 3 chosen, and the recount walks
@@ -377,8 +377,7 @@ following table.
      - pass
 
 The bench, run by ``signoff sim signoff/olovar.toml logic``, printed
-``failures = 3`` and ``cold_uncalibrated = 0`` over 67 cases in 315 s,
-with the table of commit 1ead61e's oscillator. The
+``failures = 4`` and ``cold_uncalibrated = 0`` over 66 cases in 360 s. The
 row logic_cold_starts judges the second figure: the cold starts that do not
 lock on the band nearest the target with vctrl inside 0.5 to 1.3 V. It runs
 the RTL without gate delays, so the timing of the crossings is left to the
@@ -401,11 +400,10 @@ The group is chosen from group 0's secant over codes 20 and 46, whose
 voltages follow the supply (0.735 and 1.164 V at ff_cold's 1.89 V), with
 each further svar unit taken to add GAIN's group step (3/16) of that gain.
 The oscillator's measured step is 3.0/16 at tt, 3.5/16 at ss_hot and
-2.7/16 to 2.9/16 at ff_cold. Three cold starts (ss_hot at 29.5 to 29.7)
-therefore keep a group about 6 MHz/V farther from 80 MHz/V than counting
-each group would give, which the bench counts as failures. With the plant's
-tuning curves the gain at the lock point of the group kept ranges from 43 to
-111 MHz/V over the cold starts (for example 111 MHz/V in band 7, group 2 at
-ss_hot and 29.50, and 43 MHz/V in band 4, group 0 at ff_cold and 30.40,
-where the curve flattens below 0.72 V), so the 80 MHz/V within 10% is not
-met at the corners.
+2.75/16 at ff_cold. Four cold starts (ss_hot at 29.6 to 29.8, ff_cold at
+29.3) therefore keep a group 7 to 10 MHz/V farther from 80 MHz/V than
+counting each group would give, which the bench counts as failures. With
+the plant's tuning curves the gain at the lock point of the group kept
+ranges from 59 to 112 MHz/V over the cold starts (for example 112 MHz/V in
+band 6, group 2 at ss_hot and 29.60), so the 80 MHz/V within 10% is not met
+at the corners.

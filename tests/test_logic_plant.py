@@ -48,9 +48,9 @@ def test_table_holds_the_bench_figures(tt):
     table, vdd = tt
     assert vdd == 1.8
     # figures of the tt run typed from the table, band 0 and band 6
-    assert table.frequency(0, 0, 0.4) == pytest.approx(3.18676e9, rel=1e-6, abs=0)
-    assert table.frequency(0, 3, 0.841) == pytest.approx(3.19262e9, rel=1e-6, abs=0)
-    assert table.frequency(0, 0, 1.3) == pytest.approx(3.25236e9, rel=1e-6, abs=0)
+    assert table.frequency(0, 0, 0.4) == pytest.approx(3.12755e9, rel=1e-6, abs=0)
+    assert table.frequency(0, 3, 0.841) == pytest.approx(3.13287e9, rel=1e-6, abs=0)
+    assert table.frequency(0, 0, 1.3) == pytest.approx(3.18999e9, rel=1e-6, abs=0)
     # between two points the curve is a straight line, flat past the ends
     middle = 0.5 * (table.frequency(0, 1, 0.7) + table.frequency(0, 1, 0.841))
     assert table.frequency(0, 1, 0.7705) == pytest.approx(middle, rel=1e-9, abs=0)
@@ -74,9 +74,9 @@ def test_table_rejects_bad_figures(tmp_path):
     text = TABLES.read_text()
     cases = {
         "short": text.replace("vctrl_v = [0.400, ", "vctrl_v = [", 1),
-        "garbled": text.replace("3.186760", '"x"', 1),
+        "garbled": text.replace("3.127550", '"x"', 1),
         "band": text.replace("b15 = [", "b16 = [", 1),
-        "falling": text.replace("3.186760, 3.191680", "3.186760, 3.186760", 1),
+        "falling": text.replace("3.127550, 3.132140", "3.127550, 3.127550", 1),
         "unnamed": text.replace('run     = "signoff sim signoff/olovar.toml vco_groups --corner tt"',
                                 'run     = ""', 1),
     }
@@ -153,10 +153,10 @@ def test_loop_locks_on_the_bleed_side(tt, bleed, side):
 def test_loop_follows_the_modulator(tt):
     table, _ = tt
     plant = plant_at(tt, vctrl=0.90)
-    plant.set_controls(True, False, 31, False, False, 4, 1, True)
+    plant.set_controls(True, False, 31, False, False, 3, 1, True)
     moduli = mash.moduli(30, 0x99999A, 5000)
     closed_loop(plant, moduli, 3000)
-    assert plant.v_c1 == pytest.approx(table.lock_point(4, 1, 30.6e8), abs=0.005)
+    assert plant.v_c1 == pytest.approx(table.lock_point(3, 1, 30.6e8), abs=0.005)
 
 
 def test_loop_rails_outside_its_range(tt):
