@@ -292,9 +292,46 @@ missed is marked with an asterisk beside the figure.
      - 7
      -
 
-The three rows hold at every crossing. The narrowest margins are f_low_ghz
-at ss_low_rc and -40 C (8 MHz under its limit) and f_high_ghz at ff_high_rc
-and 125 C (10 MHz over its limit).
+The three rows hold at these crossings. The narrowest margins are
+f_low_ghz at ss_low_rc and -40 C (8 MHz under its limit) and f_high_ghz at
+ff_high_rc and 125 C (10 MHz over its limit).
+
+The vco bench was also run at every crossing of 1.71 and 1.89 V with -40
+and 125 C for tt, ss with high passives and ff with low passives
+(``OLOVAR_JOBS=1 signoff sim signoff/olovar.toml vco --corner C --at
+vdd=1.71,1.89 --at temp=-40,125 -j 2`` on commit 80cd10c). Its range
+figures are given in the following table in GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tt
+     - ss, high passives
+     - ff, low passives
+   * - -40 C, 1.71 V
+     - 2.8867 to 3.2903
+     - 2.8847 to 3.3428
+     - 2.8658 to 3.2169
+   * - -40 C, 1.89 V
+     - 2.8413 to 3.2216
+     - 2.8437 to 3.2759
+     - 2.8178 to 3.1484
+   * - 125 C, 1.71 V
+     - 2.7501 to 3.1161
+     - 2.7470 to 3.1619
+     - 2.7527 to 3.0748
+   * - 125 C, 1.89 V
+     - 2.7202 to 3.0773
+     - 2.7179 to 3.1221
+     - 2.7228 to 3.0381
+
+The top band misses 3.06 GHz at ff, 125 C and 1.89 V, which is the row
+range_high_ff_hot on the open list, and the bottom band holds at every one
+of these crossings. The top band spreads by 10.0% between that crossing and
+the slow-cold one, so a bank that lifts it there also lifts the slow-cold
+top past the divider's checked speed (failure note
+oscillator-range-top-ff-hot).
 
 Two targets are missed. The start-up loop gain in band 15 falls to 2.51 at
 ff_high_rc and 125 C, and to 2.39 with the supply also at 1.71 V, against

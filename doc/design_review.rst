@@ -380,6 +380,10 @@ through to its cause. They are given in the following table.
        the tank drifts 127 MHz over the range against a band's 55 to 61 MHz.
      - None yet; two attempts recorded.
      - Row held_codes_drift, open.
+   * - Band 0 reaches only 3.038 GHz at ff, 125 C, 1.89 V, while the slow-cold
+       top must stay under the divider's limit.
+     - None: the top spreads 10.0% against a 9.4% window; three banks tried.
+     - Row range_high_ff_hot, open.
 
 4. Third round
 ==============

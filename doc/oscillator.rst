@@ -470,8 +470,10 @@ and the resistor corner, so it is 6.42 mA at ff_cold, above the 4 to 6 mA of
 the architecture. The same dependence sets the supply pushing of 210 to
 330 MHz/V, because the amplitude follows the tail current and the
 low-threshold pfet pair's capacitance follows the amplitude. The range has
-15 MHz of margin at its top at ff, 125 C and 1.71 V and 35 MHz at its bottom
-at the slow-cold crossing.
+35 MHz of margin at its bottom at the slow-cold crossing, and its top misses
+3.06 GHz at ff with low passives, 125 C and 1.89 V (3.0381 GHz, open list,
+range_high_ff_hot), because the top band spreads by 10.0% over the
+crossings while the divider's speed row caps it at the slow-cold crossing.
 
 The sign-off bench took 3.5 to 6.1 CPU-minutes a corner on the shared
 machine (section 4.1), 13.8 for the three corners, over the 12 CPU-minutes
