@@ -122,7 +122,7 @@ never disturbs the loop.
    * - 0x1C
      - GAIN
      - [11:0] target, [19:16] group step
-     - 1311, 3
+     - 1339, 3
      - target gain as counts of 4096 cycles over 26 DAC codes times the
        ratio (1339 is 80 MHz/V over codes 20 to 46, 0.409 V at 1.8 V), and the gain each svar unit adds in sixteenths
        of group 0's

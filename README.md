@@ -43,15 +43,15 @@ The results of every row at each corner are given in the following table.
 | range_low (GHz) | at most 2.92 | 2.809 | 2.747 | 2.818 | vco, schematic |
 | range_high (GHz) | at least 3.06 | 3.190 | 3.162 | 3.148 | vco, schematic |
 | band_overlap (%) | at least 25 | 136.0 | 108.1 | 118.7 | vco, schematic |
-| bandwidth_low (MHz) | at least 0.7 | 0.779 | 0.721 | 0.716 | model |
+| bandwidth_low (MHz) | at least 0.7 | 0.779 | 0.721 | 0.716, missed as the loop sees it (open list) | model, constant gain and static pump currents |
 | bandwidth_high (MHz) | at most 1.4 | 0.981 | 1.033 | 1.013 | model |
-| peaking (dB) | at most 2 | 1.26 | 1.17 | 1.57 | model |
+| peaking (dB) | at most 2 | 1.26, missed as the loop sees it (open list) | 1.17 | 1.57, missed as the loop sees it (open list) | model, constant gain |
 | jitter (ps) | at most 2 | 1.20 | 1.31 | 1.22 | model, estimate |
 | ref_spur (dBc) | at most -45 | -59.2 | -63.2 | -56.1 | pump, schematic |
 | ref_spur_mismatch (dBc) | at most -45 | worst -58.7 of 5 |  |  | pump, schematic |
 | frac_spur (dBc) | at most -38 | -41.1 | -39.9 | -38.7 | model, pump mismatch from its bench |
 | frac_spur_mismatch (dBc) | at most -38 | worst -40.8 of 5 |  |  | model, 5 samples |
-| relock (us) | at most 5 | 4.10 | 4.73 | 3.61 | model, from the loop's close (open list, relock_from_exit) |
+| relock (us) | at most 5 | missed from the exit request, 7.3 to 8.6 (open list) |  |  | model; 4.10, 4.73 and 3.61 are the time from the loop's close |
 | power (mW) | at most 50 at tt | 20.4 |  |  | loop, transistor run |
 | lock_typical | 1 | 1 |  |  | loop, settling and transistor runs |
 | lock_corners | 1 | 1 | 1 | 1 | loop, settling and transistor runs |
@@ -79,12 +79,10 @@ clock, and counts right at 1.2 times the top band there and at ss_hot. Its
 buffer draws about 2 mW more than the first one.
 
 The margins that are thinnest are bandwidth_low at ff_cold (2.3%) and
-frac_spur at ff_cold (0.7 dB). The third design review showed that the model
-flatters bandwidth, peaking and relock, because it takes the oscillator's
-gain as a constant, the pump's static currents and relock from the loop's
-close (design review, DR-26 to DR-30), so these rows stand as measured today
-with the repairs on the open list (tuning_path, pump_charge,
-relock_from_exit). model_agreement misses at tt and ff_cold (open list).
+frac_spur at ff_cold (0.7 dB). bandwidth_low at ff_cold and peaking fail
+once the tuning path's transfer and the pump's in-loop charge are used
+(design review, DR-26 and DR-28), and are open. model_agreement misses at
+tt and ff_cold (open list).
 The logic bench's plant carries each group's measured curve at each corner
 (make group-table). Every cold start from 29.2 to 30.6 in steps of 0.1 locks
 on the band nearest its target at tt, ss_hot and ff_cold, and four miss the
