@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * Fixed part
 * ------------------------------------------------------------------------------
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=19.39 l=19.39 ; 0.76 pF, what the pairs leave of the first 1.26 pF
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 ; 0.39 pF, what the low-threshold pairs leave of the first 1.26 pF
 
 * ------------------------------------------------------------------------------
 * Bit 3, 8 LSB

@@ -13,7 +13,7 @@ xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * ------------------------------------------------------------------------------
 * Tail bias and filter
 * ------------------------------------------------------------------------------
-xmdiode ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.35 nf=6 ad=3.48 as=5.22 pd=25.74 ps=38.61 ; 100 uA at about 0.2 V of saturation voltage
+xmdiode ib_tail ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 100 uA at about 0.2 V of saturation voltage
 xrtf12 ib_tail rtf11 vss sky130_fd_pr__res_high_po_0p35 l=7 ; 12 units, about 95 kohm
 xrtf11 rtf11 rtf10 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrtf10 rtf10 rtf9 vss sky130_fd_pr__res_high_po_0p35 l=7
@@ -31,9 +31,9 @@ xctf tailf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5.2 pF, corner near 0.3 MH
 * ------------------------------------------------------------------------------
 * Filter bypass at exit
 * ------------------------------------------------------------------------------
-* The tail gate comes back from vdd at exit and shares its 3.1 pF with the filter,
+* The tail gate comes back from vdd at exit and shares its 2.5 pF with the filter,
 * which would take the filter's 0.5 us to recover. The resistor is shorted until
-* about 100 ns after en rises, so the gate is back within 10 mV after about 90 ns.
+* about 100 ns after en rises, so the diode recharges the node within 20 ns.
 xrdl16 en rdl15 vss sky130_fd_pr__res_high_po_0p35 l=7 ; 16 units, about 130 kohm
 xrdl15 rdl15 rdl14 vss sky130_fd_pr__res_high_po_0p35 l=7
 xrdl14 rdl14 rdl13 vss sky130_fd_pr__res_high_po_0p35 l=7
@@ -66,7 +66,7 @@ xmbpp ib_tail enlate tailf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 a
 xmgn tailf en tailg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgp tailf enb tailg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoff tailg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail ptail tailg vdd vdd sky130_fd_pr__pfet_01v8 w=1608 l=0.35 nf=402 ad=233.16 as=235.24 pd=1724.58 ps=1739.98 ; 67x the diode, saturated at ss -40 C 1.71 V
+xmtail ptail tailg vdd vdd sky130_fd_pr__pfet_01v8 w=896 l=0.35 nf=224 ad=129.92 as=131.08 pd=960.96 ps=969.54 ; 56x the diode, saturated at ss -40 C 1.71 V
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs
@@ -74,10 +74,7 @@ xmtail ptail tailg vdd vdd sky130_fd_pr__pfet_01v8 w=1608 l=0.35 nf=402 ad=233.1
 * Large devices are split into instances because the kit model puts a fixed body resistance
 * in each instance, which would otherwise load the tank through the junction capacitance.
 * Low-threshold devices leave the tail its saturation voltage at ss, -40 C and 1.71 V.
-* The pfet's threshold falls by about 2 mV a degree and its gate capacitance over the
-* swing rises with it, which set most of the tank's drift. The pfet pair is therefore kept
-* small, and the wider nfet pair and the tail current carry the start-up gain.
-xmp1_0 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 288 um a side, shortest length of the low-threshold pfet
+xmp1_0 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 768 um a side, shortest length of the low-threshold pfet
 xmp1_1 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp1_2 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp1_3 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -86,6 +83,21 @@ xmp1_5 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.6
 xmp1_6 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp1_7 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp1_8 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_9 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_10 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_11 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_12 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_13 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_14 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_15 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_16 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_17 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_18 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_19 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_20 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_21 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_22 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp1_23 outp outn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp2_0 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp2_1 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp2_2 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -95,7 +107,22 @@ xmp2_5 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.6
 xmp2_6 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp2_7 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmp2_8 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn1_0 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 512 um a side, start-up gain of 3.5 in band 15 at ss_hot
+xmp2_9 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_10 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_11 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_12 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_13 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_14 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_15 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_16 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_17 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_18 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_19 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_20 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_21 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_22 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmp2_23 outn outp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmn1_0 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 384 um a side, start-up gain of 3 in band 15 at ss_hot
 xmn1_1 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn1_2 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn1_3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -107,10 +134,6 @@ xmn1_8 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as
 xmn1_9 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn1_10 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn1_11 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn1_12 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn1_13 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn1_14 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn1_15 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn2_0 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn2_1 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn2_2 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -123,9 +146,5 @@ xmn2_8 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as
 xmn2_9 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn2_10 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmn2_11 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn2_12 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn2_13 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn2_14 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmn2_15 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 .ends vco_core
