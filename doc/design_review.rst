@@ -378,11 +378,13 @@ through to its cause. They are given in the following table.
      - Row logic_cold_starts.
    * - Codes held after calibration lose the ratio after about 30 C, since
        the tank drifts 127 MHz over the range against a band's 55 to 61 MHz.
-     - None yet; two attempts recorded.
+     - None kept. A 288 um pfet pair gave -46.4 ppm per degree but cost
+       bandwidth_low at ff_cold; four attempts recorded.
      - Row held_codes_drift, open.
    * - Band 0 reaches only 3.038 GHz at ff, 125 C, 1.89 V, while the slow-cold
        top must stay under the divider's limit.
-     - None: the top spreads 10.0% against a 9.4% window; three banks tried.
+     - None: the top spreads 10.0% against a 9.4% window; three banks and
+       a smaller pfet pair tried.
      - Row range_high_ff_hot, open.
 
 4. Third round

@@ -95,8 +95,9 @@ die stays within about 27 C below and 33 C above the temperature at which
 it calibrated (worst over tt, ss_hot and ff_cold; oscillator note, section
 4.3). A temperature change during standby adds 10 to 12 mV a degree to the
 restore error, so relock within 5 us from the loop's close holds for a
-change of at most about 1.3 C, and from the exit request relock misses 5 us
-even with no change. Both are open (held_codes_drift, relock_from_exit).
+change of at most about 1.3 C (0.4 C with the worst restore error), and
+from the exit request relock misses 5 us even with no change. Both are open
+(held_codes_drift, relock_from_exit).
 
 Three planted faults are caught in the same run, each on a patched copy of
 the tree and each judged on a row at one corner, so that its rerun is one

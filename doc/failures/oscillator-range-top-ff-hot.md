@@ -13,3 +13,5 @@ Three banks were tried at the deciding crossings with the vco bench. Each bit's 
 | 30% larger, 0.21 pF | 3.0861 GHz | range held at all 20 crossings, bottom at most 2.8999 GHz, slow-cold top 3.424 GHz |
 
 The third went through a clean-clone .ci/run (45bd4b0): the divider's speed check at the slow-cold crossing, asked at 4.11 GHz, gave no value, and bandwidth_low fell to 0.528 MHz at ff_cold and 0.630 MHz at ss_hot, with peaking at 1.93 dB at ff_cold, because the larger bank lowers the gain at lock in the outer bands. It was reverted. The row stays open until the tank's drift and pushing are lowered (held_codes_drift) or the chain is faster at the slow-cold crossing.
+
+A fourth attempt came from the drift repair's smaller pfet pair (failure note oscillator-temperature-drift, 85fcfb5), under which the band plan falls far less with temperature: the top reached 3.2215 GHz at this crossing and 3.2553 GHz at the slow-cold one. It cost bandwidth_low at ff_cold (0.634 MHz) and the chain's count at 1.2 times the ss_hot top (3.829 GHz), and was reverted with it (dd158ab).
