@@ -2,7 +2,8 @@
 
 Olovar is a fractional-N clock generator for the clock tree of a system on
 chip. It multiplies a 100 MHz reference to 2.92 to 3.06 GHz on SKY130 at
-1.8 V (5% either way) from -40 to 125 C. A type-II charge-pump loop drives a
+1.8 V (5% either way) from -40 to 125 C (the top reaches 3.038 GHz at ff,
+125 C and 1.89 V, open). A type-II charge-pump loop drives a
 complementary cross-coupled LC oscillator whose gain is held steady across
 its 16 bands by a switched varactor array, after the enhanced-Q varactor
 oscillator for a GNSS receiver (see the references below). A MASH 1-1
@@ -42,6 +43,7 @@ The results of every row at each corner are given in the following table.
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 2.92 | 2.809 | 2.747 | 2.818 | vco, schematic |
 | range_high (GHz) | at least 3.06 | 3.190 | 3.162 | 3.148 | vco, schematic |
+| range_high_ff_hot (GHz, own row) | at least 3.06 |  |  | 3.038 at 125 C, 1.89 V, low passives, missed (open list) | vco, ff_cold moved to 125 C, schematic |
 | band_overlap (%) | at least 25 | 136.0 | 108.1 | 118.7 | vco, schematic |
 | bandwidth_low (MHz) | at least 0.7 | 0.779 | 0.721 | 0.716, missed as the loop sees it (open list) | model, constant gain and static pump currents |
 | bandwidth_high (MHz) | at most 1.4 | 0.981 | 1.033 | 1.013 | model |
