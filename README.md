@@ -31,7 +31,7 @@ ref_in ─► PFD ─► pump ─► filter ─► vctrl ─► oscillator ─�
 Every figure below is from the schematic (transistor netlists with junction
 areas and estimated wire loads, no layout extracted yet) or from the model
 built on it. All of them come from one run of `.ci/run` (`make check`) on a
-clean clone of commit 80cd10c with an empty HOME and the distribution's own
+clean clone of commit fefcad9 with an empty HOME and the distribution's own
 python3 (3.13.5) first on PATH, whose last step is the whole sign-off run,
 `signoff run signoff/olovar.toml`. It exited 0 and ended `SIGNOFF OPEN`
 with every failure on the open list. Later commits change only the docs and
@@ -121,11 +121,10 @@ whole oscillator sweep, make vco-table at tt), doc/plots/lock_tt.png (the
 loop bench's settling run) and doc/plots/noise_tt.png (the model's output
 phase noise by source). `make plots` draws them again from fresh runs at tt.
 
-That run of `make check` took 53.1 minutes on 8 cores and 275.3 CPU-minutes
-(272.6 user, 2.7 system), over the 192 CPU-minutes that architecture section
-9 allows the parts built so far. In its second half the machine also ran
-vco benches of other work, two to three simulations at a time. Each bench
-keeps one simulation going, so signoff's 8 workers never run more
+That run of `make check` took 37.8 minutes on 8 cores and 211.7 CPU-minutes
+(209.2 user, 2.4 system) on an otherwise idle machine, over the 192
+CPU-minutes that architecture section 9 allows the parts built so far. Each
+bench keeps one simulation going, so signoff's 8 workers never run more
 simulations than there are cores (failure note check-cpu-oversubscribed).
 The CPU time of each bench, from the cpu_s that each run printed, is given
 in the following table in CPU-minutes for all of its runs, against its line
@@ -133,26 +132,25 @@ of the budget table.
 
 | Bench | Runs | CPU-minutes | Budget |
 |---|---|---|---|
-| vco, vco_drift | 3 corners, and the held codes at tt | 10.8 | 14 |
-| pump | 3 corners, 5 samples, slow-cold row | 34.4 | 20 |
-| model | 3 corners, 5 samples | 55.7 | 22 |
-| loop | 3 corners | 67.6 | 42 |
-| divider, divider_speed | 3 corners, speed rows at ss_hot and the slow-cold crossing | 87.6 | 78 |
-| logic, logic_search, reset | 1 each | 7.4 | 4 |
-| planted faults | 3, one corner each | 10.8 | 10 |
+| vco, vco_drift | 3 corners and the two range crossings, and the held codes at tt | 12.8 | 14 |
+| pump | 3 corners, 5 samples, slow-cold row | 22.3 | 20 |
+| model | 3 corners, 5 samples | 38.0 | 22 |
+| loop | 3 corners | 54.6 | 42 |
+| divider, divider_speed | 3 corners, speed rows at ss_hot and the slow-cold crossing | 65.1 | 78 |
+| logic, logic_search, reset | 1 each | 6.4 | 4 |
+| planted faults | 3, one corner each | 11.5 | 10 |
 
-Most of the rise over the 187.2 CPU-minutes of the clean-clone run of
-ad7ecfa is the machine's: the divider bench, unchanged since then, took 77.8
-CPU-minutes against 58.1, and in the clean-clone run of 5eddee2 the vco
-bench at tt took 155.9 CPU-seconds against 92.8 when run alone right after
-it (`signoff sim signoff/olovar.toml vco --corner tt` with OLOVAR_JOBS=1). The
-logic bench's cold starts over the whole ratio range added about 2 of its 8
-CPU-minutes. The divider bench cannot fit its line at 50 steps a period with
+Against the 187.2 CPU-minutes of the clean-clone run of ad7ecfa, the
+divider benches are unchanged (65.1 against 64.9), and the rise is in the
+oscillator's rows added since (the held codes and the two range crossings,
+7.5), the logic bench's cold starts over the whole ratio range (4.1), the
+planted faults (4.3), the loop and model benches (7.8) and the pump
+bench (0.4). The model, loop and pump benches stand over their
+lines, and the divider bench cannot fit its own at 50 steps a period with
 the loads on its outputs: every modulus from 16 to 63 once and the
 modulator's judged cycles are about 707 ns of circuit time a corner, about
-42 CPU-minutes for the three corners before any start-up on a quiet machine
-(failure note divider-bench-runtime). The budget stands open
-(check_cpu_time).
+42 CPU-minutes for the three corners before any start-up (failure note
+divider-bench-runtime). The budget stands open (check_cpu_time).
 
 ## 3. Use
 
