@@ -456,7 +456,8 @@ warming. The loop therefore holds lock while the die stays within about
 larger move rails vctrl and drops lock (open list, held_codes_drift).
 Within that band the loop follows the drift through vctrl. A die moving by
 10 C a ms ramps the output by about 8 MHz a ms, which a type-II loop with a
-natural frequency above 0.2 MHz follows with a steady error under 2 fs.
+natural frequency above 0.2 MHz follows with the divider edge held under
+2 ps from its lock position, far inside the lock window.
 Most of the drift comes from the low-threshold pfet pair, whose threshold
 falls by about 2 mV a degree while its gate capacitance over the swing
 rises. A smaller pair lowers the drift but moves the band plan and with it
