@@ -10,7 +10,7 @@ Attempt 2, a tracking varactor on a slow second control voltage. A cell of 70 pf
 
 A group or band change in lock cannot cover the drift either: the three svar units move the tank by 10 to 24 MHz at the preset over the three corners, and a band step of 22 to 30 MHz is 0.7 to 1.3% of the output.
 
-Attempt 3, a smaller pfet pair. Experiment copies at tt (band 8, 0.85 V) found where the drift comes from. The low-threshold pfet's threshold falls from 0.46 to 0.12 V over -40 to 125 C, and its gate capacitance over the swing rises from 1.11 to 1.32 pF a side. Holding that threshold at its 27 C value took the drift from -257.9 to +101.3 ppm per degree, holding the nfet's gave -172.2, and an ideal fixed tail current gave -264, so the tail current is not the cause. With the frequency put back by a capacitor, pfet pairs of 768, 512, 384, 320 and 256 um a side gave -258, -152, -96, -67 and -37 ppm per degree. A core with a pfet pair of 288 um, an nfet pair of 512 um for the start-up gain, a tail of 1608 um (about 6.7 mA) and 0.76 pF fixed in the bank (85fcfb5) gave -46.4 ppm per degree and no unreached case at tt, none at ff_cold calibrated at -40 C, and 3 at ss_hot calibrated at 125 C (5.6 to 9.3 MHz at -40 C), and the top band reached 3.2215 GHz at ff, 125 C and 1.89 V. It was reverted (dd158ab), because bandwidth_low fell to 0.634 MHz at ff_cold, where the least gain at lock fell to 53.5 MHz/V, and the chain counted wrong at 1.2 times the band top at ss_hot (3.829 GHz). With the tail at 5.7 or 6.2 mA and 0.80 or 0.84 pF fixed, bandwidth_low stayed at 0.629 to 0.641 MHz at ff_cold, so the bandwidth follows where the lock points fall on curves that bend (gain_at_lock), not the swing. The core also drew 6.24 mA at tt, 11.2 mW against the 10 mW line of the oscillator.
+Attempt 3, a smaller pfet pair. Experiment copies at tt (band 8, 0.85 V) found where the drift comes from. The low-threshold pfet's threshold falls from 0.46 to 0.12 V over -40 to 125 C, and its gate capacitance over the swing rises from 1.11 to 1.32 pF a side. Holding that threshold at its 27 C value took the drift from -257.9 to +101.3 ppm per degree, holding the nfet's gave -172.2, and an ideal fixed tail current gave -264, so the tail current is not the cause. With the frequency put back by a capacitor, pfet pairs of 768, 512, 384, 320 and 256 um a side gave -258, -152, -96, -67 and -37 ppm per degree. A core with a pfet pair of 288 um, an nfet pair of 512 um for the start-up gain, a tail of 1608 um (about 6.7 mA) and 0.76 pF fixed in the bank (85fcfb5) gave -46.4 ppm per degree and no unreached case at tt, none at ff_cold calibrated at -40 C, and 3 at ss_hot calibrated at 125 C (5.6 to 9.3 MHz at -40 C), and the top band reached 3.2215 GHz at ff, 125 C and 1.89 V. It was reverted (dd158ab), because bandwidth_low fell to 0.634 MHz at ff_cold, where the least gain at lock fell to 53.5 MHz/V, and the chain counted wrong at 1.2 times the band top at ss_hot (3.829 GHz). With the tail at 5.7 or 6.2 mA and 0.80 or 0.84 pF fixed, bandwidth_low stayed at 0.629 to 0.641 MHz at ff_cold, so the swing is not the cause; the likely one, not yet shown point by point, is that the lock points move along curves that bend when the band plan moves (gain_at_lock). The core also drew 6.24 mA at tt, 11.2 mW against the 10 mW line of the oscillator.
 
 Attempt 4, a tracking capacitor bank, on the oscillator alone (branch try/trk-port3, 235c814, not merged). A cell of 127 switched MIM units (three binary inputs under fifteen segments of eight, 4.4 fF a unit at tt, switches at the band bank's width per fF) replaced the bank's 0.39 pF fixed part. With the code free, the held band and group reached their ratio inside vctrl 0.5 to 1.2 V in all 12 cases at the temperature ends of tt, ss_hot and ff_cold. Steps were monotonic and at most 3 MHz in the lock range, 3.51 MHz at the top of band 0 at the slow-cold crossing. The span was 235 MHz in band 8 at tt, and ss_hot cooled to -40 C needed code 127, the end. The cell at mid-code adds 42 to 59 fF more than the fixed part it replaces, so the plan fell by about 1% (range_high_ff_hot 3.012 GHz) and startup_gain_b15 fell to 3.31 at ss_hot. A live step spiked the frequency by 6 to 17 MHz for about 2 ns and settled over 30 to 50 ns through the pull-up resistors. held_codes_drift stays at 6, because no logic steps the code in lock yet.
 
