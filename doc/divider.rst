@@ -228,7 +228,12 @@ schematic).
 Both rows hold. The highest frequency at which the chain counts right was
 not measured with these cells. It is the speed sweep of ``make
 divider-full`` (bench ``divider_full``, plateaus from 1.1 to 1.6 times the
-top band in steps of 0.05), which was not run in this round.
+top band in steps of 0.05), which was not run in this round. Under the
+oscillator cores tried for the drift, whose top band and swing differ, the
+chain counted wrong at 3.829 GHz at ss_hot with every cell right alone, and
+at the slow-cold crossing wrong at 3.867 GHz while right at 3.912 and
+3.927 GHz with other drives (failure note divider-chain-speed-drive, open
+list, divider_speed_window).
 
 5. Benches
 ==========

@@ -454,22 +454,27 @@ the same commit gave 32.1 to 52.6 C of cooling and 33.8 to 72.6 C of
 warming. The loop therefore holds lock while the die stays within about
 27 C below and 33 C above the temperature at which it calibrated, and a
 larger move rails vctrl and drops lock (open list, held_codes_drift).
+
 Within that band the loop follows the drift through vctrl. A die moving by
-10 C a ms ramps the output by about 8 MHz a ms, which a type-II loop with a
-natural frequency above 0.2 MHz follows with the divider edge held under
-2 ps from its lock position, far inside the lock window.
-Most of the drift comes from the low-threshold pfet pair, whose threshold
-falls by about 2 mV a degree while its gate capacitance over the swing
-rises. A smaller pair lowers the drift but moves the band plan and with it
-the gain at lock (failure note oscillator-temperature-drift).
+10 C a ms ramps the output by about 8 MHz a ms at 0.8 MHz a degree. A
+type-II loop holds a frequency ramp R with a steady phase of 2 pi R over the
+square of its natural frequency, so with a natural frequency above 0.2 MHz
+(the model's least bandwidth is 0.716 MHz) the divider edge stays within
+2 ps of its lock position, far inside the lock window. This is computed,
+not simulated. Most of the drift comes from the low-threshold pfet pair,
+whose threshold falls by about 2 mV a degree while its gate capacitance over
+the swing rises, as runs of experiment copies at tt showed. A smaller pair
+lowers the drift but moves the band plan and with it the gain at lock
+(failure note oscillator-temperature-drift).
 
 A standby exit restores vctrl from its record, so a temperature change
 during standby adds to the restore error: at about 80 MHz/V and 0.8 to
 0.96 MHz a degree it is 10 to 12 mV a degree. The model's relock allows
 15 mV, so relock within 5 us from the loop's close holds for a change of
 at most about 1.3 C during standby with no other restore error, and about
-0.4 C with the worst restore error of the mismatch samples (10.5 mV). From the exit request relock misses
-5 us even with no change (open list, relock_from_exit).
+0.4 C with the worst restore error of the mismatch samples (10.5 mV, pump
+bench in the clean-clone run of fefcad9). From the exit request relock
+misses 5 us even with no change (open list, relock_from_exit).
 
 5. Limitations
 ==============
